@@ -1,0 +1,45 @@
+# ----------------------------------------------------------------------------
+# blockrun.py     run one block testbench at one corner
+# ----------------------------------------------------------------------------
+import argparse
+import resource
+import sys
+
+from gazquad import spice
+
+
+def run_block(name, corner, workroot):
+    bench = spice.ROOT / "benches" / "blocks" / f"{name}.spice"
+    if not bench.is_file():
+        raise spice.SimulationError(f"no testbench {bench}")
+    workdir = workroot / f"{name}-{corner.name}-{corner.temp:g}-{corner.vdd:g}"
+    header, netlist = spice.inputs(workdir, corner)
+    text = bench.read_text()
+    deck = spice.assemble(f"{name} testbench", header, netlist, spice.bench_body(bench))
+    output = spice.run(deck, workdir, name)
+    return spice.checked_figures(output, spice.expected_figures(text), name)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run one block testbench.")
+    parser.add_argument("block")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--workdir", default=str(spice.ROOT / "build" / "blocks"))
+    args = parser.parse_args(argv)
+
+    corner = spice.Corner(args.corner, args.temp, args.vdd)
+    try:
+        figures = run_block(args.block, corner, spice.Path(args.workdir))
+    except spice.SimulationError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    print(f"# cpu {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,195 @@
+# ----------------------------------------------------------------------------
+# spice.py        ngspice decks, corner headers and printed figures
+# ----------------------------------------------------------------------------
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+MODELS = KIT / "libs.tech" / "combined"
+CELL_LIBRARY = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+#          process  temp  vdd   res/cap
+CORNERS = {
+    "tt": ("tt",      27, 1.80, "typical"),
+    "ss": ("ss",     125, 1.71, "high"),
+    "ff": ("ff",     -40, 1.89, "low"),
+}
+
+LEAF_CELLS = [
+    "bias", "pfd", "charge_pump", "loop_filter", "vco_bias", "ring",
+    "duty_trim", "quad_divider", "output_buffer", "feedback_divider",
+    "spacing_detector", "comparator",
+]
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
+FAILURE_LINE = re.compile(
+    r"(^\s*error|error on line|simulation interrupted|timestep too small|"
+    r"doanalyses:|could not find|unknown subckt|no such vector|"
+    r"measure.*failed|fatal)", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    def __init__(self, name, temp=None, vdd=None):
+        if name not in CORNERS:
+            raise ValueError(f"unknown corner {name!r}")
+        process, default_temp, default_vdd, rescap = CORNERS[name]
+        self.name = name
+        self.process = process
+        self.temp = default_temp if temp is None else float(temp)
+        self.vdd = default_vdd if vdd is None else float(vdd)
+        self.rescap = rescap
+
+    @classmethod
+    def from_environment(cls):
+        name = os.environ.get("SIGNOFF_CORNER", "tt")
+        temp = os.environ.get("SIGNOFF_TEMP")
+        vdd = os.environ.get("SIGNOFF_VDD")
+        return cls(name, temp, vdd)
+
+
+def design_header(corner):
+    """Model includes for a corner when the bench runs outside signoff."""
+    res = {"typical": "nom", "high": "high", "low": "low"}[corner.rescap]
+    rescap = {"typical": "res_typical__cap_typical", "high": "res_high__cap_high",
+              "low": "res_low__cap_low"}[corner.rescap]
+    continuous = MODELS / "continuous"
+    lines = [
+        f"* {corner.name} temp={corner.temp:g}",
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {continuous}/parameters_fet_{corner.process}.spice",
+        f".include {continuous}/parameters_res_{res}.spice",
+        f".include {continuous}/parameters_cap_{res}.spice",
+    ]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {continuous}/models_{part}.spice")
+    lines += [
+        f".include {MODELS}/corners/{corner.process}.spice",
+        f".include {MODELS}/corners/{corner.process}/specialized_cells.spice",
+        f".include {MODELS}/rescap/{rescap}.spice",
+        f".include {MODELS}/rescap/{rescap}__lin.spice",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def design_netlist(cells=LEAF_CELLS):
+    parts = []
+    for cell in cells:
+        path = ROOT / "circuits" / f"{cell}.spice"
+        if path.exists():
+            parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def inputs(workdir, corner):
+    """Header and cell netlist paths: signoff's where given, else written here."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        for path in (header, netlist):
+            if not Path(path).is_file():
+                raise SimulationError(f"missing input file {path}")
+        return Path(header), Path(netlist)
+    workdir.mkdir(parents=True, exist_ok=True)
+    header_path = workdir / "header.spice"
+    netlist_path = workdir / "cells.spice"
+    header_path.write_text(design_header(corner))
+    netlist_path.write_text(design_netlist())
+    return header_path, netlist_path
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+def assemble(title, header, netlist, body, includes=()):
+    lines = [f"* {title}", f".include {header}", f".include {CELL_LIBRARY}", f".include {netlist}"]
+    lines += [f".include {path}" for path in includes]
+    return "\n".join(lines) + "\n" + body.rstrip() + "\n.end\n"
+
+
+def bench_body(path):
+    """A bench file without its title line."""
+    text = Path(path).read_text().splitlines()
+    if not text or not text[0].startswith("*"):
+        raise SimulationError(f"{path}: a bench starts with a title line")
+    return "\n".join(text[1:])
+
+
+def expected_figures(text):
+    names = []
+    for line in text.splitlines():
+        match = re.match(r"^\*\s*expects:\s*(.*)$", line)
+        if match:
+            names += match.group(1).split()
+    return names
+
+
+def run(deck_text, workdir, name, timeout=1800):
+    """Run one deck in batch mode; return its output, raising on any failure."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / f"{name}.spice"
+    log = workdir / f"{name}.log"
+    deck.write_text(deck_text)
+    (workdir / ".spiceinit").write_text("set num_threads=1\n")
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
+            text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: timed out after {timeout} s") from error
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
+    for line in output.splitlines():
+        if FAILURE_LINE.search(line):
+            raise SimulationError(f"{name}: {line.strip()} (see {log})")
+    return output
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def checked_figures(output, expected, name):
+    figures = parse_figures(output)
+    for figure in expected:
+        if figure not in figures:
+            raise SimulationError(f"{name}: no figure {figure} was printed")
+        if not math.isfinite(figures[figure]):
+            raise SimulationError(f"{name}: figure {figure} is {figures[figure]}")
+    return figures
+
+
+def read_table(path):
+    """Columns written by ngspice wrdata: x y pairs for each vector."""
+    rows = []
+    for line in Path(path).read_text().split("\n"):
+        fields = line.split()
+        if fields:
+            rows.append([float(field) for field in fields])
+    if not rows:
+        raise SimulationError(f"{path}: no data")
+    return rows
