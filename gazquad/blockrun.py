@@ -8,12 +8,13 @@ import sys
 from gazquad import spice
 
 
-def run_block(name, corner, workroot):
+def run_block(name, corner, workroot, header=None, netlist=None):
     bench = spice.ROOT / "benches" / "blocks" / f"{name}.spice"
     if not bench.is_file():
         raise spice.SimulationError(f"no testbench {bench}")
     workdir = workroot / f"{name}-{corner.name}-{corner.temp:g}-{corner.vdd:g}"
-    header, netlist = spice.inputs(workdir, corner)
+    if header is None:
+        header, netlist = spice.inputs(workdir, corner)
     text = bench.read_text()
     deck = spice.assemble(f"{name} testbench", header, netlist, spice.bench_body(bench))
     output = spice.run(deck, workdir, name)

@@ -10,6 +10,16 @@ EDGE_S = 100e-12
 
 #              duty  skew  ratio
 MID_CODES = {"duty": 16, "skew": 16, "ratio": 2}
+
+# Start-up hints: the C1 node with vctrl, the TSPC divider's dynamic nodes in a
+# legal state and the detector's averaging nodes near their resting level. The
+# divider's operating point otherwise falls back to a slow transient start.
+INITIAL = {
+    "xdut.xfilter.integral": "vctrl",
+    "xdut.xdivider.qb0": "{vdd}", "xdut.xdivider.qb1": "0", "xdut.xdivider.qb2": "{vdd}",
+    "xdut.xdivider.qb3": "0", "xdut.xdivider.qb4": "{vdd}",
+    "xdut.xring.p1": "0",
+}
 DETECTOR_OFF = 0
 DAC_MID = 64
 
@@ -18,21 +28,21 @@ def bits(name, value, width):
     return {f"{name}{bit}": (value >> bit) & 1 for bit in range(width)}
 
 
-def reference_pwl(stop, step_time, step_s, first_edge=5e-9):
+def reference_pwl(stop, first_edge):
     """Source for the kit inverter, so its falling edges are the reference's rising edges."""
     period = 1 / REFERENCE_HZ
     points = [(0.0, 1)]
     edge = first_edge
     while edge < stop:
-        shifted = edge + (step_s if edge >= step_time else 0.0)
-        points += [(shifted, 1), (shifted + EDGE_S, 0),
-                   (shifted + period / 2, 0), (shifted + period / 2 + EDGE_S, 1)]
+        points += [(edge, 1), (edge + EDGE_S, 0),
+                   (edge + period / 2, 0), (edge + period / 2 + EDGE_S, 1)]
         edge += period
     return points
 
 
-def deck_body(band, vctrl_start, filter_node, stop=3e-6, step_time=1.2e-6, step_s=1e-9,
+def deck_body(band, vctrl_start, initial=None, stop=1.6e-6, first_edge=None,
               max_step=20e-12, record="loop.txt"):
+    """The whole IP at N = 20; with first_edge None the loop is open and ref is still."""
     codes = {}
     codes.update(bits("band", band, 4))
     codes.update(bits("duty", MID_CODES["duty"], 5))
@@ -40,10 +50,14 @@ def deck_body(band, vctrl_start, filter_node, stop=3e-6, step_time=1.2e-6, step_
     codes.update(bits("ratio", MID_CODES["ratio"], 2))
     codes.update(bits("select", DETECTOR_OFF, 3))
     codes.update(bits("dac", DAC_MID, 7))
-    codes.update({"bias_enable": 1, "loop_enable": 1, "preset": 0, "compare_clock": 0})
+    codes.update({"bias_enable": 1, "loop_enable": int(first_edge is not None), "preset": 0,
+                  "compare_clock": 0})
 
-    pwl = " ".join(f"{time:.6e} {'{vdd}' if level else '0'}"
-                   for time, level in reference_pwl(stop, step_time, step_s))
+    if first_edge is None:
+        pwl = "0 {vdd}"
+    else:
+        pwl = " ".join(f"{time:.6e} {'{vdd}' if level else '0'}"
+                       for time, level in reference_pwl(stop, first_edge))
     lines = [
         "* supplies: the reference driver has its own, so vdd carries only the IP",
         "vdd vdd 0 {vdd}",
@@ -72,8 +86,10 @@ def deck_body(band, vctrl_start, filter_node, stop=3e-6, step_time=1.2e-6, step_
         "cload_ib ib 0 100f",
         "cload_qb qb 0 100f",
         "",
-        f".ic v(vctrl)={vctrl_start:.4f} v({filter_node})={vctrl_start:.4f}",
+        ".ic " + " ".join(f"v({node})={vctrl_start:.4f}" if level == "vctrl" else f"v({node})={level}"
+                          for node, level in {"vctrl": "vctrl", **(INITIAL if initial is None else initial)}.items()),
         ".options method=trap",
+        ".save v(ref) v(fb) v(vctrl) i(vdd) v(i) v(q) v(ib) v(qb)",
         f".tran {max_step:.3e} {stop:.4e} 0 {max_step:.3e}",
         ".control",
         "run",
@@ -91,6 +107,20 @@ def read_record(path):
     keep = np.concatenate(([True], np.diff(time) > 0))
     names = ["ref", "fb", "vctrl", "idd", "i", "q", "ib", "qb"]
     return time[keep], {name: table[keep, 2 * k + 1] for k, name in enumerate(names)}
+
+
+def first_reference_edge(time, feedback, vdd, lead_s=1e-9, driver_s=40e-12):
+    """Source edge that puts ref lead_s ahead of the first feedback edge.
+
+    driver_s is the kit inverter's delay, so the error at the PFD starts near lead_s.
+    """
+    edges = measure.crossings(time, feedback, vdd / 2, "rise")
+    if edges.size == 0:
+        raise measure.MeasurementError("the open loop gave no feedback edge")
+    edge = edges[0] - lead_s - driver_s
+    if edge <= 0:
+        edge += 1 / REFERENCE_HZ
+    return edge
 
 
 def lock_figures(time, waves, vdd, cycles=20, power_window=400e-9):

@@ -37,3 +37,11 @@ def crossover(pump_a, kvco_hz_per_v, divide, r1, c1, c2, vi_pole_hz=None):
     frequency = math.sqrt(low * high)
     phase = math.degrees(np.angle(open_loop(frequency, *values, vi_pole_hz)))
     return frequency, 180.0 + phase
+
+
+def farthest_from(values, centre):
+    """The value farthest from centre, for a figure bound on both sides."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise LoopError("no finite values")
+    return max(values, key=lambda value: abs(value - centre))

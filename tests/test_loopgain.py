@@ -37,3 +37,12 @@ def test_vi_pole_costs_its_phase():
 def test_bad_parameters_fail(pump):
     with pytest.raises(loopgain.LoopError):
         loopgain.crossover(pump, 250e6, 20, **FIRST_CUT)
+
+
+def test_farthest_from_picks_either_side_in_both_orders():
+    assert loopgain.farthest_from([1.9, 2.5, 1.7], 2.0) == 2.5
+    assert loopgain.farthest_from([1.7, 2.5, 1.9], 2.0) == 2.5
+    assert loopgain.farthest_from([2.1, 1.5], 2.0) == 1.5
+    assert loopgain.farthest_from([1.5, 2.1], 2.0) == 1.5
+    with pytest.raises(loopgain.LoopError):
+        loopgain.farthest_from([], 2.0)

@@ -9,9 +9,9 @@
 Vdd   vdd 0 {vdd}
 Vss   vss 0 0
 
-* ----------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Reference and feedback drivers
-* ----------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Both inputs come from kit inverters, so the sources are inverted. Ref
 * rises at 10 ns + 20 ns * k. Fb follows with the phase offset of its
 * segment: 0 ns (cycles 0-3), +1 ns (4-7), +3 ns late (8-11), 3 ns early
@@ -45,26 +45,35 @@ Xfbdrive  fb_source  vss vss vdd vdd fb  sky130_fd_sc_hd__inv_2
 Cref  ref 0 4f    ; 20 um of route
 Cfb   fb  0 4f    ; 20 um of route
 
-* ----------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Enable
-* ----------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 Venable enable_source 0 pwl(0 0 5n 0 5.1n {vdd} 320n {vdd} 320.1n 0)
 Renable enable_source enable 1k
 
-* ----------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Device under test
-* ----------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 Xpfd ref fb enable up upb dn dnb early late vdd vss pfd
 
-* ----------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Loads
-* ----------------------------------------------------------------------
-* Charge pump switch gates, one 2 um / 0.15 um device on each output,
-* and 20 um of route on each. The logic input stands behind early and late.
-Xloadup  vdd up  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xloadupb vdd upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xloaddn  vss dn  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xloaddnb vss dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ----------------------------------------------------------------------------
+* The charge pump with its bias, ratio code 2, and vctrl held at mid-range by
+* a stiff source in place of the loop filter. Each pump input carries 20 um of
+* route. A kit inverter stands in for the logic input on early and late.
+Vbias_enable  bias_enable_level 0 {vdd}
+Rbias_enable  bias_enable_level bias_enable 1k
+Xbias bias_enable nbias pbias vdd vss bias
+
+Vratio0 ratio0_level 0 0
+Vratio1 ratio1_level 0 {vdd}
+Rratio0 ratio0_level ratio0 1k
+Rratio1 ratio1_level ratio1 1k
+Vhold   hold 0 {vdd/2}
+Rhold   hold vctrl 10
+Xpump up upb dn dnb enable ratio0 ratio1 nbias vctrl vdd vss charge_pump
+
 Cup   up  0 4f
 Cupb  upb 0 4f
 Cdn   dn  0 4f
@@ -72,9 +81,9 @@ Cdnb  dnb 0 4f
 Xearlyload early vss vss vdd vdd early_logic sky130_fd_sc_hd__inv_1
 Xlateload  late  vss vss vdd vdd late_logic  sky130_fd_sc_hd__inv_1
 
-* ----------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Measurements
-* ----------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 .control
 tran 10p 410n 0 20p
 meas tran vdd_level find v(vdd) at=1n
@@ -107,7 +116,8 @@ meas tran late_leading find v(late) at=318n
 let early_lag_3ns = early_lagging gt half
 let late_lead_3ns = late_leading gt half
 
-* enable low from 320 ns: count up and dn pulses above a quarter of vdd
+* enable low from 320 ns: count up and dn pulses above a quarter of vdd. An
+* output already high when the window opens counts as one pulse.
 let window = (time gt 325n) * (time lt 410n)
 let points = length(time)
 let up_high = (v(up) gt quarter) * window

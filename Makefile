@@ -1,0 +1,40 @@
+# ----------------------------------------------------------------------------
+# Makefile        set-up, tests, sign-off and the closed loop
+# ----------------------------------------------------------------------------
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
+CONFIG  := signoff/gazquad.toml
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: setup test signoff check loop plots clean
+
+# Environment
+setup: $(VENV)/.ready
+
+$(VENV)/.ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Tests and sign-off
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	signoff run $(CONFIG)
+
+check: test signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# Closed loop at the typical corner, with its plots
+loop: setup
+	$(PYTHON) benches/gazquad_bench.py loop --corner tt
+	$(PYTHON) -m gazquad.plots lock build/bench/loop-tt doc/lock_transient.png
+
+plots: setup
+	$(PYTHON) benches/osc.py --corner tt
+	$(PYTHON) -m gazquad.plots tuning build/osc doc/tuning_curves.png
+
+clean:
+	rm -rf build

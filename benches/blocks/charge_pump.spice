@@ -1,0 +1,135 @@
+* charge_pump testbench
+* expects: icp_r0_ua icp_r1_ua icp_r2_ua mismatch_lock_pct mismatch_range_pct disabled_leak_na
+* ----------------------------------------------------------------------------
+* charge_pump.spice   pump currents, matching and disabled leakage
+* ----------------------------------------------------------------------------
+
+.options method=trap reltol=1e-4 chgtol=1e-16
+
+Vdd   vdd 0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+Vbias_enable bias_enable_level 0 {vdd}
+Rbias_enable bias_enable_level bias_enable 1k
+Xbias bias_enable nbias pbias vdd 0 bias
+
+* ----------------------------------------------------------------------------
+* Static pump
+* ----------------------------------------------------------------------------
+* Codes are parameters so the control block can step them with alterparam.
+.param up_on=1 down_on=0 ratio_low=0 ratio_high=1
+Vup      up_level      0 {vdd*up_on}
+Vupb     upb_level     0 {vdd*(1-up_on)}
+Vdn      dn_level      0 {vdd*down_on}
+Vdnb     dnb_level     0 {vdd*(1-down_on)}
+Vratio0  ratio0_level  0 {vdd*ratio_low}
+Vratio1  ratio1_level  0 {vdd*ratio_high}
+Venable  enable_level  0 {vdd}
+Rup      up_level      up      1k
+Rupb     upb_level     upb     1k
+Rdn      dn_level      dn      1k
+Rdnb     dnb_level     dnb     1k
+Rratio0  ratio0_level  ratio0  1k
+Rratio1  ratio1_level  ratio1  1k
+Renable  enable_level  enable  1k
+
+Vhold hold 0 0.9
+Rhold hold vctrl 10
+Xpump up upb dn dnb enable ratio0 ratio1 nbias vctrl vdd 0 charge_pump
+
+* ----------------------------------------------------------------------------
+* Disabled pump with toggling inputs
+* ----------------------------------------------------------------------------
+* up and dn toggle at 100 MHz from kit inverters, dn a quarter period later,
+* with the pump's own enable held low.
+Vtoggle_up   toggle_up_source   0 pulse({vdd} 0 2n 100p 100p 4.9n 10n)
+Vtoggle_upb  toggle_upb_source  0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+Vtoggle_dn   toggle_dn_source   0 pulse({vdd} 0 4.5n 100p 100p 4.9n 10n)
+Vtoggle_dnb  toggle_dnb_source  0 pulse(0 {vdd} 4.5n 100p 100p 4.9n 10n)
+Xtoggle_up   toggle_up_source   0 0 vdd vdd toggle_up  sky130_fd_sc_hd__inv_2
+Xtoggle_upb  toggle_upb_source  0 0 vdd vdd toggle_upb sky130_fd_sc_hd__inv_2
+Xtoggle_dn   toggle_dn_source   0 0 vdd vdd toggle_dn  sky130_fd_sc_hd__inv_2
+Xtoggle_dnb  toggle_dnb_source  0 0 vdd vdd toggle_dnb sky130_fd_sc_hd__inv_2
+Vdisable disable_level 0 0
+Rdisable disable_level disable 1k
+
+Vleak_hold leak_hold 0 0.9
+Rleak_hold leak_hold leak_vctrl 10
+Xleak toggle_up toggle_upb toggle_dn toggle_dnb disable ratio0 ratio1 nbias leak_vctrl vdd 0 charge_pump
+
+* ----------------------------------------------------------------------------
+* Measurements
+* ----------------------------------------------------------------------------
+* Up current is the current into vctrl, i(vhold); down current is -i(vhold).
+* Each ratio gets one sweep with up held on and one with dn held on, over
+* 0.45 V to vdd-0.45 V in 15 mV steps, so 0.9 V is a sweep point.
+.control
+op
+let top = v(vdd) - 0.45
+set top = $&top
+
+* ratio 0
+alterparam ratio_low=0
+alterparam ratio_high=0
+alterparam up_on=1
+alterparam down_on=0
+reset
+dc vhold 0.45 $top 0.015
+let current = i(vhold)
+meas dc at_lock find current at=0.9
+alterparam up_on=0
+alterparam down_on=1
+reset
+dc vhold 0.45 $top 0.015
+let current = -i(vhold)
+meas dc at_lock find current at=0.9
+
+* ratio 1
+alterparam ratio_low=1
+alterparam up_on=1
+alterparam down_on=0
+reset
+dc vhold 0.45 $top 0.015
+let current = i(vhold)
+meas dc at_lock find current at=0.9
+alterparam up_on=0
+alterparam down_on=1
+reset
+dc vhold 0.45 $top 0.015
+let current = -i(vhold)
+meas dc at_lock find current at=0.9
+
+* ratio 2
+alterparam ratio_low=0
+alterparam ratio_high=1
+alterparam up_on=1
+alterparam down_on=0
+reset
+dc vhold 0.45 $top 0.015
+let current = i(vhold)
+meas dc at_lock find current at=0.9
+alterparam up_on=0
+alterparam down_on=1
+reset
+dc vhold 0.45 $top 0.015
+let current = -i(vhold)
+meas dc at_lock find current at=0.9
+
+* disabled pump, ten toggle periods
+tran 20p 125n 0 200p
+meas tran leak avg i(vleak_hold) from=22n to=122n
+
+let icp_r0_ua = 1e6*(dc1.at_lock + dc2.at_lock)/2
+let icp_r1_ua = 1e6*(dc3.at_lock + dc4.at_lock)/2
+let icp_r2_ua = 1e6*(dc5.at_lock + dc6.at_lock)/2
+let mismatch_lock_pct = 200*abs(dc5.at_lock - dc6.at_lock)/(dc5.at_lock + dc6.at_lock)
+let spread0 = vecmax(200*abs(dc1.current - dc2.current)/(dc1.current + dc2.current))
+let spread1 = vecmax(200*abs(dc3.current - dc4.current)/(dc3.current + dc4.current))
+let spread2 = vecmax(200*abs(dc5.current - dc6.current)/(dc5.current + dc6.current))
+let spread01 = (spread0 + spread1 + abs(spread0 - spread1))/2
+let mismatch_range_pct = (spread01 + spread2 + abs(spread01 - spread2))/2
+let disabled_leak_na = 1e9*abs(leak)
+print icp_r0_ua icp_r1_ua icp_r2_ua mismatch_lock_pct mismatch_range_pct disabled_leak_na
+.endc

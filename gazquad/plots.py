@@ -1,0 +1,64 @@
+# ----------------------------------------------------------------------------
+# plots.py        lock transient and tuning-curve figures
+# ----------------------------------------------------------------------------
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from gazquad import loop, measure  # noqa: E402
+
+
+def lock_transient(run_dir, output, vdd=1.8):
+    time, waves = loop.read_record(Path(run_dir) / "loop.txt")
+    reference = measure.crossings(time, waves["ref"], vdd / 2, "rise")
+    feedback = measure.crossings(time, waves["fb"], vdd / 2, "rise")
+    errors = measure.phase_errors(reference, feedback)
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    top.plot(time * 1e6, waves["vctrl"], linewidth=0.8)
+    top.set_ylabel("vctrl (V)")
+    top.grid(alpha=0.3)
+    bottom.plot(reference * 1e6, errors * 1e12, marker=".", linewidth=0.8)
+    bottom.axhspan(-50, 50, color="tab:green", alpha=0.15, label="+-50 ps")
+    bottom.set_ylabel("fb - ref (ps)")
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylim(-1500, 1500)
+    bottom.grid(alpha=0.3)
+    bottom.legend(loc="upper right", fontsize=8)
+    top.set_title("Closed loop, N = 20, reference starting 1 ns ahead of feedback", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def tuning_curves(run_dir, output):
+    data = json.loads((Path(run_dir) / "tuning.json").read_text())
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for band in data["bands"]:
+        axes.plot(band["vctrl_v"], np.asarray(band["frequency_hz"]) / 1e6, linewidth=0.8)
+    axes.axhspan(800, 1000, color="tab:green", alpha=0.12, label="0.8 to 1.0 GHz")
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("oscillator (MHz)")
+    axes.set_title(f"Tuning curves, 16 bands, {data.get('corner', '')}", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(loc="upper left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def main(argv):
+    if len(argv) != 3 or argv[0] not in ("lock", "tuning"):
+        print("usage: python -m gazquad.plots lock|tuning RUN_DIR OUTPUT.png", file=sys.stderr)
+        return 2
+    kind, run_dir, output = argv
+    (lock_transient if kind == "lock" else tuning_curves)(run_dir, output)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
