@@ -34,7 +34,7 @@ loop: setup
 
 plots: setup
 	$(PYTHON) benches/osc.py --corner tt
-	$(PYTHON) -m gazquad.plots tuning build/osc doc/tuning_curves.png
+	$(PYTHON) -m gazquad.plots tuning build/osc/tt-27-1.8 doc/tuning_curves.png
 
 clean:
 	rm -rf build

@@ -195,7 +195,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="outside signoff: tt, ss or ff")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
-    parser.add_argument("--stop", type=float, default=1.6e-6, help="loop run length in seconds")
+    parser.add_argument("--stop", type=float, default=1.2e-6, help="loop run length in seconds")
     parser.add_argument("--behavioural", default="",
                         help="outside signoff: comma-separated blocks to run behavioural")
     args = parser.parse_args(argv)

@@ -40,7 +40,7 @@ def reference_pwl(stop, first_edge):
     return points
 
 
-def deck_body(band, vctrl_start, initial=None, stop=1.6e-6, first_edge=None,
+def deck_body(band, vctrl_start, initial=None, stop=1.2e-6, first_edge=None,
               max_step=20e-12, record="loop.txt"):
     """The whole IP at N = 20; with first_edge None the loop is open and ref is still."""
     codes = {}

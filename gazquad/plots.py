@@ -37,14 +37,17 @@ def lock_transient(run_dir, output, vdd=1.8):
 
 
 def tuning_curves(run_dir, output):
+    """Each band as the line between its two measured ends of the control range."""
     data = json.loads((Path(run_dir) / "tuning.json").read_text())
+    low, high = data["control_range"]
     figure, axes = plt.subplots(figsize=(6, 4))
     for band in data["bands"]:
-        axes.plot(band["vctrl_v"], np.asarray(band["frequency_hz"]) / 1e6, linewidth=0.8)
+        axes.plot([low, high], [band["f_low_mhz"], band["f_high_mhz"]], marker=".", linewidth=0.8)
     axes.axhspan(800, 1000, color="tab:green", alpha=0.12, label="0.8 to 1.0 GHz")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("oscillator (MHz)")
-    axes.set_title(f"Tuning curves, 16 bands, {data.get('corner', '')}", fontsize=9)
+    axes.set_title(f"Band ends over the control range, 16 bands, {data['corner']} "
+                   f"{data['temp']:g} C {data['vdd']:g} V", fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(loc="upper left", fontsize=8)
     figure.tight_layout()

@@ -7,8 +7,8 @@ from gazquad import measure, spice
 from gazquad.loop import bits
 
 CLOCK_HZ = 1e9
-STOP_S = 40e-9
-SETTLE_S = 14e-9
+STOP_S = 26e-9
+SETTLE_S = 12e-9
 
 #            duty  skew
 SETTINGS = {
