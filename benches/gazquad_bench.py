@@ -18,7 +18,7 @@ BLOCK_BENCHES = ["pfd", "charge_pump", "loop_filter", "pump_lock", "bias", "duty
                  "comparator"]
 BEHAVIOURAL = spice.ROOT / "benches" / "behavioural"
 RATIOS = {16: 0, 18: 1, 20: 2}
-OPEN_LOOP_S = 60e-9
+OPEN_LOOP_S = 80e-9
 
 
 def emit(name, value):
@@ -195,7 +195,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="outside signoff: tt, ss or ff")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
-    parser.add_argument("--stop", type=float, default=1.2e-6, help="loop run length in seconds")
+    parser.add_argument("--stop", type=float, default=1.4e-6, help="loop run length in seconds")
     parser.add_argument("--behavioural", default="",
                         help="outside signoff: comma-separated blocks to run behavioural")
     args = parser.parse_args(argv)

@@ -18,7 +18,9 @@ def run_block(name, corner, workroot, header=None, netlist=None):
     text = bench.read_text()
     deck = spice.assemble(f"{name} testbench", header, netlist, spice.bench_body(bench))
     output = spice.run(deck, workdir, name)
-    return spice.checked_figures(output, spice.expected_figures(text), name)
+    expected = spice.expected_figures(text)
+    figures = spice.checked_figures(output, expected, name)
+    return {figure: figures[figure] for figure in expected}
 
 
 def main(argv=None):

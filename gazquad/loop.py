@@ -7,6 +7,7 @@ from gazquad import measure, spice
 
 REFERENCE_HZ = 50e6
 EDGE_S = 100e-12
+ENABLE_LEAD_S = 3e-9
 
 #              duty  skew  ratio
 MID_CODES = {"duty": 16, "skew": 16, "ratio": 2}
@@ -40,9 +41,13 @@ def reference_pwl(stop, first_edge):
     return points
 
 
-def deck_body(band, vctrl_start, initial=None, stop=1.2e-6, first_edge=None,
+def deck_body(band, vctrl_start, initial=None, stop=1.4e-6, first_edge=None,
               max_step=20e-12, record="loop.txt"):
-    """The whole IP at N = 20; with first_edge None the loop is open and ref is still."""
+    """The whole IP at N = 20; with first_edge None the loop is open and ref is still.
+
+    Otherwise loop_enable rises ENABLE_LEAD_S ahead of the first reference edge, as the
+    logic releases the loop on one reference edge.
+    """
     codes = {}
     codes.update(bits("band", band, 4))
     codes.update(bits("duty", MID_CODES["duty"], 5))
@@ -50,8 +55,7 @@ def deck_body(band, vctrl_start, initial=None, stop=1.2e-6, first_edge=None,
     codes.update(bits("ratio", MID_CODES["ratio"], 2))
     codes.update(bits("select", DETECTOR_OFF, 3))
     codes.update(bits("dac", DAC_MID, 7))
-    codes.update({"bias_enable": 1, "loop_enable": int(first_edge is not None), "preset": 0,
-                  "compare_clock": 0})
+    codes.update({"bias_enable": 1, "preset": 0, "compare_clock": 0})
 
     if first_edge is None:
         pwl = "0 {vdd}"
@@ -72,6 +76,13 @@ def deck_body(band, vctrl_start, initial=None, stop=1.2e-6, first_edge=None,
     for name, level in codes.items():
         lines.append(f"v{name} {name}_source 0 {'{vdd}' if level else '0'}")
         lines.append(f"r{name} {name}_source {name} 1k")
+    if first_edge is None:
+        lines.append("vloop_enable loop_enable_source 0 0")
+    else:
+        release = first_edge - ENABLE_LEAD_S
+        lines.append(f"vloop_enable loop_enable_source 0 pwl(0 0 {release:.6e} 0 "
+                     f"{release + EDGE_S:.6e} {{vdd}})")
+    lines.append("rloop_enable loop_enable_source loop_enable 1k")
     ports = ["ref", "bias_enable", "loop_enable", "preset", "ratio0", "ratio1",
              "band0", "band1", "band2", "band3", *[f"duty{k}" for k in range(5)],
              *[f"skew{k}" for k in range(5)], "select0", "select1", "select2",
@@ -109,17 +120,22 @@ def read_record(path):
     return time[keep], {name: table[keep, 2 * k + 1] for k, name in enumerate(names)}
 
 
-def first_reference_edge(time, feedback, vdd, lead_s=1e-9, driver_s=40e-12):
-    """Source edge that puts ref lead_s ahead of the first feedback edge.
+def first_reference_edge(time, feedback, vdd, lead_s=1e-9, driver_s=40e-12, tolerance=0.02):
+    """Source edge that puts ref lead_s ahead of the first steady feedback edge.
 
-    driver_s is the kit inverter's delay, so the error at the PFD starts near lead_s.
+    The divider's first periods after start-up are short, so the edge taken is the first
+    one whose preceding period is within tolerance of the last period seen. driver_s is
+    the kit inverter's delay, so the error at the PFD starts near lead_s.
     """
     edges = measure.crossings(time, feedback, vdd / 2, "rise")
-    if edges.size == 0:
-        raise measure.MeasurementError("the open loop gave no feedback edge")
-    edge = edges[0] - lead_s - driver_s
-    if edge <= 0:
-        edge += 1 / REFERENCE_HZ
+    if edges.size < 3:
+        raise measure.MeasurementError(f"the open loop gave {edges.size} feedback edges, 3 needed")
+    periods = np.diff(edges)
+    steady = np.nonzero(np.abs(periods - periods[-1]) <= tolerance * periods[-1])[0]
+    index = int(steady[0]) + 1
+    edge = edges[index] - lead_s - driver_s
+    if edge <= ENABLE_LEAD_S:
+        raise measure.MeasurementError("the first steady feedback edge comes too early")
     return edge
 
 

@@ -25,11 +25,7 @@ def deck_body(record="trims.txt"):
     lines = [
         "vdd vdd 0 {vdd}",
         "vdd_clock clock_supply 0 {vdd}",
-        "",
-        "* 1 GHz clock through two kit inverters, as the ring's restoring stage",
         f"vclock clock_source 0 pulse(0 {{vdd}} 1n 50p 50p {period / 2 - 50e-12:.4e} {period:.4e})",
-        "xclock1 clock_source 0 0 clock_supply clock_supply clock_mid sky130_fd_sc_hd__inv_2",
-        "xclock2 clock_mid 0 0 clock_supply clock_supply clock sky130_fd_sc_hd__inv_2",
         "",
     ]
     vectors = []
@@ -38,10 +34,15 @@ def deck_body(record="trims.txt"):
         for code, level in codes.items():
             lines.append(f"v{name}_{code} {name}_{code}_source 0 {'{vdd}' if level else '0'}")
             lines.append(f"r{name}_{code} {name}_{code}_source {name}_{code} 1k")
+        lines += [
+            "* 1 GHz through two kit inverters of its own, as the ring's restoring stage",
+            f"xclock1_{name} clock_source 0 0 clock_supply clock_supply {name}_clock_mid sky130_fd_sc_hd__inv_2",
+            f"xclock2_{name} {name}_clock_mid 0 0 clock_supply clock_supply {name}_clock sky130_fd_sc_hd__inv_2",
+        ]
         duty_ports = " ".join(f"{name}_duty{k}" for k in range(5))
         skew_ports = " ".join(f"{name}_skew{k}" for k in range(5))
         lines += [
-            f"xduty_{name} clock {duty_ports} {name}_ck {name}_ckb vdd 0 duty_trim",
+            f"xduty_{name} {name}_clock {duty_ports} {name}_ck {name}_ckb vdd 0 duty_trim",
             f"xquad_{name} {name}_ck {name}_ckb {skew_ports} {name}_ci {name}_cib {name}_cq {name}_cqb vdd 0 quad_divider",
         ]
         for phase in ("i", "q", "ib", "qb"):
@@ -56,7 +57,7 @@ def deck_body(record="trims.txt"):
             f"vratio0_{name} {name}_ratio0 0 0",
             f"vratio1_{name} {name}_ratio1 0 {{vdd}}",
             f"xdetector_{name} {name}_ck {name}_ckb {name}_i_tap {name}_ib_tap {name}_q_tap {name}_qb_tap "
-            f"0 0 0 0 0 0 0 0 0 0 {name}_avgp {name}_avgn vdd 0 spacing_detector",
+            f"0 0 0 0 0 0 0 0 0 vdd {name}_avgp {name}_avgn vdd 0 spacing_detector",
             "",
         ]
     lines += [

@@ -44,10 +44,26 @@ def test_power_must_come_from_the_supply():
         loop.lock_figures(time, waves, VDD)
 
 
-def test_first_reference_edge_leads_the_first_feedback_edge():
+def start_up_feedback(stop=100e-9, step=10e-12):
+    """Feedback with a short first period, as the divider gives after start-up."""
+    time = np.arange(0.0, stop, step)
+    edges = [6e-9, 18e-9, 38e-9, 58e-9, 78e-9, 98e-9]
+    value = np.zeros(time.size)
+    for edge in edges:
+        value[(time >= edge) & (time < edge + 10e-9)] = VDD
+    return time, value, edges
+
+
+def test_first_reference_edge_skips_the_short_start_up_period():
+    time, feedback, edges = start_up_feedback()
+    edge = loop.first_reference_edge(time, feedback, VDD)
+    assert edges[2] - edge == pytest.approx(1.04e-9, abs=20e-12)
+
+
+def test_first_reference_edge_of_a_steady_divider():
     time, feedback = square(50e6, stop=100e-9, step=10e-12, delay=7e-9)
     edge = loop.first_reference_edge(time, feedback, VDD)
-    first = measure.crossings(time, feedback, VDD / 2, "rise")[0]
+    first = measure.crossings(time, feedback, VDD / 2, "rise")[1]
     assert first - edge == pytest.approx(1.04e-9, abs=1e-12)
 
 
