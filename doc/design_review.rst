@@ -126,8 +126,12 @@ then run on the shortest bench that shows it where a bench exists.
      - serious
      - A band chosen at one temperature may not hold lock after the die warms
        across the range, since vctrl absorbs only about 60 MHz.
-     - SEE_C1_FIX
-     - SEE_C1_COVER
+     - The band current's reference voltage carries a positive temperature
+       coefficient against the ring's slowing, which takes the fixed-band drift
+       from 10.8 % to 3 to 6 %. Not yet enough at ss.
+     - Bench ``osc``: ``drift_pct`` against the project row
+       ``band_temperature_drift`` (4.5 % at most). It misses at ss (6.2 %)
+       and stands in ``signoff/pending``.
    * - C2
      - serious
      - A self-test built on duty cycle reads only half of a rising-edge error

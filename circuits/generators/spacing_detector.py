@@ -69,26 +69,28 @@ def inv(a, y, wn=LOGIC_N, wp=LOGIC_P, length=0.15, why=MINIMUM):
     mos("p", y, a, "vdd", wp, length, why)
 
 
-def nand(inputs, y, wn, wp, tag, why_n=MINIMUM, why_p=MINIMUM):
-    """inputs[0] is nearest the output."""
+def stack_gate(inputs, y, series, parallel, tag):
+    """Series stack to one rail, parallel devices to the other; inputs[0] is nearest y.
+
+    series and parallel are (kind, rail, width, reason).
+    """
+    kind, rail, width, why = series
     node = y
     for k, a in enumerate(inputs):
-        below = "vss" if k == len(inputs) - 1 else f"{tag}_{k}"
-        mos("n", node, a, below, wn, 0.15, why_n)
+        below = rail if k == len(inputs) - 1 else f"{tag}_{k}"
+        mos(kind, node, a, below, width, 0.15, why)
         node = below
+    kind, rail, width, why = parallel
     for a in inputs:
-        mos("p", y, a, "vdd", wp, 0.15, why_p)
+        mos(kind, y, a, rail, width, 0.15, why)
+
+
+def nand(inputs, y, wn, wp, tag, why_n=MINIMUM, why_p=MINIMUM):
+    stack_gate(inputs, y, ("n", "vss", wn, why_n), ("p", "vdd", wp, why_p), tag)
 
 
 def nor(inputs, y, wn, wp, tag, why_n=MINIMUM, why_p=MINIMUM):
-    """inputs[0] is nearest the output."""
-    node = y
-    for k, a in enumerate(inputs):
-        above = "vdd" if k == len(inputs) - 1 else f"{tag}_{k}"
-        mos("p", node, a, above, wp, 0.15, why_p)
-        node = above
-    for a in inputs:
-        mos("n", y, a, "vss", wn, 0.15, why_n)
+    stack_gate(inputs, y, ("p", "vdd", wp, why_p), ("n", "vss", wn, why_n), tag)
 
 
 def gate_pass(a, y, en, enb, why):

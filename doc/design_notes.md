@@ -89,8 +89,18 @@ then the whole transistor set. Neither step broke lock.
 |---|---|---|
 | Behavioural loop stopped with "timestep too small" after 1 us | The ring integrated its phase into a node that grew to thousands of cycles, so reltol swamped the phase | Quadrature oscillator of two integrators with amplitude regulation |
 | Behavioural phase integrator singular in the operating point | A current into a capacitor has no DC path | 1 TOhm across each integrator and an .ic on both states |
-| Closed loop three times slower with the detector than without | The first-cut detector's off state left nodes floating (singular matrix in the operating point) and used voltage-dependent xhigh poly | Detector reworked: every node driven in the off state, high poly instead of xhigh poly |
+| Closed loop three times slower with the detector than without | The first-cut detector's off state left nodes floating (singular matrix in the operating point) and used voltage-dependent xhigh poly | Detector reworked: every node driven in the off state, high poly instead of xhigh poly. Open: the deck is still about twice as slow with the idle detector, and the extra Newton iterations appear once the comparator's inputs are driven |
 | Trim-code deck lost its operating point (gmin and source stepping failed) | Five first-cut detectors with floating nodes | Detector reworked |
+| Trim-code deck read 78.4 deg at mid-scale | One kit inverter drove all five duty_trim inputs, so its slow edges skewed the clock duty | Each setting has its own input driver, 90.5 deg |
 | A 3 us closed-loop run took 35 minutes of wall time at tt | About 7 to 25 us of CPU per transistor and time step at 20 ps steps, over 1,100 transistors | A 60 ns open-loop run finds the first feedback edge, the reference then starts 1 ns ahead of it, and the closed loop runs 1.2 us |
 | Crossover at N = 20 would sit near 1.8 MHz with the first-cut filter | Measured Kvco of the 1 GHz band at tt is about 225 MHz/V, not the 250 MHz/V of the plan | R1 raised from 12 to 12.6 kOhm, from the measured Kvco and pump currents |
 | Closed loop at tt and ss missed lock (168 and 361 ps over the last 20 cycles) | The feedback divider's first period after start-up is short (12 ns at ss), so a reference aligned to the first feedback edge met the second one 7 ns late, and the PFD ran from t = 0 with no reference | The reference is aligned to the first steady feedback edge of the open-loop run, and loop_enable rises 3 ns ahead of the first reference edge, as the logic releases the loop; the run is 1.4 us |
+
+## 9. Spacing detector rework
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Readings took 62 to 90 ns to settle to 0.1 deg, and the testbench failed at ss | The RC ladder loaded itself and the comparator added 110 fF at the last node | Impedance raised by 3.5 each section (4, 4 and 5 ns), the comparator's capacitance counted in the last pole, 40 to 48 ns |
+| I tap 1.7 to 2.0 ps late against the others | Only the I tap carries the feedback divider's clock input | A matched dummy inverter load on the q, ib and qb inputs of the detector |
+| Q spacing read -0.5 to -0.8 deg with Q on time | Short settling window and floating latch state | Latches cleared in the off state, -0.1 deg |
+| Open: I spacing reads -0.27 deg at tt and about -1 deg at ss and -40 C, zero offset -2 to -2.9 mV | I/IB load balance not exact; the DAC at code 64 has one driver high in one ladder and seven in the other | None yet; auto-zero removes the offset |
