@@ -157,6 +157,8 @@ def blocks_main(corner, workdir, header, netlist):
 # ----------------------------------------------------------------------------
 def loop_main(corner, workdir, header, netlist, stop, behavioural):
     initial = dict(loop.INITIAL)
+    if "feedback_divider" in behavioural:
+        initial = {node: level for node, level in initial.items() if ".xdivider." not in node}
     if "ring" in behavioural:
         band, vctrl = 12, 0.9
         del initial["xdut.xring.p1"]

@@ -82,7 +82,9 @@ The tests, then the whole sign-off run with the list of open items, are:
 
 `make plots` reruns the oscillator bench at tt and redraws `doc/tuning_curves.png`.
 `python3 -m gazquad.blockrun NAME --corner tt` runs one block's testbench from
-`benches/blocks/`.
+`benches/blocks/`. `python3 benches/gazquad_bench.py loop --behavioural pfd,ring,...`
+runs the closed loop with the named blocks from `benches/behavioural/`, which no sign-off
+bench includes.
 
 ## 4. Benches
 
