@@ -55,22 +55,6 @@ def frequency(time, value, level, start=0.0):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def duty_cycle(time, value, level, start=0.0):
-    rises = edges_after(crossings(time, value, level, "rise"), start)
-    falls = edges_after(crossings(time, value, level, "fall"), start)
-    if rises.size < 3:
-        raise MeasurementError("too few edges for a duty cycle")
-    period = (rises[-1] - rises[0]) / (rises.size - 1)
-    highs = []
-    for rise in rises[:-1]:
-        later = falls[falls > rise]
-        if later.size:
-            highs.append(later[0] - rise)
-    if not highs:
-        raise MeasurementError("no falling edge follows a rising edge")
-    return float(np.mean(highs) / period)
-
-
 # ----------------------------------------------------------------------------
 # Phase error between reference and feedback
 # ----------------------------------------------------------------------------
@@ -133,33 +117,9 @@ def spacings(i_edges, q_edges, ib_edges, qb_edges):
     return totals / counts / period * 360.0
 
 
-def worst_deviation(values, target):
-    """Largest |value - target|, with its index."""
-    values = np.asarray(values, dtype=float)
-    if values.size == 0 or not np.all(np.isfinite(values)):
-        raise MeasurementError("no finite values")
-    deviation = np.abs(values - target)
-    index = int(np.argmax(deviation))
-    return float(deviation[index]), index
-
-
 # ----------------------------------------------------------------------------
 # Reference spur
 # ----------------------------------------------------------------------------
-def fourier_amplitude(time, value, frequency_hz, start, cycles):
-    """Amplitude of the component at frequency_hz over whole cycles from start."""
-    time, value = _waveform(time, value)
-    stop = start + cycles / frequency_hz
-    if start < time[0] or stop > time[-1]:
-        raise MeasurementError("the window lies outside the waveform")
-    grid = np.linspace(start, stop, 64 * cycles, endpoint=False)
-    sampled = np.interp(grid, time, value)
-    phase = 2 * math.pi * frequency_hz * grid
-    cosine = 2 * np.mean(sampled * np.cos(phase))
-    sine = 2 * np.mean(sampled * np.sin(phase))
-    return float(math.hypot(cosine, sine))
-
-
 def spur_dbc(ripple_amplitude_v, kvco_hz_per_v, reference_hz, output_division=2):
     """First reference sideband at the output from a sinusoidal control ripple.
 

@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # osc.py          oscillator decks, band table and tuning solver
 # ----------------------------------------------------------------------------
-import json
 import math
 import re
 from pathlib import Path
@@ -223,20 +222,6 @@ def solve(tuning, target_mhz):
     if best is None:
         raise ValueError(f"no band reaches {target_mhz} MHz")
     return best
-
-
-def load_tuning(path):
-    tuning = json.loads(Path(path).read_text())
-    if len(tuning.get("bands", [])) != BANDS:
-        raise ValueError(f"{path}: expected {BANDS} bands")
-    return tuning
-
-
-def operating_point(corner, target_mhz, workdir):
-    """Simulate the band table at a corner and return (band, vctrl) for a target."""
-    header, cells = spice.inputs(Path(workdir), corner)
-    tuning = band_table(corner, Path(workdir), header, cells)
-    return solve(tuning, target_mhz)
 
 
 # ----------------------------------------------------------------------------

@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_measure.py   known answers for the waveform measurements
 # ----------------------------------------------------------------------------
-import math
 
 import numpy as np
 import pytest
@@ -38,11 +37,6 @@ def test_frequency_of_known_clock():
     assert measure.frequency(time, value, 0.9, start=2e-9) == pytest.approx(1e9, rel=1e-3)
     time, value = square(0.5e9)
     assert measure.frequency(time, value, 0.9, start=2e-9) == pytest.approx(0.5e9, rel=1e-3)
-
-
-def test_duty_cycle_of_known_clock():
-    time, value = square(1e9, duty=0.30)
-    assert measure.duty_cycle(time, value, 0.9, start=2e-9) == pytest.approx(0.30, abs=0.005)
 
 
 @pytest.mark.parametrize("time, value", [
@@ -120,29 +114,9 @@ def test_spacings_reject_swapped_phases():
         measure.spacings(i, ib, q, qb)
 
 
-def test_worst_deviation_in_both_orders():
-    assert measure.worst_deviation([91.0, 88.5, 90.2], 90) == pytest.approx((1.5, 1))
-    assert measure.worst_deviation([90.2, 88.5, 91.0], 90) == pytest.approx((1.5, 1))
-    assert measure.worst_deviation([88.5, 91.0], 90)[0] == pytest.approx(1.5)
-    with pytest.raises(measure.MeasurementError):
-        measure.worst_deviation([], 90)
-
-
 # ----------------------------------------------------------------------------
 # Spur
 # ----------------------------------------------------------------------------
-def test_fourier_amplitude_of_known_ripple():
-    time = np.linspace(0, 200e-9, 20001)
-    value = 0.9 + 2e-3 * np.sin(2 * math.pi * 50e6 * time) + 5e-3 * np.sin(2 * math.pi * 100e6 * time)
-    assert measure.fourier_amplitude(time, value, 50e6, 20e-9, 5) == pytest.approx(2e-3, rel=1e-3)
-    assert measure.fourier_amplitude(time, value, 100e6, 20e-9, 10) == pytest.approx(5e-3, rel=1e-3)
-
-
-def test_fourier_window_outside_waveform_fails():
-    with pytest.raises(measure.MeasurementError):
-        measure.fourier_amplitude([0.0, 1e-9], [0.0, 1.0], 50e6, 0.0, 5)
-
-
 def test_spur_of_known_ripple():
     # 1 mV at 250 MHz/V is 250 kHz of deviation: index 5e-3 at the oscillator,
     # 2.5e-3 after the divide-by-2, sideband 1.25e-3 = -58.06 dBc.

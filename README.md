@@ -103,7 +103,8 @@ The block testbenches took, at tt: pfd 36 s, charge_pump 18 s, pump_lock 38 s,
 loop_filter 0.3 s, bias 0.5 s, duty_trim 1.3 s, quad_divider 25 s, output_buffer 9 s,
 feedback_divider 18 s, spacing_detector 74 s and comparator 7 s. One time step of the
 closed loop costs about 15 ms (about 15 us per transistor), twice the 7 us that the plan
-assumed, and the idle spacing detector accounts for about half of it.
+assumed. In 50 ns runs of the closed-loop deck made while designing (not part of CI),
+the idle spacing detector accounted for about half of that cost.
 
 ## 5. Documents
 

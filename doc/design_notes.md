@@ -2,7 +2,11 @@
 
 Each entry is a design failure met while building a block or closing the loop: what
 failed, its cause and its fix. Entries marked open are not fixed yet and stand in
-`signoff/pending` where they miss a row.
+`signoff/pending` where they miss a row. Every figure here comes from the transistor
+schematics (or, in section 8, the behavioural blocks where named), in the block's own
+testbench run by `python3 -m gazquad.blockrun`, the osc bench, or the closed-loop deck of
+`benches/gazquad_bench.py loop`, at the corner given. None comes from the model or an
+extracted layout.
 
 ## 1. Oscillator core (bias, vco_bias, ring)
 
