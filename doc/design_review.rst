@@ -112,7 +112,8 @@ the run or the open item (a key of ``signoff/pending``) that covers it.
 
 The second round worked cases through the plan by reading only. Each case was
 then run on the shortest bench that shows it where a bench exists. The figures in
-this table come from the transistor schematics in the CI run of ``signoff run``.
+this table come from the transistor schematics in the CI run of ``signoff run``,
+except the earlier drift of 10.8 %, from an osc bench run while designing.
 
 .. list-table::
    :header-rows: 1
