@@ -29,12 +29,12 @@ check: test signoff
 
 # Closed loop at the typical corner, with its plots
 loop: setup
-	$(PYTHON) benches/gazquad_bench.py loop --corner tt
-	$(PYTHON) -m gazquad.plots lock build/bench/loop-tt doc/lock_transient.png
+	signoff sim $(CONFIG) loop --corner tt -j 1 --out build/loop-tt
+	$(PYTHON) -m gazquad.plots lock build/loop-tt/spec/loop/tt doc/lock_transient.png
 
 plots: setup
-	$(PYTHON) benches/osc.py --corner tt
-	$(PYTHON) -m gazquad.plots tuning build/osc/tt-27-1.8 doc/tuning_curves.png
+	signoff sim $(CONFIG) osc --corner tt -j 1 --out build/plots-tt
+	$(PYTHON) -m gazquad.plots tuning build/plots-tt/spec/osc/tt doc/tuning_curves.png
 
 clean:
 	rm -rf build

@@ -3,15 +3,17 @@
 # gazquad_bench.py  block benches, loop figures and the closed loop
 # ----------------------------------------------------------------------------
 import argparse
+import math
 import os
 import resource
+import subprocess
 import sys
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gazquad import blockrun, loop, loopgain, measure, osc, spice, trims  # noqa: E402
+from gazquad import blockrun, jitter, loop, loopgain, measure, model, osc, spice, trims  # noqa: E402
 
 BLOCK_BENCHES = ["pfd", "charge_pump", "loop_filter", "pump_lock", "bias", "duty_trim",
                  "quad_divider", "output_buffer", "feedback_divider", "spacing_detector",
@@ -19,6 +21,7 @@ BLOCK_BENCHES = ["pfd", "charge_pump", "loop_filter", "pump_lock", "bias", "duty
 BEHAVIOURAL = spice.ROOT / "benches" / "behavioural"
 RATIOS = {16: 0, 18: 1, 20: 2}
 OPEN_LOOP_S = 80e-9
+LOOP_STOP_S = 2.4e-6
 
 
 def emit(name, value):
@@ -113,18 +116,56 @@ class Tuning:
 
 
 def loop_parameters(figures, tuning):
-    """Crossover and margin over N, each N at the band that serves its frequency."""
+    """Crossover and margin over N, each N at the band and local slope that serve its frequency.
+
+    Every N also gets the V-to-I pole and delay at its lock point, the load that the
+    vco_bias input and the vctrl wire add to C2, and the sampling at the reference edges.
+    """
     results = {}
     filter_values = (figures["loop_filter_r1_kohm"] * 1e3, figures["loop_filter_c1_pf"] * 1e-12,
                      figures["loop_filter_c2_pf"] * 1e-12)
     for divide, ratio in RATIOS.items():
         band, vctrl = tuning.choose(divide * loop.REFERENCE_HZ)
         pump = figures[f"charge_pump_icp_r{ratio}_ua"] * 1e-6
-        vi_pole = tuning.vi_bandwidth(band, vctrl)
-        frequency, margin = loopgain.crossover(pump, tuning.kvco(band), divide, *filter_values,
-                                               vi_pole_hz=vi_pole)
-        results[divide] = (frequency, margin, tuning.kvco(band), vi_pole)
+        knots = model.lock_knots(tuning, band, vctrl)
+        kvco = (knots[1][1] - knots[0][1]) / (knots[1][0] - knots[0][0]) * 1e6
+        point = dict(band=band, vctrl=vctrl, vdd=tuning.corner.vdd)
+        vi_pole, vi_delay, input_load = model.vi_response(point, tuning.workdir, tuning.header,
+                                                          tuning.netlist, f"vi_n{divide}")
+        extra_load = input_load + model.VCTRL_WIRE_F
+        frequency, margin = loopgain.crossover(
+            pump, kvco, divide, *filter_values, vi_pole_hz=vi_pole, extra_load=extra_load,
+            vi_delay=vi_delay, reference_hz=loop.REFERENCE_HZ)
+        results[divide] = dict(frequency=frequency, margin=margin, kvco=kvco, vi_pole=vi_pole,
+                               vi_delay=vi_delay, extra_load=extra_load, band=band, vctrl=vctrl,
+                               knots=knots)
     return results
+
+
+def lock_times(parameters_path, workdir):
+    """Lock time from reset (us) at every N, from the logic under cocotb around the model.
+
+    The runner is started as a command, since it moves itself into the project's venv
+    where the interpreter that runs this bench lacks cocotb. A failed lock run leaves the
+    figure unprinted, so its row fails and the block figures still reach their own rows.
+    """
+    runner = spice.ROOT / "benches" / "logic" / "run.py"
+    if not runner.is_file():
+        print(f"lock_time_model_us not measured: {runner} is missing", file=sys.stderr)
+        return None
+    times = {}
+    for divide, ratio in RATIOS.items():
+        command = [sys.executable, str(runner), "lock", str(parameters_path), str(ratio),
+                   "--workdir", str(workdir / f"lock-n{divide}")]
+        result = subprocess.run(command, capture_output=True, text=True, timeout=1800)
+        values = spice.parse_figures(result.stdout)
+        value = values.get("lock_time_us", math.nan)
+        if result.returncode != 0 or not math.isfinite(value) or value <= 0:
+            print(f"error: lock at N = {divide} gave no lock time (exit {result.returncode}): "
+                  f"{result.stderr.strip()[-400:]}", file=sys.stderr)
+            return None
+        times[divide] = value
+    return times
 
 
 def blocks_main(corner, workdir, header, netlist):
@@ -132,63 +173,225 @@ def blocks_main(corner, workdir, header, netlist):
     tuning = Tuning(corner, workdir / "tuning", header, netlist)
     band, _ = tuning.choose(1e9)
     figures["kvco_lock_mhz_per_v"] = tuning.kvco(band) / 1e6
+    # The ripple is taken with fb moved to the measured static offset, so the
+    # spur is the pump's own contribution in lock and not a net charge a cycle.
     figures["spur_dbc"] = measure.spur_dbc(
         figures["pump_lock_ripple_fund_mv"] * 1e-3, tuning.kvco(band), loop.REFERENCE_HZ)
 
+    model_start = cpu_seconds() + time.process_time()
     margins = loop_parameters(figures, tuning)
-    for divide, (frequency, margin, kvco, vi_pole) in margins.items():
-        figures[f"bandwidth_n{divide}_mhz"] = frequency / 1e6
-        figures[f"phase_margin_n{divide}_deg"] = margin
-        figures[f"kvco_n{divide}_mhz_per_v"] = kvco / 1e6
-        figures[f"vi_bandwidth_n{divide}_mhz"] = vi_pole / 1e6
-    figures["phase_margin_model_deg"] = min(entry[1] for entry in margins.values())
-    bandwidths = [entry[0] / 1e6 for entry in margins.values()]
+    for divide, entry in margins.items():
+        figures[f"bandwidth_n{divide}_mhz"] = entry["frequency"] / 1e6
+        figures[f"phase_margin_n{divide}_deg"] = entry["margin"]
+        figures[f"kvco_n{divide}_mhz_per_v"] = entry["kvco"] / 1e6
+        figures[f"vi_bandwidth_n{divide}_mhz"] = entry["vi_pole"] / 1e6
+        figures[f"vi_delay_n{divide}_ps"] = entry["vi_delay"] * 1e12
+        figures[f"vctrl_load_n{divide}_pf"] = entry["extra_load"] * 1e12
+    figures["phase_margin_model_deg"] = min(entry["margin"] for entry in margins.values())
+    bandwidths = [entry["frequency"] / 1e6 for entry in margins.values()]
     figures["bandwidth_model_mhz"] = loopgain.farthest_from(bandwidths, 2.0)
+    lock = margins[20]
+    point = dict(band=lock["band"], vctrl=lock["vctrl"], vdd=corner.vdd)
+    figures["vi_step_lag_n20_ns"] = 1e9 * model.vi_lag(point, tuning.workdir, tuning.header,
+                                                       tuning.netlist)
+    model_cpu = cpu_seconds() + time.process_time() - model_start
 
     trims_dir = workdir / "trims"
     deck = spice.assemble("trim codes", header, netlist, trims.deck_body())
     spice.run(deck, trims_dir, "trims")
     figures.update(trims.spacing_figures(trims_dir / "trims.txt", corner.vdd))
+
+    # model fitted at this corner, then lock from reset with the logic
+    model_start = cpu_seconds() + time.process_time()
+    bands = model.band_knots(tuning.table, [entry["knots"] for entry in margins.values()],
+                             [entry["band"] for entry in margins.values()])
+    parameters = model.Parameters.from_figures(
+        figures, corner.name, corner.vdd, bands, lock["vi_pole"] / 1e6, lock["vi_delay"] * 1e12,
+        lock["extra_load"] * 1e12)
+    parameters.to_json(workdir / "model_parameters.json")
+    times = lock_times(workdir / "model_parameters.json", workdir / "logic")
+    if times is not None:
+        for divide, value in times.items():
+            figures[f"lock_time_n{divide}_us"] = value
+        figures["lock_time_model_us"] = max(times.values())
+    figures["model_cpu_s"] = model_cpu + cpu_seconds() + time.process_time() - model_start
+    figures.update(jitter.estimate(corner, workdir / "jitter", header, netlist, figures, tuning))
     return figures
 
 
 # ----------------------------------------------------------------------------
 # Closed loop
 # ----------------------------------------------------------------------------
-def loop_main(corner, workdir, header, netlist, stop, behavioural):
-    initial = dict(loop.INITIAL)
-    if "feedback_divider" in behavioural:
-        initial = {node: level for node, level in initial.items() if ".xdivider." not in node}
-    if "ring" in behavioural:
-        band, vctrl = 12, 0.9
-        del initial["xdut.xring.p1"]
-        initial.update({"xdut.xring.x": "1", "xdut.xring.y": "0"})
-    else:
-        tuning = Tuning(corner, workdir / "tuning", header, netlist)
-        band, vctrl = tuning.choose(1e9)
-        vctrl = tuning.refine(band, vctrl, 1e9)
-    includes = [spice.ROOT / "circuits" / "gazquad.spice"]
+LOOP_BLOCKS = ["pfd", "charge_pump", "loop_filter", "pump_lock", "feedback_divider"]
+SETTLING_CELLS = ["ring", "settling"]
+SETTLING_MAX_STEP_S = 100e-12
+STEP_S = 1e-9
+INLOCK_STEP_S = 200e-12
+INLOCK_CYCLES = 10
 
-    # open loop: where the first feedback edge falls
-    body = loop.deck_body(band, vctrl, initial, stop=OPEN_LOOP_S, record="open.txt")
-    deck = spice.assemble(f"open loop {corner.name}", header, netlist, body, includes=includes)
-    spice.run(deck, workdir, "open", timeout=3600)
-    open_time, open_waves = loop.read_record(workdir / "open.txt")
-    first_edge = loop.first_reference_edge(open_time, open_waves["fb"], corner.vdd)
 
-    # closed loop: ref starts 1 ns ahead of feedback
-    start = time.time()
-    body = loop.deck_body(band, vctrl, initial, stop=stop, first_edge=first_edge)
-    deck = spice.assemble(f"closed loop {corner.name}", header, netlist, body, includes=includes)
-    spice.run(deck, workdir, "loop", timeout=3600)
-    figures = {"band": band, "vctrl_start_v": vctrl, "loop_wall_s": time.time() - start}
-    record_time, waves = loop.read_record(workdir / "loop.txt")
-    result = loop.lock_figures(record_time, waves, corner.vdd)
-    spacings = result.pop("spacings_deg")
-    figures.update(result)
-    for label, value in zip(("iq", "qib", "ibqb", "qbi"), spacings):
-        figures[f"lock_spacing_{label}_deg"] = float(value)
+class LoopStart:
+    """Band, vctrl and model parameters of one corner, all simulated by this run."""
+
+    def __init__(self, corner, workdir, header, netlist):
+        figures = {}
+        for name in LOOP_BLOCKS:
+            for figure, value in blockrun.run_block(name, corner, workdir / "blocks", header,
+                                                    netlist).items():
+                figures[f"{name}_{figure}"] = value
+        self.figures = figures
+        self.tuning = Tuning(corner, workdir / "tuning", header, netlist)
+        self.parameters = model.fit_loop(figures, self.tuning)
+        self.parameters.to_json(workdir / "model_parameters.json")
+
+        # one Newton step on the points simulated either side of the band table's solution
+        self.band, vctrl = self.tuning.choose(1e9)
+        frequency, slope = self.parameters.frequency(self.band, vctrl)
+        self.vctrl = vctrl + (1e9 - frequency) / slope
+
+
+def run_loop(corner, workdir, name, header, netlist, values):
+    """One run of the loop deck; its record with the CPU, wall time and step count."""
+    cpu, wall = cpu_seconds(), time.time()
+    spice.run(loop.deck(f"{name} {corner.name}", header, netlist, values),
+              workdir, "loop", timeout=3600)
+    steps = len(spice.read_table(workdir / loop.RECORD))
+    record_time, waves = loop.read_record(workdir / loop.RECORD)
+    costs = {"cpu_s": cpu_seconds() - cpu, "wall_s": time.time() - wall, "steps": steps}
+    costs["ms_per_step"] = 1e3 * costs["cpu_s"] / steps
+    return record_time, waves, costs
+
+
+def first_edge(corner, workdir, header, netlist, band, vctrl, lead, extra=None):
+    values = {**loop.open_values(band, vctrl, OPEN_LOOP_S), **(extra or {})}
+    record_time, waves, _ = run_loop(corner, workdir, "open loop", header, netlist, values)
+    return loop.first_reference_edge(record_time, waves["fb"], corner.vdd, lead_s=lead)
+
+
+def named(prefix, figures):
+    return {f"{prefix}_{name}": value for name, value in figures.items()}
+
+
+def settled_figures(result, run):
+    """Lock figures of a run; an unsettled one keeps its error under another name."""
+    figures = {name: result[name] for name in ("lock_error_ps", "mean_error_ps",
+               "lock_trend_ps_per_cycle", "feedback_edges_per_cycle_min",
+               "feedback_edges_per_cycle_max", "slips")}
+    figures["lock_slips"] = figures.pop("slips")
+    if not result["settled"]:
+        figures["lock_unsettled_error_ps"] = figures.pop("lock_error_ps")
+        print(f"note: the {run} has not settled: trend {result['lock_trend_ps_per_cycle']:.3g} "
+              f"ps a cycle, {result['slips']} slips", file=sys.stderr)
     return figures
+
+
+def spacing_figures(result):
+    return {f"lock_spacing_{label}_deg": float(value)
+            for label, value in zip(("iq", "qib", "ibqb", "qbi"), result["spacings_deg"])}
+
+
+def model_agreement(start, values, record_time, waves, vdd):
+    """Model from the transistor run's start, both sampled once a reference cycle."""
+    reference = measure.crossings(record_time, waves["ref"], vdd / 2, "rise")
+    feedback = measure.crossings(record_time, waves["fb"], vdd / 2, "rise")
+    enable = values["first_edge"] - values["enable_lead"]
+    first_feedback = feedback[feedback > enable][0]
+    _, samples = loop.vctrl_per_cycle(record_time, waves, vdd)
+    sample_times = reference[:samples.size] + 0.5 / loop.REFERENCE_HZ
+    _, error = model.step_agreement(start.parameters, start.band, start.vctrl, reference, enable,
+                                    first_feedback, sample_times, samples)
+    return {"model_error_pct": error}
+
+
+def whole_loop(corner, workdir, header, netlist, start, stop):
+    """The whole transistor deck from a 1 ns step until it has settled."""
+    edge = first_edge(corner, workdir / "open", header, netlist, start.band, start.vctrl, STEP_S)
+    values = loop.closed_values(start.band, start.vctrl, edge, stop)
+    record_time, waves, costs = run_loop(corner, workdir, "closed loop", header, netlist, values)
+    result = loop.lock_figures(record_time, waves, corner.vdd)
+    figures = {"first_edge_ns": edge * 1e9, **named("loop", costs)}
+    figures.update(settled_figures(result, "transistor loop"))
+    figures.update(power_mw=result["power_mw"], output_mhz=result["output_mhz"])
+    figures.update(spacing_figures(result))
+    figures.update(model_agreement(start, values, record_time, waves, corner.vdd))
+    return figures
+
+
+def split_loop(corner, workdir, header, netlist, start, stop):
+    """Settling with behavioural oscillator and dividers, then ten cycles on transistors."""
+    # transistors, started in lock with a small step
+    edge = first_edge(corner, workdir / "open", header, netlist, start.band, start.vctrl,
+                      INLOCK_STEP_S)
+    values = loop.closed_values(start.band, start.vctrl, edge,
+                                edge + (INLOCK_CYCLES + 0.5) / loop.REFERENCE_HZ)
+    record_time, waves, costs = run_loop(corner, workdir, "loop in lock", header, netlist, values)
+    check = loop.inlock_figures(record_time, waves, corner.vdd, INLOCK_CYCLES)
+    if not check["right"]:
+        print("note: the transistor run in lock shows a wrong count or a correction of the "
+              "wrong sign", file=sys.stderr)
+    figures = {"inlock_first_edge_ns": edge * 1e9, **named("inlock", costs)}
+    figures.update(named("inlock", {name: value for name, value in check.items()
+                                    if name not in ("right", "power_mw")}))
+    figures["power_mw"] = check["power_mw"]
+    figures.update(model_agreement(start, values, record_time, waves, corner.vdd))
+
+    # behavioural oscillator and dividers, from a 1 ns step
+    settling = workdir / "settling"
+    cells = settling_netlist(settling, netlist)
+    fit = {**settling_values(start), "max_step": SETTLING_MAX_STEP_S}
+    edge = first_edge(corner, settling / "open", header, cells, start.band, start.vctrl, STEP_S,
+                      fit)
+    values = {**loop.closed_values(start.band, start.vctrl, edge, stop), **fit}
+    record_time, waves, costs = run_loop(corner, settling, "settling loop", header, cells, values)
+    result = loop.lock_figures(record_time, waves, corner.vdd, outputs=False)
+    figures.update(named("settling", {"first_edge_ns": edge * 1e9, **costs}))
+    print("note: lock_error_ps and the lock_ figures come from the settling run "
+          "(behavioural oscillator and dividers)", file=sys.stderr)
+    lock = settled_figures(result, "settling run")
+    if not check["right"] and "lock_error_ps" in lock:
+        lock["lock_unconfirmed_error_ps"] = lock.pop("lock_error_ps")
+    figures.update(lock)
+    return figures
+
+
+def settling_netlist(workdir, netlist):
+    """Fitted behavioural cells ahead of the transistor cells.
+
+    ngspice keeps the first definition of a subcircuit, so these replace the oscillator
+    and dividers of the netlist included after them.
+    """
+    workdir.mkdir(parents=True, exist_ok=True)
+    parts = [(BEHAVIOURAL / f"{name}.spice").read_text() for name in SETTLING_CELLS]
+    parts.append(f".include {Path(netlist).resolve()}")
+    cells = workdir / "cells_settling.spice"
+    cells.write_text("\n".join(parts) + "\n")
+    return cells
+
+
+def settling_values(start):
+    """The behavioural oscillator on the local slope of the band's fitted curve."""
+    parameters = start.parameters
+    frequency, slope = parameters.frequency(start.band, start.vctrl)
+    return {
+        "osc_vctrl": start.vctrl,
+        "osc_hz": frequency,
+        "osc_kvco": slope,
+        "vi_pole": parameters.vi_pole_mhz * 1e6,
+        "vi_input": max(parameters.extra_load_pf * 1e-12 - model.VCTRL_WIRE_F, 0.0),
+        "divider_delay": parameters.divider_delay_ps * 1e-12,
+    }
+
+
+def loop_main(corner, workdir, header, netlist, stop, whole):
+    start = LoopStart(corner, workdir, header, netlist)
+    figures = {"band": start.band, "vctrl_start_v": start.vctrl}
+    run = whole_loop if whole else split_loop
+    figures.update(run(corner, workdir, header, netlist, start, stop))
+    return figures
+
+
+def finite_figures(figures):
+    return {name: value for name, value in figures.items() if math.isfinite(value)}
 
 
 def main(argv=None):
@@ -197,9 +400,12 @@ def main(argv=None):
     parser.add_argument("--corner", help="outside signoff: tt, ss or ff")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
-    parser.add_argument("--stop", type=float, default=1.4e-6, help="loop run length in seconds")
+    parser.add_argument("--stop", type=float, default=LOOP_STOP_S, help="loop run length in seconds")
+    parser.add_argument("--whole", action="store_true",
+                        help="settle the whole transistor deck in place of the two runs")
     parser.add_argument("--behavioural", default="",
                         help="outside signoff: comma-separated blocks to run behavioural")
+    parser.add_argument("--workdir", help="outside signoff: run folder")
     args = parser.parse_args(argv)
 
     if os.environ.get("SIGNOFF_DIR"):
@@ -207,23 +413,26 @@ def main(argv=None):
         workdir = Path(os.environ["SIGNOFF_DIR"])
     else:
         corner = spice.Corner(args.corner or "tt", args.temp, args.vdd)
-        workdir = spice.ROOT / "build" / "bench" / f"{args.mode}-{corner.name}"
+        workdir = Path(args.workdir or spice.ROOT / "build" / "bench" / f"{args.mode}-{corner.name}")
+    workdir = workdir.resolve()
     behavioural = {name for name in args.behavioural.split(",") if name}
     unknown = behavioural - set(spice.LEAF_CELLS)
     if unknown:
         parser.error(f"unknown blocks {sorted(unknown)}")
+    if behavioural and args.mode == "loop":
+        parser.error("the loop fits its own behavioural oscillator and dividers")
 
     try:
         header, netlist = netlists(workdir, corner, behavioural)
         if args.mode == "blocks":
             figures = blocks_main(corner, workdir, header, netlist)
         else:
-            figures = loop_main(corner, workdir, header, netlist, args.stop, behavioural)
+            figures = loop_main(corner, workdir, header, netlist, args.stop, args.whole)
     except (spice.SimulationError, measure.MeasurementError, loopgain.LoopError,
-            KeyError, ValueError) as error:
+            model.ModelError, KeyError, ValueError) as error:
         print(f"error: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
+    for name, value in finite_figures(figures).items():
         emit(name, value)
     emit("cpu_s", cpu_seconds())
     return 0

@@ -10,11 +10,14 @@
 * mirror back to nbias are long, which keeps channel-length modulation, and so
 * the supply dependence, small; the mirror is a little wider than 4x W/L to
 * make both branches carry the same current.
-xnb   nbias nbias vss   vss  sky130_fd_pr__nfet_01v8 w=2  l=2  ad=0.58  as=0.58  pd=4.58   ps=4.58   ; the nbias unit
+* Every mirror from nbias or pbias must be built from exact copies of its
+* unit. A 2/2 NMOS under the 5.5/5.5 diode carries about 22 % less current, so
+* equal W/L alone is not enough with the kit's binned models.
+xnb   nbias nbias vss   vss  sky130_fd_pr__nfet_01v8 w=5.5 l=5.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 ; the nbias unit, W*L=30 for flicker
 xnk   pbias nbias src   vss  sky130_fd_pr__nfet_01v8 w=64 l=16 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; K=4 in W/L, long for output resistance
-xrs   src   vss   vss   sky130_fd_pr__res_high_po_0p69 l=31                                          ; 15k sets 10 uA
-xpb   pbias pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=8  l=2  ad=2.32  as=2.32  pd=16.58  ps=16.58  ; the pbias unit
-xpm   nbias pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=75 l=16 ad=21.75 as=21.75 pd=150.58 ps=150.58 ; long, ratio trimmed for equal branches
+xrs   src   vss   vss   sky130_fd_pr__res_high_po_0p69 l=26                                          ; 12.7k sets 10 uA
+xpb   pbias pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=11 l=2.75 ad=3.19 as=3.19  pd=22.58 ps=22.58  ; the pbias unit, W*L=30 for flicker
+xpm   nbias pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=72 l=16 ad=20.88 as=20.88 pd=144.58 ps=144.58 ; long, ratio trimmed for equal branches
 
 * ----------------------------------------------------------------------------
 * Start-up

@@ -8,11 +8,12 @@
 * ----------------------------------------------------------------------------
 * Four nbias units (40 uA) into nine pump units, so one pump unit carries
 * 4.44 uA and 16, 18 or 20 units give 71, 80 or 89 uA. Ratios are made
-* from repeated identical devices because the kit models are binned in W.
-xref0     pgate         nbias         vss         vss  sky130_fd_pr__nfet_01v8      w=2    l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   ; nbias unit
-xref1     pgate         nbias         vss         vss  sky130_fd_pr__nfet_01v8      w=2    l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   ; nbias unit
-xref2     pgate         nbias         vss         vss  sky130_fd_pr__nfet_01v8      w=2    l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   ; nbias unit
-xref3     pgate         nbias         vss         vss  sky130_fd_pr__nfet_01v8      w=2    l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   ; nbias unit
+* from repeated identical devices because the kit models are binned in W,
+* and every device on nbias is an exact copy of the bias block's unit.
+xref0     pgate         nbias         vss         vss  sky130_fd_pr__nfet_01v8      w=5.5  l=5.5  ad=1.595  as=1.595  pd=11.58  ps=11.58  ; nbias unit, exact copy
+xref1     pgate         nbias         vss         vss  sky130_fd_pr__nfet_01v8      w=5.5  l=5.5  ad=1.595  as=1.595  pd=11.58  ps=11.58  ; nbias unit, exact copy
+xref2     pgate         nbias         vss         vss  sky130_fd_pr__nfet_01v8      w=5.5  l=5.5  ad=1.595  as=1.595  pd=11.58  ps=11.58  ; nbias unit, exact copy
+xref3     pgate         nbias         vss         vss  sky130_fd_pr__nfet_01v8      w=5.5  l=5.5  ad=1.595  as=1.595  pd=11.58  ps=11.58  ; nbias unit, exact copy
 xdiode0   pgate         pgate         vdd         vdd  sky130_fd_pr__pfet_01v8      w=3.2  l=1    ad=0.928  as=0.928  pd=6.98   ps=6.98   ; pump unit, L=1 for flicker
 xdiode1   pgate         pgate         vdd         vdd  sky130_fd_pr__pfet_01v8      w=3.2  l=1    ad=0.928  as=0.928  pd=6.98   ps=6.98   ; pump unit, L=1 for flicker
 xdiode2   pgate         pgate         vdd         vdd  sky130_fd_pr__pfet_01v8      w=3.2  l=1    ad=0.928  as=0.928  pd=6.98   ps=6.98   ; pump unit, L=1 for flicker
@@ -152,7 +153,8 @@ xdowndp   dump          down_on       sink_down   vdd  sky130_fd_pr__pfet_01v8_l
 * ----------------------------------------------------------------------------
 * Amplifier bias
 * ----------------------------------------------------------------------------
-xtailref  tail_gate     nbias         vss         vss  sky130_fd_pr__nfet_01v8      w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   ; half a unit, 5 uA
+xtailref  tail_gate     nbias         tail_mid    vss  sky130_fd_pr__nfet_01v8      w=5.5  l=5.5  ad=1.595  as=1.595  pd=11.58  ps=11.58  ; two units in series, about 5 uA
+xtailref2 tail_mid      nbias         vss         vss  sky130_fd_pr__nfet_01v8      w=5.5  l=5.5  ad=1.595  as=1.595  pd=11.58  ps=11.58  ; second of the pair
 xtaildiode tail_gate     tail_gate     vdd         vdd  sky130_fd_pr__pfet_01v8      w=16   l=2    ad=4.64   as=4.64   pd=32.58  ps=32.58  ; low overdrive for input headroom
 
 * ----------------------------------------------------------------------------
@@ -161,7 +163,8 @@ xtaildiode tail_gate     tail_gate     vdd         vdd  sky130_fd_pr__pfet_01v8 
 * Both input pairs work in the middle of the range, the PMOS pair alone
 * near 0.45 V and the NMOS pair alone near vdd-0.45 V. Their drain
 * currents are summed in the mirrors, so the output swings rail to rail.
-xrantail  ra_ntail      nbias         vss         vss  sky130_fd_pr__nfet_01v8      w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   ; half a unit, 5 uA
+xrantail  ra_ntail      nbias         ra_mid      vss  sky130_fd_pr__nfet_01v8      w=5.5  l=5.5  ad=1.595  as=1.595  pd=11.58  ps=11.58  ; two units in series, about 5 uA
+xrantail2 ra_mid        nbias         vss         vss  sky130_fd_pr__nfet_01v8      w=5.5  l=5.5  ad=1.595  as=1.595  pd=11.58  ps=11.58  ; second of the pair
 xran1     ra_pa         replica       ra_ntail    vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   ; input pair
 xran2     ra_pb         vctrl         ra_ntail    vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   ; input pair
 xraptail  ra_ptail      tail_gate     vdd         vdd  sky130_fd_pr__pfet_01v8      w=16   l=2    ad=4.64   as=4.64   pd=32.58  ps=32.58  ; 5 uA
@@ -180,7 +183,8 @@ xmiller   sink_gate     replica       sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 p
 * ----------------------------------------------------------------------------
 * Dump buffer
 * ----------------------------------------------------------------------------
-xdantail  da_ntail      nbias         vss         vss  sky130_fd_pr__nfet_01v8      w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   ; half a unit, 5 uA
+xdantail  da_ntail      nbias         da_mid      vss  sky130_fd_pr__nfet_01v8      w=5.5  l=5.5  ad=1.595  as=1.595  pd=11.58  ps=11.58  ; two units in series, about 5 uA
+xdantail2 da_mid        nbias         vss         vss  sky130_fd_pr__nfet_01v8      w=5.5  l=5.5  ad=1.595  as=1.595  pd=11.58  ps=11.58  ; second of the pair
 xdan1     da_pa         vctrl         da_ntail    vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   ; input pair
 xdan2     da_pb         dump          da_ntail    vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   ; input pair
 xdaptail  da_ptail      tail_gate     vdd         vdd  sky130_fd_pr__pfet_01v8      w=16   l=2    ad=4.64   as=4.64   pd=32.58  ps=32.58  ; 5 uA

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 *
 * out is high when inp is above inn at the rising clk edge, and holds while
-* clk is low. Input common mode 0.7 V to 1.4 V at every corner.
+* clk is low.
 
 .subckt comparator clk inp inn out vdd vss
 
@@ -11,7 +11,7 @@
 * Preamplifier bias
 * ----------------------------------------------------------------------------
 * The tail current and the load resistors are the same kind of poly, so the
-* load drop stays near (vdd - Vgs) * 0.8 over process and temperature.
+* load drop stays near 0.5 * (vdd - Vgs) over process and temperature.
 XRB   vdd      cascode  vss  sky130_fd_pr__res_xhigh_po_0p69 l=31.7 ; 100 kOhm, cascode gate 0.4 V below vdd
 XRC   cascode  pbias_r  vss  sky130_fd_pr__res_xhigh_po_0p69 l=63.4 ; 200 kOhm, about 3.8 uA in all
 XM1   pbias_r  pbias_r  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; bias diode, L=2 as the unit

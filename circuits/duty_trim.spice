@@ -10,8 +10,8 @@
 * The input inverter charges the ramp node through R/2 of poly. The code
 * ladder moves the ramp centre, so a fixed slicer crosses it earlier on one
 * edge and later on the other. The step follows R*C, not transistor speed.
-XMdrvp    drive    in       vdd      vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   nf=1  ; on-resistance under 10 % of the 6k ramp resistor
-XMdrvn    drive    in       vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   nf=1  ; matched to the PMOS, 50 % at drive
+XMdrvp    drive    in       vdd      vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   nf=1  ; 0.86 kOhm on, 14 % of the 6k ramp resistor at tt
+XMdrvn    drive    in       vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   nf=1  ; 0.4 kOhm on at tt, the slicer trip point takes up the difference
 XRramp0   drive    ramp     vss  sky130_fd_pr__res_high_po_0p35 l=11.07  ; two ladder units in parallel, R/2 = 6k
 XRramp1   drive    ramp     vss  sky130_fd_pr__res_high_po_0p35 l=11.07  ; second unit, ratio to the ladder exact
 XCramp    ramp     vss      sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4  ; 11.5 fF, with the poly and slicer load sets 0.5 % a code
@@ -22,16 +22,16 @@ XCramp    ramp     vss      sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4  ; 11.5 fF, w
 * Each bit drives a 2R leg through an inverter, and the termination goes to
 * vdd, so code 16 centres the ramp at vdd/2 and a higher code lowers it,
 * which lengthens the ck high time. Every resistor is the same 12k unit.
-XMcode0p  code0    duty0    vdd      vdd  sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58  ps=10.58  nf=1  ; on-resistance near 1 % of a 2R leg, matched to the NMOS
-XMcode0n  code0    duty0    vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   nf=1  ; on-resistance near 1 % of a 2R leg
-XMcode1p  code1    duty1    vdd      vdd  sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58  ps=10.58  nf=1  ; on-resistance near 1 % of a 2R leg, matched to the NMOS
-XMcode1n  code1    duty1    vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   nf=1  ; on-resistance near 1 % of a 2R leg
-XMcode2p  code2    duty2    vdd      vdd  sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58  ps=10.58  nf=1  ; on-resistance near 1 % of a 2R leg, matched to the NMOS
-XMcode2n  code2    duty2    vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   nf=1  ; on-resistance near 1 % of a 2R leg
-XMcode3p  code3    duty3    vdd      vdd  sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58  ps=10.58  nf=1  ; on-resistance near 1 % of a 2R leg, matched to the NMOS
-XMcode3n  code3    duty3    vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   nf=1  ; on-resistance near 1 % of a 2R leg
-XMcode4p  code4    duty4    vdd      vdd  sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58  ps=10.58  nf=1  ; on-resistance near 1 % of a 2R leg, matched to the NMOS
-XMcode4n  code4    duty4    vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   nf=1  ; on-resistance near 1 % of a 2R leg
+XMcode0p  code0    duty0    vdd      vdd  sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58  ps=10.58  nf=1  ; 0.7 kOhm on, 3 % of a 2R leg at tt
+XMcode0n  code0    duty0    vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   nf=1  ; 0.4 kOhm on, 2 % of a 2R leg at tt
+XMcode1p  code1    duty1    vdd      vdd  sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58  ps=10.58  nf=1  ; 0.7 kOhm on, 3 % of a 2R leg at tt
+XMcode1n  code1    duty1    vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   nf=1  ; 0.4 kOhm on, 2 % of a 2R leg at tt
+XMcode2p  code2    duty2    vdd      vdd  sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58  ps=10.58  nf=1  ; 0.7 kOhm on, 3 % of a 2R leg at tt
+XMcode2n  code2    duty2    vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   nf=1  ; 0.4 kOhm on, 2 % of a 2R leg at tt
+XMcode3p  code3    duty3    vdd      vdd  sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58  ps=10.58  nf=1  ; 0.7 kOhm on, 3 % of a 2R leg at tt
+XMcode3n  code3    duty3    vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   nf=1  ; 0.4 kOhm on, 2 % of a 2R leg at tt
+XMcode4p  code4    duty4    vdd      vdd  sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58  ps=10.58  nf=1  ; 0.7 kOhm on, 3 % of a 2R leg at tt
+XMcode4n  code4    duty4    vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   nf=1  ; 0.4 kOhm on, 2 % of a 2R leg at tt
 XRterm0   vdd      term     vss  sky130_fd_pr__res_high_po_0p35 l=11.07  ; 2R termination, first unit
 XRterm1   term     ladder0  vss  sky130_fd_pr__res_high_po_0p35 l=11.07  ; 2R termination, second unit
 XRleg0a   code0    leg0     vss  sky130_fd_pr__res_high_po_0p35 l=11.07  ; 2R leg of bit 0, first unit

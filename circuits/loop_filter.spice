@@ -6,10 +6,12 @@
 * ----------------------------------------------------------------------------
 * Filter
 * ----------------------------------------------------------------------------
-* R1 = 12 kOhm, 50.9 um of 1.41 um high-resistance poly.
-* The MIM unit is 29.8 um square, 1.794 pF. C1 = 16 units = 28.7 pF and
-* C2 = 1 unit = 1.79 pF. Bottom plates go to vss.
-xr1       vctrl           integral  vss  sky130_fd_pr__res_high_po_1p41 l=53.5 ; 12.6 kOhm, crossover 2 MHz from the measured Kvco
+* R1 = 11.5 kOhm, 48.7 um of 1.41 um high-resistance poly. The MIM unit is
+* 29.8 um square, 1.794 pF. C1 = 24 units = 43.1 pF and C2 = 0.60 pF, so
+* C1/C2 = 72. The wide zero-pole spread pays for the V-to-I converter's lag
+* (about 15 ns at tt, 11 deg at 2 MHz), which a C1/C2 of 16 left at 50 deg
+* of margin. Bottom plates go to vss.
+xr1       vctrl           integral  vss  sky130_fd_pr__res_high_po_1p41 l=48.7 ; 11.5 kOhm, crossover 1.8 to 2.1 MHz over N at tt
 xc1_0     integral        vss       sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8 ; C1 unit
 xc1_1     integral        vss       sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8 ; C1 unit
 xc1_2     integral        vss       sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8 ; C1 unit
@@ -26,7 +28,15 @@ xc1_12    integral        vss       sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8 ; C
 xc1_13    integral        vss       sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8 ; C1 unit
 xc1_14    integral        vss       sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8 ; C1 unit
 xc1_15    integral        vss       sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8 ; C1 unit
-xc2       vctrl           vss       sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8 ; C2, one unit
+xc1_16    integral        vss       sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8 ; C1 unit
+xc1_17    integral        vss       sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8 ; C1 unit
+xc1_18    integral        vss       sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8 ; C1 unit
+xc1_19    integral        vss       sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8 ; C1 unit
+xc1_20    integral        vss       sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8 ; C1 unit
+xc1_21    integral        vss       sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8 ; C1 unit
+xc1_22    integral        vss       sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8 ; C1 unit
+xc1_23    integral        vss       sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8 ; C1 unit
+xc2       vctrl           vss       sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 ; C2, 0.60 pF
 
 * ----------------------------------------------------------------------------
 * Preset divider

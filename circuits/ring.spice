@@ -51,7 +51,7 @@ xcm  mean vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10    ; 0.2 pF, 4 ns against a 
 * Two matched comparators take q1-mean with opposite signs. The tails run from
 * a grounded gate because the block has no bias port; their vdd dependence
 * only moves a static delay.
-xta  ta   vss  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  ; about 0.1 mA, enough swing at ss -40 C
+xta  ta   vss  vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  ; 30 to 100 uA, follows vdd, enough swing at ss -40 C
 xpa1 ma   q1   ta   vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; lvt for the 0.5 V common mode
 xpa2 ya   mean ta   vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; as xpa1
 xna1 ma   ma   vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; minimum, fast mirror

@@ -7,13 +7,13 @@
 * Bias taps
 * ----------------------------------------------------------------------------
 * Only op-amp tails, level-shift and cascode bias come from pbias. The ring
-* current itself is set by resistors.
-xpt1  tail1 pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 2 units, L as the bias diode
-xpl1  o2    pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 2 units
-xpt2  tail2 pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 2 units
-xpl2  q2    pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 2 units
-xpn   nline pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 2 units
-xpz   vref  pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 2 units
+* current is set by resistors, apart from about 3 % that follows the bias.
+xpt1  tail1 pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=22 l=2.75 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; 2 units, copies of the bias diode
+xpl1  o2    pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=22 l=2.75 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; 2 units
+xpt2  tail2 pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=22 l=2.75 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; 2 units
+xpl2  q2    pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=22 l=2.75 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; 2 units
+xpn   nline pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=22 l=2.75 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; 2 units
+xpz   vref  pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=22 l=2.75 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; 2 units
 
 * sink line
 xnd   nline nline vss   vss  sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 20 uA, W*L=128
@@ -60,15 +60,19 @@ xpdv  dv    dv    vdd   vdd  sky130_fd_pr__pfet_01v8 w=128 l=2 ad=37.12 as=37.12
 * ----------------------------------------------------------------------------
 * Band reference
 * ----------------------------------------------------------------------------
-* The band unit is Vgs(M1)/4 across a resistor of the same kind as the V-to-I,
-* so the bands follow the resistor and hardly the bias block. M1 runs above
-* its zero-temperature-coefficient point, where Vgs rises about 1 mV/K.
-xm1   vref  vref  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 20 uA, Vgs about 1.1 V, W*L=40
-* The lower leg is half high poly, so the ratio rises by about 0.07 %/K and
-* offsets the ring, which slows by about 0.1 %/K at constant current.
-xrz2a vref  vband vss   sky130_fd_pr__res_xhigh_po_0p35 l=105 ; 600k
-xrz2b vband vlow  vss   sky130_fd_pr__res_xhigh_po_0p35 l=17.5 ; 100k
-xrz2c vlow  vss   vss   sky130_fd_pr__res_high_po_0p35 l=107   ; 100k
+* The band unit is a fraction of Vgs(M1) across a high poly resistor, the
+* kind used in the V-to-I, so the bands follow the resistor and hardly the
+* bias block. M1 runs above its zero-temperature-coefficient point, so its
+* Vgs rises with temperature, and its W/L trims that slope.
+xm1   vref  vref  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=4.5 l=7 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; 20 uA, W*L=31.5, W/L sets the Vgs temperature coefficient
+* The lower leg is high poly (+0.054 %/K) under an xhigh poly upper leg, so
+* the ratio rises with temperature. With Vgs(M1) this offsets the ring's
+* slowing when hot. Note that ngspice drops the temperature coefficient of
+* the kit's xhigh poly body, an expression resistor, so this ratio's drift
+* must be checked against silicon.
+xrz2a vref  vband vss   sky130_fd_pr__res_xhigh_po_0p35 l=105   ; about 770k in the model
+xrz2b vband vlow  vss   sky130_fd_pr__res_high_po_0p35  l=117.5 ; 118k
+xrz2c vlow  vss   vss   sky130_fd_pr__res_high_po_0p35  l=117.5 ; 118k
 
 xp2a  q1a   bsens tail2 vdd  sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; W*L=100 for flicker
 xp2b  q1    vband tail2 vdd  sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; as xp2a
@@ -78,7 +82,7 @@ xn4   q2    q1    vss   vss  sky130_fd_pr__nfet_01v8     w=16 l=4 ad=4.64 as=4.6
 xcc2  q2    m2    sky130_fd_pr__cap_mim_m3_1 w=14 l=14                                              ; 0.39 pF Miller
 xrz2  m2    q1    vss   sky130_fd_pr__res_high_po_0p69 l=4                                          ; 2.3k zero
 xnb   dband q2    bsens vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; inside the loop
-xrb   bsens vss   vss   sky130_fd_pr__res_high_po_0p69 l=18                                         ; 9.0k, 27 uA a unit
+xrb   bsens vss   vss   sky130_fd_pr__res_high_po_0p69 l=16.3                                       ; 8.2k sets the band unit
 xpdb  dband dband vdd   vdd  sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58     ; one unit, W*L=64
 
 * ----------------------------------------------------------------------------

@@ -12,7 +12,7 @@ def run_block(name, corner, workroot, header=None, netlist=None):
     bench = spice.ROOT / "benches" / "blocks" / f"{name}.spice"
     if not bench.is_file():
         raise spice.SimulationError(f"no testbench {bench}")
-    workdir = workroot / f"{name}-{corner.name}-{corner.temp:g}-{corner.vdd:g}"
+    workdir = workroot / f"{name}-{corner.label}"
     if header is None:
         header, netlist = spice.inputs(workdir, corner)
     text = bench.read_text()
@@ -29,12 +29,14 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--rescap", choices=spice.RESCAP,
+                        help="resistor and capacitor corner in place of the process corner's own")
     parser.add_argument("--workdir", default=str(spice.ROOT / "build" / "blocks"))
     args = parser.parse_args(argv)
 
-    corner = spice.Corner(args.corner, args.temp, args.vdd)
+    corner = spice.Corner(args.corner, args.temp, args.vdd, args.rescap)
     try:
-        figures = run_block(args.block, corner, spice.Path(args.workdir))
+        figures = run_block(args.block, corner, spice.Path(args.workdir).resolve())
     except spice.SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,123 +1,63 @@
 # ----------------------------------------------------------------------------
-# loop.py         closed-loop transistor deck and its lock figures
+# loop.py         closed-loop deck and its settled lock figures
 # ----------------------------------------------------------------------------
 import numpy as np
 
 from gazquad import measure, spice
 
-REFERENCE_HZ = 50e6
-EDGE_S = 100e-12
-ENABLE_LEAD_S = 3e-9
+BENCH = spice.ROOT / "benches" / "loop.spice"
+TOP = spice.ROOT / "circuits" / "gazquad.spice"
+RECORD = "loop.txt"
+VECTORS = ["ref", "fb", "vctrl", "idd", "i", "q", "ib", "qb"]
 
-#              duty  skew  ratio
-MID_CODES = {"duty": 16, "skew": 16, "ratio": 2}
+REFERENCE_HZ      = 50e6
+ENABLE_LEAD_S     = 3e-9
+OPEN_FIRST_EDGE_S = 1.0       # past any stop, so ref stays still
 
-# Start-up hints: the C1 node with vctrl, the TSPC divider's dynamic nodes in a
-# legal state and the detector's averaging nodes near their resting level. The
-# divider's operating point otherwise falls back to a slow transient start.
-INITIAL = {
-    "xdut.xfilter.integral": "vctrl",
-    "xdut.xdivider.qb0": "{vdd}", "xdut.xdivider.qb1": "0", "xdut.xdivider.qb2": "{vdd}",
-    "xdut.xdivider.qb3": "0", "xdut.xdivider.qb4": "{vdd}",
-    "xdut.xring.p1": "0",
-}
-DETECTOR_OFF = 0
-DAC_MID = 64
+# settled lock
+SETTLED_CYCLES    = 20
+TREND_LIMIT_S     = 0.2e-12   # a reference cycle
 
 
-def bits(name, value, width):
-    return {f"{name}{bit}": (value >> bit) & 1 for bit in range(width)}
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+def parameter_header(values):
+    """.param lines that follow the deck, so they override its defaults."""
+    width = max(len(name) for name in values)
+    lines = ["* ----------------------------------------------------------------------------",
+             "* Parameters of this run",
+             "* ----------------------------------------------------------------------------"]
+    for name, value in values.items():
+        text = f"{value:.6e}" if isinstance(value, float) else str(value)
+        lines.append(f".param {name:<{width}} = {text}")
+    return "\n".join(lines) + "\n"
 
 
-def reference_pwl(stop, first_edge):
-    """Source for the kit inverter, so its falling edges are the reference's rising edges."""
-    period = 1 / REFERENCE_HZ
-    points = [(0.0, 1)]
-    edge = first_edge
-    while edge < stop:
-        points += [(edge, 1), (edge + EDGE_S, 0),
-                   (edge + period / 2, 0), (edge + period / 2 + EDGE_S, 1)]
-        edge += period
-    return points
+def deck(title, header, netlist, values, bench=BENCH):
+    if not bench.is_file():
+        raise spice.SimulationError(f"no loop deck {bench}")
+    body = spice.bench_body(bench) + "\n" + parameter_header(values)
+    return spice.assemble(title, header, netlist, body, includes=[TOP])
 
 
-def deck_body(band, vctrl_start, initial=None, stop=1.4e-6, first_edge=None,
-              max_step=20e-12, record="loop.txt"):
-    """The whole IP at N = 20; with first_edge None the loop is open and ref is still.
+def open_values(band, vctrl_start, stop):
+    return {"band": band, "vctrl_start": float(vctrl_start),
+            "first_edge": OPEN_FIRST_EDGE_S, "stop": float(stop)}
 
-    Otherwise loop_enable rises ENABLE_LEAD_S ahead of the first reference edge, as the
-    logic releases the loop on one reference edge.
-    """
-    codes = {}
-    codes.update(bits("band", band, 4))
-    codes.update(bits("duty", MID_CODES["duty"], 5))
-    codes.update(bits("skew", MID_CODES["skew"], 5))
-    codes.update(bits("ratio", MID_CODES["ratio"], 2))
-    codes.update(bits("select", DETECTOR_OFF, 3))
-    codes.update(bits("dac", DAC_MID, 7))
-    codes.update({"bias_enable": 1, "preset": 0, "compare_clock": 0})
 
-    if first_edge is None:
-        pwl = "0 {vdd}"
-    else:
-        pwl = " ".join(f"{time:.6e} {'{vdd}' if level else '0'}"
-                       for time, level in reference_pwl(stop, first_edge))
-    lines = [
-        "* supplies: the reference driver has its own, so vdd carries only the IP",
-        "vdd vdd 0 {vdd}",
-        "vdd_reference reference_supply 0 {vdd}",
-        "",
-        "* reference through a kit inverter, 100 ps source edges",
-        f"vreference reference_source 0 pwl({pwl})",
-        "xreference reference_source 0 0 reference_supply reference_supply ref sky130_fd_sc_hd__inv_2",
-        "",
-        "* static codes through 1 kOhm",
-    ]
-    for name, level in codes.items():
-        lines.append(f"v{name} {name}_source 0 {'{vdd}' if level else '0'}")
-        lines.append(f"r{name} {name}_source {name} 1k")
-    if first_edge is None:
-        lines.append("vloop_enable loop_enable_source 0 0")
-    else:
-        release = first_edge - ENABLE_LEAD_S
-        lines.append(f"vloop_enable loop_enable_source 0 pwl(0 0 {release:.6e} 0 "
-                     f"{release + EDGE_S:.6e} {{vdd}})")
-    lines.append("rloop_enable loop_enable_source loop_enable 1k")
-    ports = ["ref", "bias_enable", "loop_enable", "preset", "ratio0", "ratio1",
-             "band0", "band1", "band2", "band3", *[f"duty{k}" for k in range(5)],
-             *[f"skew{k}" for k in range(5)], "select0", "select1", "select2",
-             *[f"dac{k}" for k in range(7)], "compare_clock",
-             "i", "q", "ib", "qb", "fb", "early", "late", "compare_out", "vctrl", "vdd", "0"]
-    lines += [
-        "",
-        "* the IP and the ADC's sampling load on each phase",
-        "xdut " + " ".join(ports) + " gazquad",
-        "cload_i i 0 100f",
-        "cload_q q 0 100f",
-        "cload_ib ib 0 100f",
-        "cload_qb qb 0 100f",
-        "",
-        ".ic " + " ".join(f"v({node})={vctrl_start:.4f}" if level == "vctrl" else f"v({node})={level}"
-                          for node, level in {"vctrl": "vctrl", **(INITIAL if initial is None else initial)}.items()),
-        ".options method=trap",
-        ".save v(ref) v(fb) v(vctrl) i(vdd) v(i) v(q) v(ib) v(qb)",
-        f".tran {max_step:.3e} {stop:.4e} 0 {max_step:.3e}",
-        ".control",
-        "run",
-        f"wrdata {record} v(ref) v(fb) v(vctrl) i(vdd) v(i) v(q) v(ib) v(qb)",
-        ".endc",
-    ]
-    return "\n".join(lines)
+def closed_values(band, vctrl_start, first_edge, stop):
+    return {"band": band, "vctrl_start": float(vctrl_start),
+            "first_edge": float(first_edge), "enable_lead": ENABLE_LEAD_S, "stop": float(stop)}
 
 
 def read_record(path):
     table = np.array(spice.read_table(path))
-    if table.ndim != 2 or table.shape[1] != 16:
-        raise spice.SimulationError(f"{path}: expected 8 vectors")
+    if table.ndim != 2 or table.shape[1] != 2 * len(VECTORS):
+        raise spice.SimulationError(f"{path}: expected {len(VECTORS)} vectors")
     time = table[:, 0]
     keep = np.concatenate(([True], np.diff(time) > 0))
-    names = ["ref", "fb", "vctrl", "idd", "i", "q", "ib", "qb"]
-    return time[keep], {name: table[keep, 2 * k + 1] for k, name in enumerate(names)}
+    return time[keep], {name: table[keep, 2 * k + 1] for k, name in enumerate(VECTORS)}
 
 
 def first_reference_edge(time, feedback, vdd, lead_s=1e-9, driver_s=40e-12, tolerance=0.02):
@@ -139,23 +79,167 @@ def first_reference_edge(time, feedback, vdd, lead_s=1e-9, driver_s=40e-12, tole
     return edge
 
 
-def lock_figures(time, waves, vdd, cycles=20, power_window=400e-9):
+# ----------------------------------------------------------------------------
+# Settled lock
+# ----------------------------------------------------------------------------
+def cycle_windows(reference_edges, end, begin=-np.inf):
+    """Each reference edge owns the time from the midpoint before it to the midpoint after.
+
+    Only windows inside begin to end are returned, so no cycle is cut.
+    """
+    reference = np.asarray(reference_edges, dtype=float)
+    if reference.ndim != 1 or reference.size < 2 or not np.all(np.isfinite(reference)):
+        raise measure.MeasurementError("at least two finite reference edges are needed")
+    if np.any(np.diff(reference) <= 0):
+        raise measure.MeasurementError("reference edges must increase")
+    middles = (reference[:-1] + reference[1:]) / 2
+    lower = np.concatenate(([2 * reference[0] - middles[0]], middles))
+    upper = np.concatenate((middles, [2 * reference[-1] - middles[-1]]))
+    keep = (lower >= begin) & (upper <= end)
+    return reference[keep], lower[keep], upper[keep]
+
+
+def cycle_errors(reference_edges, feedback_edges, end, begin=-np.inf):
+    """Reference edges of the whole cycles, feedback edges in each, and each cycle's error.
+
+    The error of a cycle is its own feedback edge minus its reference edge (positive when
+    feedback lags). A cycle with no feedback edge or with two is a slip and has no error,
+    so a slip is counted rather than hidden by pairing with the nearest edge.
+    """
+    feedback = np.asarray(feedback_edges, dtype=float)
+    if feedback.ndim != 1 or not np.all(np.isfinite(feedback)):
+        raise measure.MeasurementError("feedback edges must be finite")
+    if np.any(np.diff(feedback) <= 0):
+        raise measure.MeasurementError("feedback edges must increase")
+    reference, lower, upper = cycle_windows(reference_edges, end, begin)
+    first = np.searchsorted(feedback, lower, side="left")
+    counts = np.searchsorted(feedback, upper, side="left") - first
+    single = counts == 1
+    errors = np.full(reference.size, np.nan)
+    errors[single] = feedback[first[single]] - reference[single]
+    return reference, counts, errors, lower, upper
+
+
+def settled_lock(reference_edges, feedback_edges, end, cycles=SETTLED_CYCLES,
+                 trend_limit=TREND_LIMIT_S):
+    """Error, trend and edge count over the last cycles whole reference cycles."""
+    reference, counts, errors, lower, _ = cycle_errors(reference_edges, feedback_edges, end)
+    if reference.size < cycles:
+        raise measure.MeasurementError(f"only {reference.size} whole reference cycles, {cycles} needed")
+    counts, errors, lower = counts[-cycles:], errors[-cycles:], lower[-cycles:]
+
+    slips = int(np.count_nonzero(counts != 1))
+    if slips == 0:
+        trend = float(np.polyfit(np.arange(cycles), errors, 1)[0])
+        worst = float(np.max(np.abs(errors)))
+    else:
+        trend, worst = float("nan"), float("nan")
+    return {
+        "errors": errors,
+        "error": worst,
+        "mean": float(np.nanmean(errors)) if slips < cycles else float("nan"),
+        "trend": trend,
+        "edges_min": int(counts.min()),
+        "edges_max": int(counts.max()),
+        "slips": slips,
+        "settled": slips == 0 and abs(trend) < trend_limit,
+        "start": float(lower[0]),
+    }
+
+
+def lock_figures(time, waves, vdd, cycles=SETTLED_CYCLES, outputs=True):
+    """Settled lock, power and output figures over the last cycles reference cycles.
+
+    outputs False leaves out the output frequency and spacings, for a run whose dividers
+    do not make quadrature.
+    """
     level = vdd / 2
     reference = measure.crossings(time, waves["ref"], level, "rise")
     feedback = measure.crossings(time, waves["fb"], level, "rise")
-    worst, tail = measure.lock_error(reference, feedback, cycles)
-    settled = time >= time[-1] - power_window
-    current = np.trapezoid(waves["idd"][settled], time[settled]) / (time[settled][-1] - time[settled][0])
+    lock = settled_lock(reference, feedback, time[-1], cycles)
+
+    window = time >= lock["start"]
+    current = np.trapezoid(waves["idd"][window], time[window]) / (time[window][-1] - time[window][0])
     power = -current * vdd
     if power <= 0:
         raise measure.MeasurementError("supply delivers no power")
-    edges = [measure.edges_after(measure.crossings(time, waves[name], level, "rise"),
-                                 time[-1] - power_window)
-             for name in ("i", "q", "ib", "qb")]
-    return {
-        "lock_error_ps": worst * 1e12,
-        "mean_error_ps": float(np.mean(tail)) * 1e12,
+    figures = {
+        "lock_error_ps": lock["error"] * 1e12,
+        "mean_error_ps": lock["mean"] * 1e12,
+        "lock_trend_ps_per_cycle": lock["trend"] * 1e12,
+        "feedback_edges_per_cycle_min": lock["edges_min"],
+        "feedback_edges_per_cycle_max": lock["edges_max"],
+        "slips": lock["slips"],
+        "settled": lock["settled"],
         "power_mw": power * 1e3,
-        "output_mhz": 1e-6 / np.mean(np.diff(edges[0])),
-        "spacings_deg": measure.spacings(*edges),
+    }
+    if outputs:
+        edges = [measure.edges_after(measure.crossings(time, waves[name], level, "rise"),
+                                     lock["start"]) for name in ("i", "q", "ib", "qb")]
+        figures["output_mhz"] = 1e-6 / np.mean(np.diff(edges[0]))
+        figures["spacings_deg"] = measure.spacings(*edges)
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Control voltage once a reference cycle
+# ----------------------------------------------------------------------------
+def vctrl_per_cycle(time, waves, vdd, phase=0.5):
+    """vctrl at a fixed phase of every reference cycle, with the cycle's reference edge.
+
+    The default samples half a period after each reference edge, away from pump pulses.
+    """
+    reference = measure.crossings(time, waves["ref"], vdd / 2, "rise")
+    if reference.size < 2:
+        raise measure.MeasurementError("fewer than two reference edges")
+    samples = reference + phase / REFERENCE_HZ
+    keep = samples <= time[-1]
+    return reference[keep], np.interp(samples[keep], time, waves["vctrl"])
+
+
+# ----------------------------------------------------------------------------
+# Short run started in lock
+# ----------------------------------------------------------------------------
+def inlock_figures(time, waves, vdd, cycles, divide=20):
+    """Edge counts and the direction of the correction over a short run started in lock.
+
+    Every whole reference cycle must hold one feedback edge and divide / 2 rising edges
+    of I. The correction is right when the first cycle moves vctrl with the sign of the
+    first error and the error has shrunk by the last cycle. The loop can overshoot within
+    the run, so the net change of vctrl does not decide.
+    """
+    level = vdd / 2
+    reference = measure.crossings(time, waves["ref"], level, "rise")
+    feedback = measure.crossings(time, waves["fb"], level, "rise")
+    reference, feedback_counts, errors, lower, upper = cycle_errors(reference, feedback, time[-1],
+                                                                    time[0])
+    if reference.size < cycles:
+        raise measure.MeasurementError(f"only {reference.size} whole reference cycles, {cycles} needed")
+    reference, feedback_counts, errors = reference[:cycles], feedback_counts[:cycles], errors[:cycles]
+    lower, upper = lower[:cycles], upper[:cycles]
+    output = measure.crossings(time, waves["i"], level, "rise")
+    output_counts = np.searchsorted(output, upper) - np.searchsorted(output, lower)
+
+    start, first, end = np.interp([reference[0], upper[0], upper[-1]], time, waves["vctrl"])
+    right = bool(np.all(feedback_counts == 1) and np.all(output_counts == divide // 2)
+                 and np.sign(first - start) == np.sign(errors[0])
+                 and abs(errors[-1]) < abs(errors[0]))
+
+    window = time >= reference[1]
+    current = np.trapezoid(waves["idd"][window], time[window]) / (time[window][-1] - time[window][0])
+    power = -current * vdd
+    if power <= 0:
+        raise measure.MeasurementError("supply delivers no power")
+    return {
+        "feedback_edges_per_cycle_min": int(feedback_counts.min()),
+        "feedback_edges_per_cycle_max": int(feedback_counts.max()),
+        "output_edges_per_cycle_min": int(output_counts.min()),
+        "output_edges_per_cycle_max": int(output_counts.max()),
+        "error_first_ps": errors[0] * 1e12,
+        "error_last_ps": errors[-1] * 1e12,
+        "vctrl_first_step_mv": (first - start) * 1e3,
+        "vctrl_change_mv": (end - start) * 1e3,
+        "correction_right": int(right),
+        "right": right,
+        "power_mw": power * 1e3,
     }

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# osc.py          oscillator decks, band table and tuning solver
+# osc.py          oscillator deck runs, band table and tuning solver
 # ----------------------------------------------------------------------------
 import math
 import re
@@ -7,11 +7,16 @@ from pathlib import Path
 
 from gazquad import spice
 
+DECK = spice.ROOT / "benches" / "osc.spice"
+PARAMETER_FILE = "osc_parameters.spice"
+
 BANDS = 16
 MARGIN = 0.45           # control range is MARGIN to vdd - MARGIN
 TARGETS_MHZ = (800.0, 900.0, 1000.0)
+WINDOW_MHZ = (800.0, 1000.0)
 SUPPLY_STEP = 0.01
 EXTREME_TEMPS = (-40.0, 125.0)
+KELVIN = 273.15
 
 # transient windows (s): settle, then count rising edges of out; duty is
 # taken from the last period, after the restoring stage has settled
@@ -19,127 +24,31 @@ STEP = 20e-12
 BAND_WINDOW = (8e-9, 30e-9)
 POINT_WINDOW = (20e-9, 50e-9)
 
-RESULT_LINE = re.compile(r"^\s*(freq|duty|vhigh|vlow|supply)_(\d+)\s*=\s*([-+0-9.eE]+)\s*$")
+POINT_FIGURES = ("freq", "duty", "vhigh", "vlow", "supply")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
+RESULT_LINE = re.compile(rf"^\s*(freq|duty|vhigh|vlow|supply)_(\d+)\s*=\s*(\S+)\s*$")
+BANDWIDTH_LINE = re.compile(r"^\s*bandwidth\s*=\s*(\S+)\s*$")
+TEMP_LINE = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE)
 
 
 # ----------------------------------------------------------------------------
-# Netlist
+# Deck
 # ----------------------------------------------------------------------------
-def netlist(duty_trim):
-    """Bias, vco_bias and ring with the duty_trim load, all on one vdd."""
-    lines = [
-        "vdd     vdd     0  {vdd}",
-        "vdl     vdl     0  {vdd}",
-        "venable venable 0  {vdd}",
-        "renable venable enable 1k",
-        "xbias   enable nbias pbias vdd 0 bias",
-        "",
-        "* vctrl is the loop filter node, driven through 10k",
-        "vcontrol control 0  dc 0.9 ac 1",
-        "rcontrol control vctrl 10k",
-        "",
-        "* band code through 1k",
-    ]
-    for bit in range(4):
-        lines.append(f"vband{bit}  bandsrc{bit} 0  0")
-        lines.append(f"rband{bit}  bandsrc{bit} band{bit} 1k")
-    lines += [
-        "",
-        "xvco_bias vctrl band0 band1 band2 band3 pbias iring vdd 0 vco_bias",
-        "vsense  iring   rail  0",
-        "xring   rail out vdd 0 ring",
-        "* out wire, about 50 um",
-        "cwire   out 0 10f",
-    ]
-    if duty_trim:
-        lines += [
-            "",
-            "* duty_trim at code 16 on its own supply source, ck and ckb with",
-            "* 20 fF each standing in for the divider and the wire",
-            "vduty4  dutysrc4 0  {vdd}",
-            "rduty4  dutysrc4 duty4 1k",
-            "rduty0  duty0 0 1k",
-            "rduty1  duty1 0 1k",
-            "rduty2  duty2 0 1k",
-            "rduty3  duty3 0 1k",
-            "xduty   out duty0 duty1 duty2 duty3 duty4 ck ckb vdl 0 duty_trim",
-            "cck     ck  0 20f",
-            "cckb    ckb 0 20f",
-        ]
-    else:
-        lines += [
-            "",
-            "* no duty_trim yet: a kit inv_4 (about 9 fF of gate) stands in for",
-            "* its input, on its own supply source",
-            "xload   out 0 0 vdl vdl load sky130_fd_sc_hd__inv_4",
-            "cload   load 0 5f",
-        ]
-    lines += [
-        "",
-        "* the ring starts from one node held low in the operating point",
-        ".ic v(xring.p1)=0",
-        ".options method=trap",
-        ".save v(out) i(vdd) i(vsense) v(rail)",
-    ]
-    return "\n".join(lines) + "\n"
+def deck_text():
+    text = DECK.read_text()
+    if not text.startswith("*"):
+        raise spice.SimulationError(f"{DECK}: a bench starts with a title line")
+    if f".include {PARAMETER_FILE}" not in text:
+        raise spice.SimulationError(f"{DECK}: no include of {PARAMETER_FILE}")
+    return text
 
 
-def control(points, window, duty_trim):
-    """One transient a point; each prints freq_i, duty_i, vhigh_i, vlow_i, supply_i."""
-    start, stop = window
-    lines = [".control"]
-    for index, point in enumerate(points):
-        vdd = point["vdd"]
-        lines.append(f"* point {index}: band {point['band']} vctrl {point['vctrl']:.4f} vdd {vdd:.4f}")
-        if "temp" in point:
-            lines.append(f"option temp={point['temp']:g}")
-        for source in ("vdd", "vdl", "venable"):
-            lines.append(f"alter {source} dc={vdd:.6f}")
-        if duty_trim:
-            lines.append(f"alter vduty4 dc={vdd:.6f}")
-        for bit in range(4):
-            level = vdd if (point["band"] >> bit) & 1 else 0.0
-            lines.append(f"alter vband{bit} dc={level:.6f}")
-        lines.append(f"alter vcontrol dc={point['vctrl']:.6f}")
-        half = vdd / 2
-        lines += [
-            f"tran {STEP:g} {stop:g}",
-            f"meas tran first when v(out)={half:.6f} rise=1 td={start:g}",
-            f"meas tran second when v(out)={half:.6f} rise=2 td={start:g}",
-            f"let edges = floor(({stop:g} - first)/(second - first)) - 1",
-            f"meas tran last when v(out)={half:.6f} rise=$&edges td={start:g}",
-            "let late = edges - 1",
-            f"meas tran final when v(out)={half:.6f} rise=$&late td={start:g}",
-            f"meas tran fall when v(out)={half:.6f} fall=1 td=$&final",
-            f"meas tran high max v(out) from={start:g} to={stop:g}",
-            f"meas tran low min v(out) from={start:g} to={stop:g}",
-            f"meas tran current avg i(vdd) from={start:g} to={stop:g}",
-            f"let freq_{index} = (edges - 1)/(last - first)/1e6",
-            f"let duty_{index} = 100*(fall - final)/(last - final)",
-            f"let vhigh_{index} = high",
-            f"let vlow_{index} = low",
-            f"let supply_{index} = -current*{vdd:.6f}*1e3",
-            f"print freq_{index} duty_{index} vhigh_{index} vlow_{index} supply_{index}",
-            "destroy all",
-        ]
-    lines.append(".endc")
-    return "\n".join(lines) + "\n"
-
-
-def parse_points(output, count):
-    results = [dict() for _ in range(count)]
-    for line in output.splitlines():
-        match = RESULT_LINE.match(line)
-        if match:
-            results[int(match.group(2))][match.group(1)] = float(match.group(3))
-    for index, result in enumerate(results):
-        for name in ("freq", "duty", "vhigh", "vlow", "supply"):
-            value = result.get(name)
-            if value is None or not math.isfinite(value):
-                raise spice.SimulationError(f"point {index}: no {name} measured")
-        if result["freq"] <= 0:
-            raise spice.SimulationError(f"point {index}: frequency {result['freq']} MHz")
-    return results
+def netlist(duty_trim=True):
+    """The bench's netlist with its parameter defaults, for decks that alter its sources."""
+    if not duty_trim:
+        raise spice.SimulationError("the oscillator bench needs the duty_trim cell")
+    body = deck_text().split("\n", 1)[1]
+    return body.split(f".include {PARAMETER_FILE}")[0]
 
 
 def has_duty_trim(cells):
@@ -147,41 +56,123 @@ def has_duty_trim(cells):
                      re.IGNORECASE | re.MULTILINE) is not None
 
 
+def header_temperature(header):
+    """The last .temp of a corner header, in C."""
+    temps = [match.group(1) for match in map(TEMP_LINE.match, Path(header).read_text().splitlines())
+             if match]
+    if not temps:
+        raise spice.SimulationError(f"{header}: no .temp line")
+    try:
+        return float(temps[-1])
+    except ValueError as error:
+        raise spice.SimulationError(f"{header}: .temp {temps[-1]!r} is not a number") from error
+
+
+def parameter_header(points, window, temp, transient=True, ac_point=None):
+    """The .param values and point list that the bench deck includes.
+
+    A point without a temperature of its own runs at temp.
+    """
+    if not points:
+        raise ValueError("no points to run")
+    start, stop = window
+    first = points[0]
+    # compose reads "125 -40" as one difference, so every column is kept
+    # positive: the temperature goes in kelvin, and 0 means the run's own
+    columns = {
+        "point_band": [f"{point['band']:d}" for point in points],
+        "point_vctrl": [f"{point['vctrl']:.6f}" for point in points],
+        "point_vdd": [f"{point['vdd']:.6f}" for point in points],
+        "point_kelvin": [f"{point['temp'] + KELVIN:.2f}" if "temp" in point else "0"
+                         for point in points],
+    }
+    for name, values in columns.items():
+        lowest = min(float(value) for value in values)
+        if lowest < 0 or (lowest == 0 and name in ("point_vctrl", "point_vdd")):
+            raise ValueError(f"{name}: {lowest} is out of range")
+    lines = [
+        "* run parameters",
+        f".param band={first['band']:d} vctrl={first['vctrl']:.6f} vdd={first['vdd']:.6f} temp={temp:g}",
+        f".param tstart={start:g} tstop={stop:g} tstep={STEP:g}",
+        f".param transient={1 if transient else 0} ac_point={-1 if ac_point is None else ac_point:d}",
+        ".control",
+    ]
+    lines += [f"compose {name:<12} values {' '.join(values)}" for name, values in columns.items()]
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(points, window, workdir, name, header, cells, transient=True, ac_point=None):
+    """Run the bench deck over points in workdir/name; return (point results, bandwidth MHz)."""
+    if not has_duty_trim(cells):
+        raise spice.SimulationError(f"{cells}: no duty_trim cell")
+    rundir = Path(workdir) / name
+    rundir.mkdir(parents=True, exist_ok=True)
+    (rundir / PARAMETER_FILE).write_text(
+        parameter_header(points, window, header_temperature(header), transient, ac_point))
+    title, body = deck_text().split("\n", 1)
+    deck = "\n".join([title, f".include {Path(header).resolve()}", f".include {Path(cells).resolve()}",
+                      body])
+    output = spice.run(deck, rundir, "osc")
+    results = parse_points(output, len(points)) if transient else []
+    bandwidth = parse_bandwidth(output) if ac_point is not None else None
+    return results, bandwidth
+
+
 def simulate(points, window, workdir, name, header, cells):
-    duty_trim = has_duty_trim(cells)
-    body = netlist(duty_trim) + control(points, window, duty_trim)
-    deck = spice.assemble(f"oscillator {name}", header, cells, body)
-    output = spice.run(deck, workdir, name)
-    return parse_points(output, len(points))
+    """Frequency, duty, swing and supply power of each point (one transient each)."""
+    return run_deck(points, window, workdir, name, header, cells)[0]
 
 
 def bandwidth(point, workdir, header, cells):
     """-3 dB frequency in MHz of the vctrl to ring current response."""
-    duty_trim = has_duty_trim(cells)
-    vdd = point["vdd"]
-    lines = [".control"]
-    for bit in range(4):
-        level = vdd if (point["band"] >> bit) & 1 else 0.0
-        lines.append(f"alter vband{bit} dc={level:.6f}")
-    lines += [
-        f"alter vcontrol dc={point['vctrl']:.6f}",
-        "ac dec 40 10k 10g",
-        "let gain = db(i(vsense))",
-        "meas ac reference find gain at=10k",
-        "let corner = reference - 3",
-        "meas ac edge when gain=$&corner fall=1",
-        "let bandwidth = edge/1e6",
-        "print bandwidth",
-        ".endc",
-    ]
-    body = netlist(duty_trim).replace(".save v(out) i(vdd) i(vsense) v(rail)\n", "")
-    body += "\n".join(lines) + "\n"
-    deck = spice.assemble("oscillator bandwidth", header, cells, body)
-    output = spice.run(deck, workdir, "bandwidth")
-    match = re.search(r"^\s*bandwidth\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE)
-    if not match:
-        raise spice.SimulationError("bandwidth: not measured")
-    return float(match.group(1))
+    return run_deck([point], POINT_WINDOW, workdir, "bandwidth", header, cells,
+                    transient=False, ac_point=0)[1]
+
+
+# ----------------------------------------------------------------------------
+# Printed results
+# ----------------------------------------------------------------------------
+def parse_number(text, what):
+    if not re.fullmatch(NUMBER, text, re.IGNORECASE):
+        raise spice.SimulationError(f"{what}: {text!r} is not a number")
+    value = float(text)
+    if not math.isfinite(value):
+        raise spice.SimulationError(f"{what} is {value}")
+    return value
+
+
+def parse_points(output, count):
+    """Every figure of every point exactly once, finite, with a positive frequency."""
+    results = [dict() for _ in range(count)]
+    for line in output.splitlines():
+        match = RESULT_LINE.match(line)
+        if not match:
+            continue
+        figure, index = match.group(1), int(match.group(2))
+        what = f"point {index} {figure}"
+        if index >= count:
+            raise spice.SimulationError(f"{what}: only {count} points were run")
+        if figure in results[index]:
+            raise spice.SimulationError(f"{what}: printed twice")
+        results[index][figure] = parse_number(match.group(3), what)
+    for index, result in enumerate(results):
+        for figure in POINT_FIGURES:
+            if figure not in result:
+                raise spice.SimulationError(f"point {index}: no {figure} measured")
+        if result["freq"] <= 0:
+            raise spice.SimulationError(f"point {index}: frequency {result['freq']} MHz")
+    return results
+
+
+def parse_bandwidth(output):
+    values = [match.group(1) for match in map(BANDWIDTH_LINE.match, output.splitlines()) if match]
+    if len(values) != 1:
+        raise spice.SimulationError(f"bandwidth printed {len(values)} times, once expected")
+    value = parse_number(values[0], "bandwidth")
+    if value <= 0:
+        raise spice.SimulationError(f"bandwidth {value} MHz")
+    return value
 
 
 # ----------------------------------------------------------------------------
@@ -227,28 +218,50 @@ def solve(tuning, target_mhz):
 # ----------------------------------------------------------------------------
 # Figures from the table
 # ----------------------------------------------------------------------------
-def coverage(tuning, window=(800.0, 1000.0)):
-    """fmin, fmax and the smallest overlap of adjacent bands reaching the window."""
-    bands = tuning["bands"]
-    spans = [(min(b["f_low_mhz"], b["f_high_mhz"]), max(b["f_low_mhz"], b["f_high_mhz"]))
-             for b in bands]
-    fmin = spans[0][0]
-    fmax = spans[-1][1]
+def coverage(tuning, window=WINDOW_MHZ):
+    """fmin, fmax and the smallest overlap of adjacent bands where they meet inside the window.
+
+    A gap between adjacent bands is a negative overlap. Any hole in the union of
+    the bands inside the window lies between two adjacent bands, so it is caught.
+    """
+    bands = sorted(tuning["bands"], key=lambda entry: entry["band"])
+    if len(bands) < 2:
+        raise ValueError("coverage needs at least two bands")
+    spans = []
+    for entry in bands:
+        values = (entry["f_low_mhz"], entry["f_high_mhz"])
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+            raise ValueError(f"band {entry['band']}: frequencies {values}")
+        spans.append((min(values), max(values)))
+    fmin = min(low for low, _ in spans)
+    fmax = max(high for _, high in spans)
+
+    # the region where one band hands over to the next, or the gap between them
     overlaps = []
-    for lower, upper in zip(spans, spans[1:]):
-        reaches = [span[1] >= window[0] and span[0] <= window[1] for span in (lower, upper)]
-        if all(reaches):
-            overlaps.append(lower[1] - upper[0])
+    for (low_a, high_a), (low_b, high_b) in zip(spans, spans[1:]):
+        start, end = max(low_a, low_b), min(high_a, high_b)
+        if min(start, end) <= window[1] and max(start, end) >= window[0]:
+            overlaps.append(end - start)
+
     if not overlaps:
-        raise ValueError("no two adjacent bands reach into the window")
+        raise ValueError("no two adjacent bands meet inside the window")
     return fmin, fmax, min(overlaps)
 
 
 def supply_change(nominal, lowered, raised):
     """Largest |df/f| in % over the points, for the lowered and raised supply."""
+    if not nominal or not len(nominal) == len(lowered) == len(raised):
+        raise ValueError("supply points do not pair up")
     worst = 0.0
     for f0, f_down, f_up in zip(nominal, lowered, raised):
         if f0 <= 0:
             raise ValueError("nonpositive frequency")
         worst = max(worst, abs(f_down - f0) / f0 * 100, abs(f_up - f0) / f0 * 100)
     return worst
+
+
+def temperature_drift(reference_mhz, moved_mhz):
+    """Largest |df/f| in % of a fixed band and vctrl moved to other temperatures."""
+    if reference_mhz <= 0 or not moved_mhz:
+        raise ValueError("drift needs a positive reference and at least one moved point")
+    return max(abs(value - reference_mhz) / reference_mhz * 100 for value in moved_mhz)

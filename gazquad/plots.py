@@ -13,26 +13,37 @@ import matplotlib.pyplot as plt  # noqa: E402
 from gazquad import loop, measure  # noqa: E402
 
 
-def lock_transient(run_dir, output, vdd=1.8):
-    time, waves = loop.read_record(Path(run_dir) / "loop.txt")
-    reference = measure.crossings(time, waves["ref"], vdd / 2, "rise")
-    feedback = measure.crossings(time, waves["fb"], vdd / 2, "rise")
-    errors = measure.phase_errors(reference, feedback)
+def loop_runs(run_dir):
+    """Label and record of each closed-loop run in a loop bench folder."""
+    run_dir = Path(run_dir)
+    settling = run_dir / "settling" / loop.RECORD
+    if settling.is_file():
+        return [("settling run (behavioural oscillator and dividers)", settling),
+                ("transistors, started in lock", run_dir / loop.RECORD)]
+    return [("transistors", run_dir / loop.RECORD)]
 
+
+def lock_transient(run_dir, output, vdd=1.8):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    top.plot(time * 1e6, waves["vctrl"], linewidth=0.8)
+    for label, path in loop_runs(run_dir):
+        time, waves = loop.read_record(path)
+        reference = measure.crossings(time, waves["ref"], vdd / 2, "rise")
+        feedback = measure.crossings(time, waves["fb"], vdd / 2, "rise")
+        edges, _, errors, _, _ = loop.cycle_errors(reference, feedback, time[-1])
+        top.plot(time * 1e6, waves["vctrl"], linewidth=0.8, label=label)
+        bottom.plot(edges * 1e6, errors * 1e12, marker=".", markersize=3, linewidth=0.8)
     top.set_ylabel("vctrl (V)")
     top.grid(alpha=0.3)
-    bottom.plot(reference * 1e6, errors * 1e12, marker=".", linewidth=0.8)
+    top.legend(loc="lower right", fontsize=7)
     bottom.axhspan(-50, 50, color="tab:green", alpha=0.15, label="+-50 ps")
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (us)")
     bottom.set_ylim(-1500, 1500)
     bottom.grid(alpha=0.3)
     bottom.legend(loc="upper right", fontsize=8)
-    top.set_title("Closed loop, N = 20, reference starting 1 ns ahead of feedback", fontsize=9)
+    top.set_title("Closed loop at N = 20 after a reference phase step", fontsize=9)
     figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    figure.savefig(output, dpi=80)
 
 
 def tuning_curves(run_dir, output):

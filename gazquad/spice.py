@@ -39,16 +39,29 @@ class SimulationError(RuntimeError):
     pass
 
 
+RESCAP = ("typical", "high", "low")
+
+
 class Corner:
-    def __init__(self, name, temp=None, vdd=None):
+    def __init__(self, name, temp=None, vdd=None, rescap=None):
         if name not in CORNERS:
             raise ValueError(f"unknown corner {name!r}")
-        process, default_temp, default_vdd, rescap = CORNERS[name]
+        process, default_temp, default_vdd, default_rescap = CORNERS[name]
+        if rescap is not None and rescap not in RESCAP:
+            raise ValueError(f"unknown res/cap corner {rescap!r}")
         self.name = name
         self.process = process
         self.temp = default_temp if temp is None else float(temp)
         self.vdd = default_vdd if vdd is None else float(vdd)
-        self.rescap = rescap
+        self.rescap = default_rescap if rescap is None else rescap
+
+    @property
+    def label(self):
+        """Folder name: process, temperature, supply and, where moved, res/cap."""
+        text = f"{self.name}-{self.temp:g}-{self.vdd:g}"
+        if self.rescap != CORNERS[self.name][3]:
+            text += f"-rc{self.rescap}"
+        return text
 
     @classmethod
     def from_environment(cls):
@@ -65,7 +78,7 @@ def design_header(corner):
               "low": "res_low__cap_low"}[corner.rescap]
     continuous = MODELS / "continuous"
     lines = [
-        f"* {corner.name} temp={corner.temp:g}",
+        f"* {corner.name} temp={corner.temp:g} res/cap {corner.rescap}",
         ".param MC_MM_SWITCH=0",
         ".param MC_PR_SWITCH=0",
         ".param corner_factor=1",
@@ -137,6 +150,10 @@ def expected_figures(text):
         match = re.match(r"^\*\s*expects:\s*(.*)$", line)
         if match:
             names += match.group(1).split()
+    if not names:
+        raise SimulationError("the bench names no figure on an '* expects:' line")
+    if len(set(names)) != len(names):
+        raise SimulationError("the bench names a figure twice")
     return names
 
 
@@ -164,20 +181,34 @@ def run(deck_text, workdir, name, timeout=1800):
     return output
 
 
-def parse_figures(text):
-    figures = {}
+def figure_values(text):
+    """Every value printed for each name, in order."""
+    values = {}
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
         if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                value = math.nan
+            values.setdefault(match.group(1), []).append(value)
+    return values
+
+
+def parse_figures(text):
+    return {name: values[-1] for name, values in figure_values(text).items()}
 
 
 def checked_figures(output, expected, name):
-    figures = parse_figures(output)
+    """The expected figures, each printed once with a finite value."""
+    values = figure_values(output)
+    figures = {}
     for figure in expected:
-        if figure not in figures:
+        if figure not in values:
             raise SimulationError(f"{name}: no figure {figure} was printed")
+        if len(set(values[figure])) > 1:
+            raise SimulationError(f"{name}: figure {figure} was printed with {len(values[figure])} values")
+        figures[figure] = values[figure][0]
         if not math.isfinite(figures[figure]):
             raise SimulationError(f"{name}: figure {figure} is {figures[figure]}")
     return figures
@@ -185,11 +216,24 @@ def checked_figures(output, expected, name):
 
 def read_table(path):
     """Columns written by ngspice wrdata: x y pairs for each vector."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SimulationError(f"{path}: {error.strerror}") from error
     rows = []
-    for line in Path(path).read_text().split("\n"):
+    for number, line in enumerate(text.split("\n"), start=1):
         fields = line.split()
-        if fields:
-            rows.append([float(field) for field in fields])
+        if not fields:
+            continue
+        try:
+            row = [float(field) for field in fields]
+        except ValueError as error:
+            raise SimulationError(f"{path}:{number}: not a number in {line.strip()!r}") from error
+        if not all(math.isfinite(value) for value in row):
+            raise SimulationError(f"{path}:{number}: non-finite value")
+        if rows and len(row) != len(rows[0]):
+            raise SimulationError(f"{path}:{number}: {len(row)} columns, {len(rows[0])} expected")
+        rows.append(row)
     if not rows:
         raise SimulationError(f"{path}: no data")
     return rows

@@ -82,3 +82,21 @@ def test_record_with_wrong_columns_fails(tmp_path):
     empty.write_text("")
     with pytest.raises(spice.SimulationError):
         loop.read_record(empty)
+
+
+# ----------------------------------------------------------------------------
+# Unequal duty
+# ----------------------------------------------------------------------------
+def test_rising_edges_only_on_every_input():
+    # ref at 50 %, fb at 25 % as from the divider, and four output phases whose
+    # high times differ, so a falling edge anywhere moves a figure by nanoseconds
+    # or tens of degrees.
+    time, waves = waveforms(12e-12)
+    waves["fb"] = square(50e6, duty=0.25, stop=STOP, step=10e-12, delay=5e-9 + 12e-12)[1]
+    for k, (name, duty) in enumerate(zip(("i", "q", "ib", "qb"), (0.35, 0.6, 0.45, 0.55))):
+        waves[name] = square(500e6, duty=duty, stop=STOP, step=10e-12, delay=1e-9 + k * 0.5e-9)[1]
+    figures = loop.lock_figures(time, waves, VDD)
+    assert figures["lock_error_ps"] == pytest.approx(12, abs=0.5)
+    assert figures["mean_error_ps"] == pytest.approx(12, abs=0.5)
+    assert figures["output_mhz"] == pytest.approx(500, rel=1e-3)
+    assert figures["spacings_deg"] == pytest.approx([90, 90, 90, 90], abs=0.1)

@@ -39,6 +39,20 @@ def test_frequency_of_known_clock():
     assert measure.frequency(time, value, 0.9, start=2e-9) == pytest.approx(0.5e9, rel=1e-3)
 
 
+def test_frequency_counts_rising_edges_only():
+    # Rising edges every 1 ns while the high time grows from 215 to 800 ps, so
+    # the falling edges span 1.5 % less than the rising ones.
+    period, count = 1e-9, 40
+    points_t, points_v = [0.0], [0.0]
+    for k in range(1, count + 1):
+        fall = k * period + (0.2 + 0.6 * k / count) * period
+        points_t += [k * period, k * period + 10e-12, fall, fall + 10e-12]
+        points_v += [0.0, 1.8, 1.8, 0.0]
+    time = np.arange(0.0, (count + 1) * period, 1e-12)
+    value = np.interp(time, points_t, points_v)
+    assert measure.frequency(time, value, 0.9) == pytest.approx(1e9, rel=1e-4)
+
+
 @pytest.mark.parametrize("time, value", [
     ([], []),
     ([0.0, 1.0], [0.0]),

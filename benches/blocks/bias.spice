@@ -16,9 +16,10 @@ xbiason enon nbon pbon vdd 0 bias
 
 * One unit from each output into a meter whose drain tracks its own rail, so
 * the reading is the reference alone and not the meter's output resistance.
-xpmeter pdrain pbon vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Every meter and load is an exact copy of the block's own unit.
+xpmeter pdrain pbon vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=2.75 ad=3.19 as=3.19 pd=22.58 ps=22.58
 vpmeter vdd pdrain 1.2
-xnmeter ndrain nbon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnmeter ndrain nbon 0 0 sky130_fd_pr__nfet_01v8 w=5.5 l=5.5 ad=1.595 as=1.595 pd=11.58 ps=11.58
 vnmeter ndrain 0 0.8
 
 * ----------------------------------------------------------------------------
@@ -28,14 +29,14 @@ Venable ensrc   0  pwl(0 0 20n 0 20.1n {vdd})
 Renable ensrc   enable 1k
 xbias   enable nbias pbias vdd 0 bias
 
-xpstart sdrain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpstart sdrain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=2.75 ad=3.19 as=3.19 pd=22.58 ps=22.58
 vpstart vdd sdrain 1.2
 
 * Six more units hang on each line, as the pump, op-amps and comparator will,
 * so the start-up sees their gate capacitance.
-xpload  pl pbias vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpload  pl pbias vdd vdd sky130_fd_pr__pfet_01v8 w=66 l=2.75 ad=19.14 as=19.14 pd=132.58 ps=132.58
 rpload  pl 0 10k
-xnload  nl nbias 0 0 sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xnload  nl nbias 0 0 sky130_fd_pr__nfet_01v8 w=33 l=5.5 ad=9.57 as=9.57 pd=66.58 ps=66.58
 rnload  vdd nl 10k
 
 * ----------------------------------------------------------------------------
@@ -59,9 +60,9 @@ op
 let supply_pct = abs(-i(vpmeter)*1e6 - op1.bias_ua)/op1.bias_ua*100
 print supply_pct
 
-* start-up to 90 % of the steady current
+* start-up to 90 % of the steady current, within the 2 us that preset lasts
 alter vdd dc = $nominal
-tran 0.2n 400n
+tran 0.2n 2u
 let ip = -i(vpstart)
 let level = 0.9*op1.bias_ua*1e-6
 meas tran tstart when ip=$&level rise=1 td=20n

@@ -1,5 +1,5 @@
 * charge_pump testbench
-* expects: icp_r0_ua icp_r1_ua icp_r2_ua mismatch_lock_pct mismatch_range_pct disabled_leak_na
+* expects: icp_r0_ua icp_r1_ua icp_r2_ua mismatch_lock_pct mismatch_range_pct disabled_leak_na up_r0_bottom_ua up_r0_top_ua up_r1_bottom_ua up_r1_top_ua up_r2_bottom_ua up_r2_top_ua mismatch_bottom_pct mismatch_top_pct
 * ----------------------------------------------------------------------------
 * charge_pump.spice   pump currents, matching and disabled leakage
 * ----------------------------------------------------------------------------
@@ -64,7 +64,8 @@ Xleak toggle_up toggle_upb toggle_dn toggle_dnb disable ratio0 ratio1 nbias leak
 * ----------------------------------------------------------------------------
 * Up current is the current into vctrl, i(vhold); down current is -i(vhold).
 * Each ratio gets one sweep with up held on and one with dn held on, over
-* 0.45 V to vdd-0.45 V in 15 mV steps, so 0.9 V is a sweep point.
+* 0.45 V to vdd-0.45 V in 15 mV steps, so 0.9 V is a sweep point. The
+* first and last points give the currents at the ends of the control range.
 .control
 op
 let top = v(vdd) - 0.45
@@ -132,4 +133,25 @@ let spread01 = (spread0 + spread1 + abs(spread0 - spread1))/2
 let mismatch_range_pct = (spread01 + spread2 + abs(spread01 - spread2))/2
 let disabled_leak_na = 1e9*abs(leak)
 print icp_r0_ua icp_r1_ua icp_r2_ua mismatch_lock_pct mismatch_range_pct disabled_leak_na
+
+* ends of the control range, first and last sweep points
+let last = length(dc1.current) - 1
+let up_r0_bottom_ua = 1e6*dc1.current[0]
+let up_r0_top_ua = 1e6*dc1.current[last]
+let up_r1_bottom_ua = 1e6*dc3.current[0]
+let up_r1_top_ua = 1e6*dc3.current[last]
+let up_r2_bottom_ua = 1e6*dc5.current[0]
+let up_r2_top_ua = 1e6*dc5.current[last]
+let bottom0 = 200*abs(dc1.current[0] - dc2.current[0])/(dc1.current[0] + dc2.current[0])
+let bottom1 = 200*abs(dc3.current[0] - dc4.current[0])/(dc3.current[0] + dc4.current[0])
+let bottom2 = 200*abs(dc5.current[0] - dc6.current[0])/(dc5.current[0] + dc6.current[0])
+let top0 = 200*abs(dc1.current[last] - dc2.current[last])/(dc1.current[last] + dc2.current[last])
+let top1 = 200*abs(dc3.current[last] - dc4.current[last])/(dc3.current[last] + dc4.current[last])
+let top2 = 200*abs(dc5.current[last] - dc6.current[last])/(dc5.current[last] + dc6.current[last])
+let bottom01 = (bottom0 + bottom1 + abs(bottom0 - bottom1))/2
+let mismatch_bottom_pct = (bottom01 + bottom2 + abs(bottom01 - bottom2))/2
+let top01 = (top0 + top1 + abs(top0 - top1))/2
+let mismatch_top_pct = (top01 + top2 + abs(top01 - top2))/2
+print up_r0_bottom_ua up_r0_top_ua up_r1_bottom_ua up_r1_top_ua up_r2_bottom_ua up_r2_top_ua
+print mismatch_bottom_pct mismatch_top_pct
 .endc

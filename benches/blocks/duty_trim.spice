@@ -53,13 +53,32 @@ Xtrim31 in31 code31_0 code31_1 code31_2 code31_3 code31_4 ck31 ckb31 vdd   vss d
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
-* Stated equivalent of the quad_divider latch clock gates, 20 fF a clock.
-Cck0   ck0   0 20f
-Cckb0  ckb0  0 20f
-Cck16  ck16  0 20f
-Cckb16 ckb16 0 20f
-Cck31  ck31  0 20f
-Cckb31 ckb31 0 20f
+* Each trim drives a quad_divider at skew code 16 over 30 um of matched
+* route. The divider outputs carry only their 20 um of route, since the
+* output buffers behind them are two stages from the trim.
+Rskew_low  skew_low  vss 1k
+Rskew_high skew_high vdd 1k
+Cck0   ck0   0 6f
+Cckb0  ckb0  0 6f
+Cck16  ck16  0 6f
+Cckb16 ckb16 0 6f
+Cck31  ck31  0 6f
+Cckb31 ckb31 0 6f
+Xquad0  ck0  ckb0  skew_low skew_low skew_low skew_low skew_high i0  ib0  q0  qb0  vdd vss quad_divider
+Xquad16 ck16 ckb16 skew_low skew_low skew_low skew_low skew_high i16 ib16 q16 qb16 vdd vss quad_divider
+Xquad31 ck31 ckb31 skew_low skew_low skew_low skew_low skew_high i31 ib31 q31 qb31 vdd vss quad_divider
+Ci0   i0   0 4f
+Cib0  ib0  0 4f
+Cq0   q0   0 4f
+Cqb0  qb0  0 4f
+Ci16  i16  0 4f
+Cib16 ib16 0 4f
+Cq16  q16  0 4f
+Cqb16 qb16 0 4f
+Ci31  i31  0 4f
+Cib31 ib31 0 4f
+Cq31  q31  0 4f
+Cqb31 qb31 0 4f
 
 * ----------------------------------------------------------------------------
 * Measurements

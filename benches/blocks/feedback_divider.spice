@@ -15,25 +15,36 @@ Rlow     low      0        1k
 
 * I clock chains
 * Each divider gets its own kit inverter and output buffer, so its clk is a
-* real I tap loaded as in the top level (detector input and route 15 fF).
+* real tap with 40 um of route and one input of an idle spacing detector.
 Vslow    slow     0        pulse({vdd} 0 0.3n 50p 50p 950p 2n)
 Vfast    fast     0        pulse({vdd} 0 0.3n 50p 50p 664.3p 1.4286n)
 Xdrive0  slow     vss vss vdd vdd in0 sky130_fd_sc_hd__inv_2
 Xbuffer0 in0      adc0     clk0     vdd      vss  output_buffer
 Cadc0    adc0     0        120f
-Ctap0    clk0     0        15f
+Ctap0    clk0     0        8f
 Xdrive1  slow     vss vss vdd vdd in1 sky130_fd_sc_hd__inv_2
 Xbuffer1 in1      adc1     clk1     vdd      vss  output_buffer
 Cadc1    adc1     0        120f
-Ctap1    clk1     0        15f
+Ctap1    clk1     0        8f
 Xdrive2  slow     vss vss vdd vdd in2 sky130_fd_sc_hd__inv_2
 Xbuffer2 in2      adc2     clk2     vdd      vss  output_buffer
 Cadc2    adc2     0        120f
-Ctap2    clk2     0        15f
+Ctap2    clk2     0        8f
 Xdrive3  fast     vss vss vdd vdd in3 sky130_fd_sc_hd__inv_2
 Xbuffer3 in3      adc3     clk3     vdd      vss  output_buffer
 Cadc3    adc3     0        120f
-Ctap3    clk3     0        15f
+Ctap3    clk3     0        8f
+
+* The four taps share one detector, the ratio 2 divider on its I input as in
+* the top level. The other inputs add the dummy inverter that matches the
+* divider clock, so those taps are a little heavier than in the top level.
+Rdetector_off detector_off 0 1k
+Xdetector detector_off detector_off clk2 clk0 clk1 clk3
++ detector_off detector_off detector_off
++ detector_off detector_off detector_off detector_off detector_off detector_off detector_off
++ avgp avgn vdd vss spacing_detector
+Cavgp     avgp     0        10f
+Cavgn     avgn     0        10f
 
 * dividers at ratio 0, 1 and 2, and ratio 2 at 700 MHz
 * The ratio 2 divider at 500 MHz is on its own supply for the power figure.
@@ -42,17 +53,17 @@ Xdivider1 clk1     high     low      fb1      vdd      vss  feedback_divider
 Xdivider2 clk2     low      high     fb2      vdivider vss  feedback_divider
 Xdivider3 clk3     low      high     fb3      vdd      vss  feedback_divider
 
-* PFD fb input
-* The PFD's fb pin carries about 5.5 um of gates, so a kit inv_4 (6.6 um)
-* stands in for it, with 5 fF of route.
-Xfb0      fb0      vss vss vdd vdd fbb0 sky130_fd_sc_hd__inv_4
-Cfb0      fb0      0        5f
-Xfb1      fb1      vss vss vdd vdd fbb1 sky130_fd_sc_hd__inv_4
-Cfb1      fb1      0        5f
-Xfb2      fb2      vss vss vdd vdd fbb2 sky130_fd_sc_hd__inv_4
-Cfb2      fb2      0        5f
-Xfb3      fb3      vss vss vdd vdd fbb3 sky130_fd_sc_hd__inv_4
-Cfb3      fb3      0        5f
+* PFD inputs
+* Each output carries 100 um of route to one input of a real PFD, held reset
+* with enable low as during the band search. The ref and fb inputs of the PFD
+* are built alike, so two PFDs load all four dividers.
+Rpfd_enable pfd_enable 0 1k
+Xpfd_a    fb0      fb2 pfd_enable up_a upb_a dn_a dnb_a early_a late_a vdd vss pfd
+Xpfd_b    fb1      fb3 pfd_enable up_b upb_b dn_b dnb_b early_b late_b vdd vss pfd
+Cfb0      fb0      0        20f
+Cfb1      fb1      0        20f
+Cfb2      fb2      0        20f
+Cfb3      fb3      0        20f
 
 * illegal start state
 * Every divider starts from the pattern 01010 on its flip-flops, which is

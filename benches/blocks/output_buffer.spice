@@ -22,20 +22,27 @@ Xbuffer  in       out      tap      vbuffer  vss  output_buffer
 Cadc     out      0        100f
 Cwire    out      0        20f
 
-* tap load: the feedback divider at ratio 2, and the spacing detector input
-* (a stated 5 fF gate load) with 10 fF of route
+* tap load as the I tap in the top level: 40 um of route, the feedback
+* divider at ratio 2 and the I input of an idle spacing detector. The divider
+* output carries only its route, since the PFD is two stages from the tap.
+Ctapwire tap      0        8f
 Rratio1  ratio1   vdd      1k
 Rratio0  ratio0   0        1k
 Xdivider tap      ratio0   ratio1   fb       vdd      vss  feedback_divider
-Cfb      fb       0        5f
-Cdetect  tap      0        5f
-Ctapwire tap      0        10f
+Cfb      fb       0        20f
+Rquiet   quiet    0        1k
+Xdetect  quiet    quiet    tap      quiet    quiet    quiet
++ quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet
++ avgp avgn vdd vss spacing_detector
+Cavgp    avgp     0        10f
+Cavgn    avgn     0        10f
 
 * mismatch set
 * 40 copies with the same loads, each fed through its own 2 kOhm from one
 * source with 50 ps edges. A resistive feed keeps driver mismatch out of the
-* figure. Mismatch is switched on only in the second run. The tap load stands
-* for the divider clock input (2.5 fF), the detector and the route.
+* figure. Mismatch is switched on only in the second run. The 18 fF on each
+* tap stands for the divider clock, the detector input and the route, since
+* forty dividers and detectors would cost more than the rest of the bench.
 Vcopies  copies   0        pulse({vdd} 0 0.5n 50p 50p 950p 2n)
 Rfeed1    copies in1 2k
 Xcopy1    in1 out1 tap1 vdd vss output_buffer

@@ -1,5 +1,5 @@
 * pump_lock testbench
-* expects: static_offset_ps ripple_mv ripple_fund_mv idle_drift_mv
+* expects: static_offset_ps ripple_mv ripple_fund_mv idle_drift_mv lock_residual_ps
 * ----------------------------------------------------------------------------
 * pump_lock.spice   pfd, pump and filter at the lock point
 * ----------------------------------------------------------------------------
@@ -38,7 +38,9 @@ Rband3   band_high_level band3 1k
 * Both inputs come from kit inverters with equal loads, so the sources are
 * inverted. Ref rises at 10 ns + 20 ns * k. Fb is in phase for cycles 0-9,
 * 100 ps late for cycles 10-17, and in phase again from cycle 18, where
-* enable goes low.
+* enable goes low. fb_shift delays the whole fb pattern, and the second run
+* sets it to the static offset found by the first.
+.param fb_shift=0
 Vref ref_source 0 pulse({vdd} 0 10n 100p 100p 9.9n 20n)
 Vfb  fb_source  0 pwl(
 +    0.00n {vdd}
@@ -77,7 +79,7 @@ Vfb  fb_source  0 pwl(
 +  650.00n {vdd}  650.10n 0  660.00n 0  660.10n {vdd}
 +  670.00n {vdd}  670.10n 0  680.00n 0  680.10n {vdd}
 +  690.00n {vdd}  690.10n 0  700.00n 0  700.10n {vdd}
-+ )
++ ) td={fb_shift}
 Xref_drive ref_source 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
 Xfb_drive  fb_source  0 0 vdd vdd fb  sky130_fd_sc_hd__inv_2
 Cref  ref 0 10f   ; 50 um of route
@@ -120,7 +122,7 @@ Xlate_load  late  0 0 vdd vdd late_logic  sky130_fd_sc_hd__inv_1
 * Two cycles after a phase change, and six after enable falls, are left for
 * R1 against C1 and C2 in series (20 ns, 27 ns at ss).
 .control
-tran 10p 705n 0 100p
+tran 10p 710n 0 100p
 
 meas tran cycle3  avg v(vctrl) from=65n  to=85n
 meas tran cycle9  avg v(vctrl) from=185n to=205n
@@ -132,25 +134,40 @@ let drift_in_phase = (cycle9 - cycle3)/6
 let drift_late = (cycle17 - cycle12)/5
 let pump_step = drift_late - drift_in_phase
 let static_offset_ps = -100*drift_in_phase/pump_step
-
-meas tran ripple_top    max v(vctrl) from=185n to=205n
-meas tran ripple_bottom min v(vctrl) from=185n to=205n
-let ripple_mv = 1000*(ripple_top - ripple_bottom)
-
-* 50 MHz component over cycles 4-9, drift removed
-let level = v(vctrl) - drift_in_phase*time/20n
-let in_phase = level*cos(2*pi*50e6*time)
-let quadrature = level*sin(2*pi*50e6*time)
-meas tran cosine integ in_phase   from=85n to=205n
-meas tran sine   integ quadrature from=85n to=205n
-let ripple_fund_mv = 1000*sqrt(cosine^2 + sine^2)*2/120n
-
 let idle_drift_mv = 1000*abs(cycle34 - cycle24)
-print ripple_mv ripple_fund_mv idle_drift_mv
+print idle_drift_mv
 
 * A late fb that does not raise the drift means a dead pump or a swapped
-* sign, and the offset is then left unprinted.
+* sign. The offset and every figure at the lock point are then left
+* unprinted, so the bench fails.
 if pump_step > 0
   print static_offset_ps
+
+  * lock point: fb moved by the static offset, so no net charge flows a
+  * cycle and what remains on vctrl is the pump's own ripple. The run goes
+  * past the last window because ngspice biases an average that ends on the
+  * final time point differently, which would read as a drift.
+  let shift = static_offset_ps*1e-12
+  alterparam fb_shift = $&shift
+  reset
+  tran 10p 210n 0 100p
+
+  meas tran lock3 avg v(vctrl) from=65n  to=85n
+  meas tran lock9 avg v(vctrl) from=185n to=205n
+  let drift_lock = (lock9 - lock3)/6
+  let lock_residual_ps = -100*drift_lock/tran1.pump_step
+
+  meas tran ripple_top    max v(vctrl) from=185n to=205n
+  meas tran ripple_bottom min v(vctrl) from=185n to=205n
+  let ripple_mv = 1000*(ripple_top - ripple_bottom)
+
+  * 50 MHz component over cycles 4-9, any residual drift removed
+  let level = v(vctrl) - drift_lock*time/20n
+  let in_phase = level*cos(2*pi*50e6*time)
+  let quadrature = level*sin(2*pi*50e6*time)
+  meas tran cosine integ in_phase   from=85n to=205n
+  meas tran sine   integ quadrature from=85n to=205n
+  let ripple_fund_mv = 1000*sqrt(cosine^2 + sine^2)*2/120n
+  print ripple_mv ripple_fund_mv lock_residual_ps
 end
 .endc

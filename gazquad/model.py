@@ -1,0 +1,1082 @@
+# ----------------------------------------------------------------------------
+# model.py        edge-by-edge loop model and spacing detector
+# ----------------------------------------------------------------------------
+import copy
+import dataclasses
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from gazquad import measure, osc, spice
+
+REFERENCE_HZ = 50e6
+DIVIDES = (16, 18, 20)
+BANDS = 16
+CODES = 32
+MAX_STEP_S = 2e-9
+SPACING_SETTINGS = ("mid", "duty0", "duty31", "skew0", "skew31")
+SPACING_LABELS = ("iq", "qib", "ibqb", "qbi")
+
+# The comparator's offset bound in the architecture (sigma 1.5 mV) stands for
+# the part of the shared path's offset that differs from sample to sample.
+OFFSET_SIGMA_MV = 1.5
+
+# early and late sample the pump pulses about 2 ns after ref and fb
+FLAG_DELAY_NS = 2.0
+
+# Wire on vctrl at the top level (cw_vctrl, 100 um across the filter)
+VCTRL_WIRE_F = 20e-15
+
+# Points either side of a lock point for the local oscillator gain
+LOCAL_SPAN_V = 0.04
+
+DETECTOR_FIELDS = ("detector_gain_mv_per_deg", "dac_step_mv", "zero_offset_mv",
+                   "offset_sigma_mv", "spacing_deg", "ck_duty_pct")
+
+
+class ModelError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+@dataclasses.dataclass
+class Parameters:
+    corner: str
+    vdd: float
+    pump_ua: list                   # up and down mean, by ratio code
+    mismatch_pct: float             # up minus down, effective at the lock point
+    overlap_ps: float
+    r1_kohm: float
+    c1_pf: float
+    c2_pf: float
+    extra_load_pf: float            # V-to-I input and wire on vctrl
+    preset_kohm: float
+    bands: list                     # per band, [vctrl, MHz] knots in rising vctrl
+    vi_pole_mhz: float
+    vi_delay_ps: float
+    divider_delay_ps: float
+    flag_delay_ns: float
+    detector_gain_mv_per_deg: float
+    dac_step_mv: float
+    zero_offset_mv: float
+    offset_sigma_mv: float
+    spacing_deg: dict               # trims deck setting -> I->Q, Q->IB, IB->QB, QB->I
+    ck_duty_pct: list               # duty code 0, 16 and 31
+    reference_hz: float = REFERENCE_HZ
+
+    def __post_init__(self):
+        detector = [getattr(self, name) is None for name in DETECTOR_FIELDS]
+        if any(detector) and not all(detector):
+            raise ModelError("the detector figures are given all together or not at all")
+        self.has_detector = not any(detector)
+        numbers = ["vdd", "mismatch_pct", "overlap_ps", "r1_kohm", "c1_pf", "c2_pf",
+                   "extra_load_pf", "preset_kohm", "vi_pole_mhz", "vi_delay_ps",
+                   "divider_delay_ps", "flag_delay_ns", "reference_hz"]
+        if self.has_detector:
+            numbers += ["detector_gain_mv_per_deg", "dac_step_mv", "zero_offset_mv",
+                        "offset_sigma_mv"]
+        for name in numbers:
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ModelError(f"{name} must be a finite number, not {value!r}")
+            setattr(self, name, float(value))
+        for name in ("vdd", "overlap_ps", "r1_kohm", "c1_pf", "c2_pf", "preset_kohm",
+                     "vi_pole_mhz", "flag_delay_ns", "reference_hz"):
+            if getattr(self, name) <= 0:
+                raise ModelError(f"{name} must be positive")
+        for name in ("extra_load_pf", "vi_delay_ps", "divider_delay_ps"):
+            if getattr(self, name) < 0:
+                raise ModelError(f"{name} must not be negative")
+        if abs(self.mismatch_pct) >= 50:
+            raise ModelError(f"mismatch of {self.mismatch_pct} % is not a pump")
+        self.pump_ua = _numbers(self.pump_ua, "pump_ua", len(DIVIDES), positive=True)
+        if not isinstance(self.bands, list) or len(self.bands) != BANDS:
+            raise ModelError(f"bands must hold {BANDS} curves")
+        curves = []
+        for band, knots in enumerate(self.bands):
+            if not isinstance(knots, list) or len(knots) < 2:
+                raise ModelError(f"band {band}: at least two knots")
+            pairs = [_numbers(knot, f"band {band} knot", 2) for knot in knots]
+            voltages = [pair[0] for pair in pairs]
+            if any(high <= low for low, high in zip(voltages, voltages[1:])):
+                raise ModelError(f"band {band}: knots must rise in vctrl")
+            if any(pair[1] <= 0 for pair in pairs):
+                raise ModelError(f"band {band}: frequencies must be positive")
+            curves.append(pairs)
+        self.bands = curves
+        if not self.has_detector:
+            return
+        if self.detector_gain_mv_per_deg <= 0 or self.offset_sigma_mv < 0:
+            raise ModelError("detector gain must be positive and its offset spread not negative")
+        if self.dac_step_mv == 0:
+            raise ModelError("dac_step_mv must not be zero")
+        self.ck_duty_pct = _numbers(self.ck_duty_pct, "ck_duty_pct", 3, positive=True)
+        if not isinstance(self.spacing_deg, dict) or set(self.spacing_deg) != set(SPACING_SETTINGS):
+            raise ModelError(f"spacing_deg must hold exactly {SPACING_SETTINGS}")
+        self.spacing_deg = {name: _numbers(self.spacing_deg[name], f"spacing {name}", 4, positive=True)
+                            for name in SPACING_SETTINGS}
+
+    # ------------------------------------------------------------------
+    # Files
+    # ------------------------------------------------------------------
+    def to_json(self, path):
+        Path(path).write_text(json.dumps(dataclasses.asdict(self), indent=1) + "\n")
+
+    def loop_only(self):
+        return dataclasses.replace(self, **{name: None for name in DETECTOR_FIELDS})
+
+    @classmethod
+    def from_json(cls, path):
+        try:
+            data = json.loads(Path(path).read_text())
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+            raise ModelError(f"{path}: {error}") from error
+        if not isinstance(data, dict):
+            raise ModelError(f"{path}: not an object")
+        names = {field.name for field in dataclasses.fields(cls)}
+        required = {field.name for field in dataclasses.fields(cls)
+                    if field.default is dataclasses.MISSING}
+        unknown = set(data) - names
+        missing = required - set(data)
+        if unknown or missing:
+            raise ModelError(f"{path}: unknown {sorted(unknown)}, missing {sorted(missing)}")
+        return cls(**data)
+
+    # ------------------------------------------------------------------
+    # Fits
+    # ------------------------------------------------------------------
+    @classmethod
+    def from_figures(cls, figures, corner, vdd, bands, vi_pole_mhz, vi_delay_ps, extra_load_pf):
+        """One corner's parameters from the figures that the blocks bench printed.
+
+        bands holds the [vctrl, MHz] knots of every band from the oscillator table of the
+        same run, with the points simulated about each lock point added.
+        """
+        overlap = figures["pfd_overlap_ps"]
+        offset = figures["pump_lock_static_offset_ps"]
+        c1 = figures["loop_filter_c1_pf"]
+        settle = figures["loop_filter_preset_settle_us"]
+
+        # Effective mismatch from the static offset: with fb late by the offset, the up
+        # pulse (offset + overlap) and the down pulse (overlap) carry equal charge. It
+        # includes the pump's charge injection, which the DC mismatch figure misses.
+        mismatch = -200 * offset / (2 * overlap + offset)
+
+        # preset from 0 V into 10 mV of vdd/2 through one resistance
+        preset = settle * 1e-6 / (c1 * 1e-12 * math.log(vdd / 2 / 0.01)) / 1e3
+
+        detector = dict.fromkeys(DETECTOR_FIELDS)
+        if "spacing_detector_gain_mv_per_deg" in figures:
+            detector = dict(
+                detector_gain_mv_per_deg=figures["spacing_detector_gain_mv_per_deg"],
+                dac_step_mv=figures["spacing_detector_dac_step_mv"],
+                zero_offset_mv=figures["spacing_detector_zero_offset_mv"],
+                offset_sigma_mv=OFFSET_SIGMA_MV,
+                spacing_deg={name: [figures[f"spacing_{name}_{label}_deg"] for label in SPACING_LABELS]
+                             for name in SPACING_SETTINGS},
+                ck_duty_pct=[figures[f"duty_trim_duty_code{code}_pct"] for code in (0, 16, 31)])
+        return cls(
+            corner=corner, vdd=vdd,
+            pump_ua=[figures[f"charge_pump_icp_r{ratio}_ua"] for ratio in range(3)],
+            mismatch_pct=mismatch, overlap_ps=overlap,
+            r1_kohm=figures["loop_filter_r1_kohm"], c1_pf=c1, c2_pf=figures["loop_filter_c2_pf"],
+            extra_load_pf=extra_load_pf, preset_kohm=preset, bands=bands,
+            vi_pole_mhz=vi_pole_mhz, vi_delay_ps=vi_delay_ps,
+            divider_delay_ps=figures["feedback_divider_delay_ps"], flag_delay_ns=FLAG_DELAY_NS,
+            **detector)
+
+    @classmethod
+    def nominal(cls, corner="tt"):
+        if corner not in NOMINAL:
+            raise ModelError(f"no recorded figures for corner {corner!r}")
+        return cls(**json.loads(json.dumps(NOMINAL[corner])))
+
+    # ------------------------------------------------------------------
+    # Derived values
+    # ------------------------------------------------------------------
+    def pump_a(self, ratio):
+        return self.pump_ua[ratio] * 1e-6
+
+    def frequency(self, band, vctrl):
+        """Ring frequency (Hz) and its slope (Hz/V) on the band's piecewise-linear curve."""
+        knots = self.bands[band]
+        index = 0
+        while index < len(knots) - 2 and vctrl > knots[index + 1][0]:
+            index += 1
+        (v0, f0), (v1, f1) = knots[index], knots[index + 1]
+        slope = (f1 - f0) / (v1 - v0) * 1e6
+        return f0 * 1e6 + slope * (vctrl - v0), slope
+
+
+def _numbers(values, name, count, positive=False):
+    if not isinstance(values, (list, tuple)) or len(values) != count:
+        raise ModelError(f"{name} must hold {count} numbers")
+    result = []
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"{name}: {value!r} is not a finite number")
+        if positive and value <= 0:
+            raise ModelError(f"{name}: {value!r} must be positive")
+        result.append(float(value))
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Exact integration
+# ----------------------------------------------------------------------------
+def expm(matrix):
+    """Matrix exponential by scaling and squaring of the Taylor series."""
+    norm = float(np.max(np.sum(np.abs(matrix), axis=1)))
+    squarings = max(0, int(math.ceil(math.log2(norm))) + 1) if norm > 0.5 else 0
+    scaled = matrix / 2.0 ** squarings
+    result = np.eye(matrix.shape[0])
+    term = np.eye(matrix.shape[0])
+    for k in range(1, 20):
+        term = term @ scaled / k
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+class Loop:
+    """PFD, pump, filter, V-to-I, ring and dividers, advanced from edge to edge.
+
+    State: C1 node, vctrl, the V-to-I pole, its delay (first-order Pade) and the ring
+    phase in cycles. Between events the pump current is constant and the system is linear,
+    so each interval is one matrix exponential. The ring's curve is linearised at the start
+    of every step of at most MAX_STEP_S.
+    """
+
+    def __init__(self, parameters, ratio=2, band=8, vctrl=None, time=0.0):
+        self.parameters = parameters
+        self.ratio = _check_code(ratio, 3, "ratio")
+        self.band = _check_code(band, BANDS, "band")
+        start = parameters.vdd / 2 if vctrl is None else float(vctrl)
+        self.state = np.array([start, start, start, start, 0.0])
+        self.time = float(time)
+        self.loop_enable = False
+        self.preset = False
+        self.up = False
+        self.dn = False
+        self.early = False
+        self.late = False
+        self.reset_time = None
+        self.samples = []
+        self.feedback_pending = []
+        self.last_crossing = 0.0
+        self.threshold = float(DIVIDES[self.ratio])
+        self.frequency_offset_hz = 0.0
+
+    # ------------------------------------------------------------------
+    # Controls and observers
+    # ------------------------------------------------------------------
+    @property
+    def divide(self):
+        return DIVIDES[self.ratio]
+
+    @property
+    def vctrl(self):
+        return float(self.state[1])
+
+    @property
+    def frequency_hz(self):
+        return self._frequency(self._vi_output(self.state))[0]
+
+    def set_controls(self, loop_enable=None, preset=None, band=None, ratio=None):
+        if loop_enable is not None:
+            self.loop_enable = bool(loop_enable)
+            if not self.loop_enable:
+                self.up = self.dn = False
+                self.reset_time = None
+        if preset is not None:
+            self.preset = bool(preset)
+        if band is not None:
+            self.band = _check_code(band, BANDS, "band")
+        if ratio is not None:
+            self.ratio = _check_code(ratio, 3, "ratio")
+            self.threshold = self.last_crossing + self.divide
+
+    def align_feedback(self, edge_time):
+        """Set the divider phase so that the next fb edge falls at edge_time at constant frequency."""
+        lead = edge_time - self.parameters.divider_delay_ps * 1e-12 - self.time
+        if lead <= 0:
+            raise ModelError("the feedback edge must come after the model time")
+        self.state[4] = self.threshold - self.frequency_hz * lead
+        self.last_crossing = self.threshold - self.divide
+        self.feedback_pending = []
+
+    def anchor(self, frequency_hz):
+        """Shift the band curve so that the present state runs at frequency_hz."""
+        self.frequency_offset_hz += frequency_hz - self.frequency_hz
+
+    def next_feedback_edge(self):
+        if self.feedback_pending:
+            return self.feedback_pending[0]
+        probe = copy.copy(self)
+        probe.state = self.state.copy()
+        probe.samples = list(self.samples)
+        probe.feedback_pending = []
+        horizon = self.time
+        while horizon - self.time < 1e-3:
+            horizon += 10e-9
+            edges = probe.advance(horizon)
+            if edges:
+                return edges[0]
+        raise ModelError("no feedback edge within 1 ms")
+
+    # ------------------------------------------------------------------
+    # Events
+    # ------------------------------------------------------------------
+    def advance(self, time, reference_edge=False):
+        if time < self.time:
+            raise ModelError(f"time runs backwards: {time} after {self.time}")
+        edges = []
+        while True:
+            pending = []
+            if self.reset_time is not None:
+                pending.append((self.reset_time, "reset"))
+            pending += self.samples
+            pending += [(edge, "feedback") for edge in self.feedback_pending]
+            event_time, kind = min(pending) if pending else (math.inf, None)
+            if self._integrate_until(min(event_time, time)):
+                self._crossing()
+                continue
+            if event_time > time:
+                break
+            self._handle(kind, edges)
+        if reference_edge:
+            self._reference_edge()
+        return edges
+
+    def _handle(self, kind, edges):
+        if kind == "reset":
+            self.up = self.dn = False
+            self.reset_time = None
+        elif kind == "feedback":
+            edges.append(self.feedback_pending.pop(0))
+            self._feedback_edge()
+        else:
+            self.samples.remove(min(self.samples))
+            setattr(self, kind, self.up or self.dn)
+
+    def _crossing(self):
+        self.feedback_pending.append(self.time + self.parameters.divider_delay_ps * 1e-12)
+        self.last_crossing = self.threshold
+        self.threshold += self.divide
+
+    def _reference_edge(self):
+        self._schedule("early")
+        if not self.loop_enable or self.up:
+            return
+        self.up = True
+        if self.dn and self.reset_time is None:
+            self.reset_time = self.time + self.parameters.overlap_ps * 1e-12
+
+    def _feedback_edge(self):
+        self._schedule("late")
+        if not self.loop_enable or self.dn:
+            return
+        self.dn = True
+        if self.up and self.reset_time is None:
+            self.reset_time = self.time + self.parameters.overlap_ps * 1e-12
+
+    def _schedule(self, flag):
+        self.samples.append((self.time + self.parameters.flag_delay_ns * 1e-9, flag))
+        self.samples.sort()
+
+    # ------------------------------------------------------------------
+    # Continuous part
+    # ------------------------------------------------------------------
+    def _pump_current(self):
+        if not self.loop_enable:
+            return 0.0
+        current = self.parameters.pump_a(self.ratio)
+        half = self.parameters.mismatch_pct / 200
+        return self.up * current * (1 + half) - self.dn * current * (1 - half)
+
+    @staticmethod
+    def _vi_output(state):
+        # Pade delay: u = -pole + 2 * delayed
+        return 2 * state[3] - state[2]
+
+    def _frequency(self, control):
+        frequency, slope = self.parameters.frequency(self.band, control)
+        return frequency + self.frequency_offset_hz, slope
+
+    def _system(self):
+        p = self.parameters
+        r1 = p.r1_kohm * 1e3
+        c1 = p.c1_pf * 1e-12
+        c2 = (p.c2_pf + p.extra_load_pf) * 1e-12
+        preset = 1.0 / (p.preset_kohm * 1e3) if self.preset else 0.0
+        middle = p.vdd / 2
+        pole = 2 * math.pi * p.vi_pole_mhz * 1e6
+        matrix = np.zeros((6, 6))
+
+        # filter: C1 behind R1, C2 and the extra load on vctrl
+        matrix[0, 0] = -(1 / r1 + preset) / c1
+        matrix[0, 1] = 1 / (r1 * c1)
+        matrix[0, 5] = preset * middle / c1
+        matrix[1, 1] = -(1 / r1 + preset) / c2
+        matrix[1, 0] = 1 / (r1 * c2)
+        matrix[1, 5] = (self._pump_current() + preset * middle) / c2
+
+        # V-to-I pole and delay
+        matrix[2, 2] = -pole
+        matrix[2, 1] = pole
+        if p.vi_delay_ps > 0:
+            rate = 2 / (p.vi_delay_ps * 1e-12)
+            matrix[3, 3] = -rate
+            matrix[3, 2] = rate
+        else:
+            matrix[3, 3] = -pole
+            matrix[3, 1] = pole
+
+        # ring phase, linearised at the present control
+        control = self._vi_output(self.state)
+        frequency, slope = self._frequency(control)
+        matrix[4, 2] = -slope
+        matrix[4, 3] = 2 * slope
+        matrix[4, 5] = frequency - slope * control
+        return matrix
+
+    def _propagate(self, matrix, step):
+        transition = expm(matrix * step)
+        return transition[:5, :5] @ self.state + transition[:5, 5]
+
+    def _integrate_until(self, stop):
+        """Integrate to stop; return True, stopped there, at a divider threshold first."""
+        while self.time < stop:
+            step = min(MAX_STEP_S, stop - self.time)
+            matrix = self._system()
+            after = self._propagate(matrix, step)
+            if after[4] >= self.threshold:
+                self._settle_crossing(matrix, step, after)
+                return True
+            self._commit(after, self.time + step if step < stop - self.time else stop)
+        return False
+
+    def _settle_crossing(self, matrix, step, after):
+        low, high = 0.0, step
+        guess = step * (self.threshold - self.state[4]) / (after[4] - self.state[4])
+        for _ in range(60):
+            guess = min(max(guess, low), high)
+            trial = self._propagate(matrix, guess)
+            error = trial[4] - self.threshold
+            if abs(error) < 1e-9:
+                break
+            if error > 0:
+                high = guess
+            else:
+                low = guess
+            rate = matrix[4] @ np.append(trial, 1.0)
+            guess = guess - error / rate if rate > 0 else (low + high) / 2
+        else:
+            raise ModelError("no divider threshold crossing found")
+        trial[4] = self.threshold
+        self._commit(trial, self.time + guess)
+
+    def _commit(self, state, time):
+        state[0] = min(max(state[0], 0.0), self.parameters.vdd)
+        state[1] = min(max(state[1], 0.0), self.parameters.vdd)
+        self.state = state
+        self.time = time
+
+
+def _check_code(value, count, name):
+    if isinstance(value, bool) or int(value) != value or not 0 <= value < count:
+        raise ModelError(f"{name} {value!r} out of range")
+    return int(value)
+
+
+# ----------------------------------------------------------------------------
+# Spacing detector
+# ----------------------------------------------------------------------------
+class Detector:
+    """Trimmed spacings and the comparator's settled decision for one seed."""
+
+    def __init__(self, parameters, seed=0):
+        if not parameters.has_detector:
+            raise ModelError("these parameters carry no detector figures")
+        self.parameters = parameters
+        rng = np.random.default_rng(seed)
+        self.offset_mv = parameters.zero_offset_mv + parameters.offset_sigma_mv * rng.standard_normal()
+
+    def spacings_deg(self, duty, skew):
+        duty = _check_code(duty, CODES, "duty")
+        skew = _check_code(skew, CODES, "skew")
+        table = {name: np.array(values) for name, values in self.parameters.spacing_deg.items()}
+        middle = table["mid"]
+        result = middle + _code_shift(duty, table["duty0"] - middle, table["duty31"] - middle)
+        result = result + _code_shift(skew, table["skew0"] - middle, table["skew31"] - middle)
+        return [float(value) for value in result]
+
+    def ck_duty_pct(self, duty):
+        low, middle, high = self.parameters.ck_duty_pct
+        return middle + float(_code_shift(_check_code(duty, CODES, "duty"), low - middle, high - middle))
+
+    def error_deg(self, select, duty, skew):
+        """Spacing error that each source reads, in degrees of the I-to-Q source's gain."""
+        iq, qib, ibqb, qbi = self.spacings_deg(duty, skew)
+        if select in (0, 1):
+            return 0.0
+        if select == 2:
+            return 3.6 * (self.ck_duty_pct(duty) - 50)
+        if select == 3:
+            return (iq + qib - ibqb - qbi) / 2
+        if select == 4:
+            return (qib + ibqb - qbi - iq) / 2
+        if select == 5:
+            return (iq + ibqb - qib - qbi) / 2
+        raise ModelError(f"select {select!r} out of range")
+
+    def difference_mv(self, select, dac, duty, skew):
+        dac = _check_code(dac, 128, "dac")
+        p = self.parameters
+        return (self.offset_mv + p.detector_gain_mv_per_deg * self.error_deg(select, duty, skew)
+                + (dac - 64) * p.dac_step_mv)
+
+    def decision(self, select, dac, duty, skew):
+        return self.difference_mv(select, dac, duty, skew) > 0
+
+
+def _code_shift(code, at_zero, at_full):
+    if code <= 16:
+        return at_zero * (16 - code) / 16
+    return at_full * (code - 16) / 15
+
+
+# ----------------------------------------------------------------------------
+# Step agreement with the transistor loop
+# ----------------------------------------------------------------------------
+def step_agreement(parameters, band, vctrl, reference_edges, enable_time, first_feedback,
+                   sample_times, transistor_vctrl, ratio=2):
+    """Model vctrl at the transistor record's sample times and the agreement figure.
+
+    band, vctrl      the band code and vctrl (V) that the transistor deck starts from,
+                     with C1 at the same voltage; the model's band curve is shifted so
+                     that this start runs at ratio's N times the reference frequency
+    reference_edges  times (s) of the reference's rising edges at the PFD in that run
+    enable_time      time (s) at which loop_enable rises
+    first_feedback   time (s) of the first fb rising edge after enable_time in the run
+    sample_times     times (s), one a reference cycle at a fixed phase, at which
+                     transistor_vctrl (V) was taken from the record
+    Returns (model vctrl at sample_times, 100 * max|dv_model - dv_transistor| /
+    max|dv_transistor|) with dv taken from the first sample.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    sample_times = np.asarray(sample_times, dtype=float)
+    transistor_vctrl = np.asarray(transistor_vctrl, dtype=float)
+    if sample_times.size < 2 or sample_times.shape != transistor_vctrl.shape:
+        raise ModelError("sample_times and transistor_vctrl must be equal, at least two long")
+    for values in (reference_edges, sample_times, transistor_vctrl):
+        if not np.all(np.isfinite(values)):
+            raise ModelError("non-finite input")
+    if np.any(np.diff(reference_edges) <= 0) or np.any(np.diff(sample_times) <= 0):
+        raise ModelError("edge and sample times must rise")
+    if not enable_time < first_feedback or sample_times[0] < enable_time:
+        raise ModelError("the loop must be enabled before the first feedback edge and sample")
+
+    loop = Loop(parameters, ratio=ratio, band=band, vctrl=vctrl, time=0.0)
+    loop.anchor(DIVIDES[ratio] * parameters.reference_hz)
+    loop.advance(enable_time)
+    loop.set_controls(loop_enable=True)
+    loop.align_feedback(first_feedback)
+
+    events = sorted([(t, 0) for t in reference_edges if t > enable_time]
+                    + [(t, 1) for t in sample_times])
+    model = []
+    for event_time, kind in events:
+        if kind == 0:
+            loop.advance(event_time, reference_edge=True)
+        else:
+            loop.advance(event_time)
+            model.append(loop.vctrl)
+    model = np.array(model)
+    model_change = model - model[0]
+    transistor_change = transistor_vctrl - transistor_vctrl[0]
+    scale = np.max(np.abs(transistor_change))
+    if scale <= 0:
+        raise ModelError("the transistor vctrl does not move")
+    return model, float(100 * np.max(np.abs(model_change - transistor_change)) / scale)
+
+
+# ----------------------------------------------------------------------------
+# Fits from the block simulations
+# ----------------------------------------------------------------------------
+def lock_knots(tuning, band, vctrl, span=LOCAL_SPAN_V):
+    """Two simulated [vctrl, MHz] points either side of a lock point, for the local slope."""
+    vdd = tuning.corner.vdd
+    points = [dict(band=band, vctrl=vctrl + offset, vdd=vdd) for offset in (-span, span)]
+    results = osc.simulate(points, osc.POINT_WINDOW, tuning.workdir, f"local_b{band}",
+                           tuning.header, tuning.netlist)
+    knots = [[point["vctrl"], result["freq"]] for point, result in zip(points, results)]
+    if knots[1][1] <= knots[0][1]:
+        raise spice.SimulationError(f"band {band}: frequency falls with vctrl at {vctrl:.3f} V")
+    return knots
+
+
+def band_knots(table, local, local_bands):
+    """Every band's curve from the band table's two ends, with the local points added."""
+    low, high = table["control_range"]
+    bands = []
+    for entry in table["bands"]:
+        knots = [[low, entry["f_low_mhz"]], [high, entry["f_high_mhz"]]]
+        for band, pair in zip(local_bands, local):
+            if band == entry["band"]:
+                knots += [list(knot) for knot in pair if low < knot[0] < high]
+        knots.sort()
+        unique = [knots[0]]
+        for knot in knots[1:]:
+            if knot[0] - unique[-1][0] > 1e-4:
+                unique.append(knot)
+        bands.append(unique)
+    return bands
+
+
+def fit_loop(figures, tuning, ratio=2):
+    """Loop-only parameters from block figures and the oscillator table of one run.
+
+    figures needs the pfd, charge_pump, loop_filter, pump_lock and feedback_divider
+    testbench figures under their bench's prefix (pfd_overlap_ps and so on).
+    """
+    band, vctrl = tuning.choose(DIVIDES[ratio] * REFERENCE_HZ)
+    knots = lock_knots(tuning, band, vctrl)
+    point = dict(band=band, vctrl=vctrl, vdd=tuning.corner.vdd)
+    pole, delay, load = vi_response(point, tuning.workdir, tuning.header, tuning.netlist,
+                                    f"vi_r{ratio}")
+    bands = band_knots(tuning.table, [knots], [band])
+    return Parameters.from_figures(figures, tuning.corner.name, tuning.corner.vdd, bands,
+                                   pole / 1e6, delay * 1e12, (load + VCTRL_WIRE_F) * 1e12)
+
+
+# ----------------------------------------------------------------------------
+# V-to-I response
+# ----------------------------------------------------------------------------
+VI_FREQUENCIES_HZ = (1e6, 2e6, 5e6, 10e6)
+VI_LINE = re.compile(r"^\s*(vi_\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def vi_response(point, workdir, header, cells, name="vi"):
+    """Ring current over vctrl at one point: -3 dB corner (Hz), delay beyond that pole (s)
+    and the vco_bias input capacitance on vctrl (F).
+
+    The response is taken against vctrl itself, so the 10 kOhm feed and the input
+    capacitance it works into stay out of the pole and the delay.
+    """
+    vdd = point["vdd"]
+    lines = [".control"]
+    for bit in range(4):
+        level = vdd if (point["band"] >> bit) & 1 else 0.0
+        lines.append(f"alter vband{bit} dc={level:.6f}")
+    lines += [
+        f"alter vcontrol dc={point['vctrl']:.6f}",
+        "ac dec 40 10k 1g",
+        "let response = i(vsense)/v(vctrl)",
+        "let gain = db(response)",
+        "let angle = 180/pi*cph(response)",
+        "let admittance = (v(control) - v(vctrl))/10e3/v(vctrl)",
+        "let capacitance = imag(admittance)/(2*pi*real(frequency))",
+        "meas ac reference find gain at=10k",
+        "meas ac start find angle at=10k",
+        "let corner = reference - 3",
+        "meas ac edge when gain=$&corner fall=1",
+        "meas ac input find capacitance at=10e6",
+        "let vi_corner_hz = edge",
+        "let vi_input_f = input",
+        "print vi_corner_hz vi_input_f",
+    ]
+    for index, frequency in enumerate(VI_FREQUENCIES_HZ):
+        lines += [f"meas ac lag{index} find angle at={frequency:g}",
+                  f"let vi_lag{index}_deg = start - lag{index}",
+                  f"print vi_lag{index}_deg"]
+    lines.append(".endc")
+    body = osc.netlist(osc.has_duty_trim(cells)).replace(".save v(out) i(vdd) i(vsense) v(rail)\n", "")
+    deck = spice.assemble("V-to-I response", header, cells, body + "\n".join(lines) + "\n")
+    output = spice.run(deck, workdir, name)
+    values = {key: float(value) for key, value in VI_LINE.findall(output)}
+    expected = ["vi_corner_hz", "vi_input_f"] + [f"vi_lag{k}_deg" for k in range(len(VI_FREQUENCIES_HZ))]
+    for key in expected:
+        if key not in values or not math.isfinite(values[key]):
+            raise spice.SimulationError(f"V-to-I response: no {key}")
+    lags = [values[f"vi_lag{k}_deg"] for k in range(len(VI_FREQUENCIES_HZ))]
+    return fit_vi(values["vi_corner_hz"], VI_FREQUENCIES_HZ, lags) + (values["vi_input_f"],)
+
+
+def vi_lag(point, workdir, header, cells, step_v=0.03, name="vi_step"):
+    """Lag (s) of the ring's frequency behind a vctrl step, read from its edges.
+
+    vctrl steps at 60 ns from a stiff source. Lines fitted to the edge times before
+    the step and after it has settled cross at the step's effective time.
+    """
+    at, settle, stop = 60e-9, 50e-9, 160e-9
+    vdd = point["vdd"]
+    low, high = point["vctrl"] - step_v / 2, point["vctrl"] + step_v / 2
+    body = osc.netlist(osc.has_duty_trim(cells))
+    source = f"vcontrol control 0 pwl(0 {low:.6f} {at:.4e} {low:.6f} {at + 1e-12:.6e} {high:.6f})"
+    body, sources = re.subn(r"^vcontrol\s.*$", source, body, flags=re.MULTILINE)
+    body, feeds = re.subn(r"^rcontrol\s.*$", "rcontrol control vctrl 1", body, flags=re.MULTILINE)
+    if sources != 1 or feeds != 1:
+        raise spice.SimulationError("oscillator netlist: no single vcontrol and rcontrol to step")
+    lines = [".control"]
+    for bit in range(4):
+        level = vdd if (point["band"] >> bit) & 1 else 0.0
+        lines.append(f"alter vband{bit} dc={level:.6f}")
+    lines += [f"tran 10p {stop:.4e} 0 10p", f"wrdata {name}.txt v(out)", ".endc"]
+    deck = spice.assemble("V-to-f step", header, cells, body + "\n".join(lines) + "\n")
+    spice.run(deck, workdir, name)
+    table = np.array(spice.read_table(Path(workdir) / f"{name}.txt"))
+    time = table[:, 0]
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    edges = measure.crossings(time[keep], table[keep, 1], vdd / 2, "rise")
+    return step_lag(edges, at, settle)
+
+
+def step_lag(edges, at, settle, start=20e-9):
+    """Effective time of a frequency step behind at, from edge times around it."""
+    edges = np.asarray(edges, dtype=float)
+    index = np.arange(edges.size)
+    before = (edges > start) & (edges < at)
+    after = edges > at + settle
+    if before.sum() < 5 or after.sum() < 5:
+        raise ModelError("too few edges either side of the step")
+    period0, origin0 = np.polyfit(index[before], edges[before], 1)
+    period1, origin1 = np.polyfit(index[after], edges[after], 1)
+    if abs(period0 - period1) < 1e-6 * period0:
+        raise ModelError("the step does not move the frequency")
+    crossing = (origin1 - origin0) / (period0 - period1)
+    return float(origin0 + crossing * period0 - at)
+
+
+def fit_vi(corner_hz, frequencies_hz, lags_deg):
+    """Pole at the -3 dB corner and the least-squares delay for the phase lag beyond it."""
+    if not math.isfinite(corner_hz) or corner_hz <= 0:
+        raise ModelError(f"V-to-I corner {corner_hz}")
+    frequencies = np.asarray(frequencies_hz, dtype=float)
+    excess = np.asarray(lags_deg, dtype=float) - np.degrees(np.arctan(frequencies / corner_hz))
+    if excess.shape != frequencies.shape or not np.all(np.isfinite(excess)):
+        raise ModelError("V-to-I phase not measured")
+    slope = 360 * frequencies
+    delay = float(np.sum(slope * excess) / np.sum(slope * slope))
+    if delay < -0.2e-9:
+        raise ModelError(f"V-to-I phase leads its pole: delay {delay * 1e12:.0f} ps")
+    return corner_hz, max(delay, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Recorded figures
+# ----------------------------------------------------------------------------
+# The fit that the blocks bench wrote at each corner (model_parameters.json of
+# signoff sim signoff/gazquad.toml blocks --corner tt, ss and ff), with the
+# 11.5 kOhm, 43.1 pF and 0.6 pF filter.
+NOMINAL = {
+    "tt": dict(
+        corner="tt",
+        vdd=1.8,
+        pump_ua=[70.0206, 78.7514, 87.4776],
+        mismatch_pct=1.00606,
+        overlap_ps=240.329,
+        r1_kohm=11.4941,
+        c1_pf=43.0701,
+        c2_pf=0.612584,
+        extra_load_pf=0.0749019,
+        preset_kohm=3.39674,
+        bands=[
+            [
+                [0.45, 581.373],
+                [1.35, 833.887],
+            ],
+            [
+                [0.45, 622.629],
+                [1.35, 867.583],
+            ],
+            [
+                [0.45, 661.863],
+                [1.35, 900.244],
+            ],
+            [
+                [0.45, 700.451],
+                [0.796465, 799.43],
+                [0.876465, 820.741],
+                [1.35, 932.281],
+            ],
+            [
+                [0.45, 736.733],
+                [1.35, 962.67],
+            ],
+            [
+                [0.45, 773.116],
+                [1.35, 993.436],
+            ],
+            [
+                [0.45, 807.85],
+                [0.794871, 899.59],
+                [0.874871, 919.338],
+                [1.35, 1023.34],
+            ],
+            [
+                [0.45, 842.299],
+                [1.35, 1052.71],
+            ],
+            [
+                [0.45, 874.323],
+                [1.35, 1080.15],
+            ],
+            [
+                [0.45, 907.216],
+                [0.825275, 1000.29],
+                [0.905275, 1018.42],
+                [1.35, 1108.3],
+            ],
+            [
+                [0.45, 938.605],
+                [1.35, 1135.39],
+            ],
+            [
+                [0.45, 969.983],
+                [1.35, 1162.61],
+            ],
+            [
+                [0.45, 999.611],
+                [1.35, 1188.51],
+            ],
+            [
+                [0.45, 1029.89],
+                [1.35, 1214.45],
+            ],
+            [
+                [0.45, 1058.6],
+                [1.35, 1239.53],
+            ],
+            [
+                [0.45, 1087.24],
+                [1.35, 1264.58],
+            ],
+        ],
+        vi_pole_mhz=31.2522,
+        vi_delay_ps=10944.1,
+        divider_delay_ps=325.954,
+        flag_delay_ns=2,
+        detector_gain_mv_per_deg=10.4791,
+        dac_step_mv=2.11505,
+        zero_offset_mv=-0.39986,
+        offset_sigma_mv=1.5,
+        spacing_deg={
+            "mid": [89.356, 90.6442, 89.3567, 90.6432],
+            "duty0": [75.6768, 104.323, 75.6771, 104.323],
+            "duty31": [102.555, 77.4449, 102.556, 77.4442],
+            "skew0": [79.9944, 100.006, 79.9946, 100.005],
+            "skew31": [98.3734, 81.6268, 98.374, 81.6258],
+        },
+        ck_duty_pct=[42.071, 49.909, 57.51],
+        reference_hz=5e+07,
+    ),
+    "ss": dict(
+        corner="ss",
+        vdd=1.71,
+        pump_ua=[70.8817, 79.7, 88.5144],
+        mismatch_pct=3.2474,
+        overlap_ps=315.038,
+        r1_kohm=13.764,
+        c1_pf=48.329,
+        c2_pf=0.690795,
+        extra_load_pf=0.0889281,
+        preset_kohm=4.66674,
+        bands=[
+            [
+                [0.45, 526.39],
+                [1.26, 707.107],
+            ],
+            [
+                [0.45, 561.569],
+                [1.26, 736.696],
+            ],
+            [
+                [0.45, 595.137],
+                [1.26, 764.928],
+            ],
+            [
+                [0.45, 627.904],
+                [1.26, 793.01],
+            ],
+            [
+                [0.45, 659.029],
+                [1.26, 819.856],
+            ],
+            [
+                [0.45, 689.794],
+                [1.26, 846.43],
+            ],
+            [
+                [0.45, 719.383],
+                [0.837768, 799.644],
+                [0.917768, 814.786],
+                [1.26, 872.036],
+            ],
+            [
+                [0.45, 748.555],
+                [1.26, 897.319],
+            ],
+            [
+                [0.45, 776.111],
+                [1.26, 921.577],
+            ],
+            [
+                [0.45, 803.688],
+                [1.26, 945.933],
+            ],
+            [
+                [0.45, 830.523],
+                [0.815629, 899.707],
+                [0.895629, 913.674],
+                [1.26, 969.262],
+            ],
+            [
+                [0.45, 856.787],
+                [1.26, 992.331],
+            ],
+            [
+                [0.45, 881.898],
+                [1.26, 1014.39],
+            ],
+            [
+                [0.45, 907.087],
+                [1.26, 1036.62],
+            ],
+            [
+                [0.45, 931.489],
+                [0.848268, 1000.33],
+                [0.928268, 1012.8],
+                [1.26, 1058.11],
+            ],
+            [
+                [0.45, 955.448],
+                [1.26, 1079.05],
+            ],
+        ],
+        vi_pole_mhz=20.2905,
+        vi_delay_ps=16438.8,
+        divider_delay_ps=425.818,
+        flag_delay_ns=2,
+        detector_gain_mv_per_deg=10.6565,
+        dac_step_mv=1.90331,
+        zero_offset_mv=-0.215521,
+        offset_sigma_mv=1.5,
+        spacing_deg={
+            "mid": [92.4301, 87.5698, 92.4315, 87.5687],
+            "duty0": [79.9704, 100.03, 79.9709, 100.029],
+            "duty31": [103.625, 76.375, 103.626, 76.3736],
+            "skew0": [85.1597, 94.8404, 85.1608, 94.8391],
+            "skew31": [99.3631, 80.6371, 99.364, 80.6359],
+        },
+        ck_duty_pct=[42.005, 52.619, 63.41],
+        reference_hz=5e+07,
+    ),
+    "ff": dict(
+        corner="ff",
+        vdd=1.89,
+        pump_ua=[70.2934, 79.0675, 87.8388],
+        mismatch_pct=2.88958,
+        overlap_ps=189.36,
+        r1_kohm=9.60251,
+        c1_pf=38.089,
+        c2_pf=0.5394,
+        extra_load_pf=0.0656054,
+        preset_kohm=2.37279,
+        bands=[
+            [
+                [0.45, 646.883],
+                [0.859569, 800.265],
+                [0.939569, 827.616],
+                [1.44, 984.063],
+            ],
+            [
+                [0.45, 695.198],
+                [1.44, 1022.76],
+            ],
+            [
+                [0.45, 741.173],
+                [0.903533, 900.019],
+                [0.983533, 925.519],
+                [1.44, 1059.77],
+            ],
+            [
+                [0.45, 786.582],
+                [1.44, 1096.66],
+            ],
+            [
+                [0.45, 828.824],
+                [1.44, 1131.36],
+            ],
+            [
+                [0.45, 871.601],
+                [0.840713, 999.595],
+                [0.920713, 1023.77],
+                [1.44, 1166.73],
+            ],
+            [
+                [0.45, 912.688],
+                [1.44, 1201.04],
+            ],
+            [
+                [0.45, 953.148],
+                [1.44, 1235.24],
+            ],
+            [
+                [0.45, 990.599],
+                [1.44, 1267],
+            ],
+            [
+                [0.45, 1029.01],
+                [1.44, 1299.7],
+            ],
+            [
+                [0.45, 1066.21],
+                [1.44, 1330.88],
+            ],
+            [
+                [0.45, 1103.06],
+                [1.44, 1362.31],
+            ],
+            [
+                [0.45, 1137.7],
+                [1.44, 1391.96],
+            ],
+            [
+                [0.45, 1173.13],
+                [1.44, 1421.71],
+            ],
+            [
+                [0.45, 1207.33],
+                [1.44, 1450.19],
+            ],
+            [
+                [0.45, 1241.64],
+                [1.44, 1479.21],
+            ],
+        ],
+        vi_pole_mhz=41.8533,
+        vi_delay_ps=7799.01,
+        divider_delay_ps=260.777,
+        flag_delay_ns=2,
+        detector_gain_mv_per_deg=10.4925,
+        dac_step_mv=2.27688,
+        zero_offset_mv=-0.810469,
+        offset_sigma_mv=1.5,
+        spacing_deg={
+            "mid": [86.3592, 93.6409, 86.3594, 93.6406],
+            "duty0": [76.0469, 103.953, 76.0475, 103.953],
+            "duty31": [95.9343, 84.0661, 95.9343, 84.0653],
+            "skew0": [78.5241, 101.476, 78.5242, 101.476],
+            "skew31": [94.065, 85.9351, 94.0651, 85.9348],
+        },
+        ck_duty_pct=[43.374, 49.063, 54.075],
+        reference_hz=5e+07,
+    ),
+}

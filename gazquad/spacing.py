@@ -1,0 +1,149 @@
+# ----------------------------------------------------------------------------
+# spacing.py      trim events, quadrature errors and self-test figures
+# ----------------------------------------------------------------------------
+import re
+
+import numpy as np
+
+from gazquad import measure
+
+SELFTEST_DEG_PER_CODE = 0.25
+
+EVENT_LINE = re.compile(r"^trim_event\s+(\w+)\s+([-+0-9.eE]+)((?:\s+-?\w+)*)\s*$")
+EVENT_FIELDS = {
+    "start": (),
+    "done": ("zero", "duty", "skew", "saturated"),
+    "selftest": (),
+    "valid": ("error", "saturated", "readings"),
+    "decision": ("select", "dac", "duty", "skew", "out"),
+}
+
+
+class EventError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Events from the logic
+# ----------------------------------------------------------------------------
+def integer(token, line):
+    try:
+        return int(token)
+    except ValueError:
+        raise EventError(f"{token!r} is not an integer: {line.strip()!r}") from None
+
+
+def parse_events(text):
+    """trim_event lines of the simulator log as (kind, time_s, fields) tuples.
+
+    Times come from the logic in ns. readings carries three values.
+    """
+    events = []
+    for line in text.splitlines():
+        if not line.startswith("trim_event"):
+            continue
+        match = EVENT_LINE.match(line.strip())
+        if not match:
+            raise EventError(f"unreadable event line: {line.strip()!r}")
+        kind = match.group(1)
+        if kind not in EVENT_FIELDS:
+            raise EventError(f"unknown event {kind!r}")
+        tokens = match.group(3).split()
+        fields = {}
+        index = 0
+        while index < len(tokens):
+            name = tokens[index]
+            if name == "readings":
+                values = tokens[index + 1:index + 4]
+                if len(values) != 3:
+                    raise EventError(f"readings needs three values: {line.strip()!r}")
+                fields[name] = tuple(integer(value, line) for value in values)
+                index += 4
+            else:
+                if index + 1 >= len(tokens):
+                    raise EventError(f"field {name!r} has no value: {line.strip()!r}")
+                fields[name] = integer(tokens[index + 1], line)
+                index += 2
+        missing = [name for name in EVENT_FIELDS[kind] if name not in fields]
+        if missing:
+            raise EventError(f"{kind} event lacks {', '.join(missing)}")
+        events.append((kind, float(match.group(2)) * 1e-9, fields))
+    return events
+
+
+def sequence(events):
+    """Times and results of one trim run followed by one self-test."""
+    def first(kind):
+        for event in events:
+            if event[0] == kind:
+                return event
+        raise EventError(f"no {kind} event: the logic did not get that far")
+
+    start = first("start")
+    done = first("done")
+    selftest = first("selftest")
+    valid = first("valid")
+    if not start[1] < done[1] < selftest[1] < valid[1]:
+        raise EventError("events out of order")
+    decisions = [event for event in events if event[0] == "decision"]
+    zero_decisions = [event for event in decisions if event[2]["select"] == 1]
+    if not zero_decisions:
+        raise EventError("no auto-zero decision")
+    return dict(
+        start_s=start[1],
+        zero_end_s=zero_decisions[-1][1],
+        done_s=done[1],
+        selftest_s=selftest[1],
+        valid_s=valid[1],
+        zero_code=done[2]["zero"],
+        duty_code=done[2]["duty"],
+        skew_code=done[2]["skew"],
+        trim_saturated=done[2]["saturated"],
+        selftest_code=valid[2]["error"],
+        selftest_saturated=valid[2]["saturated"],
+        readings=valid[2]["readings"],
+        decisions=len(decisions),
+    )
+
+
+# ----------------------------------------------------------------------------
+# Spacing errors
+# ----------------------------------------------------------------------------
+def window_spacings(time, waves, level, start, stop):
+    """Spacings I->Q, Q->IB, IB->QB, QB->I (deg) from rising edges in [start, stop]."""
+    if stop <= start:
+        raise measure.MeasurementError("empty measurement window")
+    edges = []
+    for wave in waves:
+        found = measure.crossings(time, wave, level, "rise")
+        edges.append(found[(found >= start) & (found <= stop)])
+    return measure.spacings(*edges)
+
+
+def errors_deg(spacings):
+    """Deviation of each of the four spacings from 90 deg."""
+    spacings = np.asarray(spacings, dtype=float)
+    if spacings.shape != (4,) or not np.all(np.isfinite(spacings)):
+        raise measure.MeasurementError("four finite spacings are needed")
+    if abs(spacings.sum() - 360.0) > 1.0:
+        raise measure.MeasurementError(f"spacings sum to {spacings.sum():.2f} deg, not 360")
+    return spacings - 90.0
+
+
+def largest(errors):
+    """The error of largest magnitude, with its sign."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise measure.MeasurementError("no finite errors")
+    return float(errors[np.argmax(np.abs(errors))])
+
+
+def pair_errors(errors):
+    """I-to-IB and Q-to-QB deviations from 180 deg."""
+    e1, e2, e3, _ = errors
+    return float(e1 + e2), float(e2 + e3)
+
+
+def selftest_error_deg(code, errors):
+    """|self-test reading - largest measured error with its sign|."""
+    return abs(SELFTEST_DEG_PER_CODE * code - largest(errors))

@@ -1,0 +1,357 @@
+# ----------------------------------------------------------------------------
+# test_model.py   edge-by-edge model against the linear loop
+# ----------------------------------------------------------------------------
+import dataclasses
+import json
+import math
+
+import numpy as np
+import pytest
+
+from gazquad import loopgain, model
+
+PERIOD = 1 / model.REFERENCE_HZ
+KVCO = 250e6
+
+
+def linear_parameters(**changes):
+    """A loop the linear model describes well: small C2, fast V-to-I, no mismatch."""
+    knots = [[[0.45, 800.0 + 10 * band], [1.35, 800.0 + 10 * band + KVCO * 0.9e-6]]
+             for band in range(model.BANDS)]
+    values = dict(
+        corner="tt", vdd=1.8, pump_ua=[71.0, 80.0, 89.0], mismatch_pct=0.0, overlap_ps=200.0,
+        r1_kohm=12.0, c1_pf=28.7, c2_pf=0.2, extra_load_pf=0.0, preset_kohm=3.0, bands=knots,
+        vi_pole_mhz=5000.0, vi_delay_ps=0.0, divider_delay_ps=300.0, flag_delay_ns=2.0,
+        detector_gain_mv_per_deg=9.0, dac_step_mv=-1.2, zero_offset_mv=0.4, offset_sigma_mv=1.5,
+        spacing_deg={"mid": [90.5, 89.5, 90.5, 89.5], "duty0": [76.5, 103.6, 76.4, 103.5],
+                     "duty31": [103.9, 76.1, 103.9, 76.1], "skew0": [80.8, 99.2, 80.8, 99.2],
+                     "skew31": [99.7, 80.3, 99.7, 80.3]},
+        ck_duty_pct=[42.0, 49.8, 57.2])
+    values.update(changes)
+    return model.Parameters(**values)
+
+
+def lock_start(parameters, band=8, ratio=2):
+    """vctrl that puts the band at N times the reference."""
+    target = model.DIVIDES[ratio] * model.REFERENCE_HZ
+    (v0, f0), (v1, f1) = parameters.bands[band][0], parameters.bands[band][-1]
+    return v0 + (target / 1e6 - f0) / (f1 - f0) * (v1 - v0)
+
+
+def phase_step(parameters, step_s, cycles=60, sample_phase=0.5):
+    """Reference moved step_s early at the first edge; C1 node and vctrl once a cycle."""
+    loop = model.Loop(parameters, ratio=2, band=8, vctrl=lock_start(parameters))
+    loop.set_controls(loop_enable=True)
+    first = 20e-9
+    loop.align_feedback(first + step_s)
+    integral, vctrl, times = [], [], []
+    for k in range(cycles):
+        edge = first + k * PERIOD
+        loop.advance(edge, reference_edge=True)
+        loop.advance(edge + sample_phase * PERIOD)
+        times.append(edge + sample_phase * PERIOD - first)
+        integral.append(loop.state[0])
+        vctrl.append(loop.vctrl)
+    start = lock_start(parameters)
+    return np.array(times), np.array(integral) - start, np.array(vctrl) - start
+
+
+def linear_step(parameters, times, step_s, pump_scale=1.0, kvco_scale=1.0):
+    # A charge packet at each edge stands for the mean current over the period that
+    # follows it, so the staircase meets the continuous curve half a period later.
+    return loopgain.integral_step(
+        times + PERIOD / 2, step_s, parameters.pump_a(2) * pump_scale, KVCO * kvco_scale, 20,
+        parameters.r1_kohm * 1e3, parameters.c1_pf * 1e-12, parameters.c2_pf * 1e-12,
+        model.REFERENCE_HZ)
+
+
+def relative_error(result, expected):
+    return np.max(np.abs(result - expected)) / np.max(np.abs(expected))
+
+
+# ----------------------------------------------------------------------------
+# Step against the linear loop
+# ----------------------------------------------------------------------------
+def test_step_follows_the_linear_loop():
+    # The sampled loop leads the continuous one by about 6 % of the peak in the first
+    # cycles, where a packet is a large part of the correction.
+    parameters = linear_parameters()
+    times, integral, _ = phase_step(parameters, 1e-9)
+    expected = linear_step(parameters, times, 1e-9)
+    assert relative_error(integral, expected) < 0.08
+    assert np.max(integral) == pytest.approx(np.max(expected), rel=0.03)
+
+
+@pytest.mark.parametrize("pump_scale, kvco_scale", [(2, 1), (0.5, 1), (1, 2), (1, 0.5)])
+def test_step_tells_a_factor_of_two(pump_scale, kvco_scale):
+    parameters = linear_parameters()
+    times, integral, _ = phase_step(parameters, 1e-9)
+    wrong = linear_step(parameters, times, 1e-9, pump_scale, kvco_scale)
+    assert relative_error(integral, wrong) > 0.2
+
+
+def test_early_and_late_reference_move_vctrl_opposite_ways():
+    # first packet: 89 uA for 1 ns onto C1 and C2, 3.1 mV
+    parameters = linear_parameters()
+    _, rising, _ = phase_step(parameters, 1e-9, cycles=5)
+    _, falling, _ = phase_step(parameters, -1e-9, cycles=5)
+    assert rising[0] == pytest.approx(3.0e-3, rel=0.05)
+    assert falling[0] == pytest.approx(-3.0e-3, rel=0.05)
+
+
+def test_feedback_edges_settle_on_the_reference():
+    parameters = linear_parameters()
+    loop = model.Loop(parameters, ratio=2, band=8, vctrl=lock_start(parameters))
+    loop.set_controls(loop_enable=True)
+    loop.align_feedback(21e-9)
+    feedback = []
+    for k in range(150):
+        feedback += loop.advance(20e-9 + k * PERIOD, reference_edge=True)
+    errors = np.array(feedback[-10:]) - (20e-9 + PERIOD * np.arange(len(feedback) - 10, len(feedback)))
+    assert np.max(np.abs(errors)) < 2e-12
+    assert len(feedback) in (149, 150)
+
+
+def test_mismatch_sets_the_static_offset():
+    # Equal charge in lock: (1 + m/2)(overlap + offset) = (1 - m/2) overlap
+    parameters = linear_parameters(mismatch_pct=1.0)
+    loop = model.Loop(parameters, ratio=2, band=8, vctrl=lock_start(parameters))
+    loop.set_controls(loop_enable=True)
+    loop.align_feedback(20e-9)
+    feedback = []
+    for k in range(300):
+        feedback += loop.advance(20e-9 + k * PERIOD, reference_edge=True)
+    offset = feedback[-1] - (20e-9 + PERIOD * (len(feedback) - 1))
+    expected = -2 * 200e-12 * 0.01 / (2 + 0.01)
+    assert offset == pytest.approx(expected, abs=0.1e-12)
+
+
+# ----------------------------------------------------------------------------
+# PFD flags, enables and preset
+# ----------------------------------------------------------------------------
+def flags_after(step_s):
+    parameters = linear_parameters()
+    loop = model.Loop(parameters, ratio=2, band=8, vctrl=lock_start(parameters))
+    loop.set_controls(loop_enable=True)
+    loop.align_feedback(20e-9 - step_s)
+    loop.advance(20e-9, reference_edge=True)
+    loop.advance(26e-9)
+    return loop.early, loop.late
+
+
+def test_early_flags_late_feedback_and_late_flags_early_feedback():
+    assert flags_after(-3e-9) == (True, False)
+    assert flags_after(3e-9) == (False, True)
+    assert flags_after(-1e-9) == (False, False)
+    assert flags_after(1e-9) == (False, False)
+
+
+def test_disabled_loop_holds_vctrl_and_counts_feedback():
+    parameters = linear_parameters()
+    loop = model.Loop(parameters, ratio=0, band=8, vctrl=0.8)
+    feedback = []
+    for k in range(1, 65):
+        feedback += loop.advance(k * PERIOD, reference_edge=True)
+    assert loop.vctrl == pytest.approx(0.8, abs=1e-9)
+    expected = 64 * PERIOD * loop.frequency_hz / 16
+    assert len(feedback) == pytest.approx(expected, abs=1)
+    assert not loop.early and not loop.late
+
+
+def test_preset_pulls_both_nodes_to_mid_supply():
+    parameters = linear_parameters()
+    loop = model.Loop(parameters, band=8, vctrl=0.3)
+    loop.set_controls(preset=True)
+    loop.advance(2e-6)
+    assert loop.vctrl == pytest.approx(0.9, abs=1e-3)
+    assert loop.state[0] == pytest.approx(0.9, abs=1e-3)
+
+
+def test_next_feedback_edge_is_where_the_edge_comes():
+    parameters = linear_parameters()
+    loop = model.Loop(parameters, band=3, vctrl=0.7)
+    predicted = loop.next_feedback_edge()
+    assert loop.advance(predicted - 1e-12) == []
+    assert loop.advance(predicted + 1e-12) == [pytest.approx(predicted, abs=1e-15)]
+
+
+def test_band_and_ratio_change_the_feedback_rate():
+    parameters = linear_parameters()
+    loop = model.Loop(parameters, ratio=2, band=0, vctrl=0.9)
+    slow = loop.frequency_hz
+    loop.set_controls(band=15)
+    assert loop.frequency_hz - slow == pytest.approx(150e6, rel=1e-6)
+    loop.set_controls(ratio=0)
+    assert loop.divide == 16
+    with pytest.raises(model.ModelError):
+        loop.set_controls(band=16)
+
+
+# ----------------------------------------------------------------------------
+# Detector
+# ----------------------------------------------------------------------------
+def test_spacings_follow_the_trim_table():
+    detector = model.Detector(linear_parameters())
+    assert detector.spacings_deg(16, 16) == pytest.approx([90.5, 89.5, 90.5, 89.5])
+    assert detector.spacings_deg(0, 16) == pytest.approx([76.5, 103.6, 76.4, 103.5])
+    assert detector.spacings_deg(16, 31) == pytest.approx([99.7, 80.3, 99.7, 80.3])
+    assert detector.spacings_deg(8, 16)[0] == pytest.approx((90.5 + 76.5) / 2)
+    with pytest.raises(model.ModelError):
+        detector.spacings_deg(32, 16)
+
+
+def test_decision_turns_at_the_offset_and_with_the_error():
+    detector = model.Detector(linear_parameters(offset_sigma_mv=0.0))
+    # zero source: 0.4 mV offset against -1.2 mV a code
+    assert detector.decision(1, 64, 16, 16)
+    assert not detector.decision(1, 65, 16, 16)
+    # I-to-Q at mid: (90.5 + 90.5 - 89.5 - 89.5) / 2 = 1 deg, so 9 mV above the offset
+    assert detector.difference_mv(5, 64, 16, 16) == pytest.approx(9.4)
+    assert not detector.decision(5, 64, 0, 16)
+    assert detector.decision(5, 64, 31, 16)
+
+
+def test_offset_depends_on_the_seed():
+    parameters = linear_parameters()
+    offsets = {model.Detector(parameters, seed).offset_mv for seed in range(5)}
+    assert len(offsets) == 5
+    assert model.Detector(parameters, 3).offset_mv == model.Detector(parameters, 3).offset_mv
+
+
+# ----------------------------------------------------------------------------
+# Parameter files
+# ----------------------------------------------------------------------------
+def test_parameters_round_trip(tmp_path):
+    parameters = model.Parameters.nominal("tt")
+    path = tmp_path / "parameters.json"
+    parameters.to_json(path)
+    assert model.Parameters.from_json(path) == parameters
+    loop_only = parameters.loop_only()
+    loop_only.to_json(path)
+    assert not model.Parameters.from_json(path).has_detector
+
+
+def garble(data, case):
+    if case == "missing":
+        del data["r1_kohm"]
+    elif case == "unknown":
+        data["r2_kohm"] = 1.0
+    elif case == "text":
+        data["c1_pf"] = "28.7"
+    elif case == "negative":
+        data["r1_kohm"] = -12.0
+    elif case == "nan":
+        data["overlap_ps"] = float("nan")
+    elif case == "bands":
+        data["bands"] = data["bands"][:15]
+    elif case == "falling":
+        data["bands"][4] = data["bands"][4][::-1]
+    elif case == "pumps":
+        data["pump_ua"] = [71.0, 80.0]
+    elif case == "half_detector":
+        data["dac_step_mv"] = None
+    return data
+
+
+@pytest.mark.parametrize("case", ["missing", "unknown", "text", "negative", "nan", "bands",
+                                  "falling", "pumps", "half_detector"])
+def test_garbled_parameters_fail(tmp_path, case):
+    path = tmp_path / "parameters.json"
+    model.Parameters.nominal("tt").to_json(path)
+    data = garble(json.loads(path.read_text()), case)
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError):
+        model.Parameters.from_json(path)
+
+
+@pytest.mark.parametrize("text", ["", "{", "[1, 2]", "null"])
+def test_unreadable_parameter_files_fail(tmp_path, text):
+    path = tmp_path / "parameters.json"
+    path.write_text(text)
+    with pytest.raises(model.ModelError):
+        model.Parameters.from_json(path)
+    with pytest.raises(model.ModelError):
+        model.Parameters.from_json(tmp_path / "absent.json")
+
+
+def test_unknown_corner_has_no_nominal():
+    with pytest.raises(model.ModelError):
+        model.Parameters.nominal("nokit")
+
+
+# ----------------------------------------------------------------------------
+# Fits
+# ----------------------------------------------------------------------------
+def block_figures(offset_ps):
+    figures = {"pfd_overlap_ps": 240.0, "pump_lock_static_offset_ps": offset_ps,
+               "loop_filter_r1_kohm": 12.6, "loop_filter_c1_pf": 28.7, "loop_filter_c2_pf": 1.8,
+               "loop_filter_preset_settle_us": 0.46, "feedback_divider_delay_ps": 290.0,
+               "charge_pump_icp_r0_ua": 70.0, "charge_pump_icp_r1_ua": 79.0,
+               "charge_pump_icp_r2_ua": 88.0}
+    bands = linear_parameters().bands
+    return model.Parameters.from_figures(figures, "tt", 1.8, bands, 35.0, 500.0, 0.09)
+
+
+def test_static_offset_gives_the_mismatch_sign():
+    # fb 2 ps late in lock: up (242 ps) and down (240 ps) carry equal charge
+    late = block_figures(2.0)
+    early = block_figures(-2.0)
+    assert late.mismatch_pct == pytest.approx(-100 * 2 / 241, rel=1e-6)
+    assert early.mismatch_pct == pytest.approx(100 * 2 / 239, rel=1e-6)
+    assert late.pump_ua == [70.0, 79.0, 88.0]
+    assert not late.has_detector
+    # 0.46 us from 0 V into 10 mV of 0.9 V on 28.7 pF
+    assert late.preset_kohm == pytest.approx(0.46e-6 / (28.7e-12 * math.log(90)) / 1e3)
+
+
+def test_vi_fit_recovers_pole_and_delay():
+    frequencies = np.array(model.VI_FREQUENCIES_HZ)
+    lags = np.degrees(np.arctan(frequencies / 30e6)) + 360 * frequencies * 1.5e-9
+    pole, delay = model.fit_vi(30e6, frequencies, lags)
+    assert pole == 30e6
+    assert delay == pytest.approx(1.5e-9, rel=1e-6)
+    with pytest.raises(model.ModelError):
+        model.fit_vi(30e6, frequencies, -lags)
+    with pytest.raises(model.ModelError):
+        model.fit_vi(float("nan"), frequencies, lags)
+
+
+def test_band_knots_take_the_local_points_in_order():
+    table = {"control_range": [0.45, 1.35],
+             "bands": [{"band": b, "f_low_mhz": 800.0 + b, "f_high_mhz": 1000.0 + b} for b in range(16)]}
+    bands = model.band_knots(table, [[[0.95, 915.0], [0.87, 905.0]]], [5])
+    assert bands[5] == [[0.45, 805.0], [0.87, 905.0], [0.95, 915.0], [1.35, 1005.0]]
+    assert bands[4] == [[0.45, 804.0], [1.35, 1004.0]]
+
+
+# ----------------------------------------------------------------------------
+# Agreement figure
+# ----------------------------------------------------------------------------
+def agreement_case(parameters, scale):
+    vctrl = lock_start(parameters)
+    edges = 23e-9 + PERIOD * np.arange(40)
+    samples = edges + PERIOD / 2
+    reference, _ = model.step_agreement(parameters, 8, vctrl, edges, 20e-9, 24e-9, samples,
+                                        np.full(samples.shape, vctrl) + np.linspace(0, 1e-3, samples.size))
+    transistor = reference[0] + scale * (reference - reference[0])
+    return model.step_agreement(parameters, 8, vctrl, edges, 20e-9, 24e-9, samples, transistor)
+
+
+def test_agreement_reads_zero_for_itself_and_half_for_double():
+    parameters = linear_parameters()
+    _, same = agreement_case(parameters, 1.0)
+    _, double = agreement_case(parameters, 2.0)
+    assert same == pytest.approx(0.0, abs=1e-6)
+    assert double == pytest.approx(50.0, rel=1e-6)
+
+
+def test_agreement_refuses_bad_records():
+    parameters = linear_parameters()
+    edges = 23e-9 + PERIOD * np.arange(10)
+    samples = edges + PERIOD / 2
+    with pytest.raises(model.ModelError):
+        model.step_agreement(parameters, 8, 0.9, edges, 20e-9, 24e-9, samples, np.zeros(9))
+    with pytest.raises(model.ModelError):
+        model.step_agreement(parameters, 8, 0.9, edges, 20e-9, 24e-9, samples, np.full(10, 0.9))
+    with pytest.raises(model.ModelError):
+        model.step_agreement(parameters, 8, 0.9, edges[::-1], 20e-9, 24e-9, samples, np.zeros(10))

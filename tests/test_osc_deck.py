@@ -1,0 +1,37 @@
+# ----------------------------------------------------------------------------
+# test_osc_deck.py   oscillator bench measurements on a known clock
+# ----------------------------------------------------------------------------
+import shutil
+from pathlib import Path
+
+import pytest
+
+from gazquad import osc, spice
+
+CASES = Path(__file__).resolve().parent / "cases"
+BENCH = spice.ROOT / "benches" / "osc.spice"
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def run_points(tmp_path, points):
+    """The bench's parameter block and point loop, run on the known sources of tests/cases."""
+    text = BENCH.read_text()
+    start = text.index(f".include {osc.PARAMETER_FILE}")
+    measure = text[start:text.rindex(".end")]
+    sources = (CASES / "osc_sources.spice").read_text()
+    (tmp_path / osc.PARAMETER_FILE).write_text(
+        osc.parameter_header(points, osc.POINT_WINDOW, 27.0))
+    deck = sources + "\n" + measure + ".end\n"
+    output = spice.run(deck, tmp_path, "osc", timeout=120)
+    return osc.parse_points(output, len(points))
+
+
+def test_frequency_duty_swing_and_supply_of_a_known_clock(tmp_path):
+    results = run_points(tmp_path, [dict(band=8, vctrl=0.9, vdd=1.8), dict(band=3, vctrl=0.6, vdd=1.8)])
+    for result in results:
+        assert result["freq"] == pytest.approx(937.5, rel=1e-4)
+        assert result["duty"] == pytest.approx(40.0, abs=0.05)
+        assert result["vhigh"] == pytest.approx(1.7, abs=1e-3)
+        assert result["vlow"] == pytest.approx(0.1, abs=1e-3)
+        assert result["supply"] == pytest.approx(0.9, rel=1e-3)

@@ -1,0 +1,198 @@
+# ----------------------------------------------------------------------------
+# test_spacing.py   trim events, spacing errors and the trim logic
+# ----------------------------------------------------------------------------
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gazquad import measure, spacing
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def quadrature(spacings_deg, period=2e-9, periods=12, edge=60e-12, step=4e-12, high=1.8,
+               high_fraction=(0.45, 0.55, 0.47, 0.52)):
+    """Four phases with the given rising-edge spacings and unequal high times."""
+    time = np.arange(0.0, periods * period, step)
+    starts = np.concatenate(([0.0], np.cumsum(spacings_deg[:3]))) / 360 * period + 0.3e-9
+    waves = []
+    for start, fraction in zip(starts, high_fraction):
+        phase = ((time - start) % period) / period
+        rise = edge / period
+        value = np.where(phase < rise, phase / rise,
+                         np.where(phase < fraction, 1.0,
+                                  np.where(phase < fraction + rise, 1 - (phase - fraction) / rise, 0.0)))
+        waves.append(value * high)
+    return time, waves
+
+
+# ----------------------------------------------------------------------------
+# Events
+# ----------------------------------------------------------------------------
+GOOD_LOG = """\
+Circuit: * spacing bench
+trim_event start 110.0000
+trim_event decision 250.0000 select 1 dac 64 duty 16 skew 16 out 1
+trim_event decision 290.0000 select 1 dac 32 duty 16 skew 16 out 0
+trim_event decision 400.0000 select 2 dac 40 duty 16 skew 16 out 1
+trim_event done 1400.0000 zero 40 duty 13 skew 17 saturated 0
+trim_event selftest 1450.0000
+trim_event decision 1500.0000 select 3 dac 40 duty 13 skew 17 out 0
+trim_event valid 2300.0000 error -6 saturated 0 readings 3 -2 5
+"""
+
+
+def test_events_known_answer():
+    result = spacing.sequence(spacing.parse_events(GOOD_LOG))
+    assert result["start_s"] == pytest.approx(110e-9)
+    assert result["zero_end_s"] == pytest.approx(290e-9)
+    assert result["done_s"] == pytest.approx(1400e-9)
+    assert result["selftest_s"] == pytest.approx(1450e-9)
+    assert result["valid_s"] == pytest.approx(2300e-9)
+    assert (result["zero_code"], result["duty_code"], result["skew_code"]) == (40, 13, 17)
+    assert result["selftest_code"] == -6
+    assert result["readings"] == (3, -2, 5)
+    assert result["decisions"] == 4
+
+
+def test_events_garbled_line_fails():
+    with pytest.raises(spacing.EventError):
+        spacing.parse_events(GOOD_LOG.replace("duty 13 skew 17", "duty 13 skew"))
+    with pytest.raises(spacing.EventError):
+        spacing.parse_events(GOOD_LOG.replace("readings 3 -2 5", "readings 3 -2"))
+    with pytest.raises(spacing.EventError):
+        spacing.parse_events("trim_event done soon zero 1\n")
+
+
+def test_events_missing_or_out_of_order_fail():
+    without_valid = "\n".join(line for line in GOOD_LOG.splitlines() if "valid" not in line)
+    with pytest.raises(spacing.EventError):
+        spacing.sequence(spacing.parse_events(without_valid))
+    swapped = GOOD_LOG.replace("selftest 1450.0000", "selftest 1300.0000")
+    with pytest.raises(spacing.EventError):
+        spacing.sequence(spacing.parse_events(swapped))
+    with pytest.raises(spacing.EventError):
+        spacing.sequence([])
+
+
+# ----------------------------------------------------------------------------
+# Spacings and errors
+# ----------------------------------------------------------------------------
+def test_window_spacings_known_answer():
+    wanted = [93.0, 88.5, 91.0, 87.5]
+    time, waves = quadrature(wanted)
+    result = spacing.window_spacings(time, waves, 0.9, 2e-9, 22e-9)
+    assert result == pytest.approx(wanted, abs=0.02)
+
+
+def test_window_spacings_swapped_phase_is_seen():
+    wanted = [93.0, 88.5, 91.0, 87.5]
+    time, waves = quadrature(wanted)
+    swapped = [waves[0], waves[2], waves[1], waves[3]]
+    with pytest.raises(measure.MeasurementError):
+        spacing.window_spacings(time, swapped, 0.9, 2e-9, 22e-9)
+
+
+def test_window_excludes_edges_outside_it():
+    time, early = quadrature([80.0, 100.0, 80.0, 100.0])
+    _, late = quadrature([92.0, 88.0, 92.0, 88.0])
+    split = 10e-9
+    waves = [np.where(time < split, a, b) for a, b in zip(early, late)]
+    result = spacing.window_spacings(time, waves, 0.9, 12e-9, 23e-9)
+    assert result == pytest.approx([92.0, 88.0, 92.0, 88.0], abs=0.02)
+    with pytest.raises(measure.MeasurementError):
+        spacing.window_spacings(time, waves, 0.9, 12e-9, 12e-9)
+
+
+def test_errors_and_largest_with_sign_in_both_orders():
+    errors = spacing.errors_deg([91.0, 87.5, 92.0, 89.5])
+    assert errors == pytest.approx([1.0, -2.5, 2.0, -0.5])
+    assert spacing.largest(errors) == pytest.approx(-2.5)
+    assert spacing.largest(errors[::-1]) == pytest.approx(-2.5)
+    assert spacing.largest([0.3, 1.2]) == pytest.approx(1.2)
+    assert spacing.largest([1.2, 0.3]) == pytest.approx(1.2)
+
+
+def test_errors_reject_garbled_spacings():
+    with pytest.raises(measure.MeasurementError):
+        spacing.errors_deg([90.0, 90.0, 90.0])
+    with pytest.raises(measure.MeasurementError):
+        spacing.errors_deg([90.0, 90.0, 90.0, np.nan])
+    with pytest.raises(measure.MeasurementError):
+        spacing.errors_deg([90.0, 90.0, 90.0, 45.0])
+    with pytest.raises(measure.MeasurementError):
+        spacing.largest([])
+
+
+def test_pair_errors_known_answer():
+    i_ib, q_qb = spacing.pair_errors([1.0, -2.5, 2.0, -0.5])
+    assert i_ib == pytest.approx(-1.5)
+    assert q_qb == pytest.approx(-0.5)
+
+
+def test_selftest_error_uses_sign_and_scale():
+    errors = [1.0, -2.5, 2.0, -0.5]
+    assert spacing.selftest_error_deg(-10, errors) == pytest.approx(0.0)
+    assert spacing.selftest_error_deg(-9, errors) == pytest.approx(0.25)
+    assert spacing.selftest_error_deg(10, errors) == pytest.approx(5.0)
+    assert spacing.selftest_error_deg(-5, errors) == pytest.approx(1.25)
+
+
+# ----------------------------------------------------------------------------
+# Trim logic against a behavioural detector
+# ----------------------------------------------------------------------------
+FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+)$")
+
+
+def run_logic(tmp_path, **case):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp are needed for the trim logic test")
+    binary = tmp_path / "trim.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl" / "gazquad_trim.sv"),
+                    str(CASES / "gazquad_trim_tb.sv")], check=True, capture_output=True)
+    arguments = [f"+{name}={value}" for name, value in case.items()]
+    result = subprocess.run(["vvp", "-n", str(binary)] + arguments, check=True,
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    assert "FAIL" not in result.stdout
+    assert figures["failures"] == 0
+    return figures
+
+
+def test_logic_cancels_offset_and_trims(tmp_path):
+    figures = run_logic(tmp_path, offset=3.4, duty_centre=12.6, e1=1.2, e2=-0.7, e3=2.5)
+    assert figures["zero_code"] == 60
+    assert figures["duty"] == 13
+    assert abs(figures["i_to_q_residual_deg"]) <= 0.75
+    assert figures["saturated"] == 0
+    assert figures["selftest_reading_deg"] == pytest.approx(figures["selftest_expected_deg"], abs=0.4)
+
+
+def test_logic_negative_offset_and_high_duty(tmp_path):
+    figures = run_logic(tmp_path, offset=-7.8, duty_centre=20.3, e1=-0.4, e2=1.9, e3=-1.1)
+    assert figures["zero_code"] == 71
+    assert figures["duty"] == 20
+    assert abs(figures["i_to_q_residual_deg"]) <= 0.75
+    assert figures["selftest_reading_deg"] == pytest.approx(figures["selftest_expected_deg"], abs=0.4)
+
+
+def test_logic_flags_saturated_search(tmp_path):
+    figures = run_logic(tmp_path, duty_centre=40.0)
+    assert figures["duty"] == 31
+    assert figures["saturated"] == 1
+
+
+def test_logic_selftest_sign_of_largest_error(tmp_path):
+    # the largest error is negative and lies on Q->IB
+    figures = run_logic(tmp_path, e1=0.5, e2=-3.2, e3=0.9)
+    assert figures["selftest_expected_deg"] < -2.5
+    assert figures["selftest_reading_deg"] == pytest.approx(figures["selftest_expected_deg"], abs=0.4)

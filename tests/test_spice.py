@@ -1,0 +1,131 @@
+# ----------------------------------------------------------------------------
+# test_spice.py   printed figures, tables and bench measurements
+# ----------------------------------------------------------------------------
+import shutil
+from pathlib import Path
+
+import pytest
+
+from gazquad import spice
+
+CASES = Path(__file__).resolve().parent / "cases"
+BLOCKS = spice.ROOT / "benches" / "blocks"
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+# ----------------------------------------------------------------------------
+# Printed figures
+# ----------------------------------------------------------------------------
+def test_figures_of_ngspice_print_and_meas_lines():
+    output = (CASES / "figures_good.txt").read_text()
+    figures = spice.checked_figures(output, ["icp_r2_ua", "ripple_fund_mv", "static_offset_ps"], "case")
+    assert figures == {"icp_r2_ua": pytest.approx(87.7619), "ripple_fund_mv": pytest.approx(1.93194e-2),
+                       "static_offset_ps": pytest.approx(-0.946751)}
+
+
+@pytest.mark.parametrize("figure", [
+    "mismatch_lock_pct",     # printed as a vector table, not a scalar
+    "ratio_r2",              # garbled number
+    "delay_ps",              # nan
+    "power_uw",              # printed twice with two values
+    "idle_pulses",           # never printed
+])
+def test_garbled_figures_fail(figure):
+    output = (CASES / "figures_garbled.txt").read_text()
+    with pytest.raises(spice.SimulationError):
+        spice.checked_figures(output, [figure], "case")
+
+
+def test_a_bench_must_name_its_figures():
+    with pytest.raises(spice.SimulationError):
+        spice.expected_figures("* pfd testbench\n.control\n.endc\n")
+    with pytest.raises(spice.SimulationError):
+        spice.expected_figures("* expects: overlap_ps up_width_ps overlap_ps\n")
+    assert spice.expected_figures("* expects: a b\n* expects: c\n") == ["a", "b", "c"]
+
+
+def test_every_block_bench_names_its_figures():
+    for bench in sorted(BLOCKS.glob("*.spice")):
+        assert spice.expected_figures(bench.read_text()), bench.name
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+def test_table_of_known_columns(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" 0.0  1.0  0.0  2.0\n 1e-9 1.5 1e-9 -2.5\n\n")
+    assert spice.read_table(path) == [[0.0, 1.0, 0.0, 2.0], [1e-9, 1.5, 1e-9, -2.5]]
+
+
+@pytest.mark.parametrize("name", ["table_empty.txt", "table_garbled.txt", "table_ragged.txt",
+                                  "table_nan.txt", "table_missing.txt"])
+def test_garbled_tables_fail(name):
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(CASES / name)
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+def test_rescap_crossing_moves_only_the_passives():
+    corner = spice.Corner("ss", temp=-40, rescap="low")
+    header = spice.design_header(corner)
+    assert "parameters_fet_ss.spice" in header
+    assert "parameters_res_low.spice" in header and "res_low__cap_low.spice" in header
+    assert ".temp -40" in header
+    assert corner.label == "ss--40-1.71-rclow"
+    assert spice.Corner("ss").label == "ss-125-1.71"
+
+
+def test_unknown_corners_fail():
+    with pytest.raises(ValueError):
+        spice.Corner("nokit")
+    with pytest.raises(ValueError):
+        spice.Corner("tt", rescap="nominal")
+
+
+# ----------------------------------------------------------------------------
+# Bench measurements on known waveforms
+# ----------------------------------------------------------------------------
+def known_answer(bench, tmp_path):
+    """The bench's own .control block run on the known sources of tests/cases."""
+    text = (BLOCKS / f"{bench}.spice").read_text()
+    control = text[text.index("\n.control"):text.index("\n.endc") + 6]
+    deck = (CASES / f"{bench}_sources.spice").read_text() + control + "\n.end\n"
+    output = spice.run(deck, tmp_path, bench, timeout=120)
+    return spice.checked_figures(output, spice.expected_figures(text), bench)
+
+
+@needs_ngspice
+def test_pump_lock_offset_and_ripple(tmp_path):
+    figures = known_answer("pump_lock", tmp_path)
+    assert figures["static_offset_ps"] == pytest.approx(25, abs=0.05)
+    assert figures["ripple_mv"] == pytest.approx(3.0, rel=2e-3)
+    assert figures["ripple_fund_mv"] == pytest.approx(1.5, rel=2e-3)
+    assert figures["idle_drift_mv"] == pytest.approx(0.5, rel=2e-3)
+    assert figures["lock_residual_ps"] == pytest.approx(0, abs=0.05)
+
+
+@needs_ngspice
+def test_duty_trim_duty_skew_delay_and_power(tmp_path):
+    figures = known_answer("duty_trim", tmp_path)
+    assert figures["duty_code0_pct"] == pytest.approx(42, abs=0.05)
+    assert figures["duty_code16_pct"] == pytest.approx(46, abs=0.05)
+    assert figures["duty_code31_pct"] == pytest.approx(58, abs=0.05)
+    assert figures["step_pct"] == pytest.approx(16 / 31, abs=2e-3)
+    assert figures["ck_ckb_skew_ps"] == pytest.approx(4, abs=0.5)
+    assert figures["delay_ps"] == pytest.approx(333, abs=0.5)
+    assert figures["power_uw"] == pytest.approx(450, rel=1e-3)
+
+
+@needs_ngspice
+def test_feedback_divider_ratio_delay_and_power(tmp_path):
+    figures = known_answer("feedback_divider", tmp_path)
+    assert figures["ratio_r0"] == pytest.approx(8, abs=1e-3)
+    assert figures["ratio_r1"] == pytest.approx(9, abs=1e-3)
+    assert figures["ratio_r2"] == pytest.approx(10, abs=1e-3)
+    assert figures["fmax_ok_700mhz"] == 1
+    assert figures["delay_ps"] == pytest.approx(326, abs=0.5)
+    assert figures["power_uw"] == pytest.approx(1.8 ** 2 / 29.16e3 * 1e6, rel=1e-3)

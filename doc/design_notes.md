@@ -108,3 +108,108 @@ then the whole transistor set. Neither step broke lock.
 | I tap 1.7 to 2.0 ps late against the others | Only the I tap carries the feedback divider's clock input | A matched dummy inverter load on the q, ib and qb inputs of the detector |
 | Q spacing read -0.5 to -0.8 deg with Q on time | Short settling window and floating latch state | Latches cleared in the off state, -0.1 deg |
 | Open: I spacing reads -0.27 deg at tt and about -1 deg at ss and -40 C, zero offset -2 to -2.9 mV | I/IB load balance not exact; the DAC at code 64 has one driver high in one ladder and seven in the other | None yet; auto-zero removes the offset |
+
+## 10. Jitter estimate
+
+These rows come from the jitter estimate of the blocks bench (model estimate from the ring's
+impulse sensitivity and `.noise` of the oscillator, bias and pump schematics), run outside
+signoff at the corner given with the pump, filter, PFD and loop figures of that corner's own
+block benches.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Open: jitter estimate 36.2 ps at ss (N = 20, blocks bench) and 28.3 ps at tt (N = 20), against 12 ps | The band current is 18 units mirrored from one reference unit, so the thermal noise of the band reference divider (xrz2a to xrz2c) and of the band op-amp loads reaches the ring rail 18 times over (34.5 ps at ss, 27.1 ps at tt) | None yet. A copy of vco_bias with 200 kOhm of xhigh poly in series with the band mirror gates and 8 pF of MIM from them to vdd gave 11.0 ps at ss with typed-in loop figures (band 2.3 ps, V-to-I 10.1 ps at N = 16). Its 4 us time constant is longer than PRESET, so the gate needs a bypass while the bias starts |
+| `.noise` with the ring at its DC trip point held the rail at 1.34 V against 1.00 V while running (tt), with the cascode in triode | A stopped ring passes its current only as crowbar current at the trip point | A shunt from the rail to vss, set by bisection in the deck so the operating point meets the running average of a 40 ns transient; the shunt is left out of every noise class |
+| ngspice wrote the total output noise only | Per-device vectors need `option noiseall` and the points-per-summary argument of `noise` | Both are given in the deck |
+| Kick steps read 0.1 to 0.3 ps off with a straight-line edge fit | The oscillator is still settling from its forced start (about 0.04 % of frequency over 30 ns) | A common quadratic drift is fitted with each step; edge residuals about 10 fs |
+| Kick phases bunched in threes | Kick spacing from the interpolated band table, 1.2 % off the running period | Spacing from the period measured in the noise deck's transient |
+
+## 11. Logic (gazquad_ctrl)
+
+These rows come from the logic bench (`benches/logic/run.py`), which runs the RTL in Icarus
+under cocotb around the edge-by-edge model with its recorded tt figures.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The watchdog flagged a missing reference 0.1 us after reset and restarted the sequence | The fb domain left reset before the reference counter had moved, so its first fb periods saw no reference edge | The watchdog is armed by the first reference edge that it sees |
+| The running count settled at -1 after acquisition, one count from refusing lock, and the first correction took a whole period | The loop was released just after a rising edge of ref, so the PFD always saw fb first and pulled it back to the next reference edge | Enable and preset change on the falling edge of ref, so the PFD moves fb at most half a period and the count settles at 0 |
+| The pump ran four fb periods after the reference stopped | Two synchroniser stages and the two-period rule for a missing reference | One sampling flop, whose input is steady for half a period around fb in lock, and a pump pause on the first fb period without a reference edge. The pump now runs two fb periods (about 0.12 V on C1 at tt) |
+| The model stopped with "no divider threshold crossing" after a write that lowered N | The model's divider phase was already past its new threshold | The bench hands a new ratio to the model just after the next fb edge, where the divider loads its modulus |
+| A band curve 0.5 % slow at the top rail did not slip in the model | The model's V-to-I states run past the rail that clamps vctrl, by about 1 % of frequency | The slip case sets the curve 2 % slow at the rail. Open: the model's rail |
+
+## 12. Block testbenches, real loads and crossings
+
+The rows below come from the block testbenches in `benches/blocks/` and the trim-code
+deck `benches/trims.spice`, run with `python3 -m gazquad.blockrun` at the corner or
+crossing named. Crossings move temperature and supply (ss at -40 C, ff at 125 C and
+1.71 V) or the passives against the transistors (`--rescap low` with ss, `--rescap high`
+with ff).
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Pump current 56, 63 and 70 uA at tt in place of 71, 80 and 89 uA | The bias unit grew to 5.5/5.5 um while the pump kept 2/2 um nbias copies, and the kit's binned models give the smaller device less current at equal W/L | Pump reference and the three amplifier tails rebuilt from exact copies of the unit (each tail two units in series): 70.0, 78.8 and 87.5 uA at tt |
+| The bias testbench read 8.0 uA on nbias against 9.9 uA on pbias | Its meters and loads were still copies of the old units | Meters and loads made copies of the new units: 9.9 and 10.0 uA at tt |
+| Bias start-up not measured at ss with res/cap low (testbench error) | Start-up there takes 1.81 us, past the 400 ns window | Window set to 2 us, the preset time. Open: start-up and a supply dependence of 1.8 % at that crossing, against 0.12 to 0.22 % elsewhere |
+| Open: pump current 52.8 to 158.6 uA at N = 20 over the crossings (0.60 to 1.81 times tt) | The beta-multiplier current follows 1/(mobility R^2), and the pump copies it | None yet. Icp times R1 comes to 1.63 times tt at ss with res/cap low and 0.67 times at ff with res/cap high, near both ends of the 0.66 to 1.75 window of the phase-margin design. Kvco at the crossings is not measured |
+| Open: up/down mismatch 2.3 % at 0.9 V and 3.4 % over the range at ff, 125 C, 1.71 V | Not analysed yet | None; the static offset there is -8.6 ps, inside the 20 ps budget |
+| The spur testbench measured net charge a cycle, not the pump's ripple in lock | fb was held at 0 ps, 1 to 9 ps off the lock point | A second run moves fb by the measured static offset; the residual is 0.04 ps at tt and at most 1.0 ps at the crossings |
+| Averages over a window that ends on the final time point read about 6 uV low in ngspice | ngspice's own end-of-run handling of `meas avg` | Both pump_lock runs go 5 ns past their last window; the known-answer test in `tests/test_spice.py` catches a return |
+| Feedback divider delay 326 ps at tt against the 293 ps recorded | The PFD input was a kit inv_4 with 5 fF; the real PFD with 100 um of route loads it more | Every divider testbench output drives a real PFD input |
+| Output buffer mismatch estimate moved between 0.55 and 0.83 ps at tt with no change to the buffer | Every device in the deck draws from one seeded stream, so adding the detector load changed the buffers' draws | None; the figure is a 40-copy estimate and moves by that much between draws |
+| The trim-code deck cost 337 s of CPU at tt and was past the blocks bench's time limit at every corner in the review's run | 26 ns of simulated time, of which the first 6 ns already give settled spacings (the spacings at 6, 10 and 12 ns agree to 0.01 deg) | Deck moved to `benches/trims.spice` with 14.2 ns of run, 223 s of CPU at tt on the same circuits. With the top-level wire loads now in the deck, mid-scale reads 89.4 and 90.6 deg against 90.5 and 89.5 deg before |
+
+## 13. Oscillator bench, band coverage and drift
+
+The oscillator bench is the plain deck `benches/osc.spice`, which `benches/osc.py` runs through
+`signoff sim signoff/gazquad.toml osc --corner C -j 1`. Drift attempts were screened with a
+short sweep through the same deck (bands 7 and 9 at tt, 12 and 14 at ss, 4 and 6 at ff, vctrl
+at vdd/2, -40, 27 and 125 C, largest change between two temperatures) from a scratch script
+that the project does not keep.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Bands 0 to 3 ending at 790 MHz and band 4 starting at 810 MHz passed all coverage rows | Overlap was taken only between adjacent bands that both reach 800 to 1000 MHz | Overlap taken wherever adjacent bands hand over inside the window, a gap as a negative overlap |
+| Drift points ran at 85 C in place of 125 C | ngspice's compose reads "125 -40" as one difference | Temperatures passed in kelvin, every column positive |
+| Fixed-band drift 6.2 % at ss, 5.3 % at ss -40 C, 4.9 % at tt 125 C | The band reference rose too little with temperature. ngspice also drops the kit's xhigh poly temperature coefficient (an expression resistor), so only high poly moves | Lower divider leg all high poly, M1 4.5/7 um, band resistor 16.3 um: 3.5 % worst (ss, 125 C) |
+| nbias and pbias units of 4 and 16 um2 | Sized before the flicker rule | 5.5/5.5 and 11/2.75 um, xrs 26 um and xpm 72 um for 9.9 to 10.2 uA, vco_bias taps copies of the new unit |
+| Open: at the crossings, supply sensitivity 0.157 % (ff, 125 C, 1.71 V) and 0.445 % (ss, res/cap low), V-to-I bandwidth 19.9 MHz (ff, 125 C, 1.71 V), drift 4.77 % (ff, res/cap high) | Not analysed yet | None yet |
+
+The drift attempts gave these figures (worst of the two bands in the sweep, or the bench).
+
+| Attempt | Change | tt | ss | ff |
+|---|---|---|---|---|
+| start | committed circuit, sweep | 4.9 % | 6.2 % | 3.9 % |
+| 1 | lower leg three quarters high poly, sweep | 3.7 % | 5.0 % | 2.8 % |
+| 2 | lower leg all high poly (2 x 117.5 um), sweep | 2.8 % | 4.0 % | 2.2 % |
+| 3a | and M1 4/14 um, band resistor 19.6 um, sweep | 1.3 % | 2.2 % | 1.4 % |
+| 3a | the same with the new bias units, bench | 3.4 % | 2.0 % | 5.9 % (missed) |
+| 3b | M1 4.5/7 um, band resistor 16.3 um, bench | 1.8 % | 3.5 % | 0.9 % |
+
+The final bench figures at -40, 27 and 125 C are below.
+
+| Corner | Drift % | Supply % | V-to-I MHz | fmin MHz | fmax MHz | Overlap MHz |
+|---|---|---|---|---|---|---|
+| tt | 1.34, 1.11, 1.75 | 0.038, 0.034, 0.047 | 36.6, 34.3, 26.4 | 562.9, 581.4, 605.4 | 1285.0, 1264.6, 1226.4 | 185.7, 163.0, 129.7 |
+| ss | 3.05, 2.27, 3.52 | 0.053, 0.041, 0.065 | 29.7, 28.2, 23.0 | 498.0, 512.1, 526.4 | 1134.1, 1115.3, 1079.1 | 142.8, 128.1, 102.7 |
+| ff | 0.94, 0.86, 0.26 | 0.037, 0.038, 0.047 | 44.8, 43.2, 31.7 | 646.9, 679.3, 714.7 | 1479.2, 1464.1, 1418.7 | 244.6, 213.0, 161.7 |
+
+## 14. Trim logic and spacing bench
+
+These rows come from the spacing bench (`benches/spacing.py`), run at tt through `signoff sim`
+with two mismatch samples, and from 30 to 100 ns pieces of the same deck.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The spacing deck took 157 time points a ns, twice the same deck without the logic | ngspice lowers trtol from 7 to 1 whenever an XSPICE device is present | `set xtrtol=7` before the transient |
+| Every run logs "time reversal in Icarus Shim VPI" just after a logic output changes | ngspice rejects a time point that the shim has already passed | The bench counts these lines and does not fail on them. The logic inputs move only on fb and compare_out edges |
+| I to Q reads -1.78 deg at a 20 ps step, -2.14 at 10 ps, -2.18 at 5 ps and -2.81 at 40 ps (codes 16, tt, no mismatch) | Step error in the clock path | 20 ps kept for cost. The detector and the measurement see the same edges, so the error moves the untrimmed figure only |
+| Self-test readings 1 to 2 deg off the edges while the searches trimmed to 0.4 and 1.3 deg | A DAC step settles with about 20 ns (the DAC drags the 1 pF second section through 40 kOhm), and conversion steps waited one cycle | Conversion steps of 8 codes or more wait 3 cycles and steps of 4 codes wait 2. Open: not yet rerun on transistors |
+| Open: about 0.5 CPU-s a simulated ns, so about 24 CPU-minutes a sample against 10 | 590 transistors at 4.3 Newton iterations a time point, with the detector making up half of the devices | None yet |
+
+## 15. Loop model and loop filter
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The linear model gave 59 deg at tt while the transistor loop overshot a 1 ns step by 222 ps (model 164 to 173 ps) | The V-to-I path lags by about 15.5 ns at tt: a 32 MHz pole and 10.8 ns beyond it, from its phase at 1 to 10 MHz and confirmed by a 30 mV vctrl step on the running oscillator (15.3 ns). The model counted the pole alone, 3 deg at 2 MHz against the 11.5 deg measured | Model counts the pole and delay, the local oscillator gain, the vco_bias input and vctrl wire (0.074 pF) and the sampling at the reference edges. The edge-by-edge model then overshoots by 210 ps (165 ps without the delay) and agrees with the transistor vctrl within 7.8 % |
+| Phase margin 50.2 deg at tt (N = 16) once the V-to-I phase is counted | C1/C2 = 16 gives at most 62.7 deg from the filter | Filter redesigned: R1 11.5 kOhm, C1 24 units (43.1 pF), C2 0.60 pF. The linear model with the tt block figures gives 64 to 65 deg and 1.8 to 2.1 MHz; not yet confirmed by a blocks run |
+| 180 + angle(G) read 346 deg for a loop with a negative margin | Wrapped angle | Phase summed term by term, a margin over 180 deg rejected |
