@@ -127,7 +127,7 @@ def test_kicks_without_edges_fail():
 # Noise tables
 # ----------------------------------------------------------------------------
 def test_raw_file_devices_and_classes():
-    raw = jitter.read_raw(CASES / "jitter_noise.raw")
+    raw = jitter.read_raw(CASES / "jitter_noise.txt")
     frequency, devices = jitter.device_noise(raw)
     assert frequency.tolist() == [1e3, 1e6]
     assert sorted(devices) == ["rcontrol", "xfilter.xr1", "xvco_bias.xpov"]
@@ -143,18 +143,18 @@ def test_missing_and_garbled_raw_files_fail():
     with pytest.raises(jitter.JitterError):
         jitter.read_raw(CASES / "no_such_file.raw")
     with pytest.raises(jitter.JitterError):
-        jitter.read_raw(CASES / "jitter_noise_garbled.raw")
+        jitter.read_raw(CASES / "jitter_noise_garbled.txt")
 
 
 def test_negative_density_fails():
-    raw = jitter.read_raw(CASES / "jitter_noise.raw")
+    raw = jitter.read_raw(CASES / "jitter_noise.txt")
     raw["onoise.m.xvco_bias.xpov.msky130_fd_pr__pfet_01v8"] = np.array([-5.0e-22, 1.4e-22])
     with pytest.raises(jitter.JitterError):
         jitter.device_noise(raw)
 
 
 def test_contributions_must_add_up():
-    raw = jitter.read_raw(CASES / "jitter_noise.raw")
+    raw = jitter.read_raw(CASES / "jitter_noise.txt")
     raw["onoise_spectrum"] = 2 * raw["onoise_spectrum"]
     with pytest.raises(jitter.JitterError):
         jitter.device_noise(raw)

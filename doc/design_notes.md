@@ -213,3 +213,31 @@ with two mismatch samples, and from 30 to 100 ns pieces of the same deck.
 | The linear model gave 59 deg at tt while the transistor loop overshot a 1 ns step by 222 ps (model 164 to 173 ps) | The V-to-I path lags by about 15.5 ns at tt: a 32 MHz pole and 10.8 ns beyond it, from its phase at 1 to 10 MHz and confirmed by a 30 mV vctrl step on the running oscillator (15.3 ns). The model counted the pole alone, 3 deg at 2 MHz against the 11.5 deg measured | Model counts the pole and delay, the local oscillator gain, the vco_bias input and vctrl wire (0.074 pF) and the sampling at the reference edges. The edge-by-edge model then overshoots by 210 ps (165 ps without the delay) and agrees with the transistor vctrl within 7.8 % |
 | Phase margin 50.2 deg at tt (N = 16) once the V-to-I phase is counted | C1/C2 = 16 gives at most 62.7 deg from the filter | Filter redesigned: R1 11.5 kOhm, C1 24 units (43.1 pF), C2 0.60 pF. The linear model with the tt block figures gives 64 to 65 deg and 1.8 to 2.1 MHz; not yet confirmed by a blocks run |
 | 180 + angle(G) read 346 deg for a loop with a negative margin | Wrapped angle | Phase summed term by term, a margin over 180 deg rejected |
+
+## 16. Spacing detector rework
+
+These rows come from the detector testbench (`python3 -m gazquad.blockrun spacing_detector`)
+and short copies of the closed-loop deck at tt, on the transistor schematics.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Set and reset pulses of 400 ps overlapped in the I-to-Q source | The pulse delay stage was too slow for 500 ps event spacing | Shorter delay stage and a wider latch |
+| I-to-Q read 4 deg with the phases on time | A stacked NOR merging the pulses gave its second input 11 ps more delay | Ratioed NOR |
+| A disabled select disturbed the select node | Its data still toggled and shared charge through the off devices | Enable devices placed at the output |
+| Averaged readings off by about 2 ps | ngspice's default trtol at 20 ps steps | trtol = 1 with 10 ps steps in the testbench |
+| Open: I-to-Q gain 1.14 times 2*a*vdd/360 | About 1.3 ps of edge memory in the leaf driver at 500 ps event spacing | None yet; a 3 times stronger driver gave 1.12 |
+| Open: a DAC step settles in about 26 ns and a source change in about 61 ns at tt | The DAC drives the 1 pF second section through the 40 kOhm third section | None yet; gazquad_trim waits longer after large DAC steps |
+| Open: the old idle detector cost 1.72 times per loop time step without adding Newton iterations | Each kit transistor adds about five equations | The new detector has 228 transistors against 316; its ratio is not measured yet |
+
+## 17. Closed-loop bench
+
+These rows come from the loop bench (`benches/gazquad_bench.py loop`) at tt and ss.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| A settled whole-deck run took 45 minutes at tt (7.9 ps settled, 2.4 us) | 130,734 steps at about 18.6 ms each | The specification's two runs: settling with behavioural oscillator and dividers, ten cycles on transistors in lock |
+| XSPICE behavioural dividers gave no saving | Twice as many time steps | Dividers from B-sources with kit inverters on their outputs |
+| Edges made by B-sources alone gave 14 ps rms jitter at 100 ps steps | The step size quantised the threshold crossing | Edges restored by two kit inverters |
+| The settling run read -72 ps of offset at tt | The fitted divider's slow RC edge crossed the PFD's threshold away from vdd/2 | Two kit inverters restore the edge; the settled figure is then 68.9 ps, still over 50 ps |
+| An `.ic` with a `{param}` value on a node the behavioural blocks lack stopped ngspice | ngspice evaluates it before it checks the node | The divider nodes start at a fixed 1.7 V |
+| Open: at ss the in-lock run overshoots (+81 to -98 ps), so its sign check fails | The check compares the last cycle with the first | None yet |
