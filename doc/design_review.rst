@@ -31,8 +31,8 @@ the run or the open item (a key of ``signoff/pending``) that covers it.
        preset divider of 1.75 kOhm Thevenin driving vctrl and the C1 node.
      - Bench ``blocks``: ``pfd_idle_pulses`` (0 with enable low),
        ``charge_pump_disabled_leak_na`` and ``pump_lock_idle_drift_mv``;
-       ``loop_filter_preset_settle_us``. The logic's sequence is open
-       (``logic``).
+       ``loop_filter_preset_settle_us``. Bench ``logic``: every lock case
+       checks that ``loop_enable`` stays low in PRESET and BAND.
    * - R2
      - serious
      - Kit flip-flops make up/down overlap 0.6 to 1.1 ns at ss, so pump
@@ -55,20 +55,25 @@ the run or the open item (a key of ``signoff/pending``) that covers it.
      - Small current-setting devices give 13 to 18 ps of integrated jitter.
      - L of at least 2 um and W*L of at least 30 um^2 on every current-setting
        device, 100 um^2 on the op-amp pair.
-     - Open: ``gazquad:spec:jitter`` (model estimate not built).
+     - Bench ``blocks``: ``jitter_model_ps`` (row ``jitter``), one noise
+       line for each current-setting device. Missed at ss, listed in
+       ``signoff/pending``.
    * - R5
      - serious
      - Two 5 ns poles leave 1.4 deg of ripple in a duty reading, sampled at a
        fixed phase.
      - Three 5 ns poles, three reference cycles a decision, decisions clocked
        from the feedback divider in the spacing bench.
-     - Open: ``spacing`` (spacing bench) and ``gazquad:spec:selftest_reading``.
+     - Bench ``blocks``: ``spacing_detector_ripple_deg``. Bench
+       ``spacing``: decisions clocked from the feedback divider, row
+       ``selftest_reading``.
    * - R6
      - moderate
      - One-bit decisions leave the comparator offset uncancelled.
      - Auto-zero through the detector's zero source; comparator offset sigma
        of 1.5 mV or less.
-     - Open: ``spacing``, ``gazquad:spec:spacing_trimmed``.
+     - Bench ``blocks``: ``spacing_detector_zero_offset_mv``. Bench
+       ``spacing``: rows ``spacing_trimmed`` and ``selftest_reading``.
    * - R7
      - serious
      - Detector tapped ahead of the output buffers sees neither their mismatch
@@ -83,13 +88,15 @@ the run or the open item (a key of ``signoff/pending``) that covers it.
        misses slow slips.
      - Lock on phase: running count within 1 and the PFD's ``early`` low for
        256 cycles; counter sampled on ref's falling edge.
-     - Open: ``logic``.
+     - Bench ``logic``: cases ``lock_refused_fast``, ``slow_slip_relock_clear``
+       and ``slow_slip_relock_set``, and every normal lock case.
    * - R9
      - serious
      - A lost reference is never flagged because the logic runs on it.
      - Watchdog on fb sets ``ref_lost``, clears ``locked`` and disables the
        PFD and pump.
-     - Open: ``logic``.
+     - Bench ``logic``: cases ``reference_lost_relock_clear`` and
+       ``reference_lost_relock_set``.
    * - R10
      - moderate
      - The plan's crossover ignored C1/(C1+C2) and the passive spread, and a
@@ -105,15 +112,14 @@ the run or the open item (a key of ``signoff/pending``) that covers it.
      - The plan's CI time was 370 to 840 core-minutes.
      - Measured cost per transistor-step; short block benches; ``minutes`` on
        every bench.
-     - The CPU time of every bench at tt, in the README.
+     - The CPU and wall time of every bench in the last full CI run, in the
+       README.
 
 2. Plan review, second round
 ============================
 
-The second round worked cases through the plan by reading only. Each case was
-then run on the shortest bench that shows it where a bench exists. The figures in
-this table come from the transistor schematics in the CI run of ``signoff run``,
-except the earlier drift of 10.8 %, from an osc bench run while designing.
+The second round worked cases through the plan by reading only. Each case is
+now run on the shortest bench that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -127,47 +133,237 @@ except the earlier drift of 10.8 %, from an osc bench run while designing.
    * - C1
      - serious
      - A band chosen at one temperature may not hold lock after the die warms
-       across the range, since vctrl absorbs only about 60 MHz.
+       across the range, since vctrl absorbs only about 4.5 %.
      - The band current's reference voltage carries a positive temperature
-       coefficient against the ring's slowing, which takes the fixed-band drift
-       from 10.8 % to 3 to 6 %. Not yet enough at ss.
-     - Bench ``osc``: ``drift_pct`` against the project row
-       ``band_temperature_drift`` (4.5 % at most). It misses at ss (6.2 %)
-       and stands in ``signoff/pending``.
+       coefficient against the ring's slowing.
+     - Bench ``osc`` at -40, 27 and 125 C: ``drift_pct`` against the project
+       row ``band_temperature_drift``.
    * - C2
      - serious
      - A self-test built on duty cycle reads only half of a rising-edge error
        and reads falling-edge errors that the ADC never sees.
      - Detector sources formed from rising edges only: each is a pair of
        matched set-reset latches set by one tap's rising edge and reset by
-       another's, with set and reset swapped between the pair.
-     - ``circuits/spacing_detector.spice``; its reading is open
-       (``gazquad:spec:selftest_reading``).
+       another's.
+     - Bench ``spacing``: row ``selftest_reading``, the self-test's reading
+       against the rising edges of the same run.
    * - C3
      - moderate
      - Recovery after a lost reference is undefined, and a sticky flag that
        gates the pump blocks relock.
-     - The PFD and pump are gated by live reference detection, the sequence
-       restarts from PRESET when the reference returns, and the sticky flag
-       is status only, cleared by a register write.
-     - Open: ``logic``.
+     - The sequence restarts from PRESET when the reference returns, and
+       ``ref_lost`` is status only, cleared by writing 1.
+     - Bench ``logic``: cases ``reference_lost_relock_clear``,
+       ``reference_lost_relock_set`` and ``reference_gap_in_band``.
    * - C4
      - serious
      - ``early`` sees only late feedback, so lock can be declared with the
        oscillator 0.3 % fast.
-     - Second flip-flop ``late`` sampling up or dn on fb delayed by about
-       2 ns; lock requires both low.
+     - Second flip-flop ``late``; lock needs both low.
      - Bench ``blocks``: ``pfd_late_lead_3ns`` and ``pfd_early_lag_3ns``.
-       The logic's use of both is open (``logic``).
+       Bench ``logic``: case ``lock_refused_fast``.
    * - C5
      - serious
      - The supply bench without the bias block misses its supply sensitivity.
      - The transistor bias block is in every ``osc`` run on the same vdd.
-     - Bench ``osc``: ``supply_pct``.
+     - Bench ``osc``: ``supply_pct``. Fault
+       ``tests/faults/ring_wells_on_vdd.patch`` must fail
+       ``supply_sensitivity``.
    * - C6
      - moderate
      - The phase margin ignores the lag of the V-to-I converter and mirror.
-     - The vctrl-to-ring-current bandwidth is measured at each corner and
-       enters the crossover and phase margin as a pole.
-     - Bench ``osc``: ``vi_bandwidth_mhz``; bench ``blocks``:
-       ``phase_margin_model_deg``.
+     - The V-to-I pole and its delay beyond it are fitted at each corner and
+       enter the phase margin.
+     - Bench ``osc``: ``vi_bandwidth_mhz``. Bench ``blocks``:
+       ``phase_margin_model_deg``. Test ``test_vi_fit_recovers_pole_and_delay``.
+
+3. Review of the first loop on transistors
+==========================================
+
+The first loop on transistors was reviewed from its netlists, benches, tests
+and documents, and its dynamics were rebuilt from textbook equations and
+compared with the closed-loop records. F21 to F25 came from a review of the
+revised plan. Tests named below are in ``tests/``; benches run under
+``signoff``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - The I spacing source read through a leaf that auto-zero never saw,
+       about 0.6 deg at 3 sigma.
+     - Sources selected ahead of one shared output path, so the one auto-zero
+       covers every source.
+     - ``circuits/spacing_detector.spice``. Bench ``spacing``: rows
+       ``spacing_trimmed`` and ``selftest_reading``.
+   * - F2
+     - moderate
+     - The detector gain was averaged over a window still settling, 4 to 22 %
+       off 2*a*vdd/360.
+     - Both windows after the same history, at least three settling times,
+       checked against the formula.
+     - Bench ``blocks``: ``spacing_detector_gain_ratio`` (1.14 at tt, listed
+       as open in the design notes).
+   * - F3
+     - serious
+     - A wrapped phase read 346 deg where the margin is -13.7 deg.
+     - Phase summed term by term; a margin over 180 deg rejected.
+     - Tests ``test_negative_margin_is_not_read_as_a_large_one`` and
+       ``test_phase_runs_on_past_minus_180_with_delay``.
+   * - F4
+     - serious
+     - Bands 0 to 3 ending at 790 MHz and band 4 starting at 810 MHz passed
+       every coverage row.
+     - Coverage as the union of bands over 800 to 1000 MHz.
+     - Tests ``test_coverage_gap_inside_the_window_is_negative`` and
+       ``test_coverage_gap_below_the_window_edge_band_fails``.
+   * - F5
+     - minor
+     - The pump current was printed at 0.9 V only.
+     - Up current printed at 0.45 V and vdd - 0.45 V.
+     - Bench ``blocks``: ``charge_pump_up_r0_bottom_ua`` to
+       ``charge_pump_mismatch_top_pct``.
+   * - F6
+     - moderate
+     - Bias units of 4 and 16 um^2 against W*L of at least 30 um^2.
+     - Units enlarged with W/L kept.
+     - ``circuits/bias.spice``; bench ``blocks``: ``jitter_model_ps`` lists
+       each bias device.
+   * - F7
+     - minor
+     - Comments beside devices claimed what they did not give.
+     - Comments rewritten with each block change.
+     - Read in the block files; no automated check.
+   * - F8
+     - serious
+     - Drift and V-to-I bandwidth were judged only at each corner's own
+       temperature.
+     - ``at = {temp = [-40, 27, 125]}`` on both project rows.
+     - ``signoff/gazquad.toml``; bench ``osc``.
+   * - F9
+     - moderate
+     - Block benches loaded their block with stand-ins.
+     - Each block loaded by its real next stage.
+     - ``benches/blocks/*.spice``; the ``osc`` bench loads ck and ckb with the
+       quad_divider.
+   * - F10
+     - serious
+     - Every test waveform was a 50 % square, and several parsers had no
+       garbled-input test.
+     - Unequal duty in test signals, garbled-input tests, short known-answer
+       decks.
+     - Tests ``test_rising_edges_only_with_unequal_duty``,
+       ``test_rising_edges_only_on_every_input``,
+       ``test_parser_rejects_garbled_output`` and the known-clock decks of
+       ``test_osc_deck.py`` and ``test_spice.py``.
+   * - F11
+     - moderate
+     - ``make loop`` and ``make plots`` built their own corner header.
+     - Both through ``signoff sim``.
+     - ``Makefile``.
+   * - F12
+     - minor
+     - The README misdescribed the loop's start.
+     - The README says where the loop deck starts.
+     - README section 3.
+   * - F13
+     - serious
+     - The idle detector doubled the closed-loop cost per time step.
+     - Detector idle with every node driven and nothing toggling.
+     - A 60 ns copy of the in-lock deck with and without the detector,
+       recorded in the design notes, section 16.
+   * - F14
+     - moderate
+     - The osc, trims and loop decks existed only as Python strings, and the
+       detector netlist was generated.
+     - Plain ngspice decks with ``.param`` values; the detector written by
+       hand.
+     - ``benches/osc.spice``, ``benches/trims.spice``, ``benches/loop.spice``,
+       ``circuits/spacing_detector.spice``.
+   * - F15
+     - serious
+     - The transistor loop overshot the 1 ns step by 222 ps against 164 to
+       173 ps from the model.
+     - The V-to-I pole and delay, the vctrl load, the local oscillator gain and
+       the sampling counted; the filter redesigned for 55 deg.
+     - Bench ``blocks``: ``phase_margin_model_deg``. Bench ``loop``: row
+       ``model_agreement``. Tests ``test_delay_and_load_cost_their_phase``
+       and ``test_sampling_costs_about_a_degree_at_2_mhz``.
+   * - F16
+     - serious
+     - lock_error_ps was the settling tail, and nearest-edge pairing hid a
+       slip.
+     - Settled error with its trend over the last 20 cycles and one feedback
+       edge in every reference cycle, from the specification's two runs.
+     - Bench ``loop``: rows ``lock_typical`` and ``lock_corners``. Tests in
+       ``test_lockfigure.py``.
+   * - F17
+     - moderate
+     - The spur bench held fb 0.9 to 4.9 ps off the lock point.
+     - fb offset by the measured static offset; the figure is the pump's own
+       contribution.
+     - Bench ``blocks``: ``pump_lock_static_offset_ps`` and ``spur_dbc``.
+   * - F18
+     - moderate
+     - I-to-IB and Q-to-QB are set by matching alone, and no code acts on
+       them.
+     - Budget line of 0.9 deg; both printed per sample.
+     - Bench ``spacing``: ``i_ib_error_deg`` and ``q_qb_error_deg``; the
+       datasheet.
+   * - F19
+     - minor
+     - The ring is current-fed from one shared rail.
+     - The datasheet states the shared-rail form.
+     - The datasheet, oscillator section.
+   * - F20
+     - minor
+     - NumPy 1.26 was allowed and python3-venv was not installed.
+     - NumPy 2 required; ``.ci/run`` installs python3-venv.
+     - ``requirements.txt`` and ``.ci/run``.
+   * - F21
+     - serious
+     - Swapped decisions made a spacing sample cost about 32 CPU-minutes.
+     - Shared path with one auto-zero, about 35 decisions, a kit-driver clock
+       in place of the ring.
+     - Bench ``spacing``: ``cpu_s`` of every sample, and its ``minutes``.
+   * - F22
+     - serious
+     - A sign-only search inside the offset lands a full step from zero.
+     - One-polarity searches after auto-zero, each ending with a neighbour
+       comparison.
+     - ``rtl/gazquad_trim.sv``; bench ``spacing``: row ``spacing_trimmed``;
+       bench ``logic``: case ``trim_saturates``.
+   * - F23
+     - serious
+     - A running count never restarted leaves lock undeclared.
+     - Count cleared on the release edge and on every restart.
+     - Bench ``logic``: every normal lock case and ``slow_slip_relock_clear``.
+       Fault ``tests/faults/logic_count_not_cleared.patch`` must fail
+       ``logic_bench``.
+   * - F24
+     - moderate
+     - Unequal tap loads read as I spacing.
+     - Equal loads on all four taps.
+     - ``circuits/gazquad.spice`` and the spacing deck; bench ``spacing``.
+   * - F25
+     - serious
+     - A reference gap of up to 7 periods in BAND passed the watchdog.
+     - Missing reference detected in the fb domain within two fb periods;
+       any missed edge in PRESET, BAND or the trims restarts the sequence.
+     - Bench ``logic``: cases ``reference_gap_in_band`` and
+       ``reference_lost_relock_clear``.
+   * - F26
+     - serious
+     - ``.ci/run`` on a clean clone ended SIGNOFF FAIL with benches past
+       their ``minutes``.
+     - Every bench's ``minutes`` at least 2.5 times its wall time in a full CI
+       run.
+     - The CPU and wall time of every bench from the last full CI run, in the
+       README.

@@ -52,8 +52,13 @@ def netlist(duty_trim=True):
 
 
 def has_duty_trim(cells):
-    return re.search(r"^\s*\.subckt\s+duty_trim\s", Path(cells).read_text(),
-                     re.IGNORECASE | re.MULTILINE) is not None
+    return not missing_cells(cells, ("duty_trim",))
+
+
+def missing_cells(cells, names=("duty_trim", "quad_divider")):
+    text = Path(cells).read_text()
+    return [name for name in names
+            if re.search(rf"^\s*\.subckt\s+{name}\s", text, re.IGNORECASE | re.MULTILINE) is None]
 
 
 def header_temperature(header):
@@ -104,8 +109,9 @@ def parameter_header(points, window, temp, transient=True, ac_point=None):
 
 def run_deck(points, window, workdir, name, header, cells, transient=True, ac_point=None):
     """Run the bench deck over points in workdir/name; return (point results, bandwidth MHz)."""
-    if not has_duty_trim(cells):
-        raise spice.SimulationError(f"{cells}: no duty_trim cell")
+    missing = missing_cells(cells)
+    if missing:
+        raise spice.SimulationError(f"{cells}: no {' or '.join(missing)} cell")
     rundir = Path(workdir) / name
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / PARAMETER_FILE).write_text(

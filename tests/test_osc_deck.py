@@ -11,7 +11,6 @@ from gazquad import osc, spice
 CASES = Path(__file__).resolve().parent / "cases"
 BENCH = spice.ROOT / "benches" / "osc.spice"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def run_points(tmp_path, points):
@@ -35,3 +34,17 @@ def test_frequency_duty_swing_and_supply_of_a_known_clock(tmp_path):
         assert result["vhigh"] == pytest.approx(1.7, abs=1e-3)
         assert result["vlow"] == pytest.approx(0.1, abs=1e-3)
         assert result["supply"] == pytest.approx(0.9, rel=1e-3)
+
+
+def test_bench_needs_the_trim_and_the_divider(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt duty_trim a b\n.ends\n.subckt QUAD_DIVIDER a b\n.ends\n")
+    assert osc.missing_cells(cells) == []
+
+    cells.write_text(".subckt duty_trim a b\n.ends\n* .subckt quad_divider a b\n")
+    assert osc.missing_cells(cells) == ["quad_divider"]
+    with pytest.raises(spice.SimulationError, match="no quad_divider cell"):
+        osc.run_deck([], osc.POINT_WINDOW, tmp_path, "points", tmp_path / "header.spice", cells)
+
+    cells.write_text("")
+    assert osc.missing_cells(cells) == ["duty_trim", "quad_divider"]

@@ -11,7 +11,6 @@ from gazquad import spice
 CASES = Path(__file__).resolve().parent / "cases"
 BLOCKS = spice.ROOT / "benches" / "blocks"
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 # ----------------------------------------------------------------------------
@@ -98,7 +97,6 @@ def known_answer(bench, tmp_path):
     return spice.checked_figures(output, spice.expected_figures(text), bench)
 
 
-@needs_ngspice
 def test_pump_lock_offset_and_ripple(tmp_path):
     figures = known_answer("pump_lock", tmp_path)
     assert figures["static_offset_ps"] == pytest.approx(25, abs=0.05)
@@ -108,7 +106,6 @@ def test_pump_lock_offset_and_ripple(tmp_path):
     assert figures["lock_residual_ps"] == pytest.approx(0, abs=0.05)
 
 
-@needs_ngspice
 def test_duty_trim_duty_skew_delay_and_power(tmp_path):
     figures = known_answer("duty_trim", tmp_path)
     assert figures["duty_code0_pct"] == pytest.approx(42, abs=0.05)
@@ -120,7 +117,6 @@ def test_duty_trim_duty_skew_delay_and_power(tmp_path):
     assert figures["power_uw"] == pytest.approx(450, rel=1e-3)
 
 
-@needs_ngspice
 def test_feedback_divider_ratio_delay_and_power(tmp_path):
     figures = known_answer("feedback_divider", tmp_path)
     assert figures["ratio_r0"] == pytest.approx(8, abs=1e-3)
