@@ -21,7 +21,7 @@ BLOCK_BENCHES = ["pfd", "charge_pump", "loop_filter", "pump_lock", "bias", "duty
 BEHAVIOURAL = spice.ROOT / "benches" / "behavioural"
 RATIOS = {16: 0, 18: 1, 20: 2}
 OPEN_LOOP_S = 80e-9
-LOOP_STOP_S = 2.4e-6
+LOOP_STOP_S = 3.0e-6
 
 
 def emit(name, value):
@@ -224,9 +224,8 @@ def blocks_main(corner, workdir, header, netlist):
 # ----------------------------------------------------------------------------
 LOOP_BLOCKS = ["pfd", "charge_pump", "loop_filter", "pump_lock", "feedback_divider"]
 SETTLING_CELLS = ["ring", "settling"]
-SETTLING_MAX_STEP_S = 100e-12
+SETTLING_MAX_STEP_S = 200e-12
 STEP_S = 1e-9
-INLOCK_STEP_S = 200e-12
 INLOCK_CYCLES = 10
 
 
@@ -241,13 +240,19 @@ class LoopStart:
                 figures[f"{name}_{figure}"] = value
         self.figures = figures
         self.tuning = Tuning(corner, workdir / "tuning", header, netlist)
-        self.parameters = model.fit_loop(figures, self.tuning)
-        self.parameters.to_json(workdir / "model_parameters.json")
+        parameters = model.fit_loop(figures, self.tuning)
 
         # one Newton step on the points simulated either side of the band table's solution
         self.band, vctrl = self.tuning.choose(1e9)
-        frequency, slope = self.parameters.frequency(self.band, vctrl)
+        frequency, slope = parameters.frequency(self.band, vctrl)
         self.vctrl = vctrl + (1e9 - frequency) / slope
+
+        # The behavioural oscillator takes the V-to-I input alone, since the pump stays
+        # transistors there. The model takes the whole vctrl node of the loop deck.
+        self.vi_input = max(parameters.extra_load_pf * 1e-12 - model.VCTRL_WIRE_F, 0.0)
+        self.parameters = model.vctrl_load(parameters, self.band, self.vctrl, workdir / "load",
+                                           header, netlist)
+        self.parameters.to_json(workdir / "model_parameters.json")
 
 
 def run_loop(corner, workdir, name, header, netlist, values):
@@ -263,9 +268,14 @@ def run_loop(corner, workdir, name, header, netlist, values):
 
 
 def first_edge(corner, workdir, header, netlist, band, vctrl, lead, extra=None):
+    """Reference edge for a step of lead, and the ring frequency before the loop closes."""
     values = {**loop.open_values(band, vctrl, OPEN_LOOP_S), **(extra or {})}
     record_time, waves, _ = run_loop(corner, workdir, "open loop", header, netlist, values)
-    return loop.first_reference_edge(record_time, waves["fb"], corner.vdd, lead_s=lead)
+    driver = loop.reference_driver_delay(record_time, waves["ref"], corner.vdd,
+                                         values["first_edge"])
+    edge = loop.first_reference_edge(record_time, waves["fb"], corner.vdd, lead_s=lead,
+                                     driver_s=driver)
+    return edge, loop.free_running_hz(record_time, waves["fb"], corner.vdd)
 
 
 def named(prefix, figures):
@@ -290,8 +300,13 @@ def spacing_figures(result):
             for label, value in zip(("iq", "qib", "ibqb", "qbi"), result["spacings_deg"])}
 
 
-def model_agreement(start, values, record_time, waves, vdd):
-    """Model from the transistor run's start, both sampled once a reference cycle."""
+def model_agreement(start, values, record_time, waves, vdd, frequency):
+    """Model from the transistor run's start, both sampled once a reference cycle.
+
+    The model starts at the ring frequency that the open-loop run measured, since the
+    Newton step leaves the transistor ring a few hundred kHz off, which over ten cycles
+    moves vctrl as much as the step does.
+    """
     reference = measure.crossings(record_time, waves["ref"], vdd / 2, "rise")
     feedback = measure.crossings(record_time, waves["fb"], vdd / 2, "rise")
     enable = values["first_edge"] - values["enable_lead"]
@@ -299,13 +314,14 @@ def model_agreement(start, values, record_time, waves, vdd):
     _, samples = loop.vctrl_per_cycle(record_time, waves, vdd)
     sample_times = reference[:samples.size] + 0.5 / loop.REFERENCE_HZ
     _, error = model.step_agreement(start.parameters, start.band, start.vctrl, reference, enable,
-                                    first_feedback, sample_times, samples)
-    return {"model_error_pct": error}
+                                    first_feedback, sample_times, samples, frequency_hz=frequency)
+    return {"model_error_pct": error, "model_start_mhz": frequency / 1e6}
 
 
 def whole_loop(corner, workdir, header, netlist, start, stop):
     """The whole transistor deck from a 1 ns step until it has settled."""
-    edge = first_edge(corner, workdir / "open", header, netlist, start.band, start.vctrl, STEP_S)
+    edge, frequency = first_edge(corner, workdir / "open", header, netlist, start.band,
+                                 start.vctrl, STEP_S)
     values = loop.closed_values(start.band, start.vctrl, edge, stop)
     record_time, waves, costs = run_loop(corner, workdir, "closed loop", header, netlist, values)
     result = loop.lock_figures(record_time, waves, corner.vdd)
@@ -313,15 +329,15 @@ def whole_loop(corner, workdir, header, netlist, start, stop):
     figures.update(settled_figures(result, "transistor loop"))
     figures.update(power_mw=result["power_mw"], output_mhz=result["output_mhz"])
     figures.update(spacing_figures(result))
-    figures.update(model_agreement(start, values, record_time, waves, corner.vdd))
+    figures.update(model_agreement(start, values, record_time, waves, corner.vdd, frequency))
     return figures
 
 
 def split_loop(corner, workdir, header, netlist, start, stop):
     """Settling with behavioural oscillator and dividers, then ten cycles on transistors."""
-    # transistors, started in lock with a small step
-    edge = first_edge(corner, workdir / "open", header, netlist, start.band, start.vctrl,
-                      INLOCK_STEP_S)
+    # transistors, started in lock with the 1 ns step
+    edge, frequency = first_edge(corner, workdir / "open", header, netlist, start.band,
+                                 start.vctrl, STEP_S)
     values = loop.closed_values(start.band, start.vctrl, edge,
                                 edge + (INLOCK_CYCLES + 0.5) / loop.REFERENCE_HZ)
     record_time, waves, costs = run_loop(corner, workdir, "loop in lock", header, netlist, values)
@@ -333,14 +349,16 @@ def split_loop(corner, workdir, header, netlist, start, stop):
     figures.update(named("inlock", {name: value for name, value in check.items()
                                     if name not in ("right", "power_mw")}))
     figures["power_mw"] = check["power_mw"]
-    figures.update(model_agreement(start, values, record_time, waves, corner.vdd))
+    figures.update(model_agreement(start, values, record_time, waves, corner.vdd, frequency))
+    print(f"note: power_mw, model_error_pct and the inlock_ figures come from the transistor "
+          f"run in lock ({INLOCK_CYCLES} reference cycles from the 1 ns step)", file=sys.stderr)
 
     # behavioural oscillator and dividers, from a 1 ns step
     settling = workdir / "settling"
     cells = settling_netlist(settling, netlist)
     fit = {**settling_values(start), "max_step": SETTLING_MAX_STEP_S}
-    edge = first_edge(corner, settling / "open", header, cells, start.band, start.vctrl, STEP_S,
-                      fit)
+    edge, _ = first_edge(corner, settling / "open", header, cells, start.band, start.vctrl,
+                         STEP_S, fit)
     values = {**loop.closed_values(start.band, start.vctrl, edge, stop), **fit}
     record_time, waves, costs = run_loop(corner, settling, "settling loop", header, cells, values)
     result = loop.lock_figures(record_time, waves, corner.vdd, outputs=False)
@@ -377,7 +395,7 @@ def settling_values(start):
         "osc_hz": frequency,
         "osc_kvco": slope,
         "vi_pole": parameters.vi_pole_mhz * 1e6,
-        "vi_input": max(parameters.extra_load_pf * 1e-12 - model.VCTRL_WIRE_F, 0.0),
+        "vi_input": start.vi_input,
         "divider_delay": parameters.divider_delay_ps * 1e-12,
     }
 

@@ -35,8 +35,8 @@ vdd_reference   reference_supply  0 {vdd}
 * ----------------------------------------------------------------------------
 * Reference through a kit inverter
 * ----------------------------------------------------------------------------
-* With first_edge past stop the source stays high, ref stays low and the loop
-* stays open.
+* The open-loop runs set enable_lead far negative, so loop_enable stays low
+* while ref runs and its driver delay can be read.
 vreference reference_source 0 pulse({vdd} 0 {first_edge} {source_edge} {source_edge}
 + {period/2 - source_edge} {period})
 xreference reference_source 0 0 reference_supply reference_supply ref sky130_fd_sc_hd__inv_2

@@ -1,6 +1,6 @@
 * gazquad oscillator bench
 * ----------------------------------------------------------------------------
-* osc.spice       oscillator bench: bias, vco_bias, ring, duty_trim
+* osc.spice       oscillator bench: ring with its bias, trim and divider
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
@@ -44,17 +44,20 @@ rband2  bandsrc2 band2 1k
 vband3  bandsrc3 0  {vdd*(floor(band/8) - 2*floor(band/16))}
 rband3  bandsrc3 band3 1k
 
+* preset low, as in lock, so the band gates sit behind their filter
+vpreset presetsrc 0  0
+rpreset presetsrc preset 1k
+
 * ----------------------------------------------------------------------------
 * Oscillator
 * ----------------------------------------------------------------------------
-xvco_bias vctrl band0 band1 band2 band3 pbias iring vdd 0 vco_bias
+xvco_bias vctrl band0 band1 band2 band3 preset pbias iring vdd 0 vco_bias
 vsense  iring   rail  0
 xring   rail out vdd 0 ring
 * out wire, about 50 um
 cwire   out 0 10f
 
-* duty_trim at code 16 on its own supply source; 20 fF on ck and ckb stand
-* in for the divider clock inputs and their wire
+* duty_trim at code 16 on its own supply source
 vduty4  dutysrc4 0  {vdd}
 rduty4  dutysrc4 duty4 1k
 rduty0  duty0 0 1k
@@ -62,8 +65,21 @@ rduty1  duty1 0 1k
 rduty2  duty2 0 1k
 rduty3  duty3 0 1k
 xduty   out duty0 duty1 duty2 duty3 duty4 ck ckb vdl 0 duty_trim
-cck     ck  0 20f
-cckb    ckb 0 20f
+cck     ck  0 6f
+cckb    ckb 0 6f
+
+* quad_divider at skew code 16 loads ck and ckb; its outputs carry their wire
+* and an output buffer's input, about 10 fF
+rskew4  dutysrc4 skew4 1k
+rskew0  skew0 0 1k
+rskew1  skew1 0 1k
+rskew2  skew2 0 1k
+rskew3  skew3 0 1k
+xquad   ck ckb skew0 skew1 skew2 skew3 skew4 i ib q qb vdl 0 quad_divider
+ci      i  0 14f
+cib     ib 0 14f
+cq      q  0 14f
+cqb     qb 0 14f
 
 * the ring starts from one node held low in the operating point
 .ic v(xring.p1)=0

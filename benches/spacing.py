@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 import argparse
 import os
-import re
 import resource
 import shutil
 import subprocess
@@ -36,13 +35,7 @@ RING_DUTY_PCT = {
 }
 
 CLOCK_PERIOD_S = 1e-9
-STOP_S = 2.92e-6
-
-# The Icarus shim reports a step back in time whenever ngspice rejects a time
-# point just after a logic output changed. The logic's inputs move only on fb
-# and compare_out edges, so the shim keeps its state and the line is counted,
-# not taken as a failure.
-SHIM_REVERSAL = re.compile(r"^Error: time reversal \([-+0-9.e]+->[-+0-9.e]+\) in Icarus Shim VPI!$")
+STOP_S = 2.6e-6
 
 
 def workdir_for(corner, arguments):
@@ -65,7 +58,7 @@ def compile_logic(workdir):
 
 
 def run_deck(deck_text, workdir, name, timeout):
-    """Run one deck in batch mode; return its output and the count of shim reversals."""
+    """Run one deck in batch mode; return its output, shim reversals and whether it stopped."""
     deck = workdir / f"{name}.spice"
     log = workdir / f"{name}.log"
     deck.write_text(deck_text)
@@ -79,13 +72,11 @@ def run_deck(deck_text, workdir, name, timeout):
     log.write_text(output)
     if result.returncode != 0:
         raise spice.SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
-    reversals = 0
-    for line in output.splitlines():
-        if SHIM_REVERSAL.match(line.strip()):
-            reversals += 1
-        elif spice.FAILURE_LINE.search(line):
-            raise spice.SimulationError(f"{name}: {line.strip()} (see {log})")
-    return output, reversals
+    try:
+        reversals, stopped = spacing.check_log(output)
+    except spacing.EventError as error:
+        raise spice.SimulationError(f"{name}: {error} (see {log})") from error
+    return output, reversals, stopped
 
 
 # ----------------------------------------------------------------------------
@@ -105,7 +96,10 @@ def run(corner, workdir, stop=STOP_S):
     ]
     body = spice.bench_body(DECK) + "\n" + "\n".join(parameters) + "\n"
     deck = spice.assemble("spacing bench", header, cells, body)
-    output, reversals = run_deck(deck, workdir, "spacing", timeout=3600)
+    output, reversals, stopped = run_deck(deck, workdir, "spacing", timeout=3600)
+    if not stopped:
+        raise spice.SimulationError(
+            f"the self-test result was not valid by {stop * 1e6:.2f} us (see {workdir / 'spacing.log'})")
 
     events = spacing.sequence(spacing.parse_events(output))
     table = np.array(spice.read_table(workdir / "edges.txt"))
@@ -154,6 +148,9 @@ def run(corner, workdir, stop=STOP_S):
         f"I-to-IB {i_ib:+.2f} deg, Q-to-QB {q_qb:+.2f} deg (no code acts on these)",
         "self-test readings (0.25 deg a code) I, Q, I-to-Q: "
         + " ".join(str(value) for value in events["readings"]),
+        "readings minus edges I, Q, I-to-Q (deg): "
+        + " ".join(f"{spacing.SELFTEST_DEG_PER_CODE * code - edge:+.2f}"
+                   for code, edge in zip(events["readings"], spacing.reading_edges(trimmed))),
         f"trims done at {events['done_s'] * 1e6:.3f} us, self-test valid at "
         f"{events['valid_s'] * 1e6:.3f} us",
     ]
@@ -179,8 +176,8 @@ def main(argv=None):
     except (spice.SimulationError, measure.MeasurementError, spacing.EventError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    figures["cpu_s"] = cpu
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     figures["wall_s"] = clock.time() - started
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

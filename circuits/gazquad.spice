@@ -34,7 +34,7 @@ cw_vctrl   vctrl   vss 20f   ; 100 um across the filter
 * ----------------------------------------------------------------------------
 * Oscillator
 * ----------------------------------------------------------------------------
-xvco_bias vctrl band0 band1 band2 band3 pbias iring vdd vss vco_bias
+xvco_bias vctrl band0 band1 band2 band3 preset pbias iring vdd vss vco_bias
 cw_iring   iring   vss 10f   ; 50 um rail into the ring
 xring iring ring_out vdd vss ring
 cw_ring    ring_out vss 4f   ; 20 um

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * vco_bias.spice  V-to-I converter, band currents and cascoded mirror
 * ----------------------------------------------------------------------------
-.subckt vco_bias vctrl band0 band1 band2 band3 pbias iring vdd vss
+.subckt vco_bias vctrl band0 band1 band2 band3 preset pbias iring vdd vss
 
 * ----------------------------------------------------------------------------
 * Bias taps
@@ -9,6 +9,7 @@
 * Only op-amp tails, level-shift and cascode bias come from pbias. The ring
 * current is set by resistors, apart from about 3 % that follows the bias.
 xpt1  tail1 pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=22 l=2.75 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; 2 units, copies of the bias diode
+xpt1b tail1 pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=22 l=2.75 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; 2 more, 40 uA so the pair outweighs its loads in noise
 xpl1  o2    pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=22 l=2.75 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; 2 units
 xpt2  tail2 pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=22 l=2.75 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; 2 units
 xpl2  q2    pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=22 l=2.75 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; 2 units
@@ -48,10 +49,10 @@ xcc4  third vss   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6     ; 2.0 pF, plus 0.
 * with vdd.
 xp1a  o1a   sense tail1 vdd  sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; W*L=100 for flicker, lvt for 0 V input
 xp1b  o1    third tail1 vdd  sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; as xp1a
-xn1a  o1a   o1a   vss   vss  sky130_fd_pr__nfet_01v8     w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; W*L=32 for flicker
-xn1b  o1    o1a   vss   vss  sky130_fd_pr__nfet_01v8     w=8  l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as xn1a
+xn1a  o1a   o1a   vss   vss  sky130_fd_pr__nfet_01v8     w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 20 uA at the density of xn2, W*L=64, so o1a and the pair headroom stay put
+xn1b  o1    o1a   vss   vss  sky130_fd_pr__nfet_01v8     w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; as xn1a
 xn2   o2    o1    vss   vss  sky130_fd_pr__nfet_01v8     w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; density of xn1a, so o1 sits at o1a
-xcc1  o2    m1    sky130_fd_pr__cap_mim_m3_1 w=14 l=14                                              ; 0.39 pF Miller
+xcc1  o2    m1    sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6                                          ; 0.55 pF Miller, 0.7 dB peaking at ss
 xrz1  m1    o1    vss   sky130_fd_pr__res_high_po_0p69 l=4                                          ; 2.3k zero
 xnv   dv    o2    sense vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; lvt keeps o2 below vdd-0.2 V at 170 uA
 xrv   sense vss   vss   sky130_fd_pr__res_high_po_1p41 l=6.4                                        ; 1.75k, 160 uA over the range
@@ -81,19 +82,44 @@ xn3b  q1    q1a   vss   vss  sky130_fd_pr__nfet_01v8     w=8  l=4 ad=2.32 as=2.3
 xn4   q2    q1    vss   vss  sky130_fd_pr__nfet_01v8     w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; density of xn3a, so q1 sits at q1a
 xcc2  q2    m2    sky130_fd_pr__cap_mim_m3_1 w=14 l=14                                              ; 0.39 pF Miller
 xrz2  m2    q1    vss   sky130_fd_pr__res_high_po_0p69 l=4                                          ; 2.3k zero
-xnb   dband q2    bsens vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; inside the loop
-xrb   bsens vss   vss   sky130_fd_pr__res_high_po_0p69 l=16.3                                       ; 8.2k sets the band unit
-xpdb  dband dband vdd   vdd  sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58     ; one unit, W*L=64
+xnb   dband q2    bsens vss  sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; inside the loop, 4 units wide for 4 units of current
+* The reference branch carries 4 units, so that xpdb is stiff enough to
+* settle the band gates in about 35 ns while preset shorts xrf.
+xrba  bsens vss   vss   sky130_fd_pr__res_high_po_0p69 l=16.3                                       ; 8.2k a unit, four in parallel set the band unit
+xrbb  bsens vss   vss   sky130_fd_pr__res_high_po_0p69 l=16.3                                       ; as xrba
+xrbc  bsens vss   vss   sky130_fd_pr__res_high_po_0p69 l=16.3                                       ; as xrba
+xrbd  bsens vss   vss   sky130_fd_pr__res_high_po_0p69 l=16.3                                       ; as xrba
+xpdb  dband dband vdd   vdd  sky130_fd_pr__pfet_01v8 w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58 ; 4 units, W*L=256
+
+* ----------------------------------------------------------------------------
+* Band gate filter
+* ----------------------------------------------------------------------------
+* Noise on the band gates from the band divider, the band op-amp and xpdb
+* moves all 18 units of band current at once. xrf against xcf and the gates
+* puts a pole near 9 kHz, far under the loop bandwidth, so only the band
+* sources' own noise is left. preset shorts xrf through PRESET and the band
+* search, so the gates follow the bias start and every band step at the
+* speed of xpdb.
+xrf   dband dgate vss   sky130_fd_pr__res_xhigh_po_0p35 l=136        ; 1.0M, 18 us with xcf and 10 pF of gates
+xcf   dgate vdd   sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2         ; 8 pF, to vdd as the gates are, so vdd steps do not reach the sources
+xsn   dband hold  dgate vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; well under the 2k of xpdb when on, minimum L for little channel charge
+
+* The logic steps the band 10 ns before preset falls. xrd and xcd keep the
+* bypass on for about 0.3 us after preset falls, so that last step settles
+* before xrf takes over. The slow gate also returns the channel charge to
+* dband rather than the filtered side.
+xrd   preset hold vss   sky130_fd_pr__res_xhigh_po_0p35 l=136        ; 1.0M
+xcd   hold  vss   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8         ; 0.5 pF, 0.5 us with xrd
 
 * ----------------------------------------------------------------------------
 * Mirror outputs into the cascode source
 * ----------------------------------------------------------------------------
 xpov  csum  dv    vdd   vdd  sky130_fd_pr__pfet_01v8 w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58 ; V-to-I, 1:1
-xpbs  csum  dband vdd   vdd  sky130_fd_pr__pfet_01v8 w=320 l=2 ad=92.8  as=92.8  pd=640.58 ps=640.58 ; base, 10 units
-xpb0  sb0   dband vdd   vdd  sky130_fd_pr__pfet_01v8 w=32  l=2 ad=9.28  as=9.28  pd=64.58  ps=64.58  ; 1 unit
-xpb1  sb1   dband vdd   vdd  sky130_fd_pr__pfet_01v8 w=64  l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; 2 units
-xpb2  sb2   dband vdd   vdd  sky130_fd_pr__pfet_01v8 w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58 ; 4 units
-xpb3  sb3   dband vdd   vdd  sky130_fd_pr__pfet_01v8 w=256 l=2 ad=74.24 as=74.24 pd=512.58 ps=512.58 ; 8 units
+xpbs  csum  dgate vdd   vdd  sky130_fd_pr__pfet_01v8 w=320 l=2 ad=92.8  as=92.8  pd=640.58 ps=640.58 ; base, 10 units
+xpb0  sb0   dgate vdd   vdd  sky130_fd_pr__pfet_01v8 w=32  l=2 ad=9.28  as=9.28  pd=64.58  ps=64.58  ; 1 unit
+xpb1  sb1   dgate vdd   vdd  sky130_fd_pr__pfet_01v8 w=64  l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; 2 units
+xpb2  sb2   dgate vdd   vdd  sky130_fd_pr__pfet_01v8 w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58 ; 4 units
+xpb3  sb3   dgate vdd   vdd  sky130_fd_pr__pfet_01v8 w=256 l=2 ad=74.24 as=74.24 pd=512.58 ps=512.58 ; 8 units
 
 * series switches, on when the band bit is high
 xps0  csum  bn0   sb0   vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  ; a few mV at 24 uA

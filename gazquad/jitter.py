@@ -51,9 +51,9 @@ class JitterError(ValueError):
 CLASSES = [
     ("mirror",  r"xvco_bias\.(xpov|xpdv)"),
     ("cascode", r"xvco_bias\.(xpc|xpcb|xnc)"),
-    ("band",    r"xvco_bias\.(xpbs|xpb[0-3]|xps[0-3]|xpdb|xnb|xrb|xm1|xrz2[abc]?|xp2[ab]|xn3[ab]|xn4|"
-                r"xpt2|xpl2|xpz|xii[0-3][np])"),
-    ("vtoi",    r"xvco_bias\.(xp1[ab]|xn1[ab]|xn2|xrz1|xnv|xrv|xnsh|xrc[12]|xpt1|xpl1|xnd|xnf|xnm|xpn)"),
+    ("band",    r"xvco_bias\.(xpbs|xpb[0-3]|xps[0-3]|xpdb|xnb|xrb[a-d]|xm1|xrz2[abc]?|xp2[ab]|xn3[ab]|xn4|"
+                r"xpt2|xpl2|xpz|xii[0-3][np]|xrf|xsn|xrd)"),
+    ("vtoi",    r"xvco_bias\.(xp1[ab]|xn1[ab]|xn2|xrz1|xnv|xrv|xnsh|xrc[12]|xpt1b?|xpl1|xnd|xnf|xnm|xpn)"),
     ("bias",    r"xbias\.\w+"),
     ("pump",    r"xpump\.\w+"),
     ("filter",  r"xfilter\.\w+"),

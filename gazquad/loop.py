@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # loop.py         closed-loop deck and its settled lock figures
 # ----------------------------------------------------------------------------
+import math
+
 import numpy as np
 
 from gazquad import measure, spice
@@ -13,6 +15,7 @@ VECTORS = ["ref", "fb", "vctrl", "idd", "i", "q", "ib", "qb"]
 REFERENCE_HZ      = 50e6
 ENABLE_LEAD_S     = 3e-9
 OPEN_FIRST_EDGE_S = 1.0       # past any stop, so ref stays still
+OPEN_REFERENCE_S  = 10e-9     # first source edge of an open-loop run
 
 # settled lock
 SETTLED_CYCLES    = 20
@@ -42,8 +45,10 @@ def deck(title, header, netlist, values, bench=BENCH):
 
 
 def open_values(band, vctrl_start, stop):
-    return {"band": band, "vctrl_start": float(vctrl_start),
-            "first_edge": OPEN_FIRST_EDGE_S, "stop": float(stop)}
+    """The reference runs from OPEN_REFERENCE_S, so its driver delay can be read, while
+    loop_enable rises only past any stop."""
+    return {"band": band, "vctrl_start": float(vctrl_start), "first_edge": OPEN_REFERENCE_S,
+            "enable_lead": -OPEN_FIRST_EDGE_S, "stop": float(stop)}
 
 
 def closed_values(band, vctrl_start, first_edge, stop):
@@ -60,12 +65,28 @@ def read_record(path):
     return time[keep], {name: table[keep, 2 * k + 1] for k, name in enumerate(VECTORS)}
 
 
+def reference_driver_delay(time, reference, vdd, first_edge, period=1 / REFERENCE_HZ):
+    """Median delay from each falling edge of the reference source to ref rising at vdd/2.
+
+    It holds the source's own half edge and the kit inverter into the PFD.
+    """
+    edges = measure.crossings(time, reference, vdd / 2, "rise")
+    if edges.size == 0:
+        raise measure.MeasurementError("the reference gave no rising edge")
+    delays = edges - (first_edge + period * np.round((edges - first_edge) / period))
+    delay = float(np.median(delays))
+    if not 0 < delay < 1e-9:
+        raise measure.MeasurementError(f"reference driver delay of {delay * 1e12:.0f} ps")
+    return delay
+
+
 def first_reference_edge(time, feedback, vdd, lead_s=1e-9, driver_s=40e-12, tolerance=0.02):
     """Source edge that puts ref lead_s ahead of the first steady feedback edge.
 
     The divider's first periods after start-up are short, so the edge taken is the first
     one whose preceding period is within tolerance of the last period seen. driver_s is
-    the kit inverter's delay, so the error at the PFD starts near lead_s.
+    the delay from the source edge to ref (reference_driver_delay), so the error at the
+    PFD starts at lead_s.
     """
     edges = measure.crossings(time, feedback, vdd / 2, "rise")
     if edges.size < 3:
@@ -77,6 +98,72 @@ def first_reference_edge(time, feedback, vdd, lead_s=1e-9, driver_s=40e-12, tole
     if edge <= ENABLE_LEAD_S:
         raise measure.MeasurementError("the first steady feedback edge comes too early")
     return edge
+
+
+def free_running_hz(time, feedback, vdd, divide=20, tolerance=0.02):
+    """Ring frequency from the steady feedback periods of an open-loop run.
+
+    The periods taken are those after the last one that differs from the final period
+    by more than tolerance, so the short periods after start-up are left out.
+    """
+    edges = measure.crossings(time, feedback, vdd / 2, "rise")
+    if edges.size < 3:
+        raise measure.MeasurementError(f"the open loop gave {edges.size} feedback edges, 3 needed")
+    periods = np.diff(edges)
+    unsteady = np.nonzero(np.abs(periods - periods[-1]) > tolerance * periods[-1])[0]
+    steady = periods[unsteady[-1] + 1:] if unsteady.size else periods
+    if steady.size < 2:
+        raise measure.MeasurementError("fewer than two steady feedback periods")
+    return divide / float(np.mean(steady))
+
+
+# ----------------------------------------------------------------------------
+# Load on vctrl
+# ----------------------------------------------------------------------------
+LOAD_RECORD = "load.txt"
+LOAD_PROBE = """
+* ----------------------------------------------------------------------------
+* Admittance of vctrl
+* ----------------------------------------------------------------------------
+* 1 GOhm holds vctrl at its start for the operating point. loop_enable stays
+* low, so the pump's switches on vctrl are off as between pulses in lock. With
+* the phase detector enabled its latches took an arbitrary state in the
+* operating point, and without the nodeset gmin stepping overflowed the band
+* filter's xhigh-poly resistor in vco_bias.
+iprobe  0      vctrl  dc 0 ac 1
+rhold   vctrl  held   1g
+vhold   held   0      {vctrl_start}
+.nodeset v(vctrl)={vctrl_start} v(xdut.xfilter.integral)={vctrl_start}
+
+.control
+ac dec 20 1meg 300meg
+let admittance = 1/v(vctrl)
+wrdata load.txt real(admittance) imag(admittance)
+.endc
+"""
+
+
+def load_deck(title, header, netlist, band, vctrl_start, bench=BENCH):
+    """The open-loop deck at its start, with an AC probe on vctrl."""
+    if not bench.is_file():
+        raise spice.SimulationError(f"no loop deck {bench}")
+    body = spice.bench_body(bench)
+    marker = "* Start state"
+    if marker not in body:
+        raise spice.SimulationError(f"{bench}: no '{marker}' section")
+    values = {"band": band, "vctrl_start": float(vctrl_start), "first_edge": OPEN_FIRST_EDGE_S}
+    body = body[:body.index(marker)] + LOAD_PROBE + parameter_header(values)
+    return spice.assemble(title, header, netlist, body, includes=[TOP])
+
+
+def read_admittance(path):
+    """Frequencies (Hz) and complex admittance from the load run's record."""
+    table = np.array(spice.read_table(path))
+    if table.ndim != 2 or table.shape[1] != 4 or table.shape[0] < 2:
+        raise spice.SimulationError(f"{path}: expected the real and imaginary admittance")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise spice.SimulationError(f"{path}: garbled admittance record")
+    return table[:, 0], table[:, 1] + 1j * table[:, 3]
 
 
 # ----------------------------------------------------------------------------
@@ -200,14 +287,52 @@ def vctrl_per_cycle(time, waves, vdd, phase=0.5):
 # ----------------------------------------------------------------------------
 # Short run started in lock
 # ----------------------------------------------------------------------------
+CORRECTION_FRACTION = 0.1     # of the first error
+
+
+def first_correction(errors, fraction=CORRECTION_FRACTION):
+    """Cycle and size of the first change of the error past fraction of the first error.
+
+    The V-to-I lag can hold the first correction back by a cycle, so the change is
+    taken where it first becomes clear and not at the second cycle. Returns
+    (None, nan) when the error never moves that far.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not math.isfinite(errors[0]) or errors[0] == 0:
+        raise measure.MeasurementError("a first error and at least one more cycle are needed")
+    changes = errors[1:] - errors[0]
+    moved = np.nonzero(np.abs(changes) >= fraction * abs(errors[0]))[0]
+    if moved.size == 0:
+        return None, float("nan")
+    return int(moved[0]) + 1, float(changes[moved[0]])
+
+
+def correction_right(errors, vctrl_first_step, fraction=CORRECTION_FRACTION):
+    """True when the first pump pulse moves vctrl with the sign of the first error and
+    the first correction moves the error toward zero without passing beyond it."""
+    index, change = first_correction(errors, fraction)
+    if index is None or not math.isfinite(vctrl_first_step):
+        return False
+    return bool(np.sign(vctrl_first_step) == np.sign(errors[0])
+                and change * np.sign(errors[0]) < 0
+                and abs(errors[index]) < abs(errors[0]))
+
+
 def inlock_figures(time, waves, vdd, cycles, divide=20):
     """Edge counts and the direction of the correction over a short run started in lock.
 
-    Every whole reference cycle must hold one feedback edge and divide / 2 rising edges
-    of I. The correction is right when the first cycle moves vctrl with the sign of the
-    first error and the error has shrunk by the last cycle. The loop can overshoot within
-    the run, so the net change of vctrl does not decide.
+    Every whole reference cycle must hold one feedback edge, every feedback period
+    divide / 2 rising edges of I, and the correction must have the right sign
+    (correction_right). I is counted between feedback edges, not in reference cycles,
+    since a 1 ns step moves I by half its period against the reference. The loop may
+    overshoot within the run, so neither the last error nor the net change of vctrl
+    decides.
     """
+    time = np.asarray(time, dtype=float)
+    for name in ("ref", "fb", "vctrl", "idd", "i"):
+        values = np.asarray(waves[name], dtype=float)
+        if values.shape != time.shape or not np.all(np.isfinite(values)):
+            raise measure.MeasurementError(f"{name} is not a finite record on the time axis")
     level = vdd / 2
     reference = measure.crossings(time, waves["ref"], level, "rise")
     feedback = measure.crossings(time, waves["fb"], level, "rise")
@@ -218,12 +343,16 @@ def inlock_figures(time, waves, vdd, cycles, divide=20):
     reference, feedback_counts, errors = reference[:cycles], feedback_counts[:cycles], errors[:cycles]
     lower, upper = lower[:cycles], upper[:cycles]
     output = measure.crossings(time, waves["i"], level, "rise")
-    output_counts = np.searchsorted(output, upper) - np.searchsorted(output, lower)
+    inside = feedback[(feedback >= lower[0]) & (feedback < upper[-1])]
+    if inside.size < 2:
+        raise measure.MeasurementError("fewer than two feedback edges to count I between")
+    output_counts = np.diff(np.searchsorted(output, inside))
 
     start, first, end = np.interp([reference[0], upper[0], upper[-1]], time, waves["vctrl"])
-    right = bool(np.all(feedback_counts == 1) and np.all(output_counts == divide // 2)
-                 and np.sign(first - start) == np.sign(errors[0])
-                 and abs(errors[-1]) < abs(errors[0]))
+    counted = bool(np.all(feedback_counts == 1) and np.all(output_counts == divide // 2))
+    index, change = (first_correction(errors) if counted and math.isfinite(errors[0])
+                     else (None, float("nan")))
+    right = counted and correction_right(errors, first - start)
 
     window = time >= reference[1]
     current = np.trapezoid(waves["idd"][window], time[window]) / (time[window][-1] - time[window][0])
@@ -233,10 +362,12 @@ def inlock_figures(time, waves, vdd, cycles, divide=20):
     return {
         "feedback_edges_per_cycle_min": int(feedback_counts.min()),
         "feedback_edges_per_cycle_max": int(feedback_counts.max()),
-        "output_edges_per_cycle_min": int(output_counts.min()),
-        "output_edges_per_cycle_max": int(output_counts.max()),
+        "output_edges_per_feedback_min": int(output_counts.min()),
+        "output_edges_per_feedback_max": int(output_counts.max()),
         "error_first_ps": errors[0] * 1e12,
         "error_last_ps": errors[-1] * 1e12,
+        "correction_cycle": float("nan") if index is None else index,
+        "correction_ps": change * 1e12,
         "vctrl_first_step_mv": (first - start) * 1e3,
         "vctrl_change_mv": (end - start) * 1e3,
         "correction_right": int(right),

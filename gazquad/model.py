@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gazquad import measure, osc, spice
+from gazquad import loop as deck, measure, osc, spice
 
 REFERENCE_HZ = 50e6
 DIVIDES = (16, 18, 20)
@@ -68,6 +68,8 @@ class Parameters:
     spacing_deg: dict               # trims deck setting -> I->Q, Q->IB, IB->QB, QB->I
     ck_duty_pct: list               # duty code 0, 16 and 31
     reference_hz: float = REFERENCE_HZ
+    lagging_load_pf: float = 0.0    # vctrl load that appears above the V-to-I corner
+    load_lag_ns: float = 1.0        # its lag
 
     def __post_init__(self):
         detector = [getattr(self, name) is None for name in DETECTOR_FIELDS]
@@ -76,7 +78,8 @@ class Parameters:
         self.has_detector = not any(detector)
         numbers = ["vdd", "mismatch_pct", "overlap_ps", "r1_kohm", "c1_pf", "c2_pf",
                    "extra_load_pf", "preset_kohm", "vi_pole_mhz", "vi_delay_ps",
-                   "divider_delay_ps", "flag_delay_ns", "reference_hz"]
+                   "divider_delay_ps", "flag_delay_ns", "reference_hz", "lagging_load_pf",
+                   "load_lag_ns"]
         if self.has_detector:
             numbers += ["detector_gain_mv_per_deg", "dac_step_mv", "zero_offset_mv",
                         "offset_sigma_mv"]
@@ -86,10 +89,10 @@ class Parameters:
                 raise ModelError(f"{name} must be a finite number, not {value!r}")
             setattr(self, name, float(value))
         for name in ("vdd", "overlap_ps", "r1_kohm", "c1_pf", "c2_pf", "preset_kohm",
-                     "vi_pole_mhz", "flag_delay_ns", "reference_hz"):
+                     "vi_pole_mhz", "flag_delay_ns", "reference_hz", "load_lag_ns"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive")
-        for name in ("extra_load_pf", "vi_delay_ps", "divider_delay_ps"):
+        for name in ("extra_load_pf", "vi_delay_ps", "divider_delay_ps", "lagging_load_pf"):
             if getattr(self, name) < 0:
                 raise ModelError(f"{name} must not be negative")
         if abs(self.mismatch_pct) >= 50:
@@ -247,10 +250,11 @@ def expm(matrix):
 class Loop:
     """PFD, pump, filter, V-to-I, ring and dividers, advanced from edge to edge.
 
-    State: C1 node, vctrl, the V-to-I pole, its delay (first-order Pade) and the ring
-    phase in cycles. Between events the pump current is constant and the system is linear,
-    so each interval is one matrix exponential. The ring's curve is linearised at the start
-    of every step of at most MAX_STEP_S.
+    State: C1 node, vctrl, the V-to-I pole, its delay (first-order Pade), the ring
+    phase in cycles and the node that the lagging load follows. Between events the pump
+    current is constant and the system is linear, so each interval is one matrix
+    exponential. The ring's curve is linearised at the start of every step of at most
+    MAX_STEP_S.
     """
 
     def __init__(self, parameters, ratio=2, band=8, vctrl=None, time=0.0):
@@ -258,7 +262,7 @@ class Loop:
         self.ratio = _check_code(ratio, 3, "ratio")
         self.band = _check_code(band, BANDS, "band")
         start = parameters.vdd / 2 if vctrl is None else float(vctrl)
-        self.state = np.array([start, start, start, start, 0.0])
+        self.state = np.array([start, start, start, start, 0.0, start])
         self.time = float(time)
         self.loop_enable = False
         self.preset = False
@@ -417,15 +421,27 @@ class Loop:
         preset = 1.0 / (p.preset_kohm * 1e3) if self.preset else 0.0
         middle = p.vdd / 2
         pole = 2 * math.pi * p.vi_pole_mhz * 1e6
-        matrix = np.zeros((6, 6))
+        matrix = np.zeros((7, 7))
 
         # filter: C1 behind R1, C2 and the extra load on vctrl
         matrix[0, 0] = -(1 / r1 + preset) / c1
         matrix[0, 1] = 1 / (r1 * c1)
-        matrix[0, 5] = preset * middle / c1
+        matrix[0, 6] = preset * middle / c1
         matrix[1, 1] = -(1 / r1 + preset) / c2
         matrix[1, 0] = 1 / (r1 * c2)
-        matrix[1, 5] = (self._pump_current() + preset * middle) / c2
+        matrix[1, 6] = (self._pump_current() + preset * middle) / c2
+
+        # The V-to-I input capacitance is bootstrapped by its own amplifier, which
+        # follows vctrl with a lag: a current lagging * d(vctrl - follower)/dt.
+        lagging = p.lagging_load_pf * 1e-12
+        if lagging > 0:
+            rate = 1 / (p.load_lag_ns * 1e-9)
+            total = c2 + lagging
+            matrix[1, :] *= c2 / total
+            matrix[1, 1] += lagging * rate / total
+            matrix[1, 5] -= lagging * rate / total
+            matrix[5, 1] = rate
+            matrix[5, 5] = -rate
 
         # V-to-I pole and delay
         matrix[2, 2] = -pole
@@ -443,12 +459,12 @@ class Loop:
         frequency, slope = self._frequency(control)
         matrix[4, 2] = -slope
         matrix[4, 3] = 2 * slope
-        matrix[4, 5] = frequency - slope * control
+        matrix[4, 6] = frequency - slope * control
         return matrix
 
     def _propagate(self, matrix, step):
         transition = expm(matrix * step)
-        return transition[:5, :5] @ self.state + transition[:5, 5]
+        return transition[:6, :6] @ self.state + transition[:6, 6]
 
     def _integrate_until(self, stop):
         """Integrate to stop; return True, stopped there, at a divider threshold first."""
@@ -556,12 +572,14 @@ def _code_shift(code, at_zero, at_full):
 # Step agreement with the transistor loop
 # ----------------------------------------------------------------------------
 def step_agreement(parameters, band, vctrl, reference_edges, enable_time, first_feedback,
-                   sample_times, transistor_vctrl, ratio=2):
+                   sample_times, transistor_vctrl, ratio=2, frequency_hz=None):
     """Model vctrl at the transistor record's sample times and the agreement figure.
 
     band, vctrl      the band code and vctrl (V) that the transistor deck starts from,
                      with C1 at the same voltage; the model's band curve is shifted so
-                     that this start runs at ratio's N times the reference frequency
+                     that this start runs at frequency_hz, the ring frequency measured
+                     on the transistor deck before the loop closes (by default ratio's
+                     N times the reference frequency)
     reference_edges  times (s) of the reference's rising edges at the PFD in that run
     enable_time      time (s) at which loop_enable rises
     first_feedback   time (s) of the first fb rising edge after enable_time in the run
@@ -583,8 +601,12 @@ def step_agreement(parameters, band, vctrl, reference_edges, enable_time, first_
     if not enable_time < first_feedback or sample_times[0] < enable_time:
         raise ModelError("the loop must be enabled before the first feedback edge and sample")
 
+    if frequency_hz is None:
+        frequency_hz = DIVIDES[ratio] * parameters.reference_hz
+    if not math.isfinite(frequency_hz) or frequency_hz <= 0:
+        raise ModelError(f"start frequency {frequency_hz!r}")
     loop = Loop(parameters, ratio=ratio, band=band, vctrl=vctrl, time=0.0)
-    loop.anchor(DIVIDES[ratio] * parameters.reference_hz)
+    loop.anchor(frequency_hz)
     loop.advance(enable_time)
     loop.set_controls(loop_enable=True)
     loop.align_feedback(first_feedback)
@@ -767,6 +789,75 @@ def fit_vi(corner_hz, frequencies_hz, lags_deg):
     if delay < -0.2e-9:
         raise ModelError(f"V-to-I phase leads its pole: delay {delay * 1e12:.0f} ps")
     return corner_hz, max(delay, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Load on vctrl
+# ----------------------------------------------------------------------------
+LOAD_BAND_HZ = (1e6, 300e6)
+LOAD_LAGS_S = np.logspace(np.log10(0.3e-9), np.log10(30e-9), 241)
+
+
+def fit_lagging_load(frequencies_hz, admittance, r1_kohm, c1_pf, c2_pf, band=LOAD_BAND_HZ):
+    """Load on vctrl beside the filter: a plain capacitance and a lagging one (pF, pF, ns).
+
+    The filter's own R1, C1 and C2 are taken out of the node admittance. What is left
+    is fitted by s*C + s*Cx*s*tau/(1 + s*tau), an input capacitance Cx that the
+    V-to-I amplifier bootstraps with a lag tau. Above 1/tau it shows as Cx with a
+    negative conductance Cx/tau, which slows the decay of each pump pulse on vctrl.
+    """
+    frequencies = np.asarray(frequencies_hz, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequencies.shape != admittance.shape or frequencies.ndim != 1:
+        raise ModelError("frequencies and admittance must be equal, one-dimensional")
+    if not np.all(np.isfinite(frequencies)) or not np.all(np.isfinite(admittance)):
+        raise ModelError("non-finite admittance")
+    keep = (frequencies >= band[0]) & (frequencies <= band[1])
+    if keep.sum() < 8:
+        raise ModelError(f"only {keep.sum()} admittance points in {band[0]:g} to {band[1]:g} Hz")
+    s = 2j * np.pi * frequencies[keep]
+    r1, c1, c2 = r1_kohm * 1e3, c1_pf * 1e-12, c2_pf * 1e-12
+    load = admittance[keep] - s * c2 - 1 / (r1 + 1 / (s * c1))
+    weight = 1 / np.abs(admittance[keep])
+
+    # Neither capacitance may be negative: where the free fit gives one below zero
+    # (at ss the input is not bootstrapped and the load is a plain 0.4 pF), the
+    # fit is repeated without it.
+    target = np.concatenate(((load * weight).real, (load * weight).imag))
+    best = None
+    for lag in LOAD_LAGS_S:
+        basis = np.column_stack((s, s * s * lag / (1 + s * lag))) * weight[:, None]
+        rows = np.vstack((basis.real, basis.imag))
+        for columns in ([0, 1], [0], [1]):
+            values, *_ = np.linalg.lstsq(rows[:, columns], target, rcond=None)
+            if np.any(values < 0):
+                continue
+            full = np.zeros(2)
+            full[columns] = values
+            residual = float(np.sum((rows @ full - target) ** 2))
+            if best is None or residual < best[0]:
+                best = (residual, lag, full)
+    if best is None:
+        raise ModelError("the vctrl load fits no positive capacitance")
+    residual, lag, (plain, lagging) = best
+    if residual > 0.05 * np.sum(target ** 2) + 1e-3:
+        raise ModelError("the vctrl load does not follow a lagging capacitance")
+    return float(plain * 1e12), float(lagging * 1e12), float(lag * 1e9)
+
+
+def vctrl_load(parameters, band, vctrl, workdir, header, cells, name="load"):
+    """Fit of the load on vctrl in the loop deck itself at one start point.
+
+    Returns a copy of parameters whose extra_load_pf, lagging_load_pf and load_lag_ns
+    come from the fit; the pump and the wire are in it besides the V-to-I input.
+    """
+    text = deck.load_deck("vctrl load", header, cells, band, vctrl)
+    spice.run(text, workdir, name)
+    frequencies, admittance = deck.read_admittance(Path(workdir) / deck.LOAD_RECORD)
+    plain, lagging, lag = fit_lagging_load(frequencies, admittance, parameters.r1_kohm,
+                                           parameters.c1_pf, parameters.c2_pf)
+    return dataclasses.replace(parameters, extra_load_pf=plain, lagging_load_pf=lagging,
+                               load_lag_ns=lag)
 
 
 # ----------------------------------------------------------------------------

@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from gazquad import measure
+from gazquad import measure, spice
 
 SELFTEST_DEG_PER_CODE = 0.25
 
@@ -21,6 +21,50 @@ EVENT_FIELDS = {
 
 class EventError(ValueError):
     pass
+
+
+# ----------------------------------------------------------------------------
+# Simulator log
+# ----------------------------------------------------------------------------
+# The Icarus shim reports a step back in time whenever ngspice rejects a time
+# point just after a logic output changed. The logic's inputs move only on fb
+# and compare_out edges, so the shim keeps its state and the line is counted,
+# not taken as a failure.
+SHIM_REVERSAL = re.compile(r"^Error: time reversal \([-+0-9.e]+->[-+0-9.e]+\) in Icarus Shim VPI!$")
+
+# The breakpoint on the finished node ends the transient with these lines.
+# When it falls inside an event iteration of the logic, ngspice reports the
+# pause as an iteration limit.
+STOP_MET = re.compile(r"^\d+\s*:\s*condition met: stop\s+when v\(finished\) > [0-9.]+$")
+STOP_FOLLOWS = ("doAnalyses: pause requested", "doAnalyses: Too many iterations without convergence",
+                "tran simulation interrupted")
+
+
+def check_log(text):
+    """Shim reversals and whether the finished breakpoint ended the run.
+
+    Raises EventError on any other failure line, and on a pause that the
+    breakpoint did not cause.
+    """
+    reversals = 0
+    stopped = False
+    expected = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        if SHIM_REVERSAL.match(line):
+            reversals += 1
+        elif STOP_MET.match(line):
+            if stopped:
+                raise EventError("the finished breakpoint was met twice")
+            stopped = True
+            expected = ["doAnalyses", "tran simulation interrupted"]
+        elif expected and line in STOP_FOLLOWS and line.startswith(expected[0]):
+            expected.pop(0)
+        elif spice.FAILURE_LINE.search(line):
+            raise EventError(f"simulator: {line}")
+    return reversals, stopped
 
 
 # ----------------------------------------------------------------------------
@@ -142,6 +186,12 @@ def pair_errors(errors):
     """I-to-IB and Q-to-QB deviations from 180 deg."""
     e1, e2, e3, _ = errors
     return float(e1 + e2), float(e2 + e3)
+
+
+def reading_edges(errors):
+    """What the I spacing, Q spacing and I-to-Q sources read: e1+e2, e2+e3, e1+e3."""
+    e1, e2, e3, _ = errors
+    return float(e1 + e2), float(e2 + e3), float(e1 + e3)
 
 
 def selftest_error_deg(code, errors):

@@ -8,10 +8,11 @@ module gazquad_trim #(
     parameter int SKEW_RISES     = 1,  // I-to-Q reading rises with the skew code
     parameter int DUTY_HALF_STEP = 4,  // DAC codes in half a duty step
     parameter int SKEW_HALF_STEP = 2,  // DAC codes in half a skew step
-    parameter int START_WAIT     = 6,  // cycles from the off state to the first decision
-    parameter int SOURCE_WAIT    = 3,  // cycles after a source or trim change
-    parameter int DAC_WAIT       = 1,  // cycles after a DAC-only step of 1 or 2 codes
-    parameter int DAC_WAIT_LARGE = 3   // cycles after a DAC-only step of 8 codes or more
+    parameter int START_WAIT     = 5,  // cycles from the off state to the first decision
+    parameter int SOURCE_WAIT    = 4,  // cycles after a source change
+    parameter int DUTY_WAIT      = 2,  // cycles after a duty step
+    parameter int SKEW_WAIT      = 3,  // cycles after a skew step
+    parameter int DAC_WAIT       = 2   // cycles after a DAC-only step
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -60,7 +61,9 @@ module gazquad_trim #(
     operation_t             operation;
     logic [2:0]             bit_index;      // bit under trial
     logic                   neighbour;      // final half-step comparison
-    logic [WAIT_WIDTH-1:0]  wait_count;
+    logic [WAIT_WIDTH-1:0]  wait_count;     // cycles to the next decision edge
+    logic                   strobe_fall;    // toggles on the falling edge of a strobe
+    logic                   strobe_rise;    // follows it on the next rising edge
     logic [6:0]             zero_code;
     logic [6:0]             conversion;     // result bits of the running conversion or search
     logic                   clamped;        // a self-test DAC code left 0..127
@@ -119,18 +122,6 @@ module gazquad_trim #(
             half_step_code = 7'(code);
     endfunction
 
-    // The detector DAC drags the second pole through its 40 kOhm section, so a
-    // DAC step settles with about 20 ns and not in one short pole. Large trial
-    // steps wait longer to avoid a wrong decision that a SAR cannot undo.
-    function automatic logic [WAIT_WIDTH-1:0] dac_wait(input logic [2:0] next_bit);
-        if (next_bit >= 3'd3)
-            dac_wait = WAIT_WIDTH'(DAC_WAIT_LARGE);
-        else if (next_bit == 3'd2)
-            dac_wait = WAIT_WIDTH'(DAC_WAIT + 1);
-        else
-            dac_wait = WAIT_WIDTH'(DAC_WAIT);
-    endfunction
-
     // ------------------------------------------------------------------------
     // Solve for the four spacing errors
     // ------------------------------------------------------------------------
@@ -169,10 +160,41 @@ module gazquad_trim #(
     assign busy = (operation != OP_IDLE);
 
     // ------------------------------------------------------------------------
+    // Comparator strobe
+    // ------------------------------------------------------------------------
+    // compare_clock is high from the falling clock edge before a decision to
+    // the rising edge that takes it, so the averages settle for all but half a
+    // cycle of every wait. Each edge moves one flip-flop, so the pulse cannot
+    // glitch.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            strobe_fall <= 1'b0;
+        else if (wait_count == 1)
+            strobe_fall <= ~strobe_fall;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            strobe_rise <= 1'b0;
+        else
+            strobe_rise <= strobe_fall;
+    end
+
+    assign compare_clock = strobe_fall ^ strobe_rise;
+
+    // ------------------------------------------------------------------------
     // Sequencer
     // ------------------------------------------------------------------------
-    // Every step sets its codes, waits, then raises compare_clock for one
-    // cycle. compare_out is read on the edge that lowers it.
+    // Every step sets its codes and waits. compare_out is read on the edge at
+    // which the wait runs out.
+    //
+    // The averages settle with about 10 ns after a DAC step and 12 ns after a
+    // source or trim step, since the comparator input loads the last pole. A
+    // wait of N cycles leaves N - 0.5 cycles to settle. Two cycles leave a
+    // 4-code step within a quarter code, and the larger steps only matter when
+    // the reading lies near their own threshold, several degrees out. A skew
+    // step moves the reading by about 6 codes a code, so it waits three.
+    // Duty errors are taken up by the skew search, so duty waits two.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             operation          <= OP_IDLE;
@@ -188,7 +210,6 @@ module gazquad_trim #(
             saturated_readings <= 1'b0;
             select             <= SOURCE_OFF;
             dac                <= 7'd64;
-            compare_clock      <= 1'b0;
             duty               <= 5'd16;
             skew               <= 5'd16;
             done               <= 1'b0;
@@ -205,7 +226,6 @@ module gazquad_trim #(
             conversion    <= 7'd64;
             select        <= SOURCE_ZERO;
             dac           <= 7'd64;
-            compare_clock <= 1'b0;
             wait_count    <= WAIT_WIDTH'(START_WAIT);
             done          <= 1'b0;
             saturated     <= 1'b0;
@@ -220,20 +240,17 @@ module gazquad_trim #(
             clamped            <= centre_code[7];
             select             <= SOURCE_I_SPACING;
             dac                <= centre_code[6:0];
-            compare_clock      <= 1'b0;
             wait_count         <= WAIT_WIDTH'(SOURCE_WAIT);
             selftest_valid     <= 1'b0;
             saturated_readings <= 1'b0;
 
-        end else if (wait_count != 0) begin
+        end else if (wait_count > 1) begin
 
-            // settle, then strobe
+            // settle
             wait_count <= wait_count - 1'b1;
-            if (wait_count == 1)
-                compare_clock <= 1'b1;
 
-        end else if (compare_clock) begin
-            compare_clock <= 1'b0;
+        end else if (wait_count == 1) begin
+            wait_count <= '0;
 
             case (operation)
 
@@ -245,7 +262,7 @@ module gazquad_trim #(
                         conversion <= trial;
                         dac        <= trial;
                         bit_index  <= bit_index - 1'b1;
-                        wait_count <= dac_wait(bit_index - 1'b1);
+                        wait_count <= WAIT_WIDTH'(DAC_WAIT);
                     end else begin
                         zero_code  <= cleared;
                         dac        <= cleared;
@@ -279,7 +296,7 @@ module gazquad_trim #(
                         conversion <= trial;
                         duty       <= trial[4:0];
                         bit_index  <= bit_index - 1'b1;
-                        wait_count <= WAIT_WIDTH'(SOURCE_WAIT);
+                        wait_count <= WAIT_WIDTH'(DUTY_WAIT);
                     end else begin
                         conversion <= cleared;
                         if (cleared[4:0] == 5'd31) begin
@@ -295,7 +312,7 @@ module gazquad_trim #(
                             duty       <= cleared[4:0] + 1'b1;
                             dac        <= half_step_code(zero_code, DUTY_HALF_STEP, DUTY_RISES);
                             neighbour  <= 1'b1;
-                            wait_count <= WAIT_WIDTH'(SOURCE_WAIT);
+                            wait_count <= WAIT_WIDTH'(DUTY_WAIT);
                         end
                     end
                 end
@@ -317,7 +334,7 @@ module gazquad_trim #(
                         conversion <= trial;
                         skew       <= trial[4:0];
                         bit_index  <= bit_index - 1'b1;
-                        wait_count <= WAIT_WIDTH'(SOURCE_WAIT);
+                        wait_count <= WAIT_WIDTH'(SKEW_WAIT);
                     end else begin
                         conversion <= cleared;
                         if (cleared[4:0] == 5'd31) begin
@@ -331,7 +348,7 @@ module gazquad_trim #(
                             skew       <= cleared[4:0] + 1'b1;
                             dac        <= half_step_code(zero_code, SKEW_HALF_STEP, SKEW_RISES);
                             neighbour  <= 1'b1;
-                            wait_count <= WAIT_WIDTH'(SOURCE_WAIT);
+                            wait_count <= WAIT_WIDTH'(SKEW_WAIT);
                         end
                     end
                 end
@@ -345,7 +362,7 @@ module gazquad_trim #(
                         dac        <= trial_offset_code[6:0];
                         clamped    <= clamped | trial_offset_code[7];
                         bit_index  <= bit_index - 1'b1;
-                        wait_count <= dac_wait(bit_index - 1'b1);
+                        wait_count <= WAIT_WIDTH'(DAC_WAIT);
                     end else begin
                         saturated_readings <= saturated_readings | clamped |
                                               (cleared[5:0] == 6'd0) | (cleared[5:0] == 6'd63);

@@ -168,6 +168,17 @@ def test_unclassified_oscillator_device_fails():
         jitter.device_class("xvco_bias.xnew")
 
 
+def test_every_noisy_oscillator_bias_device_has_a_class():
+    circuit = Path(__file__).resolve().parent.parent / "circuits" / "vco_bias.spice"
+    names = [line.split()[0] for line in circuit.read_text().splitlines()
+             if line[:1] == "x" and "cap_mim" not in line]
+    assert len(names) > 40
+    for name in names:
+        assert jitter.device_class(f"xvco_bias.{name}") is not None, name
+    assert jitter.device_class("xvco_bias.xrf") == "band"
+    assert jitter.device_class("xvco_bias.xrv") == "vtoi"
+
+
 def test_device_paths():
     assert jitter.device_path("onoise.m.xbias.xnk.msky130_fd_pr__nfet_01v8") == "xbias.xnk"
     assert jitter.device_path("onoise_r.xvco_bias.xrv.x0.rbody") == "xvco_bias.xrv"

@@ -100,3 +100,70 @@ def test_rising_edges_only_on_every_input():
     assert figures["mean_error_ps"] == pytest.approx(12, abs=0.5)
     assert figures["output_mhz"] == pytest.approx(500, rel=1e-3)
     assert figures["spacings_deg"] == pytest.approx([90, 90, 90, 90], abs=0.1)
+
+
+# ----------------------------------------------------------------------------
+# Free-running frequency and the vctrl load record
+# ----------------------------------------------------------------------------
+def test_free_running_frequency_skips_the_start_up_period():
+    time, feedback, _ = start_up_feedback()
+    assert loop.free_running_hz(time, feedback, VDD) == pytest.approx(1e9, rel=5e-4)
+    time, feedback = square(50.02e6, duty=0.3, stop=200e-9, step=5e-12, delay=7e-9)
+    assert loop.free_running_hz(time, feedback, VDD) == pytest.approx(1.0004e9, rel=2e-5)
+    assert loop.free_running_hz(time, feedback, VDD, divide=16) == pytest.approx(0.80032e9, rel=2e-5)
+
+
+def test_free_running_frequency_needs_steady_periods():
+    time = np.arange(0.0, 60e-9, 10e-12)
+    feedback = np.zeros(time.size)
+    for edge in (5e-9, 17e-9, 40e-9):
+        feedback[(time >= edge) & (time < edge + 5e-9)] = VDD
+    with pytest.raises(measure.MeasurementError):
+        loop.free_running_hz(time, feedback, VDD)
+    with pytest.raises(measure.MeasurementError):
+        loop.free_running_hz(time, np.zeros(time.size), VDD)
+
+
+def test_admittance_record_is_read_and_checked(tmp_path):
+    record = tmp_path / "load.txt"
+    record.write_text("1e6 8e-5 1e6 3e-5\n2e6 8.5e-5 2e6 4e-5\n4e6 8.6e-5 4e6 5e-5\n")
+    frequencies, admittance = loop.read_admittance(record)
+    assert frequencies == pytest.approx([1e6, 2e6, 4e6])
+    assert admittance[1] == pytest.approx(8.5e-5 + 4e-5j)
+    for text in ("1e6 8e-5 1e6\n2e6 8e-5 2e6\n", "1e6 8e-5 1e6 nan\n2e6 8e-5 2e6 1e-5\n",
+                 "2e6 8e-5 2e6 1e-5\n1e6 8e-5 1e6 1e-5\n", "1e6 8e-5 1e6 1e-5\n", ""):
+        record.write_text(text)
+        with pytest.raises(spice.SimulationError):
+            loop.read_admittance(record)
+
+
+def test_load_deck_probes_the_open_loop_at_its_start(tmp_path):
+    text = loop.load_deck("load", tmp_path / "h.spice", tmp_path / "c.spice", 9, 0.82)
+    assert "iprobe  0      vctrl  dc 0 ac 1" in text
+    assert ".tran" not in text and ".ic " not in text
+    assert text.rstrip().endswith(".end")
+    parameters = dict(line.split()[1::2] for line in text.splitlines()
+                      if line.startswith(".param ") and "=" in line and len(line.split()) == 4)
+    assert float(parameters["vctrl_start"]) == 0.82 and parameters["band"] == "9"
+    assert float(parameters["first_edge"]) >= 1.0
+    deck = tmp_path / "bench.spice"
+    deck.write_text("* no start state\n.param band = 1\n")
+    with pytest.raises(spice.SimulationError):
+        loop.load_deck("load", tmp_path / "h.spice", tmp_path / "c.spice", 9, 0.82, bench=deck)
+
+
+def test_reference_driver_delay_known_answer():
+    # source edges at 10 ns + k * 20 ns, ref crossing vdd/2 146 ps later (50 ps ramps)
+    time, reference = square(50e6, duty=0.5, stop=100e-9, step=2e-12, delay=10.121e-9)
+    delay = loop.reference_driver_delay(time, reference, VDD, 10e-9)
+    assert delay == pytest.approx(146e-12, abs=2e-12)
+    with pytest.raises(measure.MeasurementError):
+        loop.reference_driver_delay(time, np.zeros(time.size), VDD, 10e-9)
+    with pytest.raises(measure.MeasurementError):
+        loop.reference_driver_delay(time, reference, VDD, 10.5e-9)
+
+
+def test_open_values_run_the_reference_with_the_loop_open():
+    values = loop.open_values(9, 0.82, 80e-9)
+    assert values["first_edge"] < 80e-9
+    assert values["first_edge"] - values["enable_lead"] > 80e-9

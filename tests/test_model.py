@@ -355,3 +355,99 @@ def test_agreement_refuses_bad_records():
         model.step_agreement(parameters, 8, 0.9, edges, 20e-9, 24e-9, samples, np.full(10, 0.9))
     with pytest.raises(model.ModelError):
         model.step_agreement(parameters, 8, 0.9, edges[::-1], 20e-9, 24e-9, samples, np.zeros(10))
+
+
+def test_agreement_starts_at_the_given_frequency():
+    # transistor record made by the model itself running 0.05 % fast
+    parameters = linear_parameters()
+    vctrl = lock_start(parameters)
+    edges = 23e-9 + PERIOD * np.arange(12)
+    samples = edges + PERIOD / 2
+    fast = 20 * model.REFERENCE_HZ * 1.0005
+    record, _ = model.step_agreement(parameters, 8, vctrl, edges, 20e-9, 24e-9, samples,
+                                     np.linspace(vctrl, vctrl + 1e-3, samples.size),
+                                     frequency_hz=fast)
+    _, same = model.step_agreement(parameters, 8, vctrl, edges, 20e-9, 24e-9, samples, record,
+                                   frequency_hz=fast)
+    _, nominal = model.step_agreement(parameters, 8, vctrl, edges, 20e-9, 24e-9, samples, record)
+    assert same == pytest.approx(0.0, abs=1e-6)
+    assert nominal > 20
+    for frequency in (math.nan, -1e9, 0.0):
+        with pytest.raises(model.ModelError):
+            model.step_agreement(parameters, 8, vctrl, edges, 20e-9, 24e-9, samples, record,
+                                 frequency_hz=frequency)
+
+
+# ----------------------------------------------------------------------------
+# Lagging load on vctrl
+# ----------------------------------------------------------------------------
+def kick(parameters, times, step=10e-3):
+    """vctrl after a charge lands on the node, with R1 open and the loop disabled."""
+    loop = model.Loop(parameters, ratio=2, band=8, vctrl=0.9)
+    loop.state[1] += step
+    values = []
+    for time in times:
+        loop.advance(time)
+        values.append(loop.vctrl - 0.9)
+    return np.array(values)
+
+
+def test_lagging_load_hands_its_charge_back():
+    # Cx = 0.4 pF on 0.6 pF: 10 mV at once, 10 * 1.0 / 0.6 mV once the follower has
+    # caught up, with the difference decaying over tau * (C + Cx) / C
+    parameters = linear_parameters(r1_kohm=1e9, c2_pf=0.6, lagging_load_pf=0.4, load_lag_ns=3.0)
+    settle = 3e-9 * 1.0 / 0.6
+    values = kick(parameters, [1e-12, settle, 20 * settle])
+    assert values[0] == pytest.approx(10e-3, rel=1e-3)
+    assert values[1] == pytest.approx(10e-3 * (1 + 0.4 / 0.6 * (1 - math.exp(-1))), rel=1e-3)
+    assert values[2] == pytest.approx(10e-3 / 0.6, rel=1e-3)
+    plain = kick(linear_parameters(r1_kohm=1e9, c2_pf=0.6), [1e-12, settle, 20 * settle])
+    assert plain == pytest.approx(np.full(3, 10e-3), rel=1e-6)
+
+
+def test_no_lagging_load_leaves_the_step_alone():
+    times, integral, vctrl = phase_step(linear_parameters(), 1e-9, cycles=20)
+    _, integral_zero, vctrl_zero = phase_step(linear_parameters(lagging_load_pf=0.0,
+                                                                load_lag_ns=7.0), 1e-9, cycles=20)
+    assert np.array_equal(integral, integral_zero) and np.array_equal(vctrl, vctrl_zero)
+
+
+def node_admittance(frequencies, plain, lagging, lag, r1=11.5e3, c1=43e-12, c2=0.6e-12):
+    s = 2j * np.pi * frequencies
+    return s * (c2 + plain) + s * lagging * s * lag / (1 + s * lag) + 1 / (r1 + 1 / (s * c1))
+
+
+@pytest.mark.parametrize("plain, lagging, lag", [(0.05e-12, 0.4e-12, 5e-9),
+                                                 (0.12e-12, 0.2e-12, 1.5e-9)])
+def test_lagging_load_fit_known_answer(plain, lagging, lag):
+    frequencies = np.logspace(4, 9, 101)
+    admittance = node_admittance(frequencies, plain, lagging, lag)
+    fitted = model.fit_lagging_load(frequencies, admittance, 11.5, 43.0, 0.6)
+    assert fitted == pytest.approx((plain * 1e12, lagging * 1e12, lag * 1e9), rel=0.03)
+
+
+def test_lagging_load_fit_refuses_garbled_input():
+    frequencies = np.logspace(4, 9, 101)
+    admittance = node_admittance(frequencies, 0.05e-12, 0.4e-12, 5e-9)
+    broken = admittance.copy()
+    broken[50] = np.nan
+    with pytest.raises(model.ModelError):
+        model.fit_lagging_load(frequencies, broken, 11.5, 43.0, 0.6)
+    with pytest.raises(model.ModelError):
+        model.fit_lagging_load(frequencies[:5], admittance[:5], 11.5, 43.0, 0.6)
+    with pytest.raises(model.ModelError):
+        model.fit_lagging_load(frequencies, admittance[:-1], 11.5, 43.0, 0.6)
+    # an inductive node is no lagging capacitance
+    inductive = 1 / (2j * np.pi * frequencies * 1e-6) + 1 / 11.5e3
+    with pytest.raises(model.ModelError):
+        model.fit_lagging_load(frequencies, inductive, 11.5, 43.0, 0.6)
+
+
+def test_lagging_load_fit_keeps_both_capacitances_positive():
+    # a plain 0.4 pF with a slight lead, as at ss, gives no negative lagging part
+    frequencies = np.logspace(4, 9, 101)
+    admittance = node_admittance(frequencies, 0.4e-12, 0.0, 5e-9)
+    admittance -= node_admittance(frequencies, 0.0, 0.02e-12, 2e-9) - node_admittance(frequencies, 0.0, 0.0, 2e-9)
+    plain, lagging, _ = model.fit_lagging_load(frequencies, admittance, 11.5, 43.0, 0.6)
+    assert lagging == 0.0
+    assert plain == pytest.approx(0.4, rel=0.05)

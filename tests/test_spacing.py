@@ -81,6 +81,43 @@ def test_events_missing_or_out_of_order_fail():
 
 
 # ----------------------------------------------------------------------------
+# Simulator log
+# ----------------------------------------------------------------------------
+def read_case(name):
+    return (CASES / "spacing" / name).read_text()
+
+
+def test_log_stopped_on_valid_counts_reversals():
+    assert spacing.check_log(read_case("stopped.log")) == (2, True)
+    assert spacing.check_log(read_case("stopped_iteration.log")) == (2, True)
+
+
+def test_log_that_ran_to_the_limit_did_not_stop():
+    assert spacing.check_log(read_case("limit.log")) == (0, False)
+
+
+def test_log_pause_without_the_breakpoint_fails():
+    with pytest.raises(spacing.EventError):
+        spacing.check_log(read_case("interrupted.log"))
+    # a convergence failure before the breakpoint is not part of the stop
+    early = read_case("stopped_iteration.log").replace(
+        "trim_event start 39.1210", "trim_event start 39.1210\ndoAnalyses: Too many iterations without convergence")
+    with pytest.raises(spacing.EventError):
+        spacing.check_log(early)
+
+
+def test_log_failure_lines_fail():
+    with pytest.raises(spacing.EventError):
+        spacing.check_log(read_case("failed.log"))
+    garbled = read_case("stopped.log").replace("(2.7913e-07->2.791266104e-07)", "(soon)")
+    with pytest.raises(spacing.EventError):
+        spacing.check_log(garbled)
+    twice = read_case("stopped.log").replace("ngspice-45 done", "2 : condition met: stop  when v(finished) > 0.9")
+    with pytest.raises(spacing.EventError):
+        spacing.check_log(twice)
+
+
+# ----------------------------------------------------------------------------
 # Spacings and errors
 # ----------------------------------------------------------------------------
 def test_window_spacings_known_answer():
@@ -133,6 +170,11 @@ def test_pair_errors_known_answer():
     i_ib, q_qb = spacing.pair_errors([1.0, -2.5, 2.0, -0.5])
     assert i_ib == pytest.approx(-1.5)
     assert q_qb == pytest.approx(-0.5)
+
+
+def test_reading_edges_known_answer():
+    assert spacing.reading_edges([1.0, -2.5, 2.0, -0.5]) == pytest.approx((-1.5, -0.5, 3.0))
+    assert spacing.reading_edges([-0.5, 2.0, -2.5, 1.0]) == pytest.approx((1.5, -0.5, -3.0))
 
 
 def test_selftest_error_uses_sign_and_scale():

@@ -15,9 +15,18 @@
 .param divider_delay  = 150p      ; feedback divider, clock to output
 
 * ----------------------------------------------------------------------------
+* Time step
+* ----------------------------------------------------------------------------
+* Between edges the settling run takes 200 ps steps. trtol = 1 makes ngspice
+* shorten them at every edge. At the default of 7 and 100 ps steps the edges at
+* the phase detector were placed only to within tens of ps, which scattered the
+* error by about 30 ps from cycle to cycle.
+.options trtol=1
+
+* ----------------------------------------------------------------------------
 * Oscillator
 * ----------------------------------------------------------------------------
-.subckt vco_bias vctrl band0 band1 band2 band3 pbias iring vdd vss
+.subckt vco_bias vctrl band0 band1 band2 band3 preset pbias iring vdd vss
 cinput  vctrl  vss    {vi_input}
 btune   target vss    v = {(osc_hz + osc_kvco*(v(vctrl,vss) - osc_vctrl)) / osc_divide / 1e9}
 rpole   target iring  1k
@@ -37,13 +46,18 @@ bq   q   vss v = {v(ck,vss)}
 bqb  qb  vss v = {v(ckb,vss)}
 .ends quad_divider
 
-* The delay is an RC, whose 50 % point lags a fast edge by RC ln 2, and two kit
-* inverters restore the edge. The PFD would otherwise fire on the slow RC edge
-* away from vdd/2 and the settled error would read the PFD threshold.
+* The delay is an RC, whose 50 % point lags a fast edge by RC ln 2. Two kit
+* inverters restore the edge, and the transistor divider's own output driver
+* gives fb its rise time. The phase detector reads the fb edge rate as a
+* static offset: the two kit inverters alone gave a 147 ps rise (20 to 80 %)
+* against 117 ps on transistors, and -13 ps in lock at tt against -6 ps. The
+* copy is inverted to keep the rising edge after three inversions.
 .subckt feedback_divider clk ratio0 ratio1 out vdd vss
-bcopy   copy   vss    v = {v(clk,vss)}
+bcopy   copy   vss    v = {v(vdd,vss) - v(clk,vss)}
 rdelay  copy   slow   1k
 cdelay  slow   vss    {divider_delay / (0.6931472*1k)}
 xfirst  slow   vss vss vdd vdd  middle  sky130_fd_sc_hd__inv_2
-xsecond middle vss vss vdd vdd  out     sky130_fd_sc_hd__inv_2
+xsecond middle vss vss vdd vdd  last    sky130_fd_sc_hd__inv_2
+xout_n  out    last   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xout_p  out    last   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends feedback_divider

@@ -106,7 +106,7 @@ Cvctrl  vctrl 0 20f   ; 100 um across the filter
 * ----------------------------------------------------------------------------
 * vco_bias is the real load on vctrl. The ring behind it is replaced by a
 * 5 kOhm poly resistor, which only sets the mirror's operating point.
-Xvco_bias vctrl band0 band1 band2 band3 pbias iring vdd 0 vco_bias
+Xvco_bias vctrl band0 band1 band2 band3 preset pbias iring vdd 0 vco_bias
 Xring_load iring 0 0 sky130_fd_pr__res_high_po_1p41 l=20
 Xearly_load early 0 0 vdd vdd early_logic sky130_fd_sc_hd__inv_1
 Xlate_load  late  0 0 vdd vdd late_logic  sky130_fd_sc_hd__inv_1

@@ -38,7 +38,7 @@ Rband3  band3_level band3 1k
 * ----------------------------------------------------------------------------
 * Oscillator and its loads
 * ----------------------------------------------------------------------------
-Xvco_bias vctrl band0 band1 band2 band3 pbias iring vdd 0 vco_bias
+Xvco_bias vctrl band0 band1 band2 band3 preset pbias iring vdd 0 vco_bias
 Vsense  iring rail 0
 Xring   rail out vdd 0 ring
 Cwire   out 0 10f

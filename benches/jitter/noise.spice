@@ -40,7 +40,7 @@ Rband1  band1_level band1 1k
 Rband2  band2_level band2 1k
 Rband3  band3_level band3 1k
 
-Xvco_bias vctrl band0 band1 band2 band3 pbias iring vdd 0 vco_bias
+Xvco_bias vctrl band0 band1 band2 band3 preset pbias iring vdd 0 vco_bias
 Vsense  iring rail 0
 Xring   rail out vdd 0 ring
 Cwire   out 0 10f

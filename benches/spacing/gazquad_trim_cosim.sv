@@ -5,7 +5,7 @@
 
 module gazquad_trim_cosim (
     input  logic [1:0]  sense,    // fb, compare_out
-    output logic [20:0] drive     // select, dac, compare_clock, duty, skew
+    output logic [21:0] drive     // select, dac, compare_clock, duty, skew, finished
 );
 
     logic              fb, compare_out;
@@ -17,9 +17,11 @@ module gazquad_trim_cosim (
     logic              busy, done, saturated;
     logic signed [7:0] selftest_error;
     logic              selftest_valid, selftest_saturated;
+    logic              done_seen = 1'b0;
+    logic              valid_seen = 1'b0;
 
     assign {fb, compare_out} = sense;
-    assign drive = {select, dac, compare_clock, duty, skew};
+    assign drive = {select, dac, compare_clock, duty, skew, valid_seen};
 
     gazquad_trim trim (
         .clk(fb), .rst_n, .start, .selftest_start, .compare_out, .select, .dac, .compare_clock,
@@ -29,12 +31,10 @@ module gazquad_trim_cosim (
     // ------------------------------------------------------------------------
     // Sequence on fb cycles
     // ------------------------------------------------------------------------
-    // Reset for two fb cycles, trims from cycle 4, self-test two cycles after
+    // Reset for one fb cycle, trims from cycle 2, self-test one cycle after
     // done. Events go to the simulator log for the bench script.
-    int   cycle = 0;
-    logic done_seen = 1'b0;
-    logic valid_seen = 1'b0;
-    int   done_cycle = 0;
+    int cycle = 0;
+    int done_cycle = 0;
 
     initial begin
         rst_n = 1'b0;
@@ -44,9 +44,9 @@ module gazquad_trim_cosim (
 
     always @(negedge fb) begin
         cycle <= cycle + 1;
-        rst_n <= (cycle >= 2);
-        start <= (cycle == 4);
-        selftest_start <= done_seen && (cycle == done_cycle + 2);
+        rst_n <= (cycle >= 1);
+        start <= (cycle == 2);
+        selftest_start <= done_seen && (cycle == done_cycle + 1);
     end
 
     always @(posedge fb) begin
@@ -68,8 +68,11 @@ module gazquad_trim_cosim (
         end
     end
 
-    always @(posedge compare_clock)
-        #15 $display("trim_event decision %.4f select %0d dac %0d duty %0d skew %0d out %0d",
+    // A decision is taken on the rising fb edge at which the wait runs out,
+    // from the codes still in place and the strobe half a cycle earlier.
+    always @(posedge fb)
+        if (rst_n && !start && trim.wait_count == 1)
+            $display("trim_event decision %.4f select %0d dac %0d duty %0d skew %0d out %0d",
                      $realtime, select, dac, duty, skew, compare_out);
 
 endmodule

@@ -4,9 +4,11 @@
 * ----------------------------------------------------------------------------
 
 .param clock_high=0.5n
-.param stop=2.92u
+.param stop=2.6u
 
-.options method=trap
+* KLU and device bypass cut the cost of a time point by about a third. Bypass
+* moved the I-to-Q reading by 0.02 deg at trtol=3.
+.options method=trap klu bypass=1
 
 Vdd    vdd    0 {vdd}
 Vclk   clock_supply 0 {vdd}
@@ -84,14 +86,16 @@ Xdecision   decision 0 0 vlogic vlogic decision_in sky130_fd_sc_hd__inv_2
 Asense [fb decision] [d_fb d_decision] to_logic
 Atrim  [d_fb d_decision]
 +      [d_select2 d_select1 d_select0 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
-+       d_compare d_duty4 d_duty3 d_duty2 d_duty1 d_duty0 d_skew4 d_skew3 d_skew2 d_skew1 d_skew0]
++       d_compare d_duty4 d_duty3 d_duty2 d_duty1 d_duty0 d_skew4 d_skew3 d_skew2 d_skew1 d_skew0
++       d_finished]
 +      trim_logic
 Adrive [d_select2 d_select1 d_select0 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
-+       d_compare d_duty4 d_duty3 d_duty2 d_duty1 d_duty0 d_skew4 d_skew3 d_skew2 d_skew1 d_skew0]
++       d_compare d_duty4 d_duty3 d_duty2 d_duty1 d_duty0 d_skew4 d_skew3 d_skew2 d_skew1 d_skew0
++       d_finished]
 +      [select2_source select1_source select0_source dac6_source dac5_source dac4_source
 +       dac3_source dac2_source dac1_source dac0_source compare_source duty4_source duty3_source
 +       duty2_source duty1_source duty0_source skew4_source skew3_source skew2_source
-+       skew1_source skew0_source]
++       skew1_source skew0_source finished]
 +      from_logic
 
 Rselect0 select0_source select0 1k
@@ -116,13 +120,20 @@ Rskew3   skew3_source   skew3   1k
 Rskew4   skew4_source   skew4   1k
 Xcompare1 compare_source  0 0 vlogic vlogic compare_clockb sky130_fd_sc_hd__inv_2
 Xcompare2 compare_clockb  0 0 vlogic vlogic compare_clock  sky130_fd_sc_hd__inv_2
+Cfinished finished 0 1f
 
 .csparam stop_time={stop}
 
 .control
-* ngspice drops trtol to 1 when any XSPICE device is present, which more
-* than doubles the time points here; keep the default of 7.
-set xtrtol=7
+* ngspice drops trtol to 1 when any XSPICE device is present, which doubles
+* the time points here. Against trtol=1 at 5 ps steps, the detector read the
+* I-to-Q spacing 0.65 deg off at the default of 7 and 0.22 deg off at 5, for
+* 10 % more Newton iterations.
+set xtrtol=5
+
+* The run ends as soon as the self-test result is valid. stop is only the
+* limit for a sequence that never finishes.
+stop when v(finished) > 0.9
 tran 20p $&stop_time 0 20p
 wrdata edges.txt v(i) v(q) v(ib) v(qb) v(ring_out) v(avgp) v(avgn)
 .endc

@@ -1,0 +1,4 @@
+[[spec]]
+name = "band_low_end"
+figure = "osc.fmin_mhz"
+max = 

@@ -5,8 +5,9 @@ failed, its cause and its fix. Entries marked open are not fixed yet and stand i
 `signoff/pending` where they miss a row. Every figure here comes from the transistor
 schematics (or, in section 8, the behavioural blocks where named), in the block's own
 testbench run by `python3 -m gazquad.blockrun`, the osc bench, or the closed-loop deck of
-`benches/gazquad_bench.py loop`, at the corner given. None comes from the model or an
-extracted layout.
+`benches/gazquad_bench.py loop`, at the corner given. Jitter, phase margin, lock time and
+model agreement come from the model fed by the block figures of the same run, and say so.
+None comes from an extracted layout.
 
 ## 1. Oscillator core (bias, vco_bias, ring)
 
@@ -227,7 +228,8 @@ and short copies of the closed-loop deck at tt, on the transistor schematics.
 | Averaged readings off by about 2 ps | ngspice's default trtol at 20 ps steps | trtol = 1 with 10 ps steps in the testbench |
 | Open: I-to-Q gain 1.14 times 2*a*vdd/360 | About 1.3 ps of edge memory in the leaf driver at 500 ps event spacing | None yet; a 3 times stronger driver gave 1.12 |
 | Open: a DAC step settles in about 26 ns and a source change in about 61 ns at tt | The DAC drives the 1 pF second section through the 40 kOhm third section | None yet; gazquad_trim waits longer after large DAC steps |
-| Open: the old idle detector cost 1.72 times per loop time step without adding Newton iterations | Each kit transistor adds about five equations | The new detector has 228 transistors against 316; its ratio is not measured yet |
+| Open: the idle detector costs 1.61 times per loop time step (1.67 with `bypass=1`) against 1.3, from 60 ns copies of the in-lock deck at tt run side by side with and without it (17.97 against 11.15 ms a point) | The 228 detector transistors add 34 % to the deck's 670, and each costs about as much evaluated static as switching. Its poly resistors are not the cost: linear resistors in their place gave the same time | None yet. Fewer detector transistors (the spare pulse routes and the decode) is the way left |
+| A detector testbench with KLU and `bypass=1` ran 27 % faster but moved the gain ratio from 1.142 to 1.191 and the settling from 60.7 to 70.5 ns | Bypass skips device updates that the averaged readings depend on | KLU alone is exact here (same figures to six digits, 11 % faster); bypass is kept out of the block testbenches |
 
 ## 17. Closed-loop bench
 
@@ -240,4 +242,60 @@ These rows come from the loop bench (`benches/gazquad_bench.py loop`) at tt and 
 | Edges made by B-sources alone gave 14 ps rms jitter at 100 ps steps | The step size quantised the threshold crossing | Edges restored by two kit inverters |
 | The settling run read -72 ps of offset at tt | The fitted divider's slow RC edge crossed the PFD's threshold away from vdd/2 | Two kit inverters restore the edge; the settled figure is then 68.9 ps, still over 50 ps |
 | An `.ic` with a `{param}` value on a node the behavioural blocks lack stopped ngspice | ngspice evaluates it before it checks the node | The divider nodes start at a fixed 1.7 V |
-| Open: at ss the in-lock run overshoots (+81 to -98 ps), so its sign check fails | The check compares the last cycle with the first | None yet |
+| At ss the in-lock run overshoots (+81 to -98 ps), so its sign check failed | The check compared the last cycle with the first | See section 18 |
+
+## 18. Lock figure and model agreement
+
+These rows come from the loop bench (`signoff sim signoff/gazquad.toml loop`) at tt, ss and ff, on
+the transistor schematics, with the settling run's oscillator and dividers behavioural where named.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The settling run read 68.9 ps at tt where the whole transistor deck settled to 7.9 ps | Numerical: at 100 ps steps and the default trtol the edges at the phase detector were placed to tens of ps, so the error scattered from -70 to +7 ps a cycle while vctrl stayed within 1 mV | `.options trtol=1` in the settling cells: the scatter falls to about 2 ps (20 ps steps at the default trtol give the same at twice the cost) |
+| The settling run still settled about -13 ps off at tt | The fitted divider's two kit inverters gave fb a 147 ps rise against 117 ps from the transistor divider, and the phase detector reads the edge rate as a static offset (the vctrl load was ruled out: -12.9 ps with it) | The behavioural divider ends in the transistor divider's own output driver (115 ps rise): -6.3 ps mean, 7.9 ps worst, as the whole deck |
+| Open: the blocks bench's phase margin counts 0.09 pF on vctrl, not the lagging 0.4 pF (tt, ff) or plain 0.33 pF (ss) that the loop deck's AC run finds | The load fit lives in the loop bench | None yet; the lagging part is bootstrapped below about 30 MHz, so it moves the margin at 2 MHz little |
+| The ss settling run had not settled at 2.4 us (trend 0.24 ps a cycle) | The loop is slower at ss and the tail after the 1 ns step takes about 40 cycles | Settling run stop 3.0 us at every corner |
+| model_error_pct read 58.6 % at tt | The model started at exactly 1 GHz while the transistor ring ran 0.27 MHz fast, the in-lock step reached the PFD as 94 ps in place of 1 ns, and the model missed the lagging load of the V-to-I input | Model anchored to the open-loop frequency of the same run, the 1 ns step in the in-lock run, and the vctrl load fitted from an AC run of the loop deck (about 0.05 pF plus 0.4 pF lagging by 5 ns): 13.5 % at tt, 18.8 % at ff |
+| Open: model_error_pct 30.8 % at ss | vctrl carries a plain 0.33 pF there, and the model's pulse 10 ns after the first reference edge is 10.7 mV against 15.8 mV on transistors: the small-signal load does not describe the node's response to the 50 mV pulse | None yet |
+| The in-lock run's I count read 11 edges in one reference cycle and voided the lock figure | The 1 ns step moved I across a reference edge | I counted between feedback edges |
+| The reference driver's delay was taken as 40 ps where it is about 146 ps at tt | The edge search assumed it | None yet; the figures print the first error actually seen |
+
+## 19. Band gate filter and jitter
+
+These rows come from the blocks bench at ss and tt (jitter, margin and lock time from the model
+with the block figures of the same run) and from `benches/jitter/settle.spice` run by hand.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Jitter estimate 36.2 ps at ss against 12 ps | The band mirror gate carried the thermal noise of the band divider, the band op-amp loads and the diode into all 18 band units | 1 MOhm of xhigh poly from the diode to the mirror gates and 8 pF of MIM to vdd, a pole near 9 kHz: 11.0 ps at ss, the band term 2.2 ps |
+| The filtered gate needed 155 ns to settle even with a bypass, so a band step was still 0.5 % off after 0.4 us | 18 pF of gate and filter against a one-unit reference diode | Reference branch at four units; bypass an lvt NMOS across the resistor while preset is high: 0.0004 % off at 0.4 us at ss |
+| Releasing preset caught 0.8 % of frequency error on the filter at ss, decaying over 20 us | The logic steps the band 10 ns before preset falls | The bypass gate follows preset through 1 MOhm and 0.5 pF, so it stays on about 0.3 us longer: residual 0.04 % |
+| Jitter 11.0 ps left 8 % of margin, and the V-to-I converter's op-amp loads gave most of it | Channel noise of the first-stage loads | Second tail unit, loads 16/4 at the same density, Miller cap 0.55 pF: 9.81 ps at ss (V-to-I 8.9 ps), 7.53 ps at tt |
+| Open: 2.0 us after bias_enable the ring current is 1.0 % low at ss (0.12 % high at tt), against 0.1 % by the end of PRESET | pbias itself is 6 mV from its final value at ss, and the band reference and the V-to-I shift follow it | None yet; the bias cell needs a faster tail. The first band count then starts about 0.4 % low at ss, a quarter of a count in 64 |
+
+## 20. Spacing bench
+
+These rows come from the spacing bench (`signoff sim signoff/gazquad.toml spacing --samples 6`) at
+tt, ss and ff, and from short probe decks of the same circuit at tt.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| A sample cost about 24 CPU-minutes | 2.92 us of transient at 0.5 CPU-s a ns | KLU and `bypass=1` (25 % and 15 to 25 %), the run ends when the self-test is valid, and the comparator is strobed on the falling fb edge so a wait of N cycles leaves N - 0.5 to settle: about 2.0 us and 9.3 to 12.9 CPU-minutes a sample |
+| A run ended before the self-test was valid | Fixed stop time | `stop when` on a `finished` output of the logic wrapper; 2.6 us is only a limit, past which the bench fails |
+| The detector read I-to-Q 0.65 deg away from a fine-step reference | trtol 7 misplaced the leaf and latch edges | xtrtol 5: 0.22 deg from the reference for 10 % more iterations |
+| The self-test read 0.3 to 2.2 deg off the edges | DAC steps waited one cycle against a 10 ns settling constant | Waits from the measured settling: start 5 cycles, source 4, duty 2, skew 3, DAC 2 |
+| Open: after trim, 3 of 6 samples over 2 deg at tt and ss; self-test reading off the edges by up to 6.3 deg | After mismatch the detector reads its I spacing, Q spacing and I-to-Q sources up to 1.7, 2.3 and 4.9 deg off the edges, against 0.2 deg budgeted outside the auto-zero. The skew search nulls the detector, so that offset stays in the trimmed spacings. Sample 3 has the largest I-to-Q offset at every corner, so a device in the routes only the I-to-Q source uses is the first suspect | None yet |
+| Open: the detector testbench's DAC step reads 2.11 mV a code where 2.32 mV is settled | It averages 20 to 30 ns after the step, and the step settles with 10 ns | None yet |
+
+## 21. Corner crossings
+
+The crossings page (`python3 -m gazquad.crossings`, doc/crossings.md) runs every block testbench and
+the osc bench at ss -40 C, ff 125 C 1.71 V, ss with low res/cap and ff with high res/cap. Every
+bench ran and printed every figure. The misses are listed in `signoff/pending`.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Oscillator supply change 0.45 % at ss with low res/cap, against 0.15 % | The bias cell's K=4 device leaves saturation at 18.1 uA and 1.71 V (VDS 0.200 V against VDSAT 0.243 V), so the bias current follows vdd (1.80 %) | None yet; the bias cell needs headroom for 18 uA at 1.71 V and 125 C |
+| Oscillator supply change 0.159 % at ff, 125 C and 1.71 V | The same, milder | None yet |
+| Fixed-band drift 5.15 % at ff with high res/cap, against 4.5 % | Not diagnosed | None yet |
+| Pump current 42 to 159 uA over the crossings, mismatch 2.31 % at ff 125 C 1.71 V | The pump mirrors the bias unit, whose current follows R and mobility apart at the crossings | None yet; the loop rows are not judged at the crossings, since the blocks bench takes no res/cap option |
