@@ -6,7 +6,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/gazquad.toml
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test signoff check loop plots clean
+.PHONY: setup test signoff check loop plots noise clean
 
 # Environment
 setup: $(VENV)/.ready
@@ -35,6 +35,11 @@ loop: setup
 plots: setup
 	signoff sim $(CONFIG) osc --corner tt -j 1 --out build/plots-tt
 	$(PYTHON) -m gazquad.plots tuning build/plots-tt/spec/osc/tt doc/tuning_curves.png
+
+# Phase noise by source at the slow corner, from the blocks bench
+noise: setup
+	signoff sim $(CONFIG) blocks --corner ss -j 1 --out build/noise-ss
+	$(PYTHON) -m gazquad.jitter build/noise-ss/spec/blocks/ss/jitter/phase_noise.json doc/phase_noise.png
 
 clean:
 	rm -rf build

@@ -278,7 +278,7 @@ revised plan. Tests named below are in ``tests/``; benches run under
      - The idle detector doubled the closed-loop cost per time step.
      - Detector idle with every node driven and nothing toggling.
      - A 60 ns copy of the in-lock deck with and without the detector,
-       recorded in the design notes, section 16.
+       recorded in the design notes, section 16. Open: 1.61 times.
    * - F14
      - moderate
      - The osc, trims and loop decks existed only as Python strings, and the
@@ -366,4 +366,6 @@ revised plan. Tests named below are in ``tests/``; benches run under
      - Every bench's ``minutes`` at least 2.5 times its wall time in a full CI
        run.
      - The CPU and wall time of every bench from the last full CI run, in the
-       README.
+       README. Every ``minutes`` is at least 2.5 times its wall time there.
+       Open: the whole run took 66 minutes (``ci_time`` in
+       ``signoff/pending``).
