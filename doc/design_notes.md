@@ -299,3 +299,11 @@ bench ran and printed every figure. The misses are listed in `signoff/pending`.
 | Oscillator supply change 0.159 % at ff, 125 C and 1.71 V | The same, milder | None yet |
 | Fixed-band drift 5.15 % at ff with high res/cap, against 4.5 % | Not diagnosed | None yet |
 | Pump current 42 to 159 uA over the crossings, mismatch 2.31 % at ff 125 C 1.71 V | The pump mirrors the bias unit, whose current follows R and mobility apart at the crossings | None yet; the loop rows are not judged at the crossings, since the blocks bench takes no res/cap option |
+
+## 22. CI time
+
+This row comes from `.ci/run` on a clean clone of commit 3bc2949.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Open: the whole run took 66 minutes against 60 (rows 49, faults 16, 355 CPU-minutes) | `signoff` starts the runs in the order of the specification's rows, so the blocks and loop runs (15 to 22 minutes each) start after the 18 spacing samples (9 to 12 minutes each). The faults then rerun the blocks bench at tt alone | None yet. Fewer detector transistors would cut the spacing samples and the loop deck together; cheaper blocks and loop runs would shorten the tail |
