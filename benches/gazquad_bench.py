@@ -3,21 +3,24 @@
 # gazquad_bench.py  block benches, loop figures and the closed loop
 # ----------------------------------------------------------------------------
 import argparse
+import functools
 import math
 import os
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gazquad import blockrun, jitter, loop, loopgain, measure, model, osc, spice, trims  # noqa: E402
+from gazquad import (blockrun, jitter, loop, loopgain, measure, model, osc, spice, tasks,  # noqa: E402
+                     trims)
 
-BLOCK_BENCHES = ["pfd", "charge_pump", "loop_filter", "pump_lock", "bias", "duty_trim",
-                 "quad_divider", "output_buffer", "feedback_divider", "spacing_detector",
-                 "comparator"]
+# longest first, since the runs are taken up in this order beside the trims deck
+# and the band table
+BLOCK_BENCHES = ["spacing_detector", "pump_lock", "feedback_divider", "pfd", "charge_pump",
+                 "output_buffer", "quad_divider", "comparator", "duty_trim", "bias",
+                 "loop_filter"]
 BEHAVIOURAL = spice.ROOT / "benches" / "behavioural"
 RATIOS = {16: 0, 18: 1, 20: 2}
 OPEN_LOOP_S = 80e-9
@@ -29,7 +32,8 @@ def emit(name, value):
 
 
 def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 # ----------------------------------------------------------------------------
@@ -75,15 +79,26 @@ def extract_subcircuit(text, cell):
 # ----------------------------------------------------------------------------
 # Blocks
 # ----------------------------------------------------------------------------
-def run_blocks(corner, workdir, header, netlist):
+def block_tasks(names, corner, workdir, header, netlist):
+    return {name: functools.partial(blockrun.run_block, name, corner, workdir, header, netlist)
+            for name in names}
+
+
+def block_figures(results, names):
+    """Figures of the block testbenches under their bench's prefix, with each one's CPU."""
     figures = {}
-    for name in BLOCK_BENCHES:
-        start = cpu_seconds()
-        result = blockrun.run_block(name, corner, workdir, header, netlist)
+    for name in names:
+        result, cpu = results[name]
         for figure, value in result.items():
             figures[f"{name}_{figure}"] = value
-        figures[f"{name}_cpu_s"] = cpu_seconds() - start
+        figures[f"{name}_cpu_s"] = cpu
     return figures
+
+
+def run_trims(workdir, header, netlist, corner):
+    deck = spice.assemble("trim codes", header, netlist, trims.deck_body())
+    spice.run(deck, workdir, "trims")
+    return trims.spacing_figures(workdir / "trims.txt", corner.vdd)
 
 
 class Tuning:
@@ -120,18 +135,26 @@ def loop_parameters(figures, tuning):
 
     Every N also gets the V-to-I pole and delay at its lock point, the load that the
     vco_bias input and the vctrl wire add to C2, and the sampling at the reference edges.
+    The three lock points are simulated side by side.
     """
-    results = {}
     filter_values = (figures["loop_filter_r1_kohm"] * 1e3, figures["loop_filter_c1_pf"] * 1e-12,
                      figures["loop_filter_c2_pf"] * 1e-12)
-    for divide, ratio in RATIOS.items():
+
+    def lock_point(divide):
         band, vctrl = tuning.choose(divide * loop.REFERENCE_HZ)
-        pump = figures[f"charge_pump_icp_r{ratio}_ua"] * 1e-6
-        knots = model.lock_knots(tuning, band, vctrl)
-        kvco = (knots[1][1] - knots[0][1]) / (knots[1][0] - knots[0][0]) * 1e6
+        knots = model.lock_knots(tuning, band, vctrl, name=f"local_n{divide}")
         point = dict(band=band, vctrl=vctrl, vdd=tuning.corner.vdd)
         vi_pole, vi_delay, input_load = model.vi_response(point, tuning.workdir, tuning.header,
                                                           tuning.netlist, f"vi_n{divide}")
+        return band, vctrl, knots, vi_pole, vi_delay, input_load
+
+    points = tasks.side_by_side({divide: functools.partial(lock_point, divide)
+                                 for divide in RATIOS})
+    results = {}
+    for divide, ratio in RATIOS.items():
+        (band, vctrl, knots, vi_pole, vi_delay, input_load), _ = points[divide]
+        pump = figures[f"charge_pump_icp_r{ratio}_ua"] * 1e-6
+        kvco = (knots[1][1] - knots[0][1]) / (knots[1][0] - knots[0][0]) * 1e6
         extra_load = input_load + model.VCTRL_WIRE_F
         frequency, margin = loopgain.crossover(
             pump, kvco, divide, *filter_values, vi_pole_hz=vi_pole, extra_load=extra_load,
@@ -154,23 +177,31 @@ def lock_times(parameters_path, workdir):
         print(f"lock_time_model_us not measured: {runner} is missing", file=sys.stderr)
         return None
     times = {}
+    workdir.mkdir(parents=True, exist_ok=True)
     for divide, ratio in RATIOS.items():
         command = [sys.executable, str(runner), "lock", str(parameters_path), str(ratio),
                    "--workdir", str(workdir / f"lock-n{divide}")]
-        result = subprocess.run(command, capture_output=True, text=True, timeout=1800)
-        values = spice.parse_figures(result.stdout)
-        value = values.get("lock_time_us", math.nan)
-        if result.returncode != 0 or not math.isfinite(value) or value <= 0:
-            print(f"error: lock at N = {divide} gave no lock time (exit {result.returncode}): "
-                  f"{result.stderr.strip()[-400:]}", file=sys.stderr)
+        code, output = spice.call(command, spice.ROOT, workdir / f"lock-n{divide}.log", 1800)
+        value = spice.parse_figures(output).get("lock_time_us", math.nan)
+        if code != 0 or not math.isfinite(value) or value <= 0:
+            print(f"error: lock at N = {divide} gave no lock time (exit {code}): "
+                  f"{output.strip()[-400:]}", file=sys.stderr)
             return None
         times[divide] = value
     return times
 
 
 def blocks_main(corner, workdir, header, netlist):
-    figures = run_blocks(corner, workdir, header, netlist)
-    tuning = Tuning(corner, workdir / "tuning", header, netlist)
+    # The block testbenches, the trims deck and the band table share nothing.
+    first = block_tasks(BLOCK_BENCHES, corner, workdir, header, netlist)
+    first["trims"] = functools.partial(run_trims, workdir / "trims", header, netlist, corner)
+    first["tuning"] = functools.partial(Tuning, corner, workdir / "tuning", header, netlist)
+    order = ["spacing_detector", "trims", "tuning"] + BLOCK_BENCHES[1:]
+    done = tasks.side_by_side({name: first[name] for name in order})
+    figures = block_figures(done, BLOCK_BENCHES)
+    tuning, figures["tuning_cpu_s"] = done["tuning"]
+    spacings, figures["trims_cpu_s"] = done["trims"]
+
     band, _ = tuning.choose(1e9)
     figures["kvco_lock_mhz_per_v"] = tuning.kvco(band) / 1e6
     # The ripple is taken with fb moved to the measured static offset, so the
@@ -178,6 +209,7 @@ def blocks_main(corner, workdir, header, netlist):
     figures["spur_dbc"] = measure.spur_dbc(
         figures["pump_lock_ripple_fund_mv"] * 1e-3, tuning.kvco(band), loop.REFERENCE_HZ)
 
+    # nothing else runs in this stage, so the bench's whole CPU is the model's
     model_start = cpu_seconds() + time.process_time()
     margins = loop_parameters(figures, tuning)
     for divide, entry in margins.items():
@@ -194,28 +226,28 @@ def blocks_main(corner, workdir, header, netlist):
     point = dict(band=lock["band"], vctrl=lock["vctrl"], vdd=corner.vdd)
     figures["vi_step_lag_n20_ns"] = 1e9 * model.vi_lag(point, tuning.workdir, tuning.header,
                                                        tuning.netlist)
+    figures.update(spacings)
     model_cpu = cpu_seconds() + time.process_time() - model_start
 
-    trims_dir = workdir / "trims"
-    deck = spice.assemble("trim codes", header, netlist, trims.deck_body())
-    spice.run(deck, trims_dir, "trims")
-    figures.update(trims.spacing_figures(trims_dir / "trims.txt", corner.vdd))
-
-    # model fitted at this corner, then lock from reset with the logic
-    model_start = cpu_seconds() + time.process_time()
+    # model fitted at this corner; lock from reset with the logic beside the jitter estimate
     bands = model.band_knots(tuning.table, [entry["knots"] for entry in margins.values()],
                              [entry["band"] for entry in margins.values()])
     parameters = model.Parameters.from_figures(
         figures, corner.name, corner.vdd, bands, lock["vi_pole"] / 1e6, lock["vi_delay"] * 1e12,
         lock["extra_load"] * 1e12)
     parameters.to_json(workdir / "model_parameters.json")
-    times = lock_times(workdir / "model_parameters.json", workdir / "logic")
+    last = tasks.side_by_side({
+        "lock": functools.partial(lock_times, workdir / "model_parameters.json", workdir / "logic"),
+        "jitter": functools.partial(jitter.estimate, corner, workdir / "jitter", header, netlist,
+                                    dict(figures), tuning),
+    })
+    times, lock_cpu = last["lock"]
     if times is not None:
         for divide, value in times.items():
             figures[f"lock_time_n{divide}_us"] = value
         figures["lock_time_model_us"] = max(times.values())
-    figures["model_cpu_s"] = model_cpu + cpu_seconds() + time.process_time() - model_start
-    figures.update(jitter.estimate(corner, workdir / "jitter", header, netlist, figures, tuning))
+    figures["model_cpu_s"] = model_cpu + lock_cpu
+    figures.update(last["jitter"][0])
     return figures
 
 
@@ -233,13 +265,12 @@ class LoopStart:
     """Band, vctrl and model parameters of one corner, all simulated by this run."""
 
     def __init__(self, corner, workdir, header, netlist):
-        figures = {}
-        for name in LOOP_BLOCKS:
-            for figure, value in blockrun.run_block(name, corner, workdir / "blocks", header,
-                                                    netlist).items():
-                figures[f"{name}_{figure}"] = value
+        first = block_tasks(LOOP_BLOCKS, corner, workdir / "blocks", header, netlist)
+        first["tuning"] = functools.partial(Tuning, corner, workdir / "tuning", header, netlist)
+        done = tasks.side_by_side({name: first[name] for name in ["tuning"] + LOOP_BLOCKS})
+        figures = block_figures(done, LOOP_BLOCKS)
         self.figures = figures
-        self.tuning = Tuning(corner, workdir / "tuning", header, netlist)
+        self.tuning = done["tuning"][0]
         parameters = model.fit_loop(figures, self.tuning)
 
         # one Newton step on the points simulated either side of the band table's solution
@@ -257,12 +288,13 @@ class LoopStart:
 
 def run_loop(corner, workdir, name, header, netlist, values):
     """One run of the loop deck; its record with the CPU, wall time and step count."""
-    cpu, wall = cpu_seconds(), time.time()
+    cpu, wall = spice.thread_cpu_seconds(), time.time()
     spice.run(loop.deck(f"{name} {corner.name}", header, netlist, values),
               workdir, "loop", timeout=3600)
     steps = len(spice.read_table(workdir / loop.RECORD))
     record_time, waves = loop.read_record(workdir / loop.RECORD)
-    costs = {"cpu_s": cpu_seconds() - cpu, "wall_s": time.time() - wall, "steps": steps}
+    costs = {"cpu_s": spice.thread_cpu_seconds() - cpu, "wall_s": time.time() - wall,
+             "steps": steps}
     costs["ms_per_step"] = 1e3 * costs["cpu_s"] / steps
     return record_time, waves, costs
 
@@ -334,8 +366,31 @@ def whole_loop(corner, workdir, header, netlist, start, stop):
 
 
 def split_loop(corner, workdir, header, netlist, start, stop):
-    """Settling with behavioural oscillator and dividers, then ten cycles on transistors."""
-    # transistors, started in lock with the 1 ns step
+    """Settling with behavioural oscillator and dividers, then ten cycles on transistors.
+
+    The two runs start from the same simulated start and share nothing, so they run
+    side by side.
+    """
+    runs = tasks.side_by_side({
+        "settling": functools.partial(settling_run, corner, workdir / "settling", header, netlist,
+                                      start, stop),
+        "inlock": functools.partial(inlock_run, corner, workdir, header, netlist, start),
+    })
+    figures, check = runs["inlock"][0]
+    print(f"note: power_mw, model_error_pct and the inlock_ figures come from the transistor "
+          f"run in lock ({INLOCK_CYCLES} reference cycles from the 1 ns step)", file=sys.stderr)
+    settling, lock = runs["settling"][0]
+    figures.update(settling)
+    print("note: lock_error_ps and the lock_ figures come from the settling run "
+          "(behavioural oscillator and dividers)", file=sys.stderr)
+    if not check["right"] and "lock_error_ps" in lock:
+        lock["lock_unconfirmed_error_ps"] = lock.pop("lock_error_ps")
+    figures.update(lock)
+    return figures
+
+
+def inlock_run(corner, workdir, header, netlist, start):
+    """Transistors, started in lock with the 1 ns step: count, sign, power, model agreement."""
     edge, frequency = first_edge(corner, workdir / "open", header, netlist, start.band,
                                  start.vctrl, STEP_S)
     values = loop.closed_values(start.band, start.vctrl, edge,
@@ -350,11 +405,11 @@ def split_loop(corner, workdir, header, netlist, start, stop):
                                     if name not in ("right", "power_mw")}))
     figures["power_mw"] = check["power_mw"]
     figures.update(model_agreement(start, values, record_time, waves, corner.vdd, frequency))
-    print(f"note: power_mw, model_error_pct and the inlock_ figures come from the transistor "
-          f"run in lock ({INLOCK_CYCLES} reference cycles from the 1 ns step)", file=sys.stderr)
+    return figures, check
 
-    # behavioural oscillator and dividers, from a 1 ns step
-    settling = workdir / "settling"
+
+def settling_run(corner, settling, header, netlist, start, stop):
+    """Behavioural oscillator and dividers, from a 1 ns step, until settled."""
     cells = settling_netlist(settling, netlist)
     fit = {**settling_values(start), "max_step": SETTLING_MAX_STEP_S}
     edge, _ = first_edge(corner, settling / "open", header, cells, start.band, start.vctrl,
@@ -362,14 +417,8 @@ def split_loop(corner, workdir, header, netlist, start, stop):
     values = {**loop.closed_values(start.band, start.vctrl, edge, stop), **fit}
     record_time, waves, costs = run_loop(corner, settling, "settling loop", header, cells, values)
     result = loop.lock_figures(record_time, waves, corner.vdd, outputs=False)
-    figures.update(named("settling", {"first_edge_ns": edge * 1e9, **costs}))
-    print("note: lock_error_ps and the lock_ figures come from the settling run "
-          "(behavioural oscillator and dividers)", file=sys.stderr)
-    lock = settled_figures(result, "settling run")
-    if not check["right"] and "lock_error_ps" in lock:
-        lock["lock_unconfirmed_error_ps"] = lock.pop("lock_error_ps")
-    figures.update(lock)
-    return figures
+    figures = named("settling", {"first_edge_ns": edge * 1e9, **costs})
+    return figures, settled_figures(result, "settling run")
 
 
 def settling_netlist(workdir, netlist):

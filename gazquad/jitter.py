@@ -5,7 +5,6 @@ import argparse
 import json
 import math
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -487,7 +486,7 @@ def estimate(corner, workdir, header, netlist, figures, tuning):
     ngspice devices are silent in transient, so no noiseless edge timing is
     ever read as random jitter here.
     """
-    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    start = spice.thread_cpu_seconds()
     workdir = Path(workdir)
     loops = {divide: loop_values(figures, divide) for divide in RATIOS}
     points = {}
@@ -538,7 +537,7 @@ def estimate(corner, workdir, header, netlist, figures, tuning):
     result["isf_rail_rad_per_fc"] = isf["rail_dc"] * 1e-15
     kick_check = isf["rail_dc"] / (2 * math.pi * frequency_per_current(ISF_DIVIDE))
     result["isf_rail_check_pct"] = 100 * (kick_check - 1)
-    result["jitter_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
+    result["jitter_cpu_s"] = spice.thread_cpu_seconds() - start
 
     record = dict(corner=corner.name, divide=worst, offsets_hz=offsets.tolist(),
                   ssb_dbc={name: (10 * np.log10(values)).tolist() for name, values in spectra[worst].items()},

@@ -632,11 +632,11 @@ def step_agreement(parameters, band, vctrl, reference_edges, enable_time, first_
 # ----------------------------------------------------------------------------
 # Fits from the block simulations
 # ----------------------------------------------------------------------------
-def lock_knots(tuning, band, vctrl, span=LOCAL_SPAN_V):
+def lock_knots(tuning, band, vctrl, span=LOCAL_SPAN_V, name=None):
     """Two simulated [vctrl, MHz] points either side of a lock point, for the local slope."""
     vdd = tuning.corner.vdd
     points = [dict(band=band, vctrl=vctrl + offset, vdd=vdd) for offset in (-span, span)]
-    results = osc.simulate(points, osc.POINT_WINDOW, tuning.workdir, f"local_b{band}",
+    results = osc.simulate(points, osc.POINT_WINDOW, tuning.workdir, name or f"local_b{band}",
                            tuning.header, tuning.netlist)
     knots = [[point["vctrl"], result["freq"]] for point, result in zip(points, results)]
     if knots[1][1] <= knots[0][1]:

@@ -5,6 +5,8 @@ import math
 import os
 import re
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -157,6 +159,55 @@ def expected_figures(text):
     return names
 
 
+# ----------------------------------------------------------------------------
+# Commands
+# ----------------------------------------------------------------------------
+# A bench may run a few independent decks side by side on threads, so the CPU
+# time of every command is counted to the thread that started it.
+_usage = threading.local()
+POLL_S = 0.05
+
+
+def thread_cpu_seconds():
+    """User and system CPU seconds of the commands that this thread ran through call()."""
+    return getattr(_usage, "seconds", 0.0)
+
+
+def call(command, cwd, log, timeout):
+    """Run a command with its stdout and stderr in log; return (exit code, output).
+
+    The child is reaped with wait4, so its CPU time is counted to this thread.
+    """
+    with open(log, "w") as stream:
+        process = subprocess.Popen(command, cwd=cwd, stdout=stream, stderr=subprocess.STDOUT)
+    deadline = time.monotonic() + timeout
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() > deadline:
+            process.kill()
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            _usage.seconds = thread_cpu_seconds() + usage.ru_utime + usage.ru_stime
+            raise subprocess.TimeoutExpired(command, timeout)
+        time.sleep(POLL_S)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    _usage.seconds = thread_cpu_seconds() + usage.ru_utime + usage.ru_stime
+    return process.returncode, Path(log).read_text(errors="replace")
+
+
+def write_spiceinit(workdir):
+    """One thread a run; written through a rename, so a run beside it never reads half a file."""
+    path = Path(workdir) / ".spiceinit"
+    text = "set num_threads=1\n"
+    if path.is_file() and path.read_text() == text:
+        return
+    partial = path.with_name(f".spiceinit.{threading.get_ident()}")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
 def run(deck_text, workdir, name, timeout=1800):
     """Run one deck in batch mode; return its output, raising on any failure."""
     workdir = Path(workdir)
@@ -164,17 +215,13 @@ def run(deck_text, workdir, name, timeout=1800):
     deck = workdir / f"{name}.spice"
     log = workdir / f"{name}.log"
     deck.write_text(deck_text)
-    (workdir / ".spiceinit").write_text("set num_threads=1\n")
+    write_spiceinit(workdir)
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
-            text=True, timeout=timeout)
+        code, output = call(["ngspice", "-b", deck.name], workdir, log, timeout)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{name}: timed out after {timeout} s") from error
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
+    if code != 0:
+        raise SimulationError(f"{name}: ngspice exited {code}, see {log}")
     for line in output.splitlines():
         if FAILURE_LINE.search(line):
             raise SimulationError(f"{name}: {line.strip()} (see {log})")

@@ -307,3 +307,4 @@ This row comes from `.ci/run` on a clean clone of commit 3bc2949.
 | What failed | Cause | Fix |
 |---|---|---|
 | Open: the whole run took 66 minutes against 60 (rows 49, faults 16, 355 CPU-minutes) | `signoff` starts the runs in the order of the specification's rows, so the blocks and loop runs (15 to 22 minutes each) start after the 18 spacing samples (9 to 12 minutes each). The faults then rerun the blocks bench at tt alone | None yet. Fewer detector transistors would cut the spacing samples and the loop deck together; cheaper blocks and loop runs would shorten the tail |
+| The blocks run at tt took 17 minutes in the faults and the loop runs 16 to 22 minutes at the end of the rows, with most cores idle | Each run's decks went one after another, though the block testbenches, the trims deck and the band table share nothing, nor do the transistor run in lock and the settling run | The blocks and loop runs start their independent decks side by side, at most four at once, each deck still one ngspice thread in its own folder, and count each deck's CPU to its own thread. Alone beside the two helpers' runs at tt (`signoff sim ... blocks` and `loop`, build/par): blocks 7.1 minutes, loop 8.8, with the same figures as before |
