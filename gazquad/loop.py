@@ -125,13 +125,17 @@ LOAD_PROBE = """
 * ----------------------------------------------------------------------------
 * Admittance of vctrl
 * ----------------------------------------------------------------------------
-* 1 GOhm holds vctrl at its start for the operating point. loop_enable stays
-* low, so the pump's switches on vctrl are off as between pulses in lock. With
-* the phase detector enabled its latches took an arbitrary state in the
-* operating point, and without the nodeset gmin stepping overflowed the band
-* filter's xhigh-poly resistor in vco_bias.
+* 1 kH holds vctrl at exactly its start for the operating point and is open
+* from 1 MHz up (6 GOhm). A 1 GOhm hold let the leakage on vctrl at 125 C move
+* it off its start at ss (0.22 V with the filter and vco_bias alone), the
+* operating point needed its transient fallback and the V-to-I input read as
+* a plain 0.33 pF.
+* loop_enable stays low, so the pump's switches on vctrl are off as between
+* pulses in lock. With the phase detector enabled its latches took an
+* arbitrary state in the operating point, and without the nodeset gmin
+* stepping overflowed the band filter's xhigh-poly resistor in vco_bias.
 iprobe  0      vctrl  dc 0 ac 1
-rhold   vctrl  held   1g
+lhold   vctrl  held   1k
 vhold   held   0      {vctrl_start}
 .nodeset v(vctrl)={vctrl_start} v(xdut.xfilter.integral)={vctrl_start}
 

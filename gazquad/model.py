@@ -70,6 +70,8 @@ class Parameters:
     reference_hz: float = REFERENCE_HZ
     lagging_load_pf: float = 0.0    # vctrl load that appears above the V-to-I corner
     load_lag_ns: float = 1.0        # its lag
+    up_node_pf: float = 0.0         # pump source node, on vctrl while up is on
+    down_node_pf: float = 0.0       # pump sink node, on vctrl while dn is on
 
     def __post_init__(self):
         detector = [getattr(self, name) is None for name in DETECTOR_FIELDS]
@@ -79,7 +81,7 @@ class Parameters:
         numbers = ["vdd", "mismatch_pct", "overlap_ps", "r1_kohm", "c1_pf", "c2_pf",
                    "extra_load_pf", "preset_kohm", "vi_pole_mhz", "vi_delay_ps",
                    "divider_delay_ps", "flag_delay_ns", "reference_hz", "lagging_load_pf",
-                   "load_lag_ns"]
+                   "load_lag_ns", "up_node_pf", "down_node_pf"]
         if self.has_detector:
             numbers += ["detector_gain_mv_per_deg", "dac_step_mv", "zero_offset_mv",
                         "offset_sigma_mv"]
@@ -92,7 +94,8 @@ class Parameters:
                      "vi_pole_mhz", "flag_delay_ns", "reference_hz", "load_lag_ns"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive")
-        for name in ("extra_load_pf", "vi_delay_ps", "divider_delay_ps", "lagging_load_pf"):
+        for name in ("extra_load_pf", "vi_delay_ps", "divider_delay_ps", "lagging_load_pf",
+                     "up_node_pf", "down_node_pf"):
             if getattr(self, name) < 0:
                 raise ModelError(f"{name} must not be negative")
         if abs(self.mismatch_pct) >= 50:
@@ -191,7 +194,8 @@ class Parameters:
             extra_load_pf=extra_load_pf, preset_kohm=preset, bands=bands,
             vi_pole_mhz=vi_pole_mhz, vi_delay_ps=vi_delay_ps,
             divider_delay_ps=figures["feedback_divider_delay_ps"], flag_delay_ns=FLAG_DELAY_NS,
-            **detector)
+            up_node_pf=figures["charge_pump_node_up_pf"],
+            down_node_pf=figures["charge_pump_node_dn_pf"], **detector)
 
     @classmethod
     def nominal(cls, corner="tt"):
@@ -422,6 +426,10 @@ class Loop:
         middle = p.vdd / 2
         pole = 2 * math.pi * p.vi_pole_mhz * 1e6
         matrix = np.zeros((7, 7))
+
+        # The pump's source or sink node rides on vctrl while its switch is on and
+        # leaves with its share of the pulse when the switch steers it back to dump.
+        c2 += (self.up * p.up_node_pf + self.dn * p.down_node_pf) * 1e-12
 
         # filter: C1 behind R1, C2 and the extra load on vctrl
         matrix[0, 0] = -(1 / r1 + preset) / c1
@@ -795,6 +803,7 @@ def fit_vi(corner_hz, frequencies_hz, lags_deg):
 # Load on vctrl
 # ----------------------------------------------------------------------------
 LOAD_BAND_HZ = (1e6, 300e6)
+TRANSIENT_OP = "Transient op started"
 LOAD_LAGS_S = np.logspace(np.log10(0.3e-9), np.log10(30e-9), 241)
 
 
@@ -820,9 +829,8 @@ def fit_lagging_load(frequencies_hz, admittance, r1_kohm, c1_pf, c2_pf, band=LOA
     load = admittance[keep] - s * c2 - 1 / (r1 + 1 / (s * c1))
     weight = 1 / np.abs(admittance[keep])
 
-    # Neither capacitance may be negative: where the free fit gives one below zero
-    # (at ss the input is not bootstrapped and the load is a plain 0.4 pF), the
-    # fit is repeated without it.
+    # Neither capacitance may be negative. Where the free fit gives one below zero
+    # (a plain load with a slight lead), the fit is repeated without it.
     target = np.concatenate(((load * weight).real, (load * weight).imag))
     best = None
     for lag in LOAD_LAGS_S:
@@ -852,7 +860,12 @@ def vctrl_load(parameters, band, vctrl, workdir, header, cells, name="load"):
     come from the fit; the pump and the wire are in it besides the V-to-I input.
     """
     text = deck.load_deck("vctrl load", header, cells, band, vctrl)
-    spice.run(text, workdir, name)
+    output = spice.run(text, workdir, name)
+
+    # ngspice's transient fallback for a failed operating point settles where the
+    # run leaves it, which at ss left the V-to-I follower unbiased.
+    if TRANSIENT_OP in output:
+        raise ModelError(f"{name}: the load run's operating point needed the transient fallback")
     frequencies, admittance = deck.read_admittance(Path(workdir) / deck.LOAD_RECORD)
     plain, lagging, lag = fit_lagging_load(frequencies, admittance, parameters.r1_kohm,
                                            parameters.c1_pf, parameters.c2_pf)
@@ -865,7 +878,8 @@ def vctrl_load(parameters, band, vctrl, workdir, header, cells, name="load"):
 # ----------------------------------------------------------------------------
 # The fit that the blocks bench wrote at each corner (model_parameters.json of
 # signoff sim signoff/gazquad.toml blocks --corner tt, ss and ff), with the
-# 11.5 kOhm, 43.1 pF and 0.6 pF filter.
+# 11.5 kOhm, 43.1 pF and 0.6 pF filter. The switched pump nodes come from the
+# charge_pump testbench alone (python3 -m gazquad.blockrun charge_pump).
 NOMINAL = {
     "tt": dict(
         corner="tt",
@@ -967,6 +981,8 @@ NOMINAL = {
         },
         ck_duty_pct=[42.071, 49.909, 57.51],
         reference_hz=5e+07,
+        up_node_pf=0.0694249,
+        down_node_pf=0.0353017,
     ),
     "ss": dict(
         corner="ss",
@@ -1068,6 +1084,8 @@ NOMINAL = {
         },
         ck_duty_pct=[42.005, 52.619, 63.41],
         reference_hz=5e+07,
+        up_node_pf=0.0679316,
+        down_node_pf=0.033131,
     ),
     "ff": dict(
         corner="ff",
@@ -1169,5 +1187,7 @@ NOMINAL = {
         },
         ck_duty_pct=[43.374, 49.063, 54.075],
         reference_hz=5e+07,
+        up_node_pf=0.0626546,
+        down_node_pf=0.0357555,
     ),
 }

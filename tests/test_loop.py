@@ -140,6 +140,8 @@ def test_admittance_record_is_read_and_checked(tmp_path):
 def test_load_deck_probes_the_open_loop_at_its_start(tmp_path):
     text = loop.load_deck("load", tmp_path / "h.spice", tmp_path / "c.spice", 9, 0.82)
     assert "iprobe  0      vctrl  dc 0 ac 1" in text
+    # an inductor holds vctrl exactly at its start, where leakage moved it through 1 GOhm
+    assert "lhold   vctrl  held   1k" in text and "rhold" not in text
     assert ".tran" not in text and ".ic " not in text
     assert text.rstrip().endswith(".end")
     parameters = dict(line.split()[1::2] for line in text.splitlines()

@@ -250,11 +250,16 @@ def garble(data, case):
         data["pump_ua"] = [71.0, 80.0]
     elif case == "half_detector":
         data["dac_step_mv"] = None
+    elif case == "negative_node":
+        data["down_node_pf"] = -0.03
+    elif case == "text_node":
+        data["up_node_pf"] = "0.07"
     return data
 
 
 @pytest.mark.parametrize("case", ["missing", "unknown", "text", "negative", "nan", "bands",
-                                  "falling", "pumps", "half_detector"])
+                                  "falling", "pumps", "half_detector", "negative_node",
+                                  "text_node"])
 def test_garbled_parameters_fail(tmp_path, case):
     path = tmp_path / "parameters.json"
     model.Parameters.nominal("tt").to_json(path)
@@ -287,9 +292,23 @@ def block_figures(offset_ps):
                "loop_filter_r1_kohm": 12.6, "loop_filter_c1_pf": 28.7, "loop_filter_c2_pf": 1.8,
                "loop_filter_preset_settle_us": 0.46, "feedback_divider_delay_ps": 290.0,
                "charge_pump_icp_r0_ua": 70.0, "charge_pump_icp_r1_ua": 79.0,
-               "charge_pump_icp_r2_ua": 88.0}
+               "charge_pump_icp_r2_ua": 88.0, "charge_pump_node_up_pf": 0.07,
+               "charge_pump_node_dn_pf": 0.035}
     bands = linear_parameters().bands
     return model.Parameters.from_figures(figures, "tt", 1.8, bands, 35.0, 500.0, 0.09)
+
+
+def test_switched_nodes_come_from_the_pump_testbench():
+    parameters = block_figures(0.0)
+    assert (parameters.up_node_pf, parameters.down_node_pf) == (0.07, 0.035)
+    figures = {"pfd_overlap_ps": 240.0, "pump_lock_static_offset_ps": 0.0,
+               "loop_filter_r1_kohm": 12.6, "loop_filter_c1_pf": 28.7, "loop_filter_c2_pf": 1.8,
+               "loop_filter_preset_settle_us": 0.46, "feedback_divider_delay_ps": 290.0,
+               "charge_pump_icp_r0_ua": 70.0, "charge_pump_icp_r1_ua": 79.0,
+               "charge_pump_icp_r2_ua": 88.0, "charge_pump_node_up_pf": 0.07}
+    with pytest.raises(KeyError):
+        model.Parameters.from_figures(figures, "tt", 1.8, linear_parameters().bands, 35.0,
+                                      500.0, 0.09)
 
 
 def test_static_offset_gives_the_mismatch_sign():
@@ -444,10 +463,59 @@ def test_lagging_load_fit_refuses_garbled_input():
 
 
 def test_lagging_load_fit_keeps_both_capacitances_positive():
-    # a plain 0.4 pF with a slight lead, as at ss, gives no negative lagging part
+    # a plain 0.4 pF with a slight lead gives no negative lagging part
     frequencies = np.logspace(4, 9, 101)
     admittance = node_admittance(frequencies, 0.4e-12, 0.0, 5e-9)
     admittance -= node_admittance(frequencies, 0.0, 0.02e-12, 2e-9) - node_admittance(frequencies, 0.0, 0.0, 2e-9)
     plain, lagging, _ = model.fit_lagging_load(frequencies, admittance, 11.5, 43.0, 0.6)
     assert lagging == 0.0
     assert plain == pytest.approx(0.4, rel=0.05)
+
+
+# ----------------------------------------------------------------------------
+# Switched pump nodes
+# ----------------------------------------------------------------------------
+def pulse(parameters, switch, width=1e-9, after=4e-9):
+    """vctrl at the end of one pump pulse and after it, with R1 open."""
+    loop = model.Loop(parameters, ratio=2, band=8, vctrl=0.9)
+    loop.set_controls(loop_enable=True)
+    setattr(loop, switch, True)
+    loop.advance(width)
+    end = loop.vctrl - 0.9
+    setattr(loop, switch, False)
+    loop.advance(width + after)
+    return end, loop.vctrl - 0.9
+
+
+def test_switched_nodes_take_their_share_of_each_pulse():
+    # 89 uA for 1 ns: 148 mV on 0.6 pF, 74 mV with the 0.6 pF source node beside
+    # it, -119 mV with the 0.15 pF sink node; the node leaves with its share
+    nodes = linear_parameters(r1_kohm=1e9, c2_pf=0.6, up_node_pf=0.6, down_node_pf=0.15)
+    bare = linear_parameters(r1_kohm=1e9, c2_pf=0.6)
+    charge = 89e-6 * 1e-9
+    assert pulse(bare, "up") == pytest.approx((charge / 0.6e-12,) * 2, rel=1e-6)
+    assert pulse(nodes, "up") == pytest.approx((charge / 1.2e-12,) * 2, rel=1e-6)
+    assert pulse(nodes, "dn") == pytest.approx((-charge / 0.75e-12,) * 2, rel=1e-6)
+
+
+def test_switched_nodes_stay_off_vctrl_between_pulses():
+    nodes = linear_parameters(r1_kohm=1e9, c2_pf=0.6, up_node_pf=0.6, down_node_pf=0.15)
+    bare = linear_parameters(r1_kohm=1e9, c2_pf=0.6)
+    times = [1e-12, 2e-9, 5e-9]
+    assert np.array_equal(kick(nodes, times), kick(bare, times))
+
+
+def test_load_run_on_the_transient_fallback_fails(tmp_path, monkeypatch):
+    frequencies = np.logspace(6, np.log10(300e6), 40)
+    admittance = node_admittance(frequencies, 0.05e-12, 0.4e-12, 5e-9)
+    monkeypatch.setattr(model.deck, "read_admittance", lambda path: (frequencies, admittance))
+    parameters = linear_parameters(r1_kohm=11.5, c1_pf=43.0, c2_pf=0.6)
+    for note, fails in (("Note: Dynamic gmin stepping completed\n", False),
+                        ("Note: Transient op started\nNote: Transient op finished\n", True)):
+        monkeypatch.setattr(model.spice, "run", lambda text, workdir, name, note=note: note)
+        if fails:
+            with pytest.raises(model.ModelError):
+                model.vctrl_load(parameters, 8, 0.8, tmp_path, "h.spice", "c.spice")
+        else:
+            fitted = model.vctrl_load(parameters, 8, 0.8, tmp_path, "h.spice", "c.spice")
+            assert fitted.lagging_load_pf == pytest.approx(0.4, rel=0.03)

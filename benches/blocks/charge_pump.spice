@@ -1,5 +1,5 @@
 * charge_pump testbench
-* expects: icp_r0_ua icp_r1_ua icp_r2_ua mismatch_lock_pct mismatch_range_pct disabled_leak_na up_r0_bottom_ua up_r0_top_ua up_r1_bottom_ua up_r1_top_ua up_r2_bottom_ua up_r2_top_ua mismatch_bottom_pct mismatch_top_pct
+* expects: icp_r0_ua icp_r1_ua icp_r2_ua mismatch_lock_pct mismatch_range_pct disabled_leak_na up_r0_bottom_ua up_r0_top_ua up_r1_bottom_ua up_r1_top_ua up_r2_bottom_ua up_r2_top_ua mismatch_bottom_pct mismatch_top_pct node_up_pf node_dn_pf
 * ----------------------------------------------------------------------------
 * charge_pump.spice   pump currents, matching and disabled leakage
 * ----------------------------------------------------------------------------
@@ -58,6 +58,30 @@ Rdisable disable_level disable 1k
 Vleak_hold leak_hold 0 0.9
 Rleak_hold leak_hold leak_vctrl 10
 Xleak toggle_up toggle_upb toggle_dn toggle_dnb disable ratio0 ratio1 nbias leak_vctrl vdd 0 charge_pump
+
+* ----------------------------------------------------------------------------
+* Switched nodes
+* ----------------------------------------------------------------------------
+* While a switch is on, the source or sink node behind it rides on vctrl and
+* takes part of each pulse's charge. Its capacitance is what the pump adds to
+* vctrl at 1 GHz, the rate of a pulse edge, with that switch held on, less
+* what it adds with both off. Under about 300 MHz the sink side also shows the
+* replica amplifier's loop through the sink gate, which a pulse does not.
+* 1 kH holds vctrl at 0.9 V for the operating point and is open at 1 GHz.
+.param node_up_on=0 node_down_on=0
+Vnode_up      node_up_level      0 {vdd*node_up_on}
+Vnode_upb     node_upb_level     0 {vdd*(1-node_up_on)}
+Vnode_dn      node_dn_level      0 {vdd*node_down_on}
+Vnode_dnb     node_dnb_level     0 {vdd*(1-node_down_on)}
+Rnode_up      node_up_level      node_up      1k
+Rnode_upb     node_upb_level     node_upb     1k
+Rnode_dn      node_dn_level      node_dn      1k
+Rnode_dnb     node_dnb_level     node_dnb     1k
+
+Vnode_hold node_hold 0 0.9
+Lnode_hold node_hold node_vctrl 1k
+Inode      0 node_vctrl dc 0 ac 1
+Xnode node_up node_upb node_dn node_dnb enable ratio0 ratio1 nbias node_vctrl vdd 0 charge_pump
 
 * ----------------------------------------------------------------------------
 * Measurements
@@ -154,4 +178,23 @@ let top01 = (top0 + top1 + abs(top0 - top1))/2
 let mismatch_top_pct = (top01 + top2 + abs(top01 - top2))/2
 print up_r0_bottom_ua up_r0_top_ua up_r1_bottom_ua up_r1_top_ua up_r2_bottom_ua up_r2_top_ua
 print mismatch_bottom_pct mismatch_top_pct
+
+* switched nodes at ratio 2, the last code set above
+alterparam node_up_on=0
+alterparam node_down_on=0
+reset
+ac lin 1 1e9 1e9
+let off_pf = 1e12*imag(1/v(node_vctrl))/(2*pi*1e9)
+set off_pf = $&off_pf
+alterparam node_up_on=1
+reset
+ac lin 1 1e9 1e9
+let node_up_pf = 1e12*imag(1/v(node_vctrl))/(2*pi*1e9) - $off_pf
+print node_up_pf
+alterparam node_up_on=0
+alterparam node_down_on=1
+reset
+ac lin 1 1e9 1e9
+let node_dn_pf = 1e12*imag(1/v(node_vctrl))/(2*pi*1e9) - $off_pf
+print node_dn_pf
 .endc

@@ -229,6 +229,7 @@ and short copies of the closed-loop deck at tt, on the transistor schematics.
 | Open: I-to-Q gain 1.14 times 2*a*vdd/360 | About 1.3 ps of edge memory in the leaf driver at 500 ps event spacing | None yet; a 3 times stronger driver gave 1.12 |
 | Open: a DAC step settles in about 26 ns and a source change in about 61 ns at tt | The DAC drives the 1 pF second section through the 40 kOhm third section | None yet; gazquad_trim waits longer after large DAC steps |
 | Open: the idle detector costs 1.61 times per loop time step (1.67 with `bypass=1`) against 1.3, from 60 ns copies of the in-lock deck at tt run side by side with and without it (17.97 against 11.15 ms a point) | The 228 detector transistors add 34 % to the deck's 670, and each costs about as much evaluated static as switching. Its poly resistors are not the cost: linear resistors in their place gave the same time | None yet. Fewer detector transistors (the spare pulse routes and the decode) is the way left |
+| Open: the same ratio measured again with each copy alone on the machine (build/lead/f13v): 1.61 (61.5 against 40.2 s, 3658 against 3851 points), 1.61 with `bypass=1`, and 1.51 with KLU (that pair side by side) | Cutting the detector group by group shows no single group dominating: the decode and tap gates add little, the pulse routes about 6 s, the latch and selects 4 to 7 s, the averages 2 to 4 s and the DAC about 6 s. Load and factor time both grow by about 1.5 to 2 times | None yet: the ratio needs about half the detector's transistors gone |
 | A detector testbench with KLU and `bypass=1` ran 27 % faster but moved the gain ratio from 1.142 to 1.191 and the settling from 60.7 to 70.5 ns | Bypass skips device updates that the averaged readings depend on | KLU alone is exact here (same figures to six digits, 11 % faster); bypass is kept out of the block testbenches |
 
 ## 17. Closed-loop bench
@@ -256,7 +257,9 @@ the transistor schematics, with the settling run's oscillator and dividers behav
 | Open: the blocks bench's phase margin counts 0.09 pF on vctrl, not the lagging 0.4 pF (tt, ff) or plain 0.33 pF (ss) that the loop deck's AC run finds | The load fit lives in the loop bench | None yet; the lagging part is bootstrapped below about 30 MHz, so it moves the margin at 2 MHz little |
 | The ss settling run had not settled at 2.4 us (trend 0.24 ps a cycle) | The loop is slower at ss and the tail after the 1 ns step takes about 40 cycles | Settling run stop 3.0 us at every corner |
 | model_error_pct read 58.6 % at tt | The model started at exactly 1 GHz while the transistor ring ran 0.27 MHz fast, the in-lock step reached the PFD as 94 ps in place of 1 ns, and the model missed the lagging load of the V-to-I input | Model anchored to the open-loop frequency of the same run, the 1 ns step in the in-lock run, and the vctrl load fitted from an AC run of the loop deck (about 0.05 pF plus 0.4 pF lagging by 5 ns): 13.5 % at tt, 18.8 % at ff |
-| Open: model_error_pct 30.8 % at ss | vctrl carries a plain 0.33 pF there, and the model's pulse 10 ns after the first reference edge is 10.7 mV against 15.8 mV on transistors: the small-signal load does not describe the node's response to the 50 mV pulse | None yet |
+| model_error_pct 30.8 % at ss (third attempt) | The load deck held vctrl through 1 GOhm, and at 125 C the leakage on vctrl moved it from 0.816 to 0.598 V. The operating point then took ngspice's transient fallback, which left the V-to-I follower unbiased, so the fit read a plain 0.33 pF. In the in-lock run the input is bootstrapped at ss as at tt (0.052 pF plain and 0.305 pF lagging by 5.0 ns) | The load deck holds vctrl with 1 kH, exact at DC and open from 1 MHz: 0.051 pF plain and 0.40 pF lagging by 7.5 ns at ss, tt and ff unchanged. The load fit fails when the transient fallback was needed. 15.7 % at ss on the CI run's record |
+| The pump delivered 12 to 25 % less charge a pulse than Icp times the width difference | While a switch is on, the pump's source or sink node rides on vctrl and leaves with its share when steered back to dump | The charge_pump testbench measures both nodes at 1 GHz (0.068 and 0.033 pF at ss) and the model adds them to vctrl while up or dn is on. Loop bench at ss (build/par/loop-ss): 16.4 %; on the CI run's records tt 10.2 % and ff 9.2 % |
+| Open: the dump node swings 148 mV under vctrl at each pulse and rings back to +115 mV before the next (ss) | The dump buffer slews, so a linear model left 47 mV rms of 64 mV | Not modelled; driven by the recorded dump waveform the model reads 5.2 % at ss |
 | The in-lock run's I count read 11 edges in one reference cycle and voided the lock figure | The 1 ns step moved I across a reference edge | I counted between feedback edges |
 | The reference driver's delay was taken as 40 ps where it is about 146 ps at tt | The edge search assumed it | None yet; the figures print the first error actually seen |
 
