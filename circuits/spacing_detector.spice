@@ -40,12 +40,12 @@ XMp2 s1 b  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.243
 * The tap device sits at the bottom of the stack, so the stack node is held
 * at vss on every high tap while on is low instead of drifting on leakage.
 .subckt detector_edge tap on gate delayed vdd vss
-XMn1 gate on   s1  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; tap load, W*L=0.15 for edge mismatch
-XMn2 s1   tap  vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; tap load, W*L=0.15 for edge mismatch
-XMpa gate on   vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; tap load, W*L=0.15 for edge mismatch
-XMpb gate tap  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; tap load, W*L=0.15 for edge mismatch
-XMnd delayed gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sets the pulse width
-XMpd delayed gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; sets the pulse width
+XMn1 gate on   s1  vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58 ; tap load, W=2 halves the n threshold spread of W=1
+XMn2 s1   tap  vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58 ; tap load, W=2 halves the n threshold spread of W=1
+XMpa gate on   vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58 ; tap load, W*L=0.3 for edge mismatch
+XMpb gate tap  vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58 ; tap load, W*L=0.3 for edge mismatch
+XMnd delayed gate vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 nf=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  ; sets the pulse width, W scaled with the pulse load
+XMpd delayed gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.5 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; sets the pulse width, W scaled with the pulse load
 .ends detector_edge
 
 * ----------------------------------------------------------------------------
@@ -55,12 +55,12 @@ XMpd delayed gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as
 * gate device is nearest the output, so every pulse starts through the same
 * charged stack.
 .subckt detector_pulse gate delayed enable_b pulse vdd vss
-XMna pulse gate     vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; ends the pulse, not timed
-XMnb pulse delayed  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; ends the pulse, not timed
-XMnc pulse enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; holds a disabled pulse low
-XMp1 pulse gate     s1  vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; three-high stack, timed edge
-XMp2 s1    delayed  s2  vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; three-high stack, timed edge
-XMp3 s2    enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; three-high stack, timed edge
+XMna pulse gate     vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 ; ends the pulse, not timed
+XMnb pulse delayed  vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 ; ends the pulse, not timed
+XMnc pulse enable_b vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 ; holds a disabled pulse low
+XMp1 pulse gate     s1  vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; timed edge, W=4.5 keeps the slew into the W=4 merge
+XMp2 s1    delayed  s2  vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; timed edge, W=4.5 keeps the slew into the W=4 merge
+XMp3 s2    enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; timed edge, W=4.5 keeps the slew into the W=4 merge
 .ends detector_pulse
 
 * ----------------------------------------------------------------------------
@@ -71,11 +71,11 @@ XMp3 s2    enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 a
 * NOR gave the second input 11 ps more than the first. Current flows only
 * while a pulse is high.
 .subckt detector_merge a b c d merged vdd vss
-XMna merged a   vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; timed edge, one device a route
-XMnb merged b   vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; timed edge, one device a route
-XMnc merged c   vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; timed edge, one device a route
-XMnd merged d   vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; timed edge, one device a route
-XMp  merged vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load, low level near 0.2 V
+XMna merged a   vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58 ; timed edge, W=4 for a third of the W=1 threshold spread
+XMnb merged b   vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58 ; timed edge, W=4 for a third of the W=1 threshold spread
+XMnc merged c   vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58 ; timed edge, W=4 for a third of the W=1 threshold spread
+XMnd merged d   vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58 ; timed edge, W=4 for a third of the W=1 threshold spread
+XMp  merged vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; load, ratio to the route kept for a low level near 0.2 V
 .ends detector_merge
 
 * ----------------------------------------------------------------------------
@@ -85,18 +85,18 @@ XMp  merged vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 * set and reset swaps q and qb. run low clears it (q low, qb high). The third
 * input of the q half is tied high only to match the run input.
 .subckt detector_latch set_b reset_b run q qb vdd vss
-XMq1  q   set_b  a1  vss sky130_fd_pr__nfet_01v8 w=3   l=0.15 nf=1 ad=0.87  as=0.87  pd=6.58 ps=6.58 ; three-high stack, W=3
-XMq2  a1  qb     a2  vss sky130_fd_pr__nfet_01v8 w=3   l=0.15 nf=1 ad=0.87  as=0.87  pd=6.58 ps=6.58 ; three-high stack, W=3
-XMq3  a2  vdd    vss vss sky130_fd_pr__nfet_01v8 w=3   l=0.15 nf=1 ad=0.87  as=0.87  pd=6.58 ps=6.58 ; matches the run device
-XMq4  q   set_b  vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 ; timed edge
-XMq5  q   qb     vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 ; holds the state
-XMq6  q   vdd    vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 ; matches the run device
-XMb1  qb  reset_b b1  vss sky130_fd_pr__nfet_01v8 w=3   l=0.15 nf=1 ad=0.87  as=0.87  pd=6.58 ps=6.58 ; three-high stack, W=3
-XMb2  b1  q      b2  vss sky130_fd_pr__nfet_01v8 w=3   l=0.15 nf=1 ad=0.87  as=0.87  pd=6.58 ps=6.58 ; three-high stack, W=3
-XMb3  b2  run    vss vss sky130_fd_pr__nfet_01v8 w=3   l=0.15 nf=1 ad=0.87  as=0.87  pd=6.58 ps=6.58 ; clears the latch
-XMb4  qb  reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 ; timed edge
-XMb5  qb  q      vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 ; holds the state
-XMb6  qb  run    vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 ; clears the latch
+XMq1  q   set_b  a1  vss sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58 ; three-high stack, W=6 because q and qb are not auto-zeroed
+XMq2  a1  qb     a2  vss sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58 ; three-high stack, W=6 because q and qb are not auto-zeroed
+XMq3  a2  vdd    vss vss sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58 ; matches the run device
+XMq4  q   set_b  vdd vdd sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  ; timed edge, W=4 because q and qb are not auto-zeroed
+XMq5  q   qb     vdd vdd sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  ; holds the state
+XMq6  q   vdd    vdd vdd sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  ; matches the run device
+XMb1  qb  reset_b b1  vss sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58 ; three-high stack, W=6 because q and qb are not auto-zeroed
+XMb2  b1  q      b2  vss sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58 ; three-high stack, W=6 because q and qb are not auto-zeroed
+XMb3  b2  run    vss vss sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58 ; clears the latch
+XMb4  qb  reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  ; timed edge, W=4 because q and qb are not auto-zeroed
+XMb5  qb  q      vdd vdd sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  ; holds the state
+XMb6  qb  run    vdd vdd sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  ; clears the latch
 .ends detector_latch
 
 * ----------------------------------------------------------------------------
@@ -107,10 +107,10 @@ XMb6  qb  run    vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0
 * the output so a disabled input whose data still toggles cannot share
 * charge with the select node, which read as 15 % extra gain in I-to-Q.
 .subckt detector_select data enable enable_b out vdd vss
-XMn1 out enable   s1  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the leaf buffer
-XMn2 s1  data     vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the leaf buffer
-XMp1 out enable_b s2  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the leaf buffer
-XMp2 s2  data     vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the leaf buffer
+XMn1 out enable   s1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; timed edge, W=2 for matching
+XMn2 s1  data     vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; timed edge, W=2 for matching
+XMp1 out enable_b s2  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; timed edge, W=4 for matching
+XMp2 s2  data     vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; timed edge, W=4 for matching
 .ends detector_select
 
 * ----------------------------------------------------------------------------
@@ -120,10 +120,10 @@ XMp2 s2  data     vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 * comparator input and the DAC resistor on the last node. The impedance rises
 * along the ladder, so the sections load each other little.
 .subckt detector_average in average vdd vss
-XMan  sharp  in    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; light load on the select node
-XMap  sharp  in    vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 ; light load on the select node
-XMbn  buffer sharp vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 ; sharp edges at the driver gate
-XMbp  buffer sharp vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 ; sharp edges at the driver gate
+XMan  sharp  in    vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 ; W=1, since W=0.5 spreads 44 mV in threshold
+XMap  sharp  in    vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 ; W=2 for matching
+XMbn  buffer sharp vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 ; sharp edges at the driver gate
+XMbp  buffer sharp vdd vdd sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58 ; sharp edges at the driver gate
 XMn   drive buffer vss vss sky130_fd_pr__nfet_01v8 w=3  l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58  ; about 400 Ohm, part of the first section
 XMp   drive buffer vdd vdd sky130_fd_pr__pfet_01v8 w=6  l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; about 400 Ohm, part of the first section
 XR1   drive first  vss sky130_fd_pr__res_high_po_0p69 l=2.065  ; 1.5 kOhm

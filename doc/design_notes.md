@@ -229,7 +229,7 @@ and short copies of the closed-loop deck at tt, on the transistor schematics.
 | Open: I-to-Q gain 1.14 times 2*a*vdd/360 | About 1.3 ps of edge memory in the leaf driver at 500 ps event spacing | None yet; a 3 times stronger driver gave 1.12 |
 | Open: a DAC step settles in about 26 ns and a source change in about 61 ns at tt | The DAC drives the 1 pF second section through the 40 kOhm third section | None yet; gazquad_trim waits longer after large DAC steps |
 | Open: the idle detector costs 1.61 times per loop time step (1.67 with `bypass=1`) against 1.3, from 60 ns copies of the in-lock deck at tt run side by side with and without it (17.97 against 11.15 ms a point) | The 228 detector transistors add 34 % to the deck's 670, and each costs about as much evaluated static as switching. Its poly resistors are not the cost: linear resistors in their place gave the same time | None yet. Fewer detector transistors (the spare pulse routes and the decode) is the way left |
-| Open: the same ratio measured again with each copy alone on the machine (build/lead/f13v): 1.61 (61.5 against 40.2 s, 3658 against 3851 points), 1.61 with `bypass=1`, and 1.51 with KLU (that pair side by side) | Cutting the detector group by group shows no single group dominating: the decode and tap gates add little, the pulse routes about 6 s, the latch and selects 4 to 7 s, the averages 2 to 4 s and the DAC about 6 s. Load and factor time both grow by about 1.5 to 2 times | None yet: the ratio needs about half the detector's transistors gone |
+| Open: the same ratio measured again with each copy alone on the machine (build/lead/f13v), and 1.51 with the widened detector gates of the second spacing attempt (side by side): 1.61 (61.5 against 40.2 s, 3658 against 3851 points), 1.61 with `bypass=1`, and 1.51 with KLU (that pair side by side) | Cutting the detector group by group shows no single group dominating: the decode and tap gates add little, the pulse routes about 6 s, the latch and selects 4 to 7 s, the averages 2 to 4 s and the DAC about 6 s. Load and factor time both grow by about 1.5 to 2 times | None yet: the ratio needs about half the detector's transistors gone |
 | A detector testbench with KLU and `bypass=1` ran 27 % faster but moved the gain ratio from 1.142 to 1.191 and the settling from 60.7 to 70.5 ns | Bypass skips device updates that the averaged readings depend on | KLU alone is exact here (same figures to six digits, 11 % faster); bypass is kept out of the block testbenches |
 
 ## 17. Closed-loop bench
@@ -287,7 +287,9 @@ tt, ss and ff, and from short probe decks of the same circuit at tt.
 | A run ended before the self-test was valid | Fixed stop time | `stop when` on a `finished` output of the logic wrapper; 2.6 us is only a limit, past which the bench fails |
 | The detector read I-to-Q 0.65 deg away from a fine-step reference | trtol 7 misplaced the leaf and latch edges | xtrtol 5: 0.22 deg from the reference for 10 % more iterations |
 | The self-test read 0.3 to 2.2 deg off the edges | DAC steps waited one cycle against a 10 ns settling constant | Waits from the measured settling: start 5 cycles, source 4, duty 2, skew 3, DAC 2 |
-| Open: after trim, 3 of 6 samples over 2 deg at tt and ss; self-test reading off the edges by up to 6.3 deg | After mismatch the detector reads its I spacing, Q spacing and I-to-Q sources up to 1.7, 2.3 and 4.9 deg off the edges, against 0.2 deg budgeted outside the auto-zero. The skew search nulls the detector, so that offset stays in the trimmed spacings. Sample 3 has the largest I-to-Q offset at every corner, so a device in the routes only the I-to-Q source uses is the first suspect | None yet |
+| After trim, 3 of 6 samples over 2 deg at tt and ss; self-test reading off the edges by up to 6.3 deg (first attempt) | After mismatch the detector read its I spacing, Q spacing and I-to-Q sources up to 1.7, 2.3 and 4.9 deg off the edges, against 0.2 deg budgeted outside the auto-zero. Probe decks of each sample with fixed codes, one device group at a time set back to its matched threshold, found on sample 3 (tt) set merge 1.54, latch 1.11, n-leaf select 0.68, n-leaf inverters 0.48, Q edge gate 0.46 and reset merge 0.28 deg of the I-to-Q offset; the worst device is the IB set route's merge input (+67.5 mV against a 20.4 mV sigma at W = 1). The kit's nfet threshold spread grows faster than 1/sqrt(W*L) at small W (20 mV at W = 1, 44 mV at 0.5, 55 mV at 0.42) | Every timed device of the edge gates, pulses, merges, latch, leaf selects and leaf inverters made wider, with no device added (second attempt): both rows met at tt, spacing_trimmed met at ff, and the I-to-Q offset spread about halved (rms 1.99 to 0.90 deg at tt, 2.44 to 1.08 at ss, 1.61 to 0.82 at ff) |
+| Open: spacing_trimmed 2.47 deg at ss sample 1 (0.41 to 2.47 at ss) | That sample's I-to-IB pair is 2.82 deg off 180, which no code acts on and which alone leaves 1.86 deg after a perfect trim, and the detector reads I-to-Q 0.99 deg low | None yet. The I-to-IB spread belongs to the divider and buffers (0.9 deg budgeted) |
+| Open: selftest_reading 4.92 deg at ss sample 5, 2.79 and 1.98 deg at ff samples 1 and 3 | The three readings share an offset of 0.7 to 1 deg, and QB to I is solved as minus half their sum, so it moves 1.5 times as much. The shared part comes from the latch halves, merge loads and n-leaf select outside the auto-zero. The I-to-Q source also carries about twice the offset of the spacing sources: its latch toggles twice a period, and the zero source, which toggles once, leaves one toggle's leaf asymmetry in it | None yet. Zero on the I-to-Q routes (one NAND2 in the decode) would cancel the leaf term for the two trim sources but move it, with opposite sign, into the I and Q spacing readings |
 | Open: the detector testbench's DAC step reads 2.11 mV a code where 2.32 mV is settled | It averages 20 to 30 ns after the step, and the step settles with 10 ns | None yet |
 
 ## 21. Corner crossings
