@@ -58,11 +58,15 @@ def test_each_thread_counts_its_own_commands(tmp_path):
     assert counted["long"] == pytest.approx(0.6, abs=0.15)
 
 
+def free(cores):
+    return lambda: cores
+
+
 def test_side_by_side_returns_each_result_with_its_cpu(tmp_path):
     done = tasks.side_by_side({
         "long": lambda: (burn(0.5, tmp_path, "a"), "a")[1],
         "short": lambda: (burn(0.1, tmp_path, "b"), "b")[1],
-    }, workers=2)
+    }, workers=2, idle=free(8))
     assert list(done) == ["long", "short"]
     assert done["long"][0] == "a" and done["short"][0] == "b"
     assert done["long"][1] == pytest.approx(0.5, abs=0.12)
@@ -72,8 +76,43 @@ def test_side_by_side_returns_each_result_with_its_cpu(tmp_path):
 def test_side_by_side_runs_together():
     # two tasks that each wait for the other can only end when both run at once
     barrier = threading.Barrier(2, timeout=10)
-    done = tasks.side_by_side({"a": barrier.wait, "b": barrier.wait}, workers=2)
+    done = tasks.side_by_side({"a": barrier.wait, "b": barrier.wait}, workers=2, idle=free(8))
     assert sorted(result for result, _ in done.values()) == [0, 1]
+
+
+def test_side_by_side_runs_one_at_a_time_on_a_full_machine():
+    spans = {}
+
+    def task(name):
+        def run():
+            begin = time.monotonic()
+            time.sleep(0.3)
+            spans[name] = (begin, time.monotonic())
+        return run
+
+    tasks.side_by_side({"a": task("a"), "b": task("b"), "c": task("c")}, workers=3,
+                       idle=free(0), wait_s=0.05)
+    ordered = sorted(spans.values())
+    assert len(ordered) == 3
+    assert all(later[0] >= earlier[1] for earlier, later in zip(ordered, ordered[1:]))
+
+
+def test_idle_cores_from_the_run_queue(tmp_path):
+    # 3 runnable, one of them the reader: 2 busy of 8
+    path = tmp_path / "loadavg"
+    path.write_text("7.95 7.50 6.10 3/412 90210\n")
+    assert tasks.idle_cores(path, cores=8, looks=1) == 6
+    path.write_text("7.95 7.50 6.10 9/412 90210\n")
+    assert tasks.idle_cores(path, cores=8, looks=1) == 0
+
+
+@pytest.mark.parametrize("text", ["", "7.95 7.50 6.10", "7.95 7.50 6.10 x/412 90210",
+                                  "7.95 7.50 6.10 412 90210", "7.95 7.50 6.10 0/412 90210"])
+def test_garbled_loadavg_fails(tmp_path, text):
+    path = tmp_path / "loadavg"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        tasks.idle_cores(path, cores=8, looks=1)
 
 
 @pytest.mark.parametrize("order", [("fails", "passes"), ("passes", "fails")])
@@ -89,7 +128,7 @@ def test_side_by_side_raises_a_failure_after_every_task_ended(order):
 
     work = {"fails": fails, "passes": passes}
     with pytest.raises(spice.SimulationError, match="deck failed"):
-        tasks.side_by_side({name: work[name] for name in order}, workers=2)
+        tasks.side_by_side({name: work[name] for name in order}, workers=2, idle=free(8))
     assert ended == ["passes"]
 
 

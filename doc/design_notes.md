@@ -259,6 +259,7 @@ the transistor schematics, with the settling run's oscillator and dividers behav
 | model_error_pct read 58.6 % at tt | The model started at exactly 1 GHz while the transistor ring ran 0.27 MHz fast, the in-lock step reached the PFD as 94 ps in place of 1 ns, and the model missed the lagging load of the V-to-I input | Model anchored to the open-loop frequency of the same run, the 1 ns step in the in-lock run, and the vctrl load fitted from an AC run of the loop deck (about 0.05 pF plus 0.4 pF lagging by 5 ns): 13.5 % at tt, 18.8 % at ff |
 | model_error_pct 30.8 % at ss (third attempt) | The load deck held vctrl through 1 GOhm, and at 125 C the leakage on vctrl moved it from 0.816 to 0.598 V. The operating point then took ngspice's transient fallback, which left the V-to-I follower unbiased, so the fit read a plain 0.33 pF. In the in-lock run the input is bootstrapped at ss as at tt (0.052 pF plain and 0.305 pF lagging by 5.0 ns) | The load deck holds vctrl with 1 kH, exact at DC and open from 1 MHz: 0.051 pF plain and 0.40 pF lagging by 7.5 ns at ss, tt and ff unchanged. The load fit fails when the transient fallback was needed. 15.7 % at ss on the CI run's record |
 | The pump delivered 12 to 25 % less charge a pulse than Icp times the width difference | While a switch is on, the pump's source or sink node rides on vctrl and leaves with its share when steered back to dump | The charge_pump testbench measures both nodes at 1 GHz (0.068 and 0.033 pF at ss) and the model adds them to vctrl while up or dn is on. Loop bench at ss (build/par/loop-ss): 16.4 %; on the CI run's records tt 10.2 % and ff 9.2 % |
+| The loop bench at ss stopped in a clean-clone CI run: the vctrl load deck's operating point needed the transient fallback again | With the widened detector gates the operating point failed gmin and source stepping at ss (no single widened cell alone was the cause) | `.options rshunt=1e12` in the load deck: source stepping converges, and the load fit is the same to six digits at tt, ss and ff as with the narrower detector |
 | Open: the dump node swings 148 mV under vctrl at each pulse and rings back to +115 mV before the next (ss) | The dump buffer slews, so a linear model left 47 mV rms of 64 mV | Not modelled; driven by the recorded dump waveform the model reads 5.2 % at ss |
 | The in-lock run's I count read 11 edges in one reference cycle and voided the lock figure | The 1 ns step moved I across a reference edge | I counted between feedback edges |
 | The reference driver's delay was taken as 40 ps where it is about 146 ps at tt | The edge search assumed it | None yet; the figures print the first error actually seen |
@@ -312,4 +313,5 @@ This row comes from `.ci/run` on a clean clone of commit 3bc2949.
 | What failed | Cause | Fix |
 |---|---|---|
 | Open: the whole run took 66 minutes against 60 (rows 49, faults 16, 355 CPU-minutes) | `signoff` starts the runs in the order of the specification's rows, so the blocks and loop runs (15 to 22 minutes each) start after the 18 spacing samples (9 to 12 minutes each). The faults then rerun the blocks bench at tt alone | None yet. Fewer detector transistors would cut the spacing samples and the loop deck together; cheaper blocks and loop runs would shorten the tail |
-| The blocks run at tt took 17 minutes in the faults and the loop runs 16 to 22 minutes at the end of the rows, with most cores idle | Each run's decks went one after another, though the block testbenches, the trims deck and the band table share nothing, nor do the transistor run in lock and the settling run | The blocks and loop runs start their independent decks side by side, at most four at once, each deck still one ngspice thread in its own folder, and count each deck's CPU to its own thread. Alone beside the two helpers' runs at tt (`signoff sim ... blocks` and `loop`, build/par): blocks 7.1 minutes, loop 8.8, with the same figures as before |
+| The blocks run at tt took 17 minutes in the faults and the loop runs 16 to 22 minutes at the end of the rows, with most cores idle | Each run's decks went one after another, though the block testbenches, the trims deck and the band table share nothing, nor do the transistor run in lock and the settling run | The blocks and loop runs start their independent decks side by side, at most four at once, each deck one ngspice thread in its own folder, with each deck's CPU counted to its own thread. Alone at tt: blocks 7.1 minutes, loop 8.8 |
+| With the decks side by side at all times, a clean-clone CI run took 57 minutes (rows 50, faults 7) and the ff spacing samples took up to 23 minutes of wall time | While the blocks runs started their extra decks, 14 runs shared 8 cores, the spacing samples slowed and the loop runs, queued behind them, started later | A deck beyond the first starts only while the run queue shows an idle core (`/proc/loadavg`), so the extra decks use the cores left idle at the end of the rows and during the faults |
