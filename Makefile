@@ -6,7 +6,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/gazquad.toml
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test signoff check loop plots noise clean
+.PHONY: setup test signoff check loop plots noise layout clean
 
 # Environment
 setup: $(VENV)/.ready
@@ -40,6 +40,12 @@ plots: setup
 noise: setup
 	signoff sim $(CONFIG) blocks --corner ss -j 1 --out build/noise-ss
 	$(PYTHON) -m gazquad.jitter build/noise-ss/spec/blocks/ss/jitter/phase_noise.json doc/phase_noise.png
+
+# Drawn quadrature divider and its picture
+PYTHON_EXE ?= python3
+
+layout:
+	$(PYTHON_EXE) layout/quad_divider.py build/layout/quad_divider.gds doc/plots/quad_divider_layout.png
 
 clean:
 	rm -rf build

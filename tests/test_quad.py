@@ -1,0 +1,137 @@
+# ----------------------------------------------------------------------------
+# test_quad.py   quadrature spacing reader of the quad bench
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from gazquad import quad
+
+CASES = Path(__file__).resolve().parent / "cases" / "quad"
+PERIOD = 2e-9
+
+
+# Unequal high times, so falling edges read in place of rising ones fail
+DUTY = {"i": 0.45, "q": 0.55, "ib": 0.47, "qb": 0.52}
+
+
+def square(time, rise, duty=0.5, edge=40e-12, high=1.8):
+    phase = (time - rise) % PERIOD
+    fall = duty * PERIOD
+    if phase < edge:
+        return high * phase / edge
+    if phase < fall:
+        return high
+    if phase < fall + edge:
+        return high * (1 - (phase - fall) / edge)
+    return 0.0
+
+
+def run(spacings_deg, order=("i", "q", "ib", "qb")):
+    rises, start = {}, 0.1e-9
+    for name, spacing in zip(order, [0.0] + list(spacings_deg[:3])):
+        start += spacing / 360 * PERIOD
+        rises[name] = start
+    time = [6e-9 + k * 5e-12 for k in range(1201)]
+    columns = [[square(t, rises[name], DUTY[name]) for t in time] for name in quad.OUTPUTS]
+    return time, columns
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+def test_known_file():
+    runs = quad.read_runs(CASES / "edges_known.txt")
+    assert len(runs) == 1
+    spacings = quad.spacings_deg(*runs[0], PERIOD)
+    assert spacings["i-q"] == pytest.approx(93.6, abs=0.01)
+    assert spacings["q-ib"] == pytest.approx(86.4, abs=0.01)
+    assert spacings["ib-qb"] == pytest.approx(90.0, abs=0.01)
+    assert spacings["qb-i"] == pytest.approx(90.0, abs=0.01)
+    assert quad.spacing_error(spacings) == pytest.approx(3.6, abs=0.01)
+
+
+def test_order_follows_the_edges():
+    spacings = quad.spacings_deg(*run([80, 100, 85], order=("i", "qb", "ib", "q")), PERIOD)
+    assert spacings["i-qb"] == pytest.approx(80, abs=0.01)
+    assert spacings["qb-ib"] == pytest.approx(100, abs=0.01)
+    assert spacings["ib-q"] == pytest.approx(85, abs=0.01)
+    assert spacings["q-i"] == pytest.approx(95, abs=0.01)
+
+
+@pytest.mark.parametrize("spacings, worst", [
+    ([92, 89, 91], 2.0),
+    ([89, 92, 91], 2.0),
+    ([88.5, 90, 90], 1.5),
+    ([90, 90, 91.5], 1.5),
+])
+def test_worst_spacing_in_either_place(spacings, worst):
+    assert quad.spacing_error(quad.spacings_deg(*run(spacings), PERIOD)) == pytest.approx(worst, abs=0.01)
+
+
+@pytest.mark.parametrize("best", [3, 28])
+def test_best_code_found_on_either_side(best):
+    runs = [run([90 + 0.4 * (code - best), 90, 90 - 0.4 * (code - best)]) for code in range(quad.CODES)]
+    code, error, results = quad.best_code(runs, PERIOD)
+    assert code == best
+    assert error == pytest.approx(0.0, abs=0.01)
+    assert results[0] == pytest.approx(0.4 * best, abs=0.01)
+
+
+def test_whole_file_through_main(tmp_path, capsys, monkeypatch):
+    rows = []
+    for code in range(quad.CODES):
+        time, columns = run([90 + 0.25 * (code - 11), 90, 90])
+        rows += [" ".join("%.9e" % value for value in [t] + [c[k] for c in columns])
+                 for k, t in enumerate(time)]
+    (tmp_path / "quad_edges.txt").write_text("\n".join(rows) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert quad.main(["quad", "quad_edges.txt", "2e-9"]) == 0
+    printed = capsys.readouterr().out
+    assert "best_code = 11" in printed
+    assert "spacing_error_deg = 0.0" in printed
+
+
+# ----------------------------------------------------------------------------
+# Inputs that must fail
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("name", ["edges_nan.txt", "edges_short_row.txt", "edges_text.txt"])
+def test_garbled_file_fails(name, capsys):
+    with pytest.raises(ValueError):
+        quad.read_runs(CASES / name)
+    assert quad.main(["quad", str(CASES / name), "2e-9"]) == 1
+
+
+def test_missing_file_fails():
+    assert quad.main(["quad", str(CASES / "absent.txt"), "2e-9"]) == 1
+
+
+def test_missing_codes_fail():
+    with pytest.raises(ValueError):
+        quad.best_code([run([90, 90, 90])] * (quad.CODES - 1), PERIOD)
+
+
+def test_stuck_output_fails():
+    time, columns = run([90, 90, 90])
+    columns[2] = [0.0] * len(time)
+    with pytest.raises(ValueError):
+        quad.spacings_deg(time, columns, PERIOD)
+
+
+def test_edges_out_of_order_fail():
+    time, columns = run([90, 90, 90])
+    columns[1] = [square(t, 0.6e-9 + (0.6e-9 if t > 8e-9 else 0.0), DUTY["q"]) for t in time]
+    with pytest.raises(ValueError):
+        quad.spacings_deg(time, columns, PERIOD)
+
+
+def test_output_off_the_clock_fails():
+    time, columns = run([90, 90, 90])
+    columns[3] = [square(t * 1.004, 1.6e-9, DUTY["qb"]) for t in time]
+    with pytest.raises(ValueError, match="qb period"):
+        quad.spacings_deg(time, columns, PERIOD)
+
+
+def test_wrong_period_argument_fails():
+    with pytest.raises(ValueError, match="period"):
+        quad.spacings_deg(*run([90, 90, 90]), PERIOD / 2)
