@@ -315,3 +315,16 @@ This row comes from `.ci/run` on a clean clone of commit 3bc2949.
 | Open: the whole run took 66 minutes against 60 (rows 49, faults 16, 355 CPU-minutes) | `signoff` starts the runs in the order of the specification's rows, so the blocks and loop runs (15 to 22 minutes each) start after the 18 spacing samples (9 to 12 minutes each). The faults then rerun the blocks bench at tt alone | None yet. Fewer detector transistors would cut the spacing samples and the loop deck together; cheaper blocks and loop runs would shorten the tail |
 | The blocks run at tt took 17 minutes in the faults and the loop runs 16 to 22 minutes at the end of the rows, with most cores idle | Each run's decks went one after another, though the block testbenches, the trims deck and the band table share nothing, nor do the transistor run in lock and the settling run | The blocks and loop runs start their independent decks side by side, at most four at once, each deck one ngspice thread in its own folder, with each deck's CPU counted to its own thread. Alone at tt: blocks 7.1 minutes, loop 8.8 |
 | With the decks side by side at all times, a clean-clone CI run took 57 minutes (rows 50, faults 7) and the ff spacing samples took up to 23 minutes of wall time | While the blocks runs started their extra decks, 14 runs shared 8 cores, the spacing samples slowed and the loop runs, queued behind them, started later | A deck beyond the first starts only while the run queue shows an idle core (`/proc/loadavg`), so the extra decks use the cores left idle at the end of the rows and during the faults |
+
+## 23. Quadrature divider layout
+
+These rows come from `layout/quad_divider.py` and `signoff run signoff/quad_divider.toml --only
+drc,lvs,pex`, with the quad bench (`signoff sim signoff/quad_divider.toml quad --corner tt`) on
+the schematic and on Magic's capacitance extraction of the layout.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| DRC li.5 (148 KLayout and 592 Magic hits) | The local interconnect over a contact column stopped 0.065 um past the end contacts, against 0.08 um | The column's li1 runs 0.165 um past the first and last contact centres |
+| The extracted divider lost the divided clock at 1 GHz (first layout, one channel, 168 by 22.6 um) | 58 to 68 fF of wire on each output, 19 fF of it between adjacent output tracks, and 44 to 50 fF on each clock | Loads wired in an upper channel, drivers moved out of the output span, narrow tracks: 31 fF an output and 19 fF a clock, still out of lock (next row) |
+| Open: the extracted divider is still out of lock at tt (142.2 by 24.8 um); only code 10 holds the 2 ns period, with 9.05 deg of spacing error | With 31 fF on each output and 19 fF on each clock the latch cannot finish a transition in half a clock period. The schematic holds lock with about 20 fF added to each output and 15 fF to each clock, and gives 0.04 deg at code 16 | None yet. A compact floorplan that keeps each output under about 20 fF (a single row with channels cannot, since the output span alone is 95 um), or stronger sample devices in the latch |
+
