@@ -278,7 +278,9 @@ revised plan. Tests named below are in ``tests/``; benches run under
      - The idle detector doubled the closed-loop cost per time step.
      - Detector idle with every node driven and nothing toggling.
      - A 60 ns copy of the in-lock deck with and without the detector,
-       recorded in the design notes, section 16. Open: 1.61 times.
+       recorded in the design notes, section 16. Open: 1.51 times with the
+       widened detector gates (``idle_detector_cost`` in
+       ``signoff/pending``).
    * - F14
      - moderate
      - The osc, trims and loop decks existed only as Python strings, and the

@@ -32,13 +32,15 @@ of `circuits/` and adds the estimated wire load of every net between them. The l
 
 The datasheet (`doc/datasheet.md`) gives every row of the specification at its worst
 corner, the loop parameters, the jitter by source, the block figures, every spacing sample
-and the corner crossings, all from one run of `.ci/run` on a clean clone of commit 3bc2949
-(transistor schematics; no layout is drawn yet). In that run `signoff run` ended
-`SIGNOFF OPEN`: every row is met except spacing_trimmed (2.95 deg at ss against 2),
-selftest_reading (6.33 deg at ss against 1) and model_agreement (30.8 % at ss against
-20 %), and the flow rows are not built. Jitter (9.81 ps at ss, a model estimate), phase
-margin (60.2 deg), lock time (18.6 us), settled lock error (7.2 ps at tt, 12.3 ps at ss)
-and power (5.28 mW) are met.
+and the corner crossings, from runs of `.ci/run` on clean clones (transistor schematics;
+the drawn divider is not yet in the loop), each section naming its run. The last complete
+run, of commit 84ae582, ended `SIGNOFF FAIL` because its loop bench stopped at ss on the
+vctrl load deck's operating point, which commit 3a9e01e mends. Apart from that, every row is
+met except spacing_trimmed (2.47 deg at ss against 2, 1 of 18 samples) and selftest_reading
+(4.92 deg at ss against 1, 3 of 18 samples), and the flow rows are not built. Jitter (9.81 ps
+at ss, a model estimate), phase margin (60.2 deg), lock time (18.6 us), settled lock error
+(7.9 ps at tt, 9.7 ps at ff), power (5.31 mW) and model agreement (9.8 % at tt, 9.2 % at ff;
+16.4 % at ss from a separate loop run) are met.
 
 ![Lock transient](doc/lock_transient.png)
 

@@ -25,9 +25,13 @@ trims duty and skew by one-polarity binary searches that end with a neighbour co
 and declares lock on phase. On request it runs the self-test, three conversions solved for
 the four spacing errors.
 
-Every figure in this datasheet comes from the transistor schematics (no layout is drawn
-yet) in one run of `.ci/run` on a clean clone of commit 3bc2949 (the CI run below), unless a
-line says it comes from the model.
+Every figure in this datasheet comes from the transistor schematics (the drawn divider is
+not yet in the loop) in runs of `.ci/run` on clean clones, unless a line says it comes from
+the model. Sections 4 and 8 and the detector line of section 7 come from the run of commit
+84ae582 (the widened detector gates), whose loop bench stopped at ss. The loop rows at ss
+come from `signoff sim signoff/gazquad.toml loop --corner ss` of commit 47d6281, with the
+narrower detector. The other sections come from the run of commit 3bc2949, whose blocks
+and oscillator figures the later runs repeat.
 
 ## 2. Pins
 
@@ -100,19 +104,19 @@ mismatch samples at each corner. Rows that miss stand in `signoff/pending` with 
 | band_high_end | at least 1000 MHz | 1084.1 MHz | ss, 125 C | osc | schematic |
 | band_overlap | at least 20 MHz | 101.7 MHz | ss, 125 C | osc | schematic |
 | supply_sensitivity | at most 0.15 % | 0.065 % | ss | osc | schematic |
-| spacing_trimmed | at most 2 deg | 2.95 deg, missed (6 of 18 samples over) | ss, sample 1 | spacing | schematic |
-| spacing_untrimmed (stretch) | reported | 8.11 deg | ss, sample 2 | spacing | schematic |
-| selftest_reading | at most 1 deg | 6.33 deg, missed (7 of 18 samples over) | ss, sample 5 | spacing | schematic |
+| spacing_trimmed | at most 2 deg | 2.47 deg, missed (1 of 18 samples over) | ss, sample 1 | spacing | schematic |
+| spacing_untrimmed (stretch) | reported | 8.12 deg | ss, sample 2 | spacing | schematic |
+| selftest_reading | at most 1 deg | 4.92 deg, missed (3 of 18 samples over) | ss, sample 5 | spacing | schematic |
 | reference_spur | at most -35 dBc | -75.7 dBc | ss | blocks | schematic |
 | jitter | at most 12 ps | 9.81 ps | ss | blocks | model estimate |
 | jitter_stretch | at most 10 ps | 9.81 ps | ss | blocks | model estimate |
 | lock_time | at most 30 us | 18.6 us | ff | blocks | model with the logic |
 | phase_margin | at least 55 deg | 60.2 deg | ss | blocks | model, measured block figures |
 | loop_bandwidth | 1.6 to 2.4 MHz | 1.81 MHz | tt | blocks | model, measured block figures |
-| lock_typical | at most 50 ps | 7.2 ps | tt | loop | settling run |
-| lock_corners | at most 50 ps | 12.3 ps | ss | loop | settling run |
-| power | at most 14 mW | 5.28 mW | tt | loop | transistor run in lock |
-| model_agreement | at most 20 % | 30.8 %, missed | ss | loop | model against the transistor run |
+| lock_typical | at most 50 ps | 7.9 ps | tt | loop | settling run |
+| lock_corners | at most 50 ps | 12.3 ps | ss | loop | settling run (ss from the narrower detector's run) |
+| power | at most 14 mW | 5.31 mW | tt | loop | transistor run in lock |
+| model_agreement | at most 20 % | 16.4 % | ss | loop | model against the transistor run (ss from the narrower detector's run) |
 | logic_bench | 0 failures | 0 | | logic | RTL in Icarus with the model |
 | logic_reset | 0 unknown bits | 0 | | logic | RTL in Icarus |
 | flow rows | | not built | | | |
@@ -120,11 +124,11 @@ mismatch samples at each corner. Rows that miss stand in `signoff/pending` with 
 | vi_bandwidth (project) | at least 20 MHz | 25.4 MHz | ss, 125 C | osc | schematic |
 
 The lock figure is the settled error of the specification's two runs: a settling run with
-behavioural oscillator and dividers fitted at that corner (trend 0.005, 0.109 and 0.001 ps
+behavioural oscillator and dividers fitted at that corner (trend 0.035, 0.109 and 0.020 ps
 a cycle over the last 20 cycles at tt, ss and ff, one feedback edge in every cycle), and
 ten reference cycles on transistors from a 1 ns reference step, which show the right
 count and a correction of the right sign at every corner. Model agreement is taken on that
-transistor run: 12.8 % at tt, 30.8 % at ss and 18.8 % at ff.
+transistor run: 9.8 % at tt, 16.4 % at ss and 9.2 % at ff.
 
 The reference spur is the first sideband at the output from the 50 MHz part of the control
 ripple in lock, with fb held at the measured static offset, so it is the pump's own
@@ -193,7 +197,7 @@ The table gives the block testbenches' figures at each corner (blocks bench of t
 | Skew step per code (deg) | 0.55 | 0.40 | 0.49 |
 | Buffer rising delay (ps), rising mismatch 1 sigma (ps) | 104, 0.68 | 129, 0.88 | 81, 0.49 |
 | Feedback divider delay (ps) | 326 | 426 | 261 |
-| Detector gain against 2*a*vdd/360, settling to 0.1 deg (ns), ripple (deg) | 1.14, 61, 0.07 | 1.22, 62, 0.04 | 1.09, 52, 0.15 |
+| Detector gain against 2*a*vdd/360, settling to 0.1 deg (ns), ripple (deg) | 1.10, 53, 0.07 | 1.13, 62, 0.04 | 1.11, 46, 0.14 |
 | Comparator resolution, kickback (mV) | 0.30, 1.9 | 0.30, 1.6 | 0.30, 3.0 |
 
 The buffer mismatch is an estimate from 40 copies with the kit's mismatch models at one
@@ -209,24 +213,24 @@ alone, and the self-test reports them without a code to correct them.
 
 | Corner, sample | Before trim (deg) | After trim (deg) | Self-test against edges (deg) | I-to-IB (deg) | Q-to-QB (deg) |
 |---|---|---|---|---|---|
-| tt 1 | 3.99 | 2.00 | 0.25 | 1.41 | 0.64 |
-| tt 2 | 3.95 | 0.55 | 1.30 | 0.17 | 0.46 |
-| tt 3 | 1.30 | 2.20 | 0.95 | 0.28 | 0.24 |
-| tt 4 | 5.16 | 0.68 | 1.43 | 0.52 | 0.29 |
-| tt 5 | 1.27 | 2.13 | 0.62 | 1.42 | 0.65 |
-| tt 6 | 3.31 | 1.29 | 1.21 | 1.13 | 0.76 |
-| ss 1 | 2.46 | 2.95 | 0.05 | 2.78 | 0.96 |
-| ss 2 | 8.11 | 0.52 | 0.98 | 0.31 | 0.17 |
-| ss 3 | 3.63 | 2.65 | 1.40 | 0.06 | 0.38 |
-| ss 4 | 2.47 | 0.53 | 0.03 | 0.41 | 0.12 |
-| ss 5 | 4.68 | 2.83 | 6.33 | 2.34 | 0.91 |
-| ss 6 | 2.06 | 1.12 | 1.38 | 1.13 | 0.34 |
-| ff 1 | 5.79 | 1.72 | 3.72 | 1.24 | 1.00 |
-| ff 2 | 0.56 | 0.54 | 0.04 | 0.09 | 0.24 |
-| ff 3 | 4.15 | 1.56 | 0.56 | 0.18 | 0.41 |
-| ff 4 | 6.56 | 0.63 | 0.13 | 0.33 | 0.24 |
-| ff 5 | 4.14 | 1.56 | 0.06 | 1.05 | 0.50 |
-| ff 6 | 5.61 | 1.16 | 0.59 | 0.81 | 0.63 |
+| tt 1 | 4.19 | 1.86 | 0.14 | 1.49 | 0.54 |
+| tt 2 | 3.91 | 0.59 | 0.16 | 0.19 | 0.52 |
+| tt 3 | 1.46 | 0.84 | 0.34 | 0.27 | 0.15 |
+| tt 4 | 5.31 | 0.95 | 0.45 | 0.61 | 0.26 |
+| tt 5 | 1.35 | 1.61 | 0.64 | 1.48 | 0.70 |
+| tt 6 | 3.46 | 1.41 | 0.16 | 1.07 | 0.82 |
+| ss 1 | 2.42 | 2.47 | 0.78 | 2.82 | 0.89 |
+| ss 2 | 8.12 | 0.58 | 0.08 | 0.42 | 0.07 |
+| ss 3 | 3.68 | 1.55 | 0.05 | 0.19 | 0.36 |
+| ss 4 | 2.41 | 0.41 | 0.09 | 0.47 | 0.10 |
+| ss 5 | 4.59 | 1.92 | 4.92 | 2.27 | 1.03 |
+| ss 6 | 2.05 | 1.18 | 0.07 | 0.99 | 0.36 |
+| ff 1 | 5.93 | 1.04 | 2.79 | 1.06 | 0.60 |
+| ff 2 | 0.64 | 0.37 | 0.38 | 0.10 | 0.45 |
+| ff 3 | 4.29 | 1.23 | 1.98 | 0.28 | 0.26 |
+| ff 4 | 6.40 | 0.59 | 0.34 | 0.44 | 0.15 |
+| ff 5 | 3.79 | 0.97 | 0.03 | 1.12 | 0.52 |
+| ff 6 | 5.90 | 1.09 | 0.16 | 0.82 | 0.88 |
 
 The trims move the spacings in the right direction at every corner. The table gives the
 I-to-Q spacing with one trim at code 0, 16 or 31 and the other at 16 (trim deck of the
