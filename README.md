@@ -75,22 +75,24 @@ from `benches/blocks/`, and `python3 -m gazquad.crossings` the corner crossings.
 ## 4. Benches
 
 Every bench is a command that `signoff` runs once at each corner (osc also at -40, 27 and
-125 C, spacing for each of 6 mismatch samples; logic once). The times below come from the
-CI run named above, with all benches sharing the machine's 8 cores.
+125 C, spacing for each of 6 mismatch samples; logic once). The blocks and loop benches run
+their independent decks side by side where cores stand idle, each deck one ngspice thread.
+The times below come from the clean-clone run of commit 84ae582, with all benches sharing the
+machine's 8 cores.
 
 | Bench | What it runs | CPU a run (s) | Wall a run, largest (s) | minutes |
 |---|---|---|---|---|
-| osc | bias, vco_bias, ring and duty_trim loaded by the quad_divider: band ends, the 800, 900 and 1000 MHz points at +-1 % supply, drift to the other temperatures, V-to-I bandwidth | 176 to 232 | 234 | 30 |
-| spacing | clock path, divider, buffers, feedback divider, detector and comparator with the trim logic in d_cosim | 514 to 719 | 722 | 35 |
-| blocks | every block testbench, the tuning table, the trim deck, the model with the logic, the jitter estimate | 893 to 1064 | 1083 | 60 |
-| loop | the loop's block testbenches and tuning, the vctrl load, the settling run and ten transistor cycles in lock, the model on the same start | 933 to 1283 | 1293 | 60 |
-| logic | the cocotb cases on the model and the Icarus reset test | 50 | 51 | 10 |
+| osc | bias, vco_bias, ring and duty_trim loaded by the quad_divider: band ends, the 800, 900 and 1000 MHz points at +-1 % supply, drift to the other temperatures, V-to-I bandwidth | about 180 | 212 | 30 |
+| spacing | clock path, divider, buffers, feedback divider, detector and comparator with the trim logic in d_cosim | 510 to 873 | 1402 | 45 |
+| blocks | every block testbench, the tuning table, the trim deck, the model with the logic, the jitter estimate | 1120 to 1410 | 858 | 60 |
+| loop | the loop's block testbenches and tuning, the vctrl load, the settling run and ten transistor cycles in lock, the model on the same start | 1149 to 1288 | 889 | 60 |
+| logic | the cocotb cases on the model and the Icarus reset test | 65 | 128 | 10 |
 
-The whole `.ci/run` took 66 minutes (355 CPU-minutes): 49 minutes for the specification
-rows and 16 for the three faults, whose longest part reruns the blocks bench at tt. That is
-over the 60 minutes aimed at, so it stands in `signoff/pending`. `signoff` starts the runs in
-the order of the specification's rows, so the blocks and loop runs, the longest, start after
-the 18 spacing samples.
+That run took 57 minutes: 50 for the specification rows and 7 for the three faults. In it
+every extra deck of the blocks and loop runs started at once, so 14 runs shared the 8 cores
+and the ff spacing samples took up to 23 minutes of wall time, more than their `minutes`
+allows at 2.5 times. Extra decks now start only on idle cores; until a full run confirms the
+times, `ci_time` stands in `signoff/pending`.
 
 ## 5. Documents
 
