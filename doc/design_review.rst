@@ -366,8 +366,8 @@ revised plan. Tests named below are in ``tests/``; benches run under
      - ``.ci/run`` on a clean clone ended SIGNOFF FAIL with benches past
        their ``minutes``.
      - Every bench's ``minutes`` at least 2.5 times its wall time in a full CI
-       run.
+       run; the blocks and loop runs take idle cores for their independent
+       decks.
      - The CPU and wall time of every bench from the last full CI run, in the
-       README. Every ``minutes`` is at least 2.5 times its wall time there.
-       Open: the whole run took 66 minutes (``ci_time`` in
-       ``signoff/pending``).
+       README. Open: that run took 57 minutes, but its spacing samples took
+       up to 1402 s against 45 minutes (``ci_time`` in ``signoff/pending``).
