@@ -312,9 +312,9 @@ This row comes from `.ci/run` on a clean clone of commit 3bc2949.
 
 | What failed | Cause | Fix |
 |---|---|---|
-| Open: the whole run took 66 minutes against 60 (rows 49, faults 16, 355 CPU-minutes) | `signoff` starts the runs in the order of the specification's rows, so the blocks and loop runs (15 to 22 minutes each) start after the 18 spacing samples (9 to 12 minutes each). The faults then rerun the blocks bench at tt alone | None yet. Fewer detector transistors would cut the spacing samples and the loop deck together; cheaper blocks and loop runs would shorten the tail |
+| The whole run took 66 minutes against 60 (rows 49, faults 16, 355 CPU-minutes) | `signoff` starts the runs in the order of the specification's rows, so the blocks and loop runs (15 to 22 minutes each) start after the 18 spacing samples (9 to 12 minutes each). The faults then rerun the blocks bench at tt alone | The decks of the blocks and loop runs side by side (next rows) |
 | The blocks run at tt took 17 minutes in the faults and the loop runs 16 to 22 minutes at the end of the rows, with most cores idle | Each run's decks went one after another, though the block testbenches, the trims deck and the band table share nothing, nor do the transistor run in lock and the settling run | The blocks and loop runs start their independent decks side by side, at most four at once, each deck one ngspice thread in its own folder, with each deck's CPU counted to its own thread. Alone at tt: blocks 7.1 minutes, loop 8.8 |
-| With the decks side by side at all times, a clean-clone CI run took 57 minutes (rows 50, faults 7) and the ff spacing samples took up to 23 minutes of wall time | While the blocks runs started their extra decks, 14 runs shared 8 cores, the spacing samples slowed and the loop runs, queued behind them, started later | A deck beyond the first starts only while the run queue shows an idle core (`/proc/loadavg`), so the extra decks use the cores left idle at the end of the rows and during the faults |
+| With the decks side by side at all times, a clean-clone CI run took 57 minutes (rows 50, faults 7) and the ff spacing samples took up to 23 minutes of wall time | While the blocks runs started their extra decks, 14 runs shared 8 cores, the spacing samples slowed and the loop runs, queued behind them, started later | A deck beyond the first starts only while the run queue shows an idle core (`/proc/loadavg`), so the extra decks use the cores left idle at the end of the rows and during the faults; the spacing bench's `minutes` raised to 60. Open: no full run has confirmed the time since |
 
 ## 23. Quadrature divider layout
 
