@@ -308,7 +308,7 @@ bench ran and printed every figure. The misses are listed in `signoff/pending`.
 
 ## 22. CI time
 
-This row comes from `.ci/run` on a clean clone of commit 3bc2949.
+These rows come from `.ci/run` on clean clones of commits 3bc2949 and 84ae582, and from `signoff sim` runs of the blocks and loop benches at tt.
 
 | What failed | Cause | Fix |
 |---|---|---|
