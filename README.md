@@ -77,22 +77,20 @@ from `benches/blocks/`, and `python3 -m gazquad.crossings` the corner crossings.
 Every bench is a command that `signoff` runs once at each corner (osc also at -40, 27 and
 125 C, spacing for each of 6 mismatch samples; logic once). The blocks and loop benches run
 their independent decks side by side where cores stand idle, each deck one ngspice thread.
-The times below come from the clean-clone run of commit 84ae582, with all benches sharing the
+The times below come from the clean-clone run of commit 3a9e01e, with all benches sharing the
 machine's 8 cores.
 
 | Bench | What it runs | CPU a run (s) | Wall a run, largest (s) | minutes |
 |---|---|---|---|---|
-| osc | bias, vco_bias, ring and duty_trim loaded by the quad_divider: band ends, the 800, 900 and 1000 MHz points at +-1 % supply, drift to the other temperatures, V-to-I bandwidth | about 180 | 212 | 30 |
-| spacing | clock path, divider, buffers, feedback divider, detector and comparator with the trim logic in d_cosim | 510 to 873 | 1402 | 60 |
-| blocks | every block testbench, the tuning table, the trim deck, the model with the logic, the jitter estimate | 1120 to 1410 | 858 | 60 |
-| loop | the loop's block testbenches and tuning, the vctrl load, the settling run and ten transistor cycles in lock, the model on the same start | 1149 to 1288 | 889 | 60 |
-| logic | the cocotb cases on the model and the Icarus reset test | 65 | 128 | 10 |
+| osc | bias, vco_bias, ring and duty_trim loaded by the quad_divider: band ends, the 800, 900 and 1000 MHz points at +-1 % supply, drift to the other temperatures, V-to-I bandwidth | 169 to 253 | 257 | 30 |
+| spacing | clock path, divider, buffers, feedback divider, detector and comparator with the trim logic in d_cosim | 539 to 829 | 918 | 60 |
+| blocks | every block testbench, the tuning table, the trim deck, the model with the logic, the jitter estimate | 1043 to 1188 | 1088 | 60 |
+| loop | the loop's block testbenches and tuning, the vctrl load, the settling run and ten transistor cycles in lock, the model on the same start | 866 to 1073 | 909 | 60 |
+| logic | the cocotb cases on the model and the Icarus reset test | 64 | 71 | 10 |
 
-That run took 57 minutes: 50 for the specification rows and 7 for the three faults. In it
-every extra deck of the blocks and loop runs started at once, so 14 runs shared the 8 cores
-and the ff spacing samples took up to 23 minutes of wall time, so the spacing bench's
-`minutes` was raised to 60. Extra decks now start only on idle cores; until a full run
-confirms the times, `ci_time` stands in `signoff/pending`.
+That run took 53 minutes, of which 46 went to the specification rows and 6.5 to the three
+faults. Every
+bench's `minutes` is at least 2.5 times the largest wall time above.
 
 ## 5. Documents
 
