@@ -6,7 +6,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/gazquad.toml
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test signoff check loop plots noise layout clean
+.PHONY: setup test signoff check loop plots noise layout datasheet clean
 
 # Environment
 setup: $(VENV)/.ready
@@ -40,6 +40,10 @@ plots: setup
 noise: setup
 	signoff sim $(CONFIG) blocks --corner ss -j 1 --out build/noise-ss
 	$(PYTHON) -m gazquad.jitter build/noise-ss/spec/blocks/ss/jitter/phase_noise.json doc/phase_noise.png
+
+# Rows by corner in the datasheet, from the last sign-off run's records
+datasheet: setup
+	$(PYTHON) -m gazquad.datasheet $(CONFIG) build/signoff/gazquad doc/datasheet.md
 
 # Drawn quadrature divider and its picture
 PYTHON_EXE ?= python3
