@@ -4,9 +4,10 @@
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/gazquad.toml
+PYTHON_EXE ?= python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test signoff check loop plots noise layout datasheet clean
+.PHONY: setup test signoff check loop plots noise layout layout-picture datasheet clean
 
 # Environment
 setup: $(VENV)/.ready
@@ -20,8 +21,14 @@ $(VENV)/.ready: requirements.txt
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
-	signoff run $(CONFIG)
+# The divider's own configuration runs beside the main one and prints after it
+signoff: setup layout
+	@mkdir -p build
+	signoff run signoff/quad_divider.toml > build/quad_divider.log 2>&1 & divider=$$!; \
+	signoff run $(CONFIG); main=$$?; \
+	wait $$divider; drawn=$$?; \
+	cat build/quad_divider.log; \
+	test $$main -eq 0 && test $$drawn -eq 0
 
 check: test signoff
 	@echo "Open items (signoff/pending):"
@@ -46,9 +53,11 @@ datasheet: setup
 	$(PYTHON) -m gazquad.datasheet $(CONFIG) build/signoff/gazquad doc/datasheet.md
 
 # Drawn quadrature divider and its picture
-PYTHON_EXE ?= python3
 
 layout:
+	$(PYTHON_EXE) layout/quad_divider.py build/layout/quad_divider.gds
+
+layout-picture: layout
 	$(PYTHON_EXE) layout/quad_divider.py build/layout/quad_divider.gds doc/plots/quad_divider_layout.png
 
 clean:
