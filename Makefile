@@ -7,7 +7,7 @@ CONFIG  := signoff/gazquad.toml
 PYTHON_EXE ?= python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test signoff check loop plots noise layout layout-picture datasheet clean
+.PHONY: setup test signoff check loop plots noise layout layout-picture datasheet flow clean
 
 # Environment
 setup: $(VENV)/.ready
@@ -59,6 +59,10 @@ layout:
 
 layout-picture: layout
 	$(PYTHON_EXE) layout/quad_divider.py build/layout/quad_divider.gds doc/plots/quad_divider_layout.png
+
+# Logic through the stock OpenROAD flow, results in build/flow
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build

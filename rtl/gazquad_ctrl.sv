@@ -177,19 +177,22 @@ module gazquad_ctrl #(
     // Crossings into the ref domain
     // ------------------------------------------------------------------------
     // fb count sampled on the falling edge of ref, away from the coincident
-    // rising edges
+    // rising edges. The second stage takes it on the next rising edge, so the
+    // decode and the count arithmetic after it get a whole period (half a
+    // period fails setup at the slow corner). The sequencer still sees the
+    // sample taken 1.5 periods before its edge.
     logic [7:0] fb_gray_meta, fb_gray_sync, fb_now;
     logic       missing_meta, missing_sync;
     logic [1:0] early_sync, late_sync;
 
     always_ff @(negedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n) begin
-            fb_gray_meta <= '0;
-            fb_gray_sync <= '0;
-        end else begin
-            fb_gray_meta <= fb_gray;
-            fb_gray_sync <= fb_gray_meta;
-        end
+        if (!ref_rst_n) fb_gray_meta <= '0;
+        else            fb_gray_meta <= fb_gray;
+    end
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) fb_gray_sync <= '0;
+        else            fb_gray_sync <= fb_gray_meta;
     end
 
     assign fb_now = gray_to_binary8(fb_gray_sync);
