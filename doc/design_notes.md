@@ -314,7 +314,7 @@ These rows come from `.ci/run` on clean clones of commits 3bc2949 and 84ae582, a
 |---|---|---|
 | The whole run took 66 minutes against 60 (rows 49, faults 16, 355 CPU-minutes) | `signoff` starts the runs in the order of the specification's rows, so the blocks and loop runs (15 to 22 minutes each) start after the 18 spacing samples (9 to 12 minutes each). The faults then rerun the blocks bench at tt alone | The decks of the blocks and loop runs side by side (next rows) |
 | The blocks run at tt took 17 minutes in the faults and the loop runs 16 to 22 minutes at the end of the rows, with most cores idle | Each run's decks went one after another, though the block testbenches, the trims deck and the band table share nothing, nor do the transistor run in lock and the settling run | The blocks and loop runs start their independent decks side by side, at most four at once, each deck one ngspice thread in its own folder, with each deck's CPU counted to its own thread. Alone at tt: blocks 7.1 minutes, loop 8.8 |
-| With the decks side by side at all times, a clean-clone CI run took 57 minutes (rows 50, faults 7) and the ff spacing samples took up to 23 minutes of wall time | While the blocks runs started their extra decks, 14 runs shared 8 cores, the spacing samples slowed and the loop runs, queued behind them, started later | A deck beyond the first starts only while the run queue shows an idle core (`/proc/loadavg`), so the extra decks use the cores left idle at the end of the rows and during the faults; the spacing bench's `minutes` raised to 60. Open: no full run has confirmed the time since |
+| With the decks side by side at all times, a clean-clone CI run took 57 minutes (rows 50, faults 7) and the ff spacing samples took up to 23 minutes of wall time | While the blocks runs started their extra decks, 14 runs shared 8 cores, the spacing samples slowed and the loop runs, queued behind them, started later | A deck beyond the first starts only while the run queue shows an idle core (`/proc/loadavg`), so the extra decks use the cores left idle at the end of the rows and during the faults; the spacing bench's `minutes` raised to 60. The clean-clone run of 3a9e01e then took 53 minutes |
 
 ## 23. Quadrature divider layout
 
@@ -328,3 +328,16 @@ the schematic and on Magic's capacitance extraction of the layout.
 | The extracted divider lost the divided clock at 1 GHz (first layout, one channel, 168 by 22.6 um) | 58 to 68 fF of wire on each output, 19 fF of it between adjacent output tracks, and 44 to 50 fF on each clock | Loads wired in an upper channel, drivers moved out of the output span, narrow tracks: 31 fF an output and 19 fF a clock, still out of lock (next row) |
 | Open: the extracted divider is still out of lock at tt (142.2 by 24.8 um); only code 10 holds the 2 ns period, with 9.05 deg of spacing error | With 31 fF on each output and 19 fF on each clock the latch cannot finish a transition in half a clock period. The schematic holds lock with about 20 fF added to each output and 15 fF to each clock, and gives 0.04 deg at code 16 | None yet. A compact floorplan that keeps each output under about 20 fF (a single row with channels cannot, since the output span alone is 95 um), or stronger sample devices in the latch |
 
+
+## 24. Logic through the stock flow
+
+These rows come from `signoff sim signoff/gazquad.toml flow --corner tt`, which runs
+`flow/run.sh` (the stock OpenROAD flow on sky130hd with the slow and fast Liberty corners) and
+reads the flow's own reports.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Setup at the slow corner on ref_clk, -8.71 ns after synthesis and -4.80 ns after the flow's repair | Both stages of the fb count synchroniser loaded on the falling edge of ref, which left half a period for the Gray decode, the count arithmetic and the band and lock decisions (about 18 ns at ss, 1.60 V) | The second stage loads on the rising edge. Every rising edge still sees the count sampled 1.5 periods before, so the sequence is the same cycle for cycle (logic bench 0 failures, 0 unknown bits) |
+| Setup at the slow corner from compare_out, -3.17 ns, then -0.57 and -0.086 ns | The SDC gave compare_out a fixed 5 ns after the falling edge and ignored the strobe's own delay, 2.39 ns routed at the slow corner, 1.02 ns of it in the clock tree | The half period is split into 3.0 ns for the strobe, 1.0 ns for the comparator (about twice its 511 ps at ss in the blocks bench) and the rest for the logic: +0.126 ns |
+| The flow's final-report hook failed on a variable | The flow sources the hook inside a procedure | `flow/corners.tcl` keeps its work inside its own procedure |
+| Open: the flow reports 1.58 mW at the slow and 2.29 mW at the fast corner against 0.3 mW in the plan's power budget | The figure is vectorless. With no data switching the clock tree and the 229 flip-flop clock pins alone draw about 0.9 mW at 50 MHz | None yet. Clock gating of the trim and self-test registers in lock would cut it. The analog power row does not include the logic |
