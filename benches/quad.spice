@@ -57,13 +57,56 @@ Cadc_qb qb 0 100f
 set num_threads=1
 set appendwrite
 set wr_singlescale
-let code = 0
-while code < 32
-  alterparam code = $&code
-  reset
-  tran 1p 12n 6n 1p
-  wrdata quad_edges.txt v(i_core) v(q_core) v(ib_core) v(qb_core)
-  let code = code + 1
+
+* Search of the skew code
+* The worst deviation from 90 deg is convex in the code, so each step
+* compares a code with the next one and keeps the half that holds the
+* smaller. A code runs once; the best one is then compared with both
+* neighbours. The reader takes the best code from the written runs, and the
+* measures go to a file so that the log carries no figure of their own.
+let worst = vector(32) * 0 - 1
+let low = 0
+let high = 31
+let step = 0
+while step < 7
+  if low < high
+    let first = floor((low + high) / 2)
+    let second = first + 1
+  else
+    let first = low - 1
+    let second = low + 1
+  end
+  foreach side first second
+    let code = $side
+    if code >= 0 & code <= 31
+      if worst[code] < 0
+        alterparam code = $&code
+        reset
+        tran 1p 12n 6n 1p
+        wrdata quad_edges.txt v(i_core) v(q_core) v(ib_core) v(qb_core)
++              v(skew0) v(skew1) v(skew2) v(skew3) v(skew4)
+        let middle = mean(v(vdd)) / 2
+        meas tran rise_i  when v(i_core)=$&middle  rise=1 > quad_measures.txt
+        meas tran rise_q  when v(q_core)=$&middle  rise=1 td=$&rise_i > quad_measures.txt
+        meas tran rise_ib when v(ib_core)=$&middle rise=1 td=$&rise_q > quad_measures.txt
+        meas tran rise_qb when v(qb_core)=$&middle rise=1 td=$&rise_ib > quad_measures.txt
+        let error_iq  = abs((rise_q - rise_i) / 2n * 360 - 90)
+        let error_qib = abs((rise_ib - rise_q) / 2n * 360 - 90)
+        let error_ibqb = abs((rise_qb - rise_ib) / 2n * 360 - 90)
+        let error_qbi = abs((rise_i + 2n - rise_qb) / 2n * 360 - 90)
+        compose errors values $&error_iq $&error_qib $&error_ibqb $&error_qbi
+        let worst[code] = vecmax(errors)
+      end
+    end
+  end
+  if low < high
+    if worst[second] < worst[first]
+      let low = second
+    else
+      let high = first
+    end
+  end
+  let step = step + 1
 end
 .endc
 

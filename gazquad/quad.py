@@ -6,6 +6,7 @@ import os
 import sys
 
 OUTPUTS = ("i", "q", "ib", "qb")
+SKEW_BITS = 5
 CODES = 32
 LOCK_TOLERANCE = 1e-12
 
@@ -21,19 +22,32 @@ def read_runs(path):
                 values = [float(field) for field in fields]
             except ValueError:
                 raise ValueError("%s:%d: not a number row" % (path, number))
-            if len(values) != 1 + len(OUTPUTS) or not all(map(math.isfinite, values)):
-                raise ValueError("%s:%d: expected %d finite columns" % (path, number, 1 + len(OUTPUTS)))
+            if len(values) != 1 + len(OUTPUTS) + SKEW_BITS or not all(map(math.isfinite, values)):
+                raise ValueError("%s:%d: expected %d finite columns"
+                                 % (path, number, 1 + len(OUTPUTS) + SKEW_BITS))
             if time and values[0] < time[-1]:
-                runs.append((time, columns))
+                runs.append(finish_run(time, columns))
                 time = []
             if not time:
-                columns = [[] for _ in OUTPUTS]
+                columns = [[] for _ in range(len(OUTPUTS) + SKEW_BITS)]
             time.append(values[0])
             for column, value in zip(columns, values[1:]):
                 column.append(value)
     if time:
-        runs.append((time, columns))
+        runs.append(finish_run(time, columns))
     return runs
+
+
+def finish_run(time, columns):
+    outputs, bits = columns[:len(OUTPUTS)], columns[len(OUTPUTS):]
+    level = max(max(wave) for wave in outputs) / 2
+    code = 0
+    for weight, wave in enumerate(bits):
+        high = [value > level for value in wave]
+        if any(high) != all(high):
+            raise ValueError("skew bit %d changes within a run" % weight)
+        code += high[0] << weight
+    return code, time, outputs
 
 
 def rising_edges(time, wave):
@@ -80,10 +94,17 @@ def spacing_error(spacings):
 
 
 def best_code(runs, period):
-    if len(runs) != CODES:
-        raise ValueError("expected %d skew codes, found %d runs" % (CODES, len(runs)))
-    results = [spacing_error(spacings_deg(time, columns, period)) for time, columns in runs]
-    code = min(range(CODES), key=results.__getitem__)
+    results = {}
+    for code, time, columns in runs:
+        if not 0 <= code < CODES:
+            raise ValueError("skew code %d outside 0 to %d" % (code, CODES - 1))
+        results[code] = spacing_error(spacings_deg(time, columns, period))
+    if not results:
+        raise ValueError("no skew code was run")
+    code = min(sorted(results), key=results.__getitem__)
+    for neighbour in (code - 1, code + 1):
+        if 0 <= neighbour < CODES and neighbour not in results:
+            raise ValueError("code %d was never compared with code %d" % (code, neighbour))
     return code, results[code], results
 
 
@@ -98,8 +119,8 @@ def main(argv):
     except (OSError, ValueError) as problem:
         print("error: %s" % problem, file=sys.stderr)
         return 1
-    for number, value in enumerate(results):
-        print("code %2d  spacing error %.3f deg" % (number, value))
+    for number in sorted(results):
+        print("code %2d  spacing error %.3f deg" % (number, results[number]))
     print("best_code = %d" % code)
     print("spacing_error_deg = %.4f" % error)
     return 0

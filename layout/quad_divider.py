@@ -10,6 +10,7 @@ UNIT = 0.001
 PITCH = 0.46
 LINE = 0.26
 NARROW = 0.14
+CROSSING = 0.33
 
 LAYERS = {
     "nwell":  (64, 20),
@@ -25,10 +26,14 @@ LAYERS = {
     "met1":   (68, 20),
     "via":    (68, 44),
     "met2":   (69, 20),
+    "via2":   (69, 44),
+    "met3":   (70, 20),
     "m1pin":  (68, 16),
     "m1text": (68, 5),
     "m2pin":  (69, 16),
     "m2text": (69, 5),
+    "m3pin":  (70, 16),
+    "m3text": (70, 5),
     "prbnd":  (235, 4),
 }
 
@@ -37,46 +42,68 @@ LAYERS = {
 # ----------------------------------------------------------------------------
 # A strip is (row, w, l, sequence, kind) with the sequence alternating
 # diffusion net and gate net. None marks a series node that needs no contact.
-# Load strips are wired in the upper channel and their output joins the
-# middle channel through one link, so the NMOS of the latch fits below them.
-# Driver outputs reach both channels.
-# A section is a list of (strip, first column) with its width in columns.
+# Every strip reaches the channel between the N and P rows. Varactor gates
+# are the exception: they join a met1 bar above the P row, which drops to the
+# channel once, beside the sample stack.
+# Where an N strip lies below a P strip, a P strap comes down to a higher
+# line than the N strap goes up to, unless both carry the same net.
 
-def latch(out, data, hold, clock_n, clock_p, load, extra=()):
-    loads = [("p", w, 0.18, [line, out, line], "load") for line, w in
-             [(load + "0", 0.42), (load + "1", 0.84), (load + "2", 1.68), (load + "3", 3.36)]]
-    loads.append(("p", 3.36, 0.18, [load + "4", out, load + "4", out, load + "4"], "load"))
-    loads.append(("p", 0.42, 0.18, [load + "_fixed", out, load + "_fixed"], "load"))
-    section = [
-        (("p", 3.0,  0.15, ["vdd", data, None, clock_p, out], "latch"), 0),
-        (("p", 0.84, 0.15, ["vdd", hold, None, clock_n, out], "latch"), 6),
-        (("link", 0, 0, [out], "link"), 12),
-        (("n", 1.0,  0.15, ["vss", data, None, clock_n, out], "latch"), 14),
-        (("n", 0.42, 0.15, ["vss", hold, None, clock_p, out], "latch"), 20),
+def varactors(out, line):
+    strips = []
+    for bit, width, fingers in ((4, 8, 2), (3, 4, 1), (2, 2, 1), (1, 1, 1), (0, 0.5, 1), ("_fixed", 0.5, 1)):
+        sequence = ["%s%s" % (line, bit)]
+        for _ in range(fingers):
+            sequence += [out, "%s%s" % (line, bit)]
+        strips.append(("p", width / fingers, 0.36, sequence, "load"))
+    return strips
+
+
+def half(out, partner, data, clock_n, clock_p, line):
+    # columns 0 to HALF - 1, the centre of the row lies to the right
+    placed, column = [], 0
+    for strip in varactors(out, line):
+        placed.append((strip, column))
+        column += len(strip[3]) + 1
+    stack_p, stack_n = out + "_sample_p", out + "_sample_n"
+    placed += [
+        (("link", 0, 0, [out], "link"), LINK),
+        (("p", 4.0,  0.15, ["vdd", data, stack_p, clock_p, out, clock_p, stack_p, data, "vdd"], "latch"), LINK + 1),
+        (("n", 2.0,  0.15, ["vss", data, stack_n, clock_n, out, clock_n, stack_n, data, "vss"], "latch"), LINK + 1),
+        (("p", 0.84, 0.15, ["vdd", partner, None, clock_n, out], "latch"), LINK + 11),
+        (("n", 0.42, 0.15, ["vss", partner, None, clock_p, out], "latch"), LINK + 12),
     ]
-    column = 26
-    for strip in extra:
-        section.append((strip, column))
-        column += len(strip[3]) + 1
-    column = 14
-    for strip in loads:
-        section.append((strip, column))
-        column += len(strip[3]) + 1
-    return section, column - 1
+    return placed
 
 
-def start_up(first, second, both_low, kicked, dummy):
-    return (
-        ("p", 0.42, 0.5,  ["vdd", first, None, second, both_low, first, None, second, "vdd"], "latch"),
-        ("n", 0.42, 0.15, ["vss", first, both_low, second, "vss"], "latch"),
-        ("n", 0.42, 0.15, [kicked, both_low, "vss", "vss", dummy], "latch"),
-    )
+LINK = 25
+HALF = LINK + 17
+WIDTH_COLUMNS = 2 * HALF + 13
+
+
+def mirror(column, length=1):
+    return WIDTH_COLUMNS - column - length
+
+
+def latch_row(left, right, data_left, data_right, clock_n, clock_p, own_low, kick_left, kick_right,
+              line):
+    # The start-up NOR and the kick pair sit in the centre, below the NOR
+    # stacks. The kick pair is one device on either output, so the pair
+    # sees equal drains whichever of them is the real kick.
+    placed = half(left, right, data_left, clock_n, clock_p, line)
+    for (row, w, l, sequence, kind), column in half(right, left, data_right, clock_n, clock_p, line):
+        placed.append(((row, w, l, sequence[::-1], kind), mirror(column, len(sequence))))
+    placed += [
+        (("p", 0.42, 0.5,  ["vdd", left, None, right, own_low, left, None, right, "vdd"], "latch"), HALF + 2),
+        (("n", 0.42, 0.15, [left, kick_left, "vss", left, own_low], "latch"), HALF + 1),
+        (("n", 0.42, 0.15, [own_low, right, "vss", kick_right, right], "latch"), HALF + 7),
+    ]
+    return placed
 
 
 def inverter(gate, out, w_p, w_n):
+    fingers = max(1, round(w_p / 3.36))
     strips = []
     for row, w, supply in (("p", w_p, "vdd"), ("n", w_n, "vss")):
-        fingers = max(1, round(w / 3.36 + 0.49)) if w > 3.36 else 1
         sequence = [supply]
         for finger in range(fingers):
             sequence += [gate, out if finger % 2 == 0 else supply]
@@ -84,95 +111,89 @@ def inverter(gate, out, w_p, w_n):
     return strips
 
 
-def drivers():
-    strips = []
-    for bit in range(5):
-        strips += inverter("skew%d" % bit, "load_i%d" % bit, 0.84 * 2**bit, 0.42 * 2**bit)
-        strips += inverter("load_i%d" % bit, "load_q%d" % bit, 0.84 * 2**bit, 0.42 * 2**bit)
-    strips += inverter("vss", "load_i_fixed", 0.84, 0.42)
-    strips += inverter("vdd", "load_q_fixed", 0.84, 0.42)
-    section, column = [], 0
-    for strip in strips:
-        section.append((strip, column))
-        column += len(strip[3]) + 1
-    return section, column - 1
+def drivers(gate, out, fixed_gate):
+    placed, column = [], 0
+    pairs = [(gate + str(bit), out + str(bit), 0.84 * 2**bit, 0.42 * 2**bit) for bit in range(5)]
+    pairs.append((fixed_gate, out + "_fixed", 0.84, 0.42))
+    for pair in pairs:
+        strips = inverter(*pair)
+        for strip in strips:
+            placed.append((strip, column))
+        column += len(strips[0][3]) + 1
+    return placed, column - 1
 
 
-def mirrored(built):
-    section, width = built
-    flipped = []
-    for (row, w, l, sequence, kind), column in section:
-        flipped.append(((row, w, l, sequence[::-1], kind), width - column - len(sequence)))
-    return flipped, width
+# ----------------------------------------------------------------------------
+# Rows, bottom to top
+# ----------------------------------------------------------------------------
+# Each row holds one latch with its start-up devices and loads, the left
+# half mirrored into the right, and the trim code drivers of its loads at the
+# left end. Channel lines are listed bottom to top, and nets on one line share
+# it without overlap. The load lines run between the clock lines and the
+# outputs and screen them, so both outputs of a pair see ck and ckb alike.
+# Each output has one load line and the internal node line beside it.
+I_ROW = {
+    "strips": latch_row("i", "ib", "q", "qb", "ck", "ckb", "i_both_low", "vss", "q_both_low", "load_i"),
+    "drivers": drivers("skew", "load_i", "vss"),
+    "lines": [
+        ["vss"],
+        ["ck", "skew0"],
+        ["q", "qb", "q_both_low", "skew1"],
+        ["ckb", "skew2"],
+        ["i_both_low", "i_sample_n", "ib_sample_n", "skew3"],
+        ["load_i0"], ["load_i1"], ["load_i2"], ["load_i3"], ["load_i4"],
+        ["i"],
+        ["i_sample_p", "ib_sample_p", "skew4"],
+        ["ib"],
+        ["load_i_fixed"],
+    ],
+}
+Q_ROW = {
+    "strips": latch_row("qb", "q", "i", "ib", "ckb", "ck", "q_both_low", "i_both_low", "vss", "load_q"),
+    "drivers": drivers("load_i", "load_q", "vdd"),
+    "lines": [
+        ["vdd", "vss"],
+        ["ckb", "load_i0"],
+        ["i", "ib", "i_both_low", "load_i1"],
+        ["ck", "load_i2"],
+        ["q_both_low", "qb_sample_n", "q_sample_n", "load_i3"],
+        ["load_q0"], ["load_q1"], ["load_q2"], ["load_q3"], ["load_q4"],
+        ["qb"],
+        ["qb_sample_p", "q_sample_p", "load_i4"],
+        ["q"],
+        ["load_q_fixed"],
+    ],
+}
+ROWS = [I_ROW, Q_ROW]
 
+# Nets that must carry the same metal in each row
+MATCHED = [["ck", "ckb"], ["i_both_low", "q_both_low"]]
 
-# Drivers first, so that the outputs span only the latches and their loads.
-# The start-up NMOS sit below the loads of the latch on either side. The
-# right half is the mirror of the left with the Q latch.
-I_NOR = start_up("i", "ib", "i_both_low", "qb", "q")
-Q_NOR = start_up("q", "qb", "q_both_low", "ib", "i")
-SECTIONS = [
-    drivers(),
-    latch("i", "q", "ib", "ck", "ckb", "load_i", I_NOR[1:2]),
-    ([(I_NOR[0], 0)], 9),
-    mirrored(latch("ib", "qb", "i", "ck", "ckb", "load_i", I_NOR[2:])),
-    latch("qb", "i", "q", "ckb", "ck", "load_q", Q_NOR[2:]),
-    mirrored(([(Q_NOR[0], 0)], 9)),
-    mirrored(latch("q", "ib", "qb", "ckb", "ck", "load_q", Q_NOR[1:2])),
+# Vertical met3 links between the rows, as (net, latch column). Outputs and
+# clocks are pinned where they land in the upper row. The clock pair crosses
+# side by side in the centre, because a clock link beside one output link
+# couples to that output alone.
+CROSSINGS = [
+    ("i", LINK), ("q", LINK + 10), ("ck", HALF + 4), ("i_both_low", HALF + 2),
+    ("ib", mirror(LINK)), ("qb", mirror(LINK + 10)), ("ckb", mirror(HALF + 4)), ("q_both_low", HALF + 10),
 ]
+PINNED = ["i", "ib", "q", "qb", "ck", "ckb"]
+LEFT_PINS = ["skew0", "skew1", "skew2", "skew3", "skew4"]
 
 # ----------------------------------------------------------------------------
-# Channel tracks, bottom to top
-# ----------------------------------------------------------------------------
-# Nets on one line share it without overlap, since the drivers lie left of
-# the latches. The outputs, and the clocks, run over one common span with a
-# free line between them, and every strap on them reaches across their whole
-# group, so each sees the same metal. Grounded shields separate the two
-# output pairs and close the groups, so that every output has one neighbour
-# a quarter period away and one shield. Complementary outputs side by side
-# would double their coupling.
-LOAD_I = ["load_i0", "load_i1", "load_i2", "load_i3", "load_i4", "load_i_fixed"]
-LOAD_Q = ["load_q0", "load_q1", "load_q2", "load_q3", "load_q4", "load_q_fixed"]
-MIDDLE = [
-    ["vss"],
-    ["skew0", "i_both_low", "q_both_low"],
-    ["skew1"],
-    ["skew2", "shield"],
-    ["skew3"],
-    ["skew4", "i"],
-    LOAD_I,
-    LOAD_Q + ["q"],
-    ["vdd"],
-    ["shield"],
-    [],
-    ["qb"],
-    [],
-    ["ib"],
-    [],
-    ["shield"],
-    [],
-    ["ck"],
-    [],
-    ["ckb"],
-    [],
-    ["shield"],
-]
-UPPER = [["i", "ib", "q", "qb"]] + [[net] for net in LOAD_I + LOAD_Q]
-MATCHED = [["i", "ib", "q", "qb"], ["ck", "ckb"]]
-PORTS = ["ck", "ckb", "skew0", "skew1", "skew2", "skew3", "skew4", "i", "ib", "q", "qb"]
-
-# ----------------------------------------------------------------------------
-# Vertical plan
+# Vertical plan of one row
 # ----------------------------------------------------------------------------
 TRACK_PITCH = 0.42
 RAIL = 0.48
-N_TOP = 4.40
+LINES = len(I_ROW["lines"])
+N_TOP = 3.00
 CHANNEL = N_TOP + 1.20
-P_BOTTOM = CHANNEL + TRACK_PITCH * (len(MIDDLE) - 1) + 0.80
-P_TOP = P_BOTTOM + 3.36
-UPPER_CHANNEL = P_TOP + 0.60
-TAP_P = UPPER_CHANNEL + TRACK_PITCH * (len(UPPER) - 1) + 0.60
-TOP = TAP_P + RAIL
+P_BOTTOM = CHANNEL + TRACK_PITCH * (LINES - 1) + 0.80
+P_TOP = P_BOTTOM + 4.00
+BAR = P_TOP + 0.40
+TAP_P = P_TOP + 1.20                     # keeps the varactor bar off the vdd rail
+ROW_TOP = TAP_P + RAIL
+ROW_PITCH = ROW_TOP + 0.60
 
 
 class Drawing:
@@ -181,6 +202,7 @@ class Drawing:
         self.layout.dbu = UNIT
         self.top = self.layout.create_cell("quad_divider")
         self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.pads = {}
 
     def box(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.index[layer]).insert(
@@ -192,6 +214,26 @@ class Drawing:
     def text(self, layer, name, x, y):
         self.top.shapes(self.index[layer]).insert(db.DText(name, db.DTrans(x, y)))
 
+    def via(self, x, y, net):
+        self.square("via", x, y, 0.15)
+        self.box("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        self.box("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        self.pads.setdefault((round(y, 3), net), []).append((x - 0.16, x + 0.16))
+
+    def via2(self, x, y, net):
+        self.square("via2", x, y, 0.20)
+        self.box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+        self.square("met3", x, y, CROSSING)
+        self.pads.setdefault((round(y, 3), net), []).append((x - 0.185, x + 0.185))
+
+    def bridge_pads(self):
+        # Close the notch between neighbouring pads of one net on one line
+        for (y, net), extents in self.pads.items():
+            extents.sort()
+            for (_, right), (left, _) in zip(extents, extents[1:]):
+                if 0 < left - right < 0.30:
+                    self.box("met2", right - 0.01, y - 0.13, left + 0.01, y + 0.13)
+
 
 def contact_rows(bottom, top):
     count = max(1, int((top - bottom - 0.12 + 0.17) / 0.34 + 1e-6))
@@ -202,16 +244,19 @@ def contact_rows(bottom, top):
 # ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
-def draw_strip(drawing, x0, strip, straps):
+# Straps are (x, net, start); each runs in met1 from start to its line.
+def draw_strip(drawing, base, x0, strip, straps, bars):
     row, w, l, sequence, kind = strip
     if kind == "link":
-        straps.append(("up", x0, sequence[0], P_BOTTOM - 0.2))
-        straps.append(("p", x0, sequence[0], P_BOTTOM))
+        straps.append((x0, sequence[0], base + BAR))
+        bars.setdefault(sequence[0], []).append(x0)
         return
-    if row == "p":
-        bottom, top, outward = P_BOTTOM, P_BOTTOM + w, 1
+    if row == "p" and kind == "load":
+        bottom, top, outward = base + P_TOP - w, base + P_TOP, 1
+    elif row == "p":
+        bottom, top, outward = base + P_BOTTOM, base + P_BOTTOM + w, 1
     else:
-        bottom, top, outward = N_TOP - w, N_TOP, -1
+        bottom, top, outward = base + N_TOP - w, base + N_TOP, -1
     inner = bottom if row == "p" else top
     columns = [x0 + PITCH * k for k in range(len(sequence))]
     drawing.box("diff", columns[0] - 0.145, bottom, columns[-1] + 0.145, top)
@@ -229,133 +274,147 @@ def draw_strip(drawing, x0, strip, straps):
             drawing.box("li1", x - 0.085, low, x + 0.085, high)
             supply = (net == "vdd" and row == "p") or (net == "vss" and row == "n")
             if supply:
-                near, far = (bottom - 0.05, TOP) if row == "p" else (top + 0.05, 0.0)
+                near, far = (bottom - 0.05, base + ROW_TOP) if row == "p" else (top + 0.05, base)
                 drawing.box("met1", x - LINE / 2, near, x + LINE / 2, far)
                 continue
             drawing.box("met1", x - LINE / 2, bottom - 0.05, x + LINE / 2, top + 0.05)
-            if row == "p" and kind in ("load", "driver"):
-                straps.append(("up", x, net, bottom - 0.05))
-            if kind != "load":
-                straps.append((row, x, net, top + 0.05 if row == "p" else bottom - 0.05))
+            straps.append((x, net, inner - outward * 0.05))
         else:
             if kind == "load":
-                pad, side = top + 0.40, "up"
-                drawing.square("npc", x, pad, 0.37)
+                pad = base + BAR
+                bars.setdefault(net, []).append(x)
             else:
-                pad, side = inner - outward * 0.40, row
-            half = max(l, 0.27) / 2
+                pad = inner - outward * 0.40
+            half_pad = max(l, 0.27) / 2
             drawing.box("poly", x - l / 2, bottom - 0.13, x + l / 2, top + 0.13)
-            drawing.box("poly", x - half, pad - 0.165, x + half, pad + 0.165)
+            drawing.box("poly", x - half_pad, pad - 0.165, x + half_pad, pad + 0.165)
             drawing.box("poly", x - l / 2, (bottom + top) / 2, x + l / 2, pad)
             drawing.square("licon", x, pad, 0.17)
             drawing.square("mcon", x, pad, 0.17)
             drawing.box("li1", x - 0.085, pad - 0.20, x + 0.085, pad + 0.20)
             drawing.box("met1", x - LINE / 2, pad - 0.20, x + LINE / 2, pad + 0.20)
-            end = pad - 0.20 if side == "up" else pad + outward * 0.20
-            straps.append((side, x, net, end))
+            if kind != "load":
+                straps.append((x, net, pad + outward * 0.20))
 
 
-def track_y(line, channel=CHANNEL):
-    return channel + TRACK_PITCH * line
+def track_y(base, line):
+    return base + CHANNEL + TRACK_PITCH * line
 
 
 def build():
     drawing = Drawing()
-    straps = []
+    driver_columns = max(row["drivers"][1] for row in ROWS) + 3
+    latch_x = 1.5 + PITCH * driver_columns
 
-    # Sections left to right, two empty columns apart
-    x = 1.5
-    for section, columns in SECTIONS:
-        for strip, column in section:
-            draw_strip(drawing, x + PITCH * column, strip, straps)
-        x += PITCH * (columns + 2)
-    width = x + 0.5
+    def latch_column(column):
+        return latch_x + PITCH * column
 
-    # Wells, implants and gate contact openings
-    drawing.box("nwell", -0.4, P_BOTTOM - 0.80, width + 0.4, TOP + 0.18)
-    drawing.box("psdm", 0.0, P_BOTTOM - 0.80, width, P_TOP + 0.80)
-    drawing.box("nsdm", 0.0, TAP_P - 0.25, width, TOP + 0.125)
-    drawing.box("nsdm", 0.0, 0.74, width, N_TOP + 0.125)
-    drawing.box("psdm", 0.0, -0.125, width, 0.74)
-    drawing.box("npc", 0.0, N_TOP + 0.215, width, N_TOP + 0.585)
-    drawing.box("npc", 0.0, P_BOTTOM - 0.585, width, P_BOTTOM - 0.215)
+    width = latch_column(WIDTH_COLUMNS - 1) + 1.6
+    tie = width - 0.9
+    height = ROW_PITCH * (len(ROWS) - 1) + ROW_TOP
+    crossings = {net: latch_column(column) for net, column in CROSSINGS}
+    for (row, w, l, sequence, kind), column in Q_ROW["drivers"][0]:
+        if row == "p" and sequence[1].startswith("load_i"):
+            crossings[sequence[1]] = 1.5 + PITCH * (column + 1)
+    lands = {}
 
-    # Taps and rails
-    for tap_bottom, rail_net in ((0.0, "vss"), (TAP_P, "vdd")):
-        drawing.box("tap", 0.2, tap_bottom, width - 0.2, tap_bottom + RAIL)
-        drawing.box("li1", 0.2, tap_bottom + 0.07, width - 0.2, tap_bottom + RAIL - 0.07)
-        drawing.box("met1", 0.0, tap_bottom, width, tap_bottom + RAIL)
-        xc = 0.5
-        while xc < width - 0.5:
-            drawing.square("licon", xc, tap_bottom + RAIL / 2, 0.17)
-            drawing.square("mcon", xc, tap_bottom + RAIL / 2, 0.17)
-            xc += 0.68
-        drawing.box("m1pin", 0.0, tap_bottom, width, tap_bottom + RAIL)
-        drawing.text("m1text", rail_net, 0.5, tap_bottom + RAIL / 2)
+    for number, row in enumerate(ROWS):
+        base = ROW_PITCH * number
+        straps, bars = [], {}
 
-    # Supply ties from the rails into the middle channel, and to the shields
-    straps.append(("p", 0.6, "vdd", TOP))
-    straps.append(("n", 0.6, "vss", 0.0))
-    shields = [line for line, nets in enumerate(MIDDLE) if "shield" in nets]
-    tie = width - 0.6
-    drawing.box("met1", tie - LINE / 2, 0.0, tie + LINE / 2, track_y(shields[-1]) + 0.16)
-    for line in [0] + shields:
-        drawing.square("via", tie, track_y(line), 0.15)
-        drawing.box("met2", tie - 0.16, track_y(line) - LINE / 2, tie + 0.16, track_y(line) + LINE / 2)
+        # Devices
+        for strip, column in row["drivers"][0]:
+            draw_strip(drawing, base, 1.5 + PITCH * column, strip, straps, bars)
+        for strip, column in row["strips"]:
+            draw_strip(drawing, base, latch_column(column), strip, straps, bars)
 
-    # Straps and vias
-    channels = {"p": (MIDDLE, CHANNEL), "n": (MIDDLE, CHANNEL), "up": (UPPER, UPPER_CHANNEL)}
-    place = {}
-    for lines, base in channels.values():
-        for line, nets in enumerate(lines):
-            for net in nets:
-                place[base, net] = track_y(line, base)
-    spans = {}
-    for kind, xs, net, start in straps:
-        spans.setdefault((channels[kind][1], net), []).append(xs)
+        # Varactor gate bars
+        for net, xs in bars.items():
+            drawing.box("met1", min(xs) - LINE / 2, base + BAR - 0.07, max(xs) + LINE / 2, base + BAR + 0.07)
 
-    spans[CHANNEL, "vss"].append(tie)
-    reach, common = {}, {}
-    for group in MATCHED:
-        ys = [place[CHANNEL, net] for net in group]
-        xs = [x for net in group for x in spans[CHANNEL, net]]
-        for net in group:
-            reach[net] = (min(ys), max(ys))
-            common[net] = (min(xs) - 0.2, max(xs) + 0.2)
+        # Wells, implants and gate contact openings
+        drawing.box("nwell", -0.4, base + P_BOTTOM - 0.80, width + 0.4, base + ROW_TOP + 0.18)
+        drawing.box("psdm", 0.0, base + P_BOTTOM - 0.80, width, base + P_TOP + 0.30)
+        drawing.box("nsdm", 0.0, base + TAP_P - 0.25, width, base + ROW_TOP + 0.125)
+        drawing.box("nsdm", 0.0, base + 0.74, width, base + N_TOP + 0.125)
+        drawing.box("psdm", 0.0, base - 0.125, width, base + 0.74)
+        drawing.box("npc", 0.0, base + N_TOP + 0.215, width, base + N_TOP + 0.585)
+        drawing.box("npc", 0.0, base + P_BOTTOM - 0.585, width, base + P_BOTTOM - 0.215)
+        drawing.box("npc", 0.0, base + BAR - 0.185, width, base + BAR + 0.185)
 
-    for kind, xs, net, start in straps:
-        y = place[channels[kind][1], net]
-        low, high = reach.get(net, (y, y)) if kind != "up" else (y, y)
-        end = low - 0.16 if kind == "p" else high + 0.16
-        drawing.box("met1", xs - NARROW / 2, start, xs + NARROW / 2, end)
-        drawing.box("met1", xs - LINE / 2, y - 0.16, xs + LINE / 2, y + 0.16)
-        drawing.box("met2", xs - 0.16, y - LINE / 2, xs + 0.16, y + LINE / 2)
-        drawing.square("via", xs, y, 0.15)
+        # Taps and rails
+        for tap_bottom, rail_net in ((base, "vss"), (base + TAP_P, "vdd")):
+            drawing.box("tap", 0.2, tap_bottom, width - 0.2, tap_bottom + RAIL)
+            drawing.box("li1", 0.2, tap_bottom + 0.07, width - 0.2, tap_bottom + RAIL - 0.07)
+            drawing.box("met1", 0.0, tap_bottom, width, tap_bottom + RAIL)
+            xc = 0.5
+            while xc < width - 0.5:
+                drawing.square("licon", xc, tap_bottom + RAIL / 2, 0.17)
+                drawing.square("mcon", xc, tap_bottom + RAIL / 2, 0.17)
+                xc += 0.68
+            drawing.box("m1pin", 0.0, tap_bottom, width, tap_bottom + RAIL)
+            drawing.text("m1text", rail_net, 0.5, tap_bottom + RAIL / 2)
 
-    # Tracks
-    for lines, base in ((MIDDLE, CHANNEL), (UPPER, UPPER_CHANNEL)):
-        for line, nets in enumerate(lines):
-            y = track_y(line, base)
+        # Supply nets in the channel
+        place = {net: track_y(base, line) for line, nets in enumerate(row["lines"]) for net in nets}
+        spans = {}
+        for x, net, start in straps:
+            spans.setdefault(net, []).append(x)
+        if "vdd" in spans:
+            straps.append((0.9, "vdd", base + ROW_TOP))
+            spans["vdd"].append(0.9)
+        drawing.box("met1", tie - LINE / 2, base, tie + LINE / 2, place["vss"] + 0.13)
+        spans["vss"] += [latch_column(0), tie]
+        for net, x in crossings.items():
+            if net in place:
+                spans.setdefault(net, []).append(x)
+                lands.setdefault(net, []).append(place[net])
+                drawing.via2(x, place[net], net)
+
+        # Straps and vias
+        for x, net, start in straps:
+            y = place[net]
+            end = y - 0.13 if start > y else y + 0.13
+            drawing.box("met1", x - NARROW / 2, start, x + NARROW / 2, end)
+            drawing.via(x, y, net)
+        drawing.via(tie, place["vss"], "vss")
+
+        # Tracks
+        common = {}
+        for group in MATCHED:
+            xs = [x for net in group for x in spans.get(net, [])]
+            for net in group:
+                common[net] = (min(xs) - 0.2, max(xs) + 0.2)
+        for line, nets in enumerate(row["lines"]):
+            y = track_y(base, line)
             taken = []
             for net in nets:
-                if net == "shield":
-                    left, right = common["i"][0], tie + 0.2
-                elif (base, net) not in spans:
-                    continue
-                elif net in common and base == CHANNEL:
-                    left, right = common[net]
-                else:
-                    left, right = min(spans[base, net]) - 0.2, max(spans[base, net]) + 0.2
+                left, right = common.get(net, (min(spans[net]) - 0.2, max(spans[net]) + 0.2))
                 for other in taken:
                     assert right + 0.14 < other[0] or left - 0.14 > other[1], net
                 taken.append((left, right))
                 drawing.box("met2", left, y - NARROW / 2, right, y + NARROW / 2)
-                if net in PORTS and base == CHANNEL:
-                    xl = min(spans[base, net])
-                    drawing.box("m2pin", xl - 0.1, y - NARROW / 2, xl + 0.1, y + NARROW / 2)
-                    drawing.text("m2text", net, xl, y)
+                if net in LEFT_PINS:
+                    drawing.box("m2pin", left, y - NARROW / 2, left + 0.2, y + NARROW / 2)
+                    drawing.text("m2text", net, left + 0.1, y)
 
-    drawing.box("prbnd", -0.4, -0.125, width + 0.4, TOP + 0.18)
+    # Links between the rows, pinned where they land in the upper row
+    for net, x in crossings.items():
+        low, high = min(lands[net]), max(lands[net])
+        drawing.box("met3", x - CROSSING / 2, low - CROSSING / 2, x + CROSSING / 2, high + CROSSING / 2)
+        if net in PINNED:
+            drawing.box("m3pin", x - CROSSING / 2, high - CROSSING / 2, x + CROSSING / 2, high + CROSSING / 2)
+            drawing.text("m3text", net, x, high)
+
+    # Rails of the two rows tied at the edges
+    for x, rail in ((0.25, 0.0), (width - 0.3, TAP_P)):
+        ys = [ROW_PITCH * number + rail + RAIL / 2 for number in range(len(ROWS))]
+        for y in ys:
+            drawing.via(x, y, "rail")
+        drawing.box("met2", x - 0.16, min(ys) - 0.13, x + 0.16, max(ys) + 0.13)
+
+    drawing.bridge_pads()
+    drawing.box("prbnd", -0.4, -0.125, width + 0.4, height + 0.18)
     return drawing
 
 
@@ -370,7 +429,7 @@ def picture(gds, png):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_fit()
-    view.save_image(png, 1600, 300)
+    view.save_image(png, 1600, 1000)
 
 
 def main():

@@ -43,7 +43,9 @@ def run(spacings_deg, order=("i", "q", "ib", "qb")):
 def test_known_file():
     runs = quad.read_runs(CASES / "edges_known.txt")
     assert len(runs) == 1
-    spacings = quad.spacings_deg(*runs[0], PERIOD)
+    code, time, columns = runs[0]
+    assert code == 16
+    spacings = quad.spacings_deg(time, columns, PERIOD)
     assert spacings["i-q"] == pytest.approx(93.6, abs=0.01)
     assert spacings["q-ib"] == pytest.approx(86.4, abs=0.01)
     assert spacings["ib-qb"] == pytest.approx(90.0, abs=0.01)
@@ -69,20 +71,37 @@ def test_worst_spacing_in_either_place(spacings, worst):
     assert quad.spacing_error(quad.spacings_deg(*run(spacings), PERIOD)) == pytest.approx(worst, abs=0.01)
 
 
+def coded(codes, best, step=0.4):
+    return [(code,) + run([90 + step * (code - best), 90, 90 - step * (code - best)]) for code in codes]
+
+
 @pytest.mark.parametrize("best", [3, 28])
 def test_best_code_found_on_either_side(best):
-    runs = [run([90 + 0.4 * (code - best), 90, 90 - 0.4 * (code - best)]) for code in range(quad.CODES)]
-    code, error, results = quad.best_code(runs, PERIOD)
+    code, error, results = quad.best_code(coded(range(quad.CODES), best), PERIOD)
     assert code == best
     assert error == pytest.approx(0.0, abs=0.01)
     assert results[0] == pytest.approx(0.4 * best, abs=0.01)
 
 
+@pytest.mark.parametrize("codes", [[15, 16, 7, 8, 11, 12, 9, 10], [10, 9, 12, 11, 8, 7, 16, 15]])
+def test_best_code_from_a_search(codes):
+    code, error, results = quad.best_code(coded(codes, 10), PERIOD)
+    assert code == 10
+    assert sorted(results) == sorted(codes)
+    assert results[16] == pytest.approx(2.4, abs=0.01)
+
+
+def test_best_code_at_the_end_of_the_range_needs_one_neighbour():
+    code, _, _ = quad.best_code(coded([30, 31], 31), PERIOD)
+    assert code == 31
+
+
 def test_whole_file_through_main(tmp_path, capsys, monkeypatch):
     rows = []
-    for code in range(quad.CODES):
+    for code in (16, 15, 8, 7, 12, 11, 10):
         time, columns = run([90 + 0.25 * (code - 11), 90, 90])
-        rows += [" ".join("%.9e" % value for value in [t] + [c[k] for c in columns])
+        bits = [1.8 * ((code >> weight) & 1) for weight in range(quad.SKEW_BITS)]
+        rows += [" ".join("%.9e" % value for value in [t] + [c[k] for c in columns] + bits)
                  for k, t in enumerate(time)]
     (tmp_path / "quad_edges.txt").write_text("\n".join(rows) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -106,9 +125,22 @@ def test_missing_file_fails():
     assert quad.main(["quad", str(CASES / "absent.txt"), "2e-9"]) == 1
 
 
-def test_missing_codes_fail():
-    with pytest.raises(ValueError):
-        quad.best_code([run([90, 90, 90])] * (quad.CODES - 1), PERIOD)
+def test_best_code_without_its_neighbours_fails():
+    with pytest.raises(ValueError, match="never compared"):
+        quad.best_code(coded([3, 5, 9], 5), PERIOD)
+
+
+def test_no_run_fails():
+    with pytest.raises(ValueError, match="no skew code"):
+        quad.best_code([], PERIOD)
+
+
+def test_skew_bit_changing_within_a_run_fails(tmp_path):
+    text = (CASES / "edges_known.txt").read_text().splitlines()
+    text[40] = text[40][:text[40].rindex(" ")] + " 0.0000000000e+00"
+    (tmp_path / "edges.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(ValueError, match="skew bit 4"):
+        quad.read_runs(tmp_path / "edges.txt")
 
 
 def test_stuck_output_fails():
