@@ -318,15 +318,22 @@ These rows come from `.ci/run` on clean clones of commits 3bc2949 and 84ae582, a
 
 ## 23. Quadrature divider layout
 
-These rows come from `layout/quad_divider.py` and `signoff run signoff/quad_divider.toml --only
-drc,lvs,pex`, with the quad bench (`signoff sim signoff/quad_divider.toml quad --corner tt`) on
-the schematic and on Magic's capacitance extraction of the layout.
+These rows come from `layout/quad_divider.py` and `signoff run signoff/quad_divider.toml`, with
+the quad bench (`signoff sim signoff/quad_divider.toml quad`) on the schematic and on Magic's
+capacitance extraction of the layout, and from short probe decks on the extracted netlist.
 
 | What failed | Cause | Fix |
 |---|---|---|
 | DRC li.5 (148 KLayout and 592 Magic hits) | The local interconnect over a contact column stopped 0.065 um past the end contacts, against 0.08 um | The column's li1 runs 0.165 um past the first and last contact centres |
 | The extracted divider lost the divided clock at 1 GHz (first layout, one channel, 168 by 22.6 um) | 58 to 68 fF of wire on each output, 19 fF of it between adjacent output tracks, and 44 to 50 fF on each clock | Loads wired in an upper channel, drivers moved out of the output span, narrow tracks: 31 fF an output and 19 fF a clock, still out of lock (next row) |
-| Open: the extracted divider is still out of lock at tt (142.2 by 24.8 um); only code 10 holds the 2 ns period, with 9.05 deg of spacing error | With 31 fF on each output and 19 fF on each clock the latch cannot finish a transition in half a clock period. The schematic holds lock with about 20 fF added to each output and 15 fF to each clock, and gives 0.04 deg at code 16 | None yet. A compact floorplan that keeps each output under about 20 fF (a single row with channels cannot, since the output span alone is 95 um), or stronger sample devices in the latch |
+| The extracted divider was still out of lock at tt (142.2 by 24.8 um); only code 10 held the 2 ns period | With 31 fF on each output and 19 fF on each clock the latch could not finish a transition in half a clock period. The schematic held lock only up to about 20 fF added on each output and 15 fF on each clock at tt, and lost it at ss with that much | Sample devices from 3 and 1 um to 8 and 4 um, and a two-row floorplan (next rows) |
+| The schematic divider's rising-edge mismatch between i and ib, and between q and qb, was 0.42 deg (1 sigma, 12 seeds at ss), 1.26 deg at 3 sigma, beside the 2.82 deg I-to-IB sample of the spacing bench | 1 um timed NMOS and 3 um PMOS at minimum length with slow edges at ss | Same resize: 0.20 and 0.25 deg (1 sigma, 24 seeds at ss, extracted) |
+| The stronger latch halved the trim step (0.28 deg a code) | A stronger driver moves less for the same load | Varactor unit 0.5 by 0.36 um in place of 0.42 by 0.18 um: 0.50 deg a code, range -8.1 to +7.8 deg at tt |
+| DRC met2.2 and difftap.3, and an LVS short between i and ib, on early two-row drawings | Notches between same-net via pads, start-up strips in adjacent columns, a link on a varactor column | Same-net pads bridged, the pull-downs split into two mirrored strips, the link moved one column in |
+| i and ib, and q and qb, coupled unequally to the clocks (2.19 against 1.86 fF), 0.2 deg on I-to-IB at ss | i's track ran closer to ckb than ib's, and the met3 clock links passed q on one side and qb on the other | Load lines placed between the clock lines and the outputs, the two clock links side by side in the centre: couplings within 0.1 fF |
+| Open: each output still carries 20.5 to 21.8 fF of wire (63.7 by 33.2 um) | Straps, the varactor gate bar and its link (about 4.3 fF) and the fringe of the larger devices | None needed for the rows: at ss the extracted divider holds lock with the wire doubled (0.215 deg) and loses it at three times |
+| Open: ck and ckb rise in 92 ps at tt and 107 ps at ss (20 to 80 %) in place of 66 and 77 ps, and the duty at code 16 moves from 49.99 to 49.43 % | The clock gates grew from 10.5 to 26.5 um on each clock, and duty_trim's output drivers were not changed | None yet. The duty trim covers the shift, and doubling duty_trim's output drivers would restore the edges |
+| The quad bench took 9 to 18 minutes a corner on a loaded machine | It ran all 32 skew codes, 12 ns each at 1 ps steps | The deck searches the code: each step compares a code with the next, since the worst spacing error is convex in the code, and the best is compared with both neighbours. 8 runs in place of 32 at tt, same code and figure (0.118 deg at 16) |
 
 
 ## 24. Logic through the stock flow
