@@ -35,16 +35,16 @@ check: test signoff
 	@cat signoff/pending
 
 # Closed loop at the typical corner, with its plots
-loop: setup
+loop: setup layout
 	signoff sim $(CONFIG) loop --corner tt -j 1 --out build/loop-tt
 	$(PYTHON) -m gazquad.plots lock build/loop-tt/spec/loop/tt doc/lock_transient.png
 
-plots: setup
+plots: setup layout
 	signoff sim $(CONFIG) osc --corner tt -j 1 --out build/plots-tt
 	$(PYTHON) -m gazquad.plots tuning build/plots-tt/spec/osc/tt doc/tuning_curves.png
 
 # Phase noise by source at the slow corner, from the blocks bench
-noise: setup
+noise: setup layout
 	signoff sim $(CONFIG) blocks --corner ss -j 1 --out build/noise-ss
 	$(PYTHON) -m gazquad.jitter build/noise-ss/spec/blocks/ss/jitter/phase_noise.json doc/phase_noise.png
 

@@ -47,9 +47,14 @@ at ss, a model estimate), phase margin (60.2 deg), lock time (18.6 us), settled 
 ## 3. Running it
 
 The project needs `signoff` (the sign-off command installed on this machine), ngspice 45
-with the SKY130 kit under `$PDK_ROOT`, Icarus Verilog, Yosys, GNU make and Python 3.11 with
-venv. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows or
-parts stand in `signoff/pending`, the run ends `SIGNOFF OPEN`.
+with the SKY130 kit under `$PDK_ROOT`, Icarus Verilog, Yosys, Magic, Netgen, KLayout with
+its Python module (`$PYTHON_EXE`), OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make and
+Python 3.11 with venv. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+While rows or parts stand in `signoff/pending`, the run ends `SIGNOFF OPEN`.
+
+The quadrature divider is the one drawn block. `make layout` builds its GDS into
+`build/layout/` from `layout/quad_divider.py`, and every bench that uses the divider
+simulates Magic's capacitance extraction of it.
 
 On a fresh machine, the main job (the closed loop at the typical corner, writing
 `doc/lock_transient.png`) is:
@@ -68,8 +73,14 @@ The tests, then the whole sign-off run with the list of open items, are:
 
     make check
 
+It runs `signoff/gazquad.toml` and, beside it, `signoff/quad_divider.toml` (DRC, LVS and
+extraction of the drawn divider and its quad bench), and prints the divider's report after
+the main one.
+
 `make plots` redraws the tuning curves and `make noise` the phase noise at ss, both through
-`signoff sim`. `python3 -m gazquad.blockrun NAME --corner tt` runs one block's testbench
+`signoff sim`. `make layout-picture` redraws the divider's layout plot, `make flow` runs the
+logic through the stock OpenROAD flow into `build/flow`, and `make datasheet` writes the
+datasheet's rows by corner from the last sign-off run. `python3 -m gazquad.blockrun NAME --corner tt` runs one block's testbench
 from `benches/blocks/`, and `python3 -m gazquad.crossings` the corner crossings.
 
 ## 4. Benches
