@@ -26,13 +26,6 @@ XMpb y  b  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.243
 XMpc y  c  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum
 .ends detector_nand3
 
-.subckt detector_nor2 a b y vdd vss
-XMna y  a  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum
-XMnb y  b  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum
-XMp1 y  a  s1  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two-high stack
-XMp2 s1 b  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two-high stack
-.ends detector_nor2
-
 * ----------------------------------------------------------------------------
 * Tap gate and edge delay
 * ----------------------------------------------------------------------------
@@ -40,10 +33,10 @@ XMp2 s1 b  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.243
 * The tap device sits at the bottom of the stack, so the stack node is held
 * at vss on every high tap while on is low instead of drifting on leakage.
 .subckt detector_edge tap on gate delayed vdd vss
-XMn1 gate on   s1  vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58 ; tap load, W=2 halves the n threshold spread of W=1
-XMn2 s1   tap  vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58 ; tap load, W=2 halves the n threshold spread of W=1
-XMpa gate on   vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58 ; tap load, W*L=0.3 for edge mismatch
-XMpb gate tap  vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58 ; tap load, W*L=0.3 for edge mismatch
+XMn1 gate on   s1  vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58 ; W=4, the gate fall is the largest route-only delay
+XMn2 s1   tap  vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58 ; W=4, the gate fall is the largest route-only delay
+XMpa gate on   vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58 ; W=4 with the n stack
+XMpb gate tap  vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58 ; W=4 with the n stack
 XMnd delayed gate vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 nf=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  ; sets the pulse width, W scaled with the pulse load
 XMpd delayed gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.5 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; sets the pulse width, W scaled with the pulse load
 .ends detector_edge
@@ -165,18 +158,24 @@ XC   load vss          sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF
 * Spacing detector
 * ----------------------------------------------------------------------------
 * select2..0   source         latch set by      latch reset by
-*   001        zero           I                 IB           (q to both leaves)
+*   001        zero           ck while q low    ck while q high
 *   010        CK duty        ck                ckb
 *   011        I spacing      I                 IB
 *   100        Q spacing      Q                 QB
 *   101        I-to-Q         I or IB           Q or QB
 *   000, 11x   off, latch cleared, every tap gate closed
 *
-* avgp follows q and avgn follows qb (q in zero), so avgp - avgn rises when
-* the reset edge of the source comes late. The DAC raises avgp and lowers avgn
-* as its code rises and code 64 adds nothing. One code is 2*vdd*(1-a)/128 of
-* avgp - avgn and one degree 2*a*vdd/360, with the source share a = 0.918, so
-* a code is about 0.25 degree of spacing at 500 MHz whatever vdd is.
+* avgp follows q and avgn follows qb whenever a source is on, and both follow
+* q in off, so avgp - avgn rises when the reset edge of the source comes
+* late. Zero toggles the latch on every rising ck edge, so q is high for
+* exactly one ck period in two. Its reading carries the offsets of the latch,
+* the merges, both leaves, the RC and the comparator at one set and one reset
+* a period, as I spacing and Q spacing do, so auto-zero removes them from
+* those two sources and from one of the two set-reset pairs of I-to-Q and CK
+* duty. The DAC raises avgp and lowers avgn as its code rises and code 64
+* adds nothing. One code is 2*vdd*(1-a)/128 of avgp - avgn and one degree
+* 2*a*vdd/360, with the source share a = 0.918, so a code is about 0.25
+* degree of spacing at 500 MHz whatever vdd is.
 
 .subckt spacing_detector ck ckb i ib q qb select0 select1 select2
 + dac0 dac1 dac2 dac3 dac4 dac5 dac6 avgp avgn vdd vss
@@ -186,17 +185,16 @@ Xs0b    select0 s0b                       vdd vss detector_inv
 Xs1b    select1 s1b                       vdd vss detector_inv
 Xs2b    select2 s2b                       vdd vss detector_inv
 Xs12    select1 select2 s12_b             vdd vss detector_nand2
-Xi_onb  select0 s12_b i_on_b              vdd vss detector_nand2
+Xi_onb  select0 s12_b zero_b i_on_b       vdd vss detector_nand3
 Xi_on   i_on_b i_on                       vdd vss detector_inv
 Xq_onb  select2 s1b q_on_b                vdd vss detector_nand2
 Xq_on   q_on_b q_on                       vdd vss detector_inv
-Xck_onb select1 s0b s2b ck_on_b           vdd vss detector_nand3
-Xck_on  ck_on_b ck_on                     vdd vss detector_inv
+Xduty_b select1 s0b s2b duty_b            vdd vss detector_nand3
+Xck_on  zero_b duty_b ck_on               vdd vss detector_nand2
+Xck_onb ck_on ck_on_b                     vdd vss detector_inv
 Xxor_b  q_on select0 xor_b                vdd vss detector_nand2
 Xxor    xor_b xor                         vdd vss detector_inv
 Xrun    i_on_b q_on_b ck_on_b run         vdd vss detector_nand3
-Xzero   select1 select2 zero_select       vdd vss detector_nor2
-Xmeas   zero_select measure_select        vdd vss detector_inv
 
 * tap gates and edge delays
 Xedge_i   i   i_on  i_gate   i_delayed   vdd vss detector_edge
@@ -210,29 +208,31 @@ Xload_ib  ib vdd vss detector_divider_load
 Xload_qb  qb vdd vss detector_divider_load
 
 * Pulse routes. IB and Q change role in I-to-Q, so they have two routes
-* each. I and QB carry a disabled spare route, so all four taps see two.
-Xset_i      i_gate   i_delayed   vss   set_i      vdd vss detector_pulse
-Xspare_i    i_gate   i_delayed   vdd   spare_i    vdd vss detector_pulse
-Xreset_ib   ib_gate  ib_delayed  xor   reset_ib   vdd vss detector_pulse
-Xset_ib     ib_gate  ib_delayed  xor_b set_ib     vdd vss detector_pulse
-Xset_q      q_gate   q_delayed   xor   set_q      vdd vss detector_pulse
-Xreset_q    q_gate   q_delayed   xor_b reset_q    vdd vss detector_pulse
-Xreset_qb   qb_gate  qb_delayed  vss   reset_qb   vdd vss detector_pulse
-Xspare_qb   qb_gate  qb_delayed  vdd   spare_qb   vdd vss detector_pulse
-Xset_ck     ck_gate  ck_delayed  vss   set_ck     vdd vss detector_pulse
-Xreset_ckb  ckb_gate ckb_delayed vss   reset_ckb  vdd vss detector_pulse
+* each. I and QB carry a disabled spare route, so all four taps see two. The
+* zero routes from ck follow the DAC.
+Xset_i      i_gate   i_delayed   vss          set_i      vdd vss detector_pulse
+Xspare_i    i_gate   i_delayed   vdd          spare_i    vdd vss detector_pulse
+Xreset_ib   ib_gate  ib_delayed  xor          reset_ib   vdd vss detector_pulse
+Xset_ib     ib_gate  ib_delayed  xor_b        set_ib     vdd vss detector_pulse
+Xset_q      q_gate   q_delayed   xor          set_q      vdd vss detector_pulse
+Xreset_q    q_gate   q_delayed   xor_b        reset_q    vdd vss detector_pulse
+Xreset_qb   qb_gate  qb_delayed  vss          reset_qb   vdd vss detector_pulse
+Xspare_qb   qb_gate  qb_delayed  vdd          spare_qb   vdd vss detector_pulse
+Xset_ck     ck_gate  ck_delayed  zero         set_ck     vdd vss detector_pulse
+Xreset_ckb  ckb_gate ckb_delayed zero         reset_ckb  vdd vss detector_pulse
 
 * latch
 Xset   set_i set_ib set_q set_ck         set_b   vdd vss detector_merge
 Xreset reset_ib reset_q reset_qb reset_ckb reset_b vdd vss detector_merge
 Xlatch set_b reset_b run latch_q latch_qb vdd vss detector_latch
 
-* Leaf inputs. In zero and off the n leaf takes q as the p leaf does. The p
-* leaf has a disabled input on qb, so q and qb carry equal loads.
-Xp_q    latch_q  vdd            vss            leaf_p vdd vss detector_select
-Xp_qb   latch_qb vss            vdd            leaf_p vdd vss detector_select
-Xn_q    latch_q  zero_select    measure_select leaf_n vdd vss detector_select
-Xn_qb   latch_qb measure_select zero_select    leaf_n vdd vss detector_select
+* Leaf inputs. The n leaf takes qb whenever a source is on, zero included,
+* and q in off, so the idle averages sit together. The p leaf has a
+* disabled input on qb, so q and qb carry equal loads.
+Xp_q    latch_q  vdd    vss    leaf_p vdd vss detector_select
+Xp_qb   latch_qb vss    vdd    leaf_p vdd vss detector_select
+Xn_q    latch_q  idle   active leaf_n vdd vss detector_select
+Xn_qb   latch_qb active idle   leaf_n vdd vss detector_select
 
 * leaves and averages
 Xaverage_p leaf_p avgp vdd vss detector_average
@@ -251,5 +251,33 @@ Xbit5   dac5 p5 p6 n5 n6 vdd vss detector_dac_bit
 Xbit6   dac6 p6 p7 n6 n7 vdd vss detector_dac_bit
 XRp_sum p7     avgp vss sky130_fd_pr__res_high_po_0p35 l=322.9 ; 323 kOhm, with the ladder's 200 kOhm sets the share
 XRn_sum n7     avgn vss sky130_fd_pr__res_high_po_0p35 l=322.9 ; 323 kOhm, with the ladder's 200 kOhm sets the share
+
+* ----------------------------------------------------------------------------
+* Zero source and leaf enables
+* ----------------------------------------------------------------------------
+* These instances follow the DAC so that the mismatch draws of every device
+* above keep their place in a sample.
+Xzero_b  select0 s1b s2b zero_b           vdd vss detector_nand3
+Xzero    zero_b zero                      vdd vss detector_inv
+
+* The n leaf enables get their own inverters and 100 fF each, so neither the
+* latch's run devices nor the select's own edges move them. Driven from run,
+* they bounced with every latch edge and the n leaf ran about 5 ps behind the
+* p leaf at ss.
+Xidle    run idle                         vdd vss detector_inv
+Xactive  idle active                      vdd vss detector_inv
+XCidle   idle   vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 ; 100 fF
+XCactive active vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 ; 100 fF
+
+* Each zero route is enabled by the latch state it changes, read at the leaf
+* inputs, which settle after the latch does. The route opened by an edge is
+* then still shut when that edge's own pulse window closes, so it cannot fire
+* on the same ck edge. Both leaf inputs carry one NAND input.
+Xhold_set   zero leaf_p set_zero_off      vdd vss detector_nand2
+Xhold_reset zero leaf_n reset_zero_off    vdd vss detector_nand2
+Xset_zero   ck_gate ck_delayed set_zero_off   set_zero   vdd vss detector_pulse
+Xreset_zero ck_gate ck_delayed reset_zero_off reset_zero vdd vss detector_pulse
+XMset_zero   set_b   set_zero   vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; fifth set merge input
+XMreset_zero reset_b reset_zero vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; fifth reset merge input
 
 .ends spacing_detector

@@ -60,7 +60,8 @@ Cw_ckb  ckb 0 6f
 * carries the kick of an earlier source. Runs, in order:
 *   1  I-to-Q, Q on time, code 64, then code 96 from 90 ns
 *   2  I-to-Q, Q 2 degrees late, code 64
-*   3  zero to 45 ns, then I spacing
+*   3  zero to 90 ns, then I spacing (zero toggles its latch from the
+*      first ck edge, and its averages take as long as a source's to settle)
 *   4  Q spacing
 *   5  CK duty
 *   6  I spacing with the taps at 400 MHz, for the ripple
@@ -119,13 +120,13 @@ meas tran xor_settled when error=$&tolerance cross=last from=1n to=90n
 
 * run 3
 alter @Vq[pulse] = [ $&supply 0 1.0n 50p 50p 950p 2n ]
-alter @Vsel1[pwl] = [ 0 0 45n 0 45.1n $&supply ]
+alter @Vsel1[pwl] = [ 0 0 90n 0 90.1n $&supply ]
 alter @Vsel2[pwl] = [ 0 0 1u 0 ]
-tran 10p 90n 0 10p
+tran 10p 180n 0 10p
 let supply = v(vdd)[0]
 let dif = v(avgp) - v(avgn)
-meas tran zero_c avg dif from=35n to=45n
-meas tran i_c    avg dif from=80n to=90n
+meas tran zero_c avg dif from=80n  to=90n
+meas tran i_c    avg dif from=170n to=180n
 
 * run 4
 alter @Vsel0[pwl] = [ 0 0 1u 0 ]

@@ -289,8 +289,14 @@ tt, ss and ff, and from short probe decks of the same circuit at tt.
 | The detector read I-to-Q 0.65 deg away from a fine-step reference | trtol 7 misplaced the leaf and latch edges | xtrtol 5: 0.22 deg from the reference for 10 % more iterations |
 | The self-test read 0.3 to 2.2 deg off the edges | DAC steps waited one cycle against a 10 ns settling constant | Waits from the measured settling: start 5 cycles, source 4, duty 2, skew 3, DAC 2 |
 | After trim, 3 of 6 samples over 2 deg at tt and ss; self-test reading off the edges by up to 6.3 deg (first attempt) | After mismatch the detector read its I spacing, Q spacing and I-to-Q sources up to 1.7, 2.3 and 4.9 deg off the edges, against 0.2 deg budgeted outside the auto-zero. Probe decks of each sample with fixed codes, one device group at a time set back to its matched threshold, found on sample 3 (tt) set merge 1.54, latch 1.11, n-leaf select 0.68, n-leaf inverters 0.48, Q edge gate 0.46 and reset merge 0.28 deg of the I-to-Q offset; the worst device is the IB set route's merge input (+67.5 mV against a 20.4 mV sigma at W = 1). The kit's nfet threshold spread grows faster than 1/sqrt(W*L) at small W (20 mV at W = 1, 44 mV at 0.5, 55 mV at 0.42) | Every timed device of the edge gates, pulses, merges, latch, leaf selects and leaf inverters made wider, with no device added (second attempt): both rows met at tt, spacing_trimmed met at ff, and the I-to-Q offset spread about halved (rms 1.99 to 0.90 deg at tt, 2.44 to 1.08 at ss, 1.61 to 0.82 at ff) |
-| Open: spacing_trimmed 2.47 deg at ss sample 1 (0.41 to 2.47 at ss) | That sample's I-to-IB pair is 2.82 deg off 180, which no code acts on and which alone leaves 1.86 deg after a perfect trim, and the detector reads I-to-Q 0.99 deg low | None yet. The I-to-IB spread belongs to the divider and buffers (0.9 deg budgeted) |
-| Open: selftest_reading 4.92 deg at ss sample 5, 2.79 and 1.98 deg at ff samples 1 and 3 | The three readings share an offset of 0.7 to 1 deg, and QB to I is solved as minus half their sum, so it moves 1.5 times as much. The shared part comes from the latch halves, merge loads and n-leaf select outside the auto-zero. The I-to-Q source also carries about twice the offset of the spacing sources: its latch toggles twice a period, and the zero source, which toggles once, leaves one toggle's leaf asymmetry in it | None yet. Zero on the I-to-Q routes (one NAND2 in the decode) would cancel the leaf term for the two trim sources but move it, with opposite sign, into the I and Q spacing readings |
+| spacing_trimmed 2.47 deg at ss sample 1 (0.41 to 2.47 at ss, second attempt) | That sample's I-to-IB pair was 2.82 deg off 180, which no code acts on and which alone leaves 1.86 deg after a perfect trim, and the detector read I-to-Q 0.99 deg low | The divider's timed devices widened (section 23): 0.93 deg on that pair. With the detector of the next row, spacing_trimmed is met at every corner (third attempt: 0.23 to 0.81 deg at tt, 0.45 to 1.76 at ss, 0.25 to 0.70 at ff) |
+| selftest_reading 4.92 deg at ss sample 5, 2.79 and 1.98 deg at ff samples 1 and 3 (second attempt) | The three readings shared an offset of 0.7 to 1 deg, and QB to I is solved as minus half their sum, so it moved 1.5 times as much. The zero source fed q to both leaves, so the latch halves, the merges' common part and the n-leaf select were never auto-zeroed | Zero made a latch toggled by every rising ck edge (set while q is low, reset while q is high), read with q on the p leaf and qb on the n leaf as every other source, so the auto-zero covers the latch, merges, leaves, RC and comparator at one set and one reset a period (third attempt). I and Q spacing lose the shared term: rms reading error at ss 0.90 to 0.29 deg (I) and 0.71 to 0.33 deg (Q) |
+| The first cut of the toggled zero read -0.37 deg at ss nominal, and the n leaf ran 4.8 ps behind the p leaf | The n-leaf select's enables came from run, whose latch devices couple every latch edge into it, and the two zero-route enables loaded q and qb unequally | The n-leaf enables have their own inverters with 100 fF each, and both zero routes are enabled by a NAND2 of the same kind, reading the leaf inputs, so q and qb carry equal loads |
+| Wider leaf selects made the I-to-Q offset worse (up to -2.46 deg at ss sample 3) | The same coupling from run, stronger with wider selects | Not taken; the selects stay at W = 2 and 4 um |
+| 20 fF on the zero-route enables gave zero readings of -2.1 to +2.3 deg under mismatch | A minimum NAND2 into 28 fF had not settled by the next ck edge, so the route's delay followed the NAND's mismatch | The caps removed; the enables read leaf_p and leaf_n, which settle after the latch |
+| The QB edge gate alone put 0.5 deg on Q spacing at ss sample 5 | The gate node falls slowly behind two pulse cells and the delay inverter, so its stack's threshold sets the delay | Edge gate devices from W = 2 to 4 um on all six taps, so the tap loads stay equal |
+| Open: selftest_reading 2.50 deg at ss (0.01 to 2.50, 3 of 6 over 1), 1.55 at tt and 1.52 at ff (third attempt) | I-to-Q sets and resets twice a period and zero once, so one set-reset pair of latch, merge and leaf mismatch stays in I-to-Q (rms 0.77 deg at ss). After trim two errors of opposite sign are often close in size, so a solve error of 0.3 to 0.9 deg swaps which one is reported and the signed comparison costs 1.3 to 2.5 deg | None after three attempts: wider timed devices (second), the toggled zero (third), and the first cells. A swapped I-to-Q source on the spare routes, with the logic averaging both polarities, is the step left |
+| Open: a spacing sample costs 642 to 1202 CPU-s in the third attempt's runs against 600 | The detector grew from 228 to 262 transistors (about 11 % of a sample's cost, measured side by side), and the runs shared a loaded machine | None yet |
 | Open: the detector testbench's DAC step reads 2.11 mV a code where 2.32 mV is settled | It averages 20 to 30 ns after the step, and the step settles with 10 ns | None yet |
 
 ## 21. Corner crossings
