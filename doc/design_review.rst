@@ -279,8 +279,8 @@ revised plan. Tests named below are in ``tests/``; benches run under
      - Detector idle with every node driven and nothing toggling.
      - A 60 ns copy of the in-lock deck with and without the detector,
        recorded in the design notes, section 16. Open: 1.51 times with the
-       widened detector gates (``idle_detector_cost`` in
-       ``signoff/pending``).
+       widened detector gates, and the same per point with the third
+       attempt's detector (``idle_detector_cost`` in ``signoff/pending``).
    * - F14
      - moderate
      - The osc, trims and loop decks existed only as Python strings, and the
@@ -318,7 +318,13 @@ revised plan. Tests named below are in ``tests/``; benches run under
        them.
      - Budget line of 0.9 deg; both printed per sample.
      - Bench ``spacing``: ``i_ib_error_deg`` and ``q_qb_error_deg``; the
-       datasheet.
+       datasheet. On the drawn divider, the quad bench of
+       ``signoff/quad_divider.toml`` (extracted layout, tt, ss and ff:
+       divider_spacing 0.12 to 0.23 deg at the best code, which includes
+       I-to-IB and Q-to-QB) and a 24-seed mismatch probe of the extracted
+       netlist at ss (0.20 and 0.25 deg, 1 sigma), design notes section 23.
+       The gazquad benches still simulate the divider's schematic
+       (``quad_divider_layout`` in ``signoff/pending``).
    * - F19
      - minor
      - The ring is current-fed from one shared rail.
