@@ -48,9 +48,9 @@ noise: setup layout
 	signoff sim $(CONFIG) blocks --corner ss -j 1 --out build/noise-ss
 	$(PYTHON) -m gazquad.jitter build/noise-ss/spec/blocks/ss/jitter/phase_noise.json doc/phase_noise.png
 
-# Rows by corner in the datasheet, from the last sign-off run's records
+# Rows by corner in the datasheet and the README's results, from the last sign-off run
 datasheet: setup
-	$(PYTHON) -m gazquad.datasheet $(CONFIG) build/signoff/gazquad doc/datasheet.md
+	$(PYTHON) -m gazquad.datasheet $(CONFIG) build/signoff/gazquad doc/datasheet.md README.md
 
 # Drawn quadrature divider and its picture
 

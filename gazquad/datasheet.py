@@ -11,6 +11,8 @@ import tomllib
 CORNERS = ("tt", "ss", "ff")
 BEGIN = "<!-- rows by corner: begin -->"
 END = "<!-- rows by corner: end -->"
+RESULTS_BEGIN = "<!-- results: begin -->"
+RESULTS_END = "<!-- results: end -->"
 SOURCES = {"schematic": "schematic", "configured": "RTL", "c": "extracted layout",
            "rc": "extracted layout"}
 
@@ -146,22 +148,31 @@ def table(rows, values, status):
     return "\n".join(lines)
 
 
-def write(datasheet, text):
-    with open(datasheet) as handle:
+def write(path, text, begin=BEGIN, end=END):
+    with open(path) as handle:
         content = handle.read()
-    if content.count(BEGIN) != 1 or content.count(END) != 1 or content.index(BEGIN) > content.index(END):
-        raise ValueError("%s needs one %s ... %s block" % (datasheet, BEGIN, END))
-    head, rest = content.split(BEGIN)
-    _, tail = rest.split(END)
-    with open(datasheet, "w") as handle:
-        handle.write(head + BEGIN + "\n" + text + "\n" + END + tail)
+    if content.count(begin) != 1 or content.count(end) != 1 or content.index(begin) > content.index(end):
+        raise ValueError("%s needs one %s ... %s block" % (path, begin, end))
+    head, rest = content.split(begin)
+    _, tail = rest.split(end)
+    with open(path, "w") as handle:
+        handle.write(head + begin + "\n" + text + "\n" + end + tail)
+
+
+# The run's own table of rows, as signoff wrote it
+def results_table(path):
+    with open(path) as handle:
+        lines = [line.rstrip("\n") for line in handle if line.strip()]
+    if len(lines) < 3 or not lines[0].startswith("| Row |") or not all(line.startswith("|") for line in lines):
+        raise ValueError("%s is not a table of rows" % path)
+    return "\n".join(lines)
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("usage: python3 -m gazquad.datasheet CONFIG RECORDS DATASHEET", file=sys.stderr)
+    if len(argv) not in (4, 5):
+        print("usage: python3 -m gazquad.datasheet CONFIG RECORDS DATASHEET [README]", file=sys.stderr)
         return 2
-    config, records, datasheet = argv[1:]
+    config, records, datasheet = argv[1:4]
     rows = read_rows(config)
     values = read_values(os.path.join(records, "spec", "values.csv"))
     status = read_status(os.path.join(records, "report.json"))
@@ -169,6 +180,8 @@ def main(argv):
     if unknown:
         raise ValueError("values for rows not in %s: %s" % (config, ", ".join(unknown)))
     write(datasheet, table(rows, values, status))
+    if len(argv) == 5:
+        write(argv[4], results_table(os.path.join(records, "spec", "table.md")), RESULTS_BEGIN, RESULTS_END)
     return 0
 
 

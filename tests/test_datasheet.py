@@ -17,6 +17,7 @@ def records(tmp_path, monkeypatch):
         shutil.copy(os.path.join(CASES, name), tmp_path)
     os.mkdir(tmp_path / "spec")
     shutil.move(tmp_path / "values.csv", tmp_path / "spec" / "values.csv")
+    shutil.move(tmp_path / "table.md", tmp_path / "spec" / "table.md")
     monkeypatch.chdir(tmp_path)
     return tmp_path
 
@@ -91,3 +92,17 @@ def test_missing_markers_fail(records):
     (records / "datasheet.md").write_text("# Part\n")
     with pytest.raises(ValueError, match="needs one"):
         datasheet.main(["datasheet", "config.toml", ".", "datasheet.md"])
+
+
+def test_results_table_copied_into_readme(records):
+    assert datasheet.main(["datasheet", "config.toml", ".", "datasheet.md", "README.md"]) == 0
+    lines = lines_of(records / "README.md")
+    assert "| Loop phase margin | at least 55 | 60.2 | deg | ss | 60.2 | 66 | met on the schematic |" in lines
+    assert "old results" not in lines
+    assert lines[-1] == "## 3. Running it"
+
+
+def test_garbled_results_table_fails(records):
+    (records / "spec" / "table.md").write_text("Row, Limit\nband, 800\n")
+    with pytest.raises(ValueError, match="not a table"):
+        datasheet.main(["datasheet", "config.toml", ".", "datasheet.md", "README.md"])

@@ -1,0 +1,9 @@
+# Part
+
+## 2. Results
+
+<!-- results: begin -->
+old results
+<!-- results: end -->
+
+## 3. Running it
