@@ -61,19 +61,19 @@ XMi_nor_p1           i_nor_a       i             vdd           vdd  sky130_fd_pr
 XMi_nor_p2           i_both_low    ib            i_nor_a       vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  ; same as p1
 XMi_nor_p3           i_nor_b       ib            vdd           vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  ; mirrored stack, equal gate load
 XMi_nor_p4           i_both_low    i             i_nor_b       vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  ; same as p1
-XMi_nor_n1           i_both_low    i             vss           vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  ; minimum
-XMi_nor_n2           i_both_low    ib            vss           vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  ; minimum
-XMi_kick             qb            i_both_low    vss           vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  ; minimum, off in operation
-XMi_kick_dummy       q             vss           vss           vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  ; matches the kick drain on qb
+XMi_nor_n1           i_both_low    i             vss           vss  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1  ; drives the kick, sized with it
+XMi_nor_n2           i_both_low    ib            vss           vss  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1  ; same as n1
+XMi_kick             qb            i_both_low    vss           vss  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1  ; breaks all-low at ss, 1.2 GHz; off in operation
+XMi_kick_dummy       q             vss           vss           vss  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1  ; matches the kick drain on qb
 * q pair
 XMq_nor_p1           q_nor_a       q             vdd           vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  ; long, keeps the NOR low while the outputs cross
 XMq_nor_p2           q_both_low    qb            q_nor_a       vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  ; same as p1
 XMq_nor_p3           q_nor_b       qb            vdd           vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  ; mirrored stack, equal gate load
 XMq_nor_p4           q_both_low    q             q_nor_b       vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  ; same as p1
-XMq_nor_n1           q_both_low    q             vss           vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  ; minimum
-XMq_nor_n2           q_both_low    qb            vss           vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  ; minimum
-XMq_kick             ib            q_both_low    vss           vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  ; minimum, off in operation
-XMq_kick_dummy       i             vss           vss           vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nf=1  ; matches the kick drain on ib
+XMq_nor_n1           q_both_low    q             vss           vss  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1  ; drives the kick, sized with it
+XMq_nor_n2           q_both_low    qb            vss           vss  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1  ; same as n1
+XMq_kick             ib            q_both_low    vss           vss  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1  ; breaks all-low at ss, 1.2 GHz; off in operation
+XMq_kick_dummy       i             vss           vss           vss  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   nf=1  ; matches the kick drain on ib
 
 * ----------------------------------------------------------------------------
 * Trim code drivers

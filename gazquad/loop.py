@@ -134,11 +134,11 @@ LOAD_PROBE = """
 * pulses in lock. With the phase detector enabled its latches took an
 * arbitrary state in the operating point, and without the nodeset gmin
 * stepping overflowed the band filter's xhigh-poly resistor in vco_bias.
-* rshunt puts 1 TOhm from every node to ground. Without it the operating point
-* at ss failed gmin and source stepping once the detector's timed devices were
-* widened; with it source stepping converges and the load fit agrees with the
-* narrower detector's to six digits at tt, ss and ff.
-.options rshunt=1e12
+* rshunt puts 10 GOhm from every node to ground. Without a shunt the operating
+* point at ss failed gmin and source stepping once the detector's timed devices
+* were widened, and 1 TOhm no longer sufficed with the divider's wider latches.
+* On vctrl, 10 GOhm is 0.02 % of the admittance fitted at 1 MHz.
+.options rshunt=1e10
 iprobe  0      vctrl  dc 0 ac 1
 lhold   vctrl  held   1k
 vhold   held   0      {vctrl_start}

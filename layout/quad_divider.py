@@ -94,8 +94,8 @@ def latch_row(left, right, data_left, data_right, clock_n, clock_p, own_low, kic
         placed.append(((row, w, l, sequence[::-1], kind), mirror(column, len(sequence))))
     placed += [
         (("p", 0.42, 0.5,  ["vdd", left, None, right, own_low, left, None, right, "vdd"], "latch"), HALF + 2),
-        (("n", 0.42, 0.15, [left, kick_left, "vss", left, own_low], "latch"), HALF + 1),
-        (("n", 0.42, 0.15, [own_low, right, "vss", kick_right, right], "latch"), HALF + 7),
+        (("n", 1.5,  0.15, [left, kick_left, "vss", left, own_low], "latch"), HALF + 1),
+        (("n", 1.5,  0.15, [own_low, right, "vss", kick_right, right], "latch"), HALF + 7),
     ]
     return placed
 

@@ -339,7 +339,9 @@ capacitance extraction of the layout, and from short probe decks on the extracte
 | i and ib, and q and qb, coupled unequally to the clocks (2.19 against 1.86 fF), 0.2 deg on I-to-IB at ss | i's track ran closer to ckb than ib's, and the met3 clock links passed q on one side and qb on the other | Load lines placed between the clock lines and the outputs, the two clock links side by side in the centre: couplings within 0.1 fF |
 | Open: each output still carries 20.5 to 21.8 fF of wire (63.7 by 33.2 um) | Straps, the varactor gate bar and its link (about 4.3 fF) and the fringe of the larger devices | None needed for the rows: at ss the extracted divider holds lock with the wire doubled (0.215 deg) and loses it at three times |
 | Open: ck and ckb rise in 92 ps at tt and 107 ps at ss (20 to 80 %) in place of 66 and 77 ps, and the duty at code 16 moves from 49.99 to 49.43 % | The clock gates grew from 10.5 to 26.5 um on each clock, and duty_trim's output drivers were not changed | None yet. The duty trim covers the shift, and doubling duty_trim's output drivers would restore the edges |
+| The loop bench stopped at ss in the same run: the vctrl load deck's operating point needed the transient fallback | The same operating-point trouble with the resized divider's schematic, where 1 TOhm shunts had sufficed before | 10 GOhm shunts in the load deck (`rshunt=1e10`), 0.02 % of vctrl's admittance at 1 MHz: gmin stepping converges at ss |
 | Open: with the extracted divider in the gazquad benches, the whole-chip operating point failed gmin and source stepping in the vctrl load deck, the trims deck and some spacing samples; the transient fallback ran over 10 minutes in the load deck, and one ss spacing sample did not finish its self-test by 2.6 us | Not found. The same decks converge with the new divider's schematic, and with the extracted netlist stripped of its junction areas and perimeters. No single device's areas cause it (two groups of 17 devices each do), and a nodeset on the divider's outputs or on the feedback divider does not help | 10 GOhm from every node to ground (`rshunt=1e10`, against 1 TOhm now in the load deck) lets the load deck's operating point converge by gmin stepping at tt. Not yet applied to the decks nor run, so the gazquad benches still simulate the divider's schematic |
+| The blocks bench stopped at ss in the clean-clone run of 4a3d269: the 1.2 GHz range check of the divider testbench found no rising i edge | From all outputs low at ss the resized divider never started: i and ib stayed near 0.3 V and qb swung only 0.84 to 1.57 V, because the 0.42 um start-up kick could not pull qb down against the 8 um sample stack | Kick, its dummy and the NOR pull-downs 1.5 um wide in the schematic and the layout (DRC and LVS pass): the divider starts and divides at 1.2 GHz at ss (probe deck of that testbench; 3 um gives the same edges) |
 | The quad bench took 9 to 18 minutes a corner on a loaded machine | It ran all 32 skew codes, 12 ns each at 1 ps steps | The deck searches the code: each step compares a code with the next, since the worst spacing error is convex in the code, and the best is compared with both neighbours. 8 runs in place of 32 at tt, same code and figure (0.118 deg at 16) |
 
 
