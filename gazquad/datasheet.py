@@ -135,9 +135,9 @@ def table(rows, values, status):
         entries = values.get(row["name"], [])
         if not entries:
             item = status.get(row["name"])
-            if item is None:
+            if item is None and not row.get("stretch"):
                 raise ValueError("%s has neither a value nor a status" % row["name"])
-            reason = item.get("pending") or item.get("text", "")
+            reason = "stretch row without a value" if item is None else item.get("pending") or item.get("text", "")
             lines.append("| %s | not measured: %s | | | | %s | %s | |"
                          % (row["name"], reason, row.get("unit", ""), limit_text(row)))
             continue

@@ -59,6 +59,7 @@ def test_unmeasured_row_keeps_its_reason_and_text_outside_block(records):
     assert "old table" not in lines
     assert lines[0] == "# Part" and lines[-1] == "## 5. Next"
     assert any(line.startswith("| band_temperature_drift | ss, 125 C |  | 3.5 |") for line in lines)
+    assert "| jitter_stretch | not measured: stretch row without a value | | | | ps | at most 10 | |" in lines
 
 
 def test_garbled_value_fails(records):

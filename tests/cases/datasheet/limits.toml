@@ -27,3 +27,11 @@ figure = "flow.route_violations"
 max = 0
 corners = ["tt"]
 about = "Violations after detailed routing"
+
+[[spec]]
+name = "jitter_stretch"
+figure = "blocks.jitter_model_ps"
+max = 10
+unit = "ps"
+stretch = true
+about = "Jitter, stretch (model estimate)"

@@ -30,17 +30,54 @@ of `circuits/` and adds the estimated wire load of every net between them. The l
 
 ## 2. Results
 
-The datasheet (`doc/datasheet.md`) gives every row of the specification at its worst
-corner, the loop parameters, the jitter by source, the block figures, every spacing sample
-and the corner crossings, from runs of `.ci/run` on clean clones (transistor schematics;
-the drawn divider is not yet in the loop), each section naming its run. The last complete
-run, of commit 84ae582, ended `SIGNOFF FAIL` because its loop bench stopped at ss on the
-vctrl load deck's operating point, which commit 3a9e01e mends. Apart from that, every row is
-met except spacing_trimmed (2.47 deg at ss against 2, 1 of 18 samples) and selftest_reading
-(4.92 deg at ss against 1, 3 of 18 samples), and the flow rows are not built. Jitter (9.81 ps
-at ss, a model estimate), phase margin (60.2 deg), lock time (18.6 us), settled lock error
-(7.9 ps at tt, 9.7 ps at ff), power (5.31 mW) and model agreement (9.8 % at tt, 9.2 % at ff;
-16.4 % at ss from a separate loop run) are met.
+The datasheet (`doc/datasheet.md`) gives every row of the specification at every corner,
+the loop parameters, the jitter by source, power by block, the block figures, every
+spacing sample, the corner crossings, the drawn divider and the logic's implementation.
+The table below is the sign-off run's own table of rows from `.ci/run` on a clean clone of
+commit 4a3d269, copied by `make datasheet`. Figures come from the transistor schematics (the
+gazquad benches simulate the divider's schematic, its own configuration the extracted
+layout), from the model where a row says so, and from the flow's reports for the logic.
+
+<!-- results: begin -->
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Lowest frequency of the lowest band over the control range (transistors) | at most 800 | 718.03 | MHz | ff temp=125 | 502.81 | 718.03 | met on the schematic |
+| Highest frequency of the highest band over the control range (transistors) | at least 1000 | 1084.1 | MHz | ss temp=125 | 1084.1 | 1488.7 | met on the schematic |
+| Smallest overlap of adjacent bands that reach into 0.8 to 1.0 GHz (transistors) | at least 20 | 101.75 | MHz | ss temp=125 | 101.75 | 242.81 | met on the schematic |
+| Largest oscillator frequency change for a 1 % static supply change (transistors) | at most 0.15 | 0.066 | % | ss | 0.03082 | 0.066 | met on the schematic |
+| Largest deviation of the four rising-edge spacings from 90 deg after trim (transistors) | at most 2 | 1.7597 | deg | ss sample 5 | 0.2334 | 1.7597 | met on the schematic |
+| Largest deviation of the four rising-edge spacings from 90 deg before trim, reported (transistors) | no limit | 3.9819 | deg | tt sample 1 | 0.96633 | 10.899 | measured on the schematic (stretch) |
+| Self-test reading of the largest spacing error against the edges, detector untrimmed (transistors) | at most 1 | 2.4989 | deg | ss sample 3 | 0.0096836 | 2.4989 | missed on the schematic |
+| Reference spur at the output from the pump ripple in lock and the measured oscillator gain (transistors) | at most -35 |  | dBc |  |  |  | not measured |
+| Integrated jitter at the output, 10 kHz to 25 MHz, worst N (model estimate) | at most 12 |  | ps |  |  |  | not measured |
+| Integrated jitter at the output, 10 kHz to 25 MHz, worst N, stretch (model estimate) | at most 10 |  | ps |  |  |  | not measured (stretch) |
+| Lock from reset including band search and spacing trim, worst N (model) | at most 30 |  | us |  |  |  | not measured |
+| Loop phase margin, worst over N and the bands in use (model, measured block parameters) | at least 55 |  | deg |  |  |  | not measured |
+| Open-loop unity-gain frequency over N of 16, 18 and 20 (model, measured block parameters) | at least 1.6, at most 2.4 | 1.8148 | MHz | tt | 1.8148 | 1.8148 | met on the schematic |
+| Largest reference-to-feedback phase error over the last 20 reference cycles, N = 20 (transistors) | at most 50 | 8.134 | ps | tt | 8.134 | 8.134 | met on the schematic |
+| Largest reference-to-feedback phase error over the last 20 reference cycles, N = 20 (transistors) | at most 50 |  | ps |  |  |  | not measured |
+| Supply power of the analog blocks in lock at 500 MHz (transistors) | at most 14 | 5.6673 | mW | tt | 5.6673 | 5.6673 | met on the schematic |
+| Model against transistors on the control-voltage response to a reference phase step | at most 20 |  | % |  |  |  | not measured |
+| Failed checks of the logic's self-checking bench, including a calibration that cannot succeed | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Output bits unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Setup slack at the slow corner with 5 % derate (routed logic) | at least 0 | 0.1256 | ns | tt | 0.1256 | 0.1256 | met |
+| Hold slack at the slow corner with 5 % derate (routed logic) | at least 0 | 0.2428 | ns | tt | 0.2428 | 0.2428 | met |
+| Setup slack at the fast corner with 5 % derate (routed logic) | at least 0 | 1.889 | ns | tt | 1.889 | 1.889 | met |
+| Hold slack at the fast corner with 5 % derate (routed logic) | at least 0 | 0.0913 | ns | tt | 0.0913 | 0.0913 | met |
+| Violations after detailed routing of the logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Largest frequency change at the 1 GHz point, band and vctrl held from this temperature, when the die moves to -40 or 125 C; vctrl absorbs about 4.5 % (transistors) | at most 4.5 | 3.5686 | % | ss temp=125 | 0.093618 | 3.5686 | met on the schematic |
+| -3 dB bandwidth from vctrl to ring current at the 1 GHz point; 20 MHz costs under 6 deg at the 2 MHz crossover (transistors) | at least 20 | 25.397 | MHz | ss temp=125 | 25.397 | 48.368 | met on the schematic |
+<!-- results: end -->
+
+That run ended `SIGNOFF FAIL` on two faults at ss, both mended since: the blocks bench
+stopped when the resized divider did not start from all-low outputs at 1.2 GHz (start-up
+kick now 1.5 um), and the loop bench stopped when the vctrl load deck's operating point
+needed the simulator's transient fallback (10 GOhm shunts now). Rerun at ss with `signoff
+sim` after the mends, the blocks and loop rows are met there: phase margin 60.2 deg, lock
+time 16.9 us, settled lock error 8.95 ps, model agreement 16.6 %. Every other row is met
+except selftest_reading (2.50 deg at ss against 1, 5 of 18 samples over, after three
+recorded attempts). The drawn divider's own configuration passes with divider_spacing at
+0.11 to 0.23 deg on the extracted layout. The run took 74 minutes against 60.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -86,22 +123,26 @@ from `benches/blocks/`, and `python3 -m gazquad.crossings` the corner crossings.
 ## 4. Benches
 
 Every bench is a command that `signoff` runs once at each corner (osc also at -40, 27 and
-125 C, spacing for each of 6 mismatch samples; logic once). The blocks and loop benches run
+125 C, spacing for each of 6 mismatch samples; logic and flow once). The blocks and loop benches run
 their independent decks side by side where cores stand idle, each deck one ngspice thread.
-The times below come from the clean-clone run of commit 3a9e01e, with all benches sharing the
+The times below come from the clean-clone run of commit 4a3d269, with all benches sharing the
 machine's 8 cores.
 
 | Bench | What it runs | CPU a run (s) | Wall a run, largest (s) | minutes |
 |---|---|---|---|---|
-| osc | bias, vco_bias, ring and duty_trim loaded by the quad_divider: band ends, the 800, 900 and 1000 MHz points at +-1 % supply, drift to the other temperatures, V-to-I bandwidth | 169 to 253 | 257 | 30 |
-| spacing | clock path, divider, buffers, feedback divider, detector and comparator with the trim logic in d_cosim | 539 to 829 | 918 | 60 |
-| blocks | every block testbench, the tuning table, the trim deck, the model with the logic, the jitter estimate | 1043 to 1188 | 1088 | 60 |
-| loop | the loop's block testbenches and tuning, the vctrl load, the settling run and ten transistor cycles in lock, the model on the same start | 866 to 1073 | 909 | 60 |
-| logic | the cocotb cases on the model and the Icarus reset test | 64 | 71 | 10 |
+| osc | bias, vco_bias, ring and duty_trim loaded by the quad_divider: band ends, the 800, 900 and 1000 MHz points at +-1 % supply, drift to the other temperatures, V-to-I bandwidth | 196 to 289 | 324 | 30 |
+| spacing | clock path, divider, buffers, feedback divider, detector and comparator with the trim logic in d_cosim | 735 to 1042 | 1048 | 90 |
+| blocks | every block testbench, the tuning table, the trim deck, the model with the logic, the jitter estimate | 1431 to 1633 | 1266 | 75 |
+| loop | the loop's block testbenches and tuning, the vctrl load, the settling run and ten transistor cycles in lock, the model on the same start | 1372 to 1752 | 1245 | 75 |
+| logic | the cocotb cases on the model and the Icarus reset test | 73 | 78 | 10 |
+| flow | gazquad_ctrl through the stock OpenROAD flow, one thread | 720 | 819 | 40 |
+| quad (`signoff/quad_divider.toml`) | the extracted divider over its skew-code search | about 150 a corner | 205 for all three | 30 |
 
-That run took 53 minutes, of which 46 went to the specification rows and 6.5 to the three
-faults. Every
-bench's `minutes` is at least 2.5 times the largest wall time above.
+That run took 74 minutes, of which 63 went to the specification rows and 11 to the four
+faults, against the 60 allowed (`ci_time` in `signoff/pending`). Its blocks and loop runs
+at ss stopped on faults that were mended after it (section 2), so their times at ss are
+those of the runs that stopped. Every bench's `minutes` is at least 2.5 times the largest
+wall time above.
 
 ## 5. Documents
 
