@@ -375,5 +375,6 @@ revised plan. Tests named below are in ``tests/``; benches run under
        run; the blocks and loop runs take idle cores for their independent
        decks.
      - The CPU and wall time of every bench from the last full CI run, in the
-       README. Open: that run took 57 minutes, but its spacing samples took
-       up to 1402 s against 45 minutes (``ci_time`` in ``signoff/pending``).
+       README. The clean-clone run of 3a9e01e took 53 minutes. Open: the
+       run of 4a3d269, with the resized divider, the third detector and the
+       flow, took 74 minutes (``ci_time`` in ``signoff/pending``).
