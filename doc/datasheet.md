@@ -25,13 +25,31 @@ trims duty and skew by one-polarity binary searches that end with a neighbour co
 and declares lock on phase. On request it runs the self-test, three conversions solved for
 the four spacing errors.
 
+The blocks and their connections are shown below.
+
+```
+ref ─►┌─────┐up/dn┌────────┐vctrl┌────────┐iring┌────┐  ┌─────────┐ck/ckb┌────────────┐  ┌─────────┐
+      │ pfd ├────►│ charge ├──┬─►│vco_bias├────►│ring├─►│duty_trim├─────►│quad_divider├─►│ output  ├─► I Q IB QB
+ fb ─►│     │     │ pump   │  │  └───▲────┘     └────┘  └────▲────┘      └─────▲──────┘  │buffer ×4│   to ADC
+      └──┬──┘     └────────┘ ┌┴──────────┐ band[3:0]         │duty[4:0]        │skew[4:0] └────┬────┘
+ early/late                  │loop_filter│◄─ preset                                           │ taps
+         │     ┌──────────────────┐◄──── i tap                       ┌──────────────────┐◄─────┘
+         │     │ feedback_divider │ ratio[1:0]                       │ spacing_detector │◄── ck ckb
+         │     └──────────────────┘                                  └────────┬─────────┘
+         ▼                                                                    ▼ avgp/avgn
+   logic (gazquad_ctrl)   ◄──────────────────────────────────────────── comparator
+```
+
 Every figure in this datasheet comes from the transistor schematics (the drawn divider is
-not yet in the loop) in runs of `.ci/run` on clean clones, unless a line says it comes from
-the model. Sections 4 and 8 and the detector line of section 7 come from the run of commit
-84ae582 (the widened detector gates), whose loop bench stopped at ss. The loop rows at ss
-come from `signoff sim signoff/gazquad.toml loop --corner ss` of commit 47d6281, with the
-narrower detector. The other sections come from the run of commit 3bc2949, whose blocks
-and oscillator figures the later runs repeat.
+not yet in the loop) in the run of `.ci/run` on a clean clone of commit 4a3d269 (the CI
+run), unless a line says it comes from the model or the extracted layout. In the CI run
+the blocks and loop benches stopped at ss, in the divider testbench's 1.2 GHz start from
+all outputs low and in the operating point of the vctrl load deck. Their ss figures come
+from `signoff sim signoff/gazquad.toml blocks --corner ss` and `signoff sim
+signoff/gazquad.toml loop --corner ss` of commit 4a3d269 with the divider's start-up kick
+widened to 1.5 um and 10 GOhm shunts in the load deck, the two changes of commit f8552e0
+(the ss reruns). The tuning, lock and phase-noise plots were drawn from the CI run of
+commit 3bc2949 and have not been redrawn since.
 
 ## 2. Pins
 
@@ -91,54 +109,159 @@ the reference is missing the PFD and pump are disabled and vctrl holds on C1; wh
 reference has toggled again for 8 cycles the sequence restarts from preset, whatever
 auto_relock says. With auto_relock set, a loss of lock also restarts the sequence.
 
-## 4. Sign-off rows
+## 4. Operating conditions
 
-The table gives each row of the specification at its worst corner in the CI run, over tt
-(1.80 V, 27 C), ss (1.71 V, 125 C, res/cap high) and ff (1.89 V, -40 C, res/cap low). The
-oscillator rows also run each corner at -40, 27 and 125 C, and the spacing rows take 6
-mismatch samples at each corner. Rows that miss stand in `signoff/pending` with their reason.
+The figures in this datasheet hold over the conditions below. The sign-off corners are tt
+(1.80 V, 27 C), ss (1.71 V, 125 C, res/cap high) and ff (1.89 V, -40 C, res/cap low).
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.71 | 1.80 | 1.89 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| Reference frequency | | 50 | | MHz |
+| Output frequency (N = 16, 18, 20) | 400 | | 500 | MHz |
+| Load on each of i, q, ib, qb | | 100 | | fF |
+
+## 5. Start-up sequence
+
+From the release of rst_n the logic steps through the states below. The times come from
+the model with the logic in the blocks bench of the CI run and the ss rerun (N = 16, 18
+and 20 at tt, ss and ff). The band search takes one more step of 1.68 us where the first
+band tried is too slow, as at ff and N = 16.
+
+| State | What happens | Start (us) | Length (us) |
+|---|---|---|---|
+| RESET | every output at its reset value | 0 | 0.15 |
+| PRESET | vctrl and the C1 node held at vdd/2, PFD and pump idle | 0.15 | 2.0 |
+| BAND | binary search of the band, each step 0.4 us of settling and 64 reference cycles of count | 2.15 | 6.72 (8.40) |
+| ACQUIRE | loop released, count cleared on the release edge | 8.87 | 2.0 |
+| TRIM | auto-zero, duty and skew searches, each decision three 20 ns cycles | 10.87 | 1.04 |
+| LOCK | locked asserted after 256 reference cycles with early and late low | 11.91 | 5.02 |
+
+## 6. Sign-off rows
+
+The table gives each row of the specification at its worst corner in the CI run, with the
+blocks and loop rows at ss from the ss reruns, over tt (1.80 V, 27 C), ss (1.71 V, 125 C,
+res/cap high) and ff (1.89 V, -40 C, res/cap low). The oscillator rows also run each corner
+at -40, 27 and 125 C, and the spacing rows take 6 mismatch samples at each corner. Rows that
+miss stand in `signoff/pending` with their reason.
 
 | Row | Limit | Worst | At | Bench | Source |
 |---|---|---|---|---|---|
 | band_low_end | at most 800 MHz | 718.0 MHz | ff, 125 C | osc | schematic |
 | band_high_end | at least 1000 MHz | 1084.1 MHz | ss, 125 C | osc | schematic |
 | band_overlap | at least 20 MHz | 101.7 MHz | ss, 125 C | osc | schematic |
-| supply_sensitivity | at most 0.15 % | 0.065 % | ss | osc | schematic |
-| spacing_trimmed | at most 2 deg | 2.47 deg, missed (1 of 18 samples over) | ss, sample 1 | spacing | schematic |
-| spacing_untrimmed (stretch) | reported | 8.12 deg | ss, sample 2 | spacing | schematic |
-| selftest_reading | at most 1 deg | 4.92 deg, missed (3 of 18 samples over) | ss, sample 5 | spacing | schematic |
+| supply_sensitivity | at most 0.15 % | 0.066 % | ss | osc | schematic |
+| spacing_trimmed | at most 2 deg | 1.76 deg | ss, sample 5 | spacing | schematic |
+| spacing_untrimmed (stretch) | reported | 10.90 deg | ss, sample 2 | spacing | schematic |
+| selftest_reading | at most 1 deg | 2.50 deg, missed (5 of 18 samples over) | ss, sample 3 | spacing | schematic |
 | reference_spur | at most -35 dBc | -75.7 dBc | ss | blocks | schematic |
-| jitter | at most 12 ps | 9.81 ps | ss | blocks | model estimate |
-| jitter_stretch | at most 10 ps | 9.81 ps | ss | blocks | model estimate |
+| jitter | at most 12 ps | 9.82 ps | ss | blocks | model estimate |
+| jitter_stretch | at most 10 ps | 9.82 ps | ss | blocks | model estimate |
 | lock_time | at most 30 us | 18.6 us | ff | blocks | model with the logic |
 | phase_margin | at least 55 deg | 60.2 deg | ss | blocks | model, measured block figures |
 | loop_bandwidth | 1.6 to 2.4 MHz | 1.81 MHz | tt | blocks | model, measured block figures |
-| lock_typical | at most 50 ps | 7.9 ps | tt | loop | settling run |
-| lock_corners | at most 50 ps | 12.3 ps | ss | loop | settling run (ss from the narrower detector's run) |
-| power | at most 14 mW | 5.31 mW | tt | loop | transistor run in lock |
-| model_agreement | at most 20 % | 16.4 % | ss | loop | model against the transistor run (ss from the narrower detector's run) |
-| logic_bench | 0 failures | 0 | | logic | RTL in Icarus with the model |
-| logic_reset | 0 unknown bits | 0 | | logic | RTL in Icarus |
-| flow rows | | not built | | | |
+| lock_typical | at most 50 ps | 8.1 ps | tt | loop | settling run |
+| lock_corners | at most 50 ps | 10.7 ps | ff | loop | settling run |
+| power | at most 14 mW | 5.67 mW | tt | loop | transistor run in lock |
+| model_agreement | at most 20 % | 16.6 % | ss | loop | model against the transistor run |
+| logic_bench | 0 failures | 0 |  | logic | RTL in Icarus with the model |
+| logic_reset | 0 unknown bits | 0 |  | logic | RTL in Icarus |
+| flow_setup_slow | at least 0 ns | 0.126 ns | slow Liberty corner | flow | routed logic |
+| flow_hold_slow | at least 0 ns | 0.243 ns | slow Liberty corner | flow | routed logic |
+| flow_setup_fast | at least 0 ns | 1.889 ns | fast Liberty corner | flow | routed logic |
+| flow_hold_fast | at least 0 ns | 0.091 ns | fast Liberty corner | flow | routed logic |
+| flow_route | 0 violations | 0 |  | flow | routed logic |
 | band_temperature_drift (project) | at most 4.5 % | 3.57 % | ss, 125 C | osc | schematic |
 | vi_bandwidth (project) | at least 20 MHz | 25.4 MHz | ss, 125 C | osc | schematic |
 
 The lock figure is the settled error of the specification's two runs: a settling run with
-behavioural oscillator and dividers fitted at that corner (trend 0.035, 0.109 and 0.020 ps
+behavioural oscillator and dividers fitted at that corner (trend 0.026, 0.039 and 0.022 ps
 a cycle over the last 20 cycles at tt, ss and ff, one feedback edge in every cycle), and
-ten reference cycles on transistors from a 1 ns reference step, which show the right
-count and a correction of the right sign at every corner. Model agreement is taken on that
-transistor run: 9.8 % at tt, 16.4 % at ss and 9.2 % at ff.
+ten reference cycles on transistors from a 1 ns reference step, which show the right count
+and a correction of the right sign at every corner. Model agreement is taken on that
+transistor run: 10.6 % at tt, 16.6 % at ss and 8.8 % at ff.
 
 The reference spur is the first sideband at the output from the 50 MHz part of the control
 ripple in lock, with fb held at the measured static offset, so it is the pump's own
 contribution, and the measured oscillator gain at the lock point.
 
-## 5. Loop parameters
+The next table gives every row at every corner, with the spread over temperature or
+mismatch samples where a corner holds several values. Typ is the value at 27 C, or the
+mean of the samples. It was written by the generator of `make datasheet` from the records
+of the CI run of 4a3d269, with the blocks and loop rows at ss taken from the ss reruns
+after its two mends, and their tt and ff values, which the run's ss failure left out of
+its table, taken from the same run's bench logs.
 
-The loop gain is taken from the block testbenches of each corner in the blocks bench of
-the CI run. The crossover and phase margin come from the model with the V-to-I pole and its
-delay, the vctrl load and the sampling at the reference edges.
+<!-- rows by corner: begin -->
+| Parameter | Condition | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| band_low_end | tt, -40 to 125 C | 568.7 | 586.1 | 609.3 | MHz | at most 800 | schematic |
+| band_low_end | ss, -40 to 125 C | 502.8 | 516.2 | 530.1 | MHz | at most 800 | schematic |
+| band_low_end | ff, -40 to 125 C | 653.6 | 684.6 | 718 | MHz | at most 800 | schematic |
+| band_high_end | tt, -40 to 125 C | 1232 | 1272 | 1293 | MHz | at least 1000 | schematic |
+| band_high_end | ss, -40 to 125 C | 1084 | 1121 | 1141 | MHz | at least 1000 | schematic |
+| band_high_end | ff, -40 to 125 C | 1425 | 1472 | 1489 | MHz | at least 1000 | schematic |
+| band_overlap | tt, -40 to 125 C | 129 | 164.5 | 187 | MHz | at least 20 | schematic |
+| band_overlap | ss, -40 to 125 C | 101.7 | 127.1 | 141.7 | MHz | at least 20 | schematic |
+| band_overlap | ff, -40 to 125 C | 166.5 | 211.9 | 242.8 | MHz | at least 20 | schematic |
+| supply_sensitivity | tt |  | 0.03082 |  | % | at most 0.15 | schematic |
+| supply_sensitivity | ss |  | 0.066 |  | % | at most 0.15 | schematic |
+| supply_sensitivity | ff |  | 0.03839 |  | % | at most 0.15 | schematic |
+| spacing_trimmed | tt, 6 mismatch samples | 0.2334 | 0.5777 | 0.8132 | deg | at most 2 | schematic |
+| spacing_trimmed | ss, 6 mismatch samples | 0.4474 | 0.9758 | 1.76 | deg | at most 2 | schematic |
+| spacing_trimmed | ff, 6 mismatch samples | 0.2508 | 0.5283 | 0.6957 | deg | at most 2 | schematic |
+| spacing_untrimmed | tt, 6 mismatch samples | 1.47 | 3.072 | 5.042 | deg | reported | schematic |
+| spacing_untrimmed | ss, 6 mismatch samples | 0.9952 | 4.174 | 10.9 | deg | reported | schematic |
+| spacing_untrimmed | ff, 6 mismatch samples | 0.9663 | 4.722 | 6.908 | deg | reported | schematic |
+| selftest_reading | tt, 6 mismatch samples | 0.1598 | 0.5344 | 1.548 | deg | at most 1 | schematic |
+| selftest_reading | ss, 6 mismatch samples | 0.009684 | 0.9517 | 2.499 | deg | at most 1 | schematic |
+| selftest_reading | ff, 6 mismatch samples | 0.1217 | 0.5881 | 1.515 | deg | at most 1 | schematic |
+| reference_spur | tt |  | -86.15 |  | dBc | at most -35 | schematic |
+| reference_spur | ss |  | -75.7 |  | dBc | at most -35 | schematic |
+| reference_spur | ff |  | -83.55 |  | dBc | at most -35 | schematic |
+| jitter | ss |  | 9.824 |  | ps | at most 12 | model, block figures from the schematic |
+| jitter_stretch | tt |  | 7.513 |  | ps | at most 10 | model, block figures from the schematic |
+| jitter_stretch | ss |  | 9.824 |  | ps | at most 10 | model, block figures from the schematic |
+| jitter_stretch | ff |  | 7.225 |  | ps | at most 10 | model, block figures from the schematic |
+| lock_time | tt |  | 16.93 |  | us | at most 30 | model, block figures from the schematic |
+| lock_time | ss |  | 16.93 |  | us | at most 30 | model, block figures from the schematic |
+| lock_time | ff |  | 18.61 |  | us | at most 30 | model, block figures from the schematic |
+| phase_margin | tt |  | 65.44 |  | deg | at least 55 | model, block figures from the schematic |
+| phase_margin | ss |  | 60.23 |  | deg | at least 55 | model, block figures from the schematic |
+| phase_margin | ff |  | 66.67 |  | deg | at least 55 | model, block figures from the schematic |
+| loop_bandwidth | tt |  | 1.815 |  | MHz | at least 1.6, at most 2.4 | model, block figures from the schematic |
+| loop_bandwidth | ss |  | 1.518 |  | MHz | at least 1.6, at most 2.4 | model, block figures from the schematic |
+| lock_typical | tt |  | 8.134 |  | ps | at most 50 | schematic |
+| lock_typical | ss |  | 8.952 |  | ps | at most 50 | schematic |
+| lock_corners | tt |  | 8.134 |  | ps | at most 50 | schematic |
+| lock_corners | ss |  | 8.952 |  | ps | at most 50 | schematic |
+| lock_corners | ff |  | 10.71 |  | ps | at most 50 | schematic |
+| power | tt |  | 5.667 |  | mW | at most 14 | schematic |
+| power | ss |  | 5.441 |  | mW | at most 14 | schematic |
+| model_agreement | tt |  | 10.58 |  | % | at most 20 | schematic |
+| model_agreement | ss |  | 16.61 |  | % | at most 20 | schematic |
+| model_agreement | ff |  | 8.778 |  | % | at most 20 | schematic |
+| logic_bench | tt |  | 0 |  |  | at most 0 | RTL |
+| logic_reset | tt |  | 0 |  |  | at most 0 | RTL |
+| flow_setup_slow | tt |  | 0.1256 |  | ns | at least 0 | flow report |
+| flow_hold_slow | tt |  | 0.2428 |  | ns | at least 0 | flow report |
+| flow_setup_fast | tt |  | 1.889 |  | ns | at least 0 | flow report |
+| flow_hold_fast | tt |  | 0.0913 |  | ns | at least 0 | flow report |
+| flow_route | tt |  | 0 |  |  | at most 0 | flow report |
+| band_temperature_drift | tt, -40 to 125 C | 1.091 | 1.091 | 1.927 | % | at most 4.5 | schematic |
+| band_temperature_drift | ss, -40 to 125 C | 2.281 | 2.281 | 3.569 | % | at most 4.5 | schematic |
+| band_temperature_drift | ff, -40 to 125 C | 0.09362 | 0.8251 | 0.8251 | % | at most 4.5 | schematic |
+| vi_bandwidth | tt, -40 to 125 C | 29.13 | 35.9 | 40.07 | MHz | at least 20 | schematic |
+| vi_bandwidth | ss, -40 to 125 C | 25.4 | 30.87 | 32.43 | MHz | at least 20 | schematic |
+| vi_bandwidth | ff, -40 to 125 C | 35.63 | 45.04 | 48.37 | MHz | at least 20 | schematic |
+<!-- rows by corner: end -->
+
+## 7. Loop parameters
+
+The loop gain is taken from the block testbenches of each corner in the blocks bench (CI
+run, ss from the ss rerun). The crossover and phase margin come from the model with the
+V-to-I pole and its delay, the vctrl load and the sampling at the reference edges.
 
 | Quantity | tt | ss | ff |
 |---|---|---|---|
@@ -147,38 +270,64 @@ delay, the vctrl load and the sampling at the reference edges.
 | C1, C2 (pF) | 43.1, 0.61 | 48.3, 0.69 | 38.1, 0.54 |
 | Oscillator gain at the 1 GHz lock point (MHz/V) | 222 | 155 | 304 |
 | V-to-I pole at N = 20 (MHz), delay beyond it (ns) | 33.1, 10.5 | 22.7, 15.3 | 46.1, 7.2 |
-| Crossover, N = 16 / 18 / 20 (MHz) | 2.01 / 1.87 / 1.81 | 1.82 / 1.69 / 1.52 | 2.29 / 2.13 / 1.99 |
+| Crossover, N = 16 / 18 / 20 (MHz) | 2.01 / 1.87 / 1.81 | 1.82 / 1.69 / 1.52 | 2.29 / 2.12 / 1.99 |
 | Phase margin, N = 16 / 18 / 20 (deg) | 65.6 / 66.0 / 65.4 | 60.2 / 60.9 / 62.8 | 66.7 / 66.9 / 67.1 |
 | Lock time from reset, worst N (us) | 16.9 | 16.9 | 18.6 |
 
 The loop bandwidth row binds at tt only. At ss the crossover at N = 20 is 1.52 MHz, which
 phase margin holds.
 
-## 6. Jitter
+## 8. Jitter
 
 Integrated jitter from 10 kHz to 25 MHz at the output is a model estimate: the ring's
 impulse sensitivity from charge kicks in one transient, the noise of every current-setting
 device from `.noise` at the cycle's bias points, and the closed-loop transfer of the same
-run. The worst N is 16 at every corner.
+run. The figures come from the blocks bench (CI run, ss from the ss rerun). The worst N is
+16 at every corner.
 
 | Source (ps rms at N = 16) | tt | ss | ff |
 |---|---|---|---|
-| V-to-I converter | 6.66 | 8.87 | 6.48 |
-| ring switching devices | 1.27 | 2.55 | 0.63 |
-| band reference through the gate filter | 1.85 | 2.13 | 1.69 |
+| V-to-I converter | 6.64 | 8.88 | 6.50 |
+| ring switching devices | 1.26 | 2.56 | 0.63 |
+| band reference through the gate filter | 1.85 | 2.14 | 1.70 |
 | pump | 1.84 | 1.95 | 1.78 |
-| mirror, cascode | 1.51, 0.50 | 1.12, 0.58 | 1.46, 0.41 |
-| bias, loop filter | 0.95, 0.72 | 0.75, 0.79 | 0.84, 0.71 |
-| total, N = 16 / 18 / 20 | 7.53 / 6.61 / 6.08 | 9.81 / 8.80 / 7.58 | 7.20 / 6.28 / 5.60 |
+| mirror, cascode | 1.50, 0.50 | 1.12, 0.58 | 1.46, 0.41 |
+| bias, loop filter | 0.94, 0.71 | 0.75, 0.79 | 0.84, 0.71 |
+| total, N = 16 / 18 / 20 | 7.51 / 6.60 / 6.07 | 9.82 / 8.81 / 7.59 | 7.22 / 6.28 / 5.61 |
 
-The plot gives the phase noise at ss by source (blocks bench of the CI run, `make noise`
-redraws it).
+The plot gives the phase noise at ss by source. It was drawn from the blocks bench of the
+CI run of commit 3bc2949 (`make noise` redraws it).
 
 ![Phase noise by source at ss](phase_noise.png)
 
-## 7. Block figures
+## 9. Power
 
-The table gives the block testbenches' figures at each corner (blocks bench of the CI run).
+The table gives the supply power by block at tt in lock at 500 MHz, all from the CI run.
+Each block figure comes from its testbench in the blocks bench, where the block has its
+own supply and its real loads. The osc bench gives the ring, vco_bias and the bias block
+together, at the 1 GHz point at 27 C (band 9, 1009 MHz), since its deck feeds all three
+from one supply and duty_trim and quad_divider from another. The rest is the difference
+to the whole transistor run in lock of the loop bench (N = 20, 100 fF on each output, the
+reference driver on its own supply).
+
+| Block | Conditions | Power (mW) |
+|---|---|---|
+| ring, vco_bias, bias | osc bench, 1 GHz point | 2.465 |
+| duty_trim | 1 GHz input, code 16, driving a quad_divider | 0.531 |
+| quad_divider | 1 GHz clock, skew code 16, output buffers as load | 0.483 |
+| output_buffer, four | 500 MHz, 100 fF and 20 fF of route each, 0.420 mW a buffer | 1.681 |
+| feedback_divider | ratio 2 from a 500 MHz tap | 0.108 |
+| pfd, pump, filter, idle detector and comparator (difference) | | 0.400 |
+| whole IP in lock | loop bench, transistor run in lock | 5.667 |
+
+The comparator takes 0.025 mW in its testbench, clocked at 50 MHz. The loop deck holds
+compare_clock low, so the comparator is idle in the difference. The logic is not in the
+transistor figure. The flow's report gives it separately (section 15).
+
+## 10. Block figures
+
+The table gives the block testbenches' figures at each corner (blocks bench of the CI run,
+ss from the ss rerun).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -193,17 +342,17 @@ The table gives the block testbenches' figures at each corner (blocks bench of t
 | vctrl ripple in lock, peak to peak (mV) | 4.3 | 6.0 | 4.1 |
 | Preset settling of vctrl and the C1 node (us) | 0.66 | 1.00 | 0.41 |
 | Bias unit current (uA), change for 1 % supply (%), start-up (ns) | 9.91, 0.15, 116 | 10.17, 0.12, 197 | 9.86, 0.16, 72 |
-| Duty step per code (%), duty at code 16 (%) | 0.50, 49.9 | 0.69, 52.6 | 0.35, 49.1 |
-| Skew step per code (deg) | 0.55 | 0.40 | 0.49 |
-| Buffer rising delay (ps), rising mismatch 1 sigma (ps) | 104, 0.68 | 129, 0.88 | 81, 0.49 |
-| Feedback divider delay (ps) | 326 | 426 | 261 |
-| Detector gain against 2*a*vdd/360, settling to 0.1 deg (ns), ripple (deg) | 1.10, 53, 0.07 | 1.13, 62, 0.04 | 1.11, 46, 0.14 |
+| Duty step per code (%), duty at code 16 (%) | 0.50, 49.5 | 0.69, 52.5 | 0.34, 48.6 |
+| Skew step per code (deg) | 0.49 | 0.56 | 0.41 |
+| Buffer rising delay (ps), rising mismatch 1 sigma (ps) | 104, 0.72 | 129, 0.94 | 81, 0.52 |
+| Feedback divider delay (ps) | 333 | 431 | 261 |
+| Detector gain against 2*a*vdd/360, settling to 0.1 deg (ns), ripple (deg) | 1.13, 65, 0.09 | 1.09, 87, 0.08 | 1.13, 54, 0.15 |
 | Comparator resolution, kickback (mV) | 0.30, 1.9 | 0.30, 1.6 | 0.30, 3.0 |
 
 The buffer mismatch is an estimate from 40 copies with the kit's mismatch models at one
 fixed seed.
 
-## 8. Spacing, trims and self-test
+## 11. Spacing, trims and self-test
 
 The spacing bench runs duty_trim, quad_divider, buffers, feedback divider, detector and
 comparator on transistors with the trim and self-test logic in d_cosim, from a 1 GHz clock
@@ -213,38 +362,38 @@ alone, and the self-test reports them without a code to correct them.
 
 | Corner, sample | Before trim (deg) | After trim (deg) | Self-test against edges (deg) | I-to-IB (deg) | Q-to-QB (deg) |
 |---|---|---|---|---|---|
-| tt 1 | 4.19 | 1.86 | 0.14 | 1.49 | 0.54 |
-| tt 2 | 3.91 | 0.59 | 0.16 | 0.19 | 0.52 |
-| tt 3 | 1.46 | 0.84 | 0.34 | 0.27 | 0.15 |
-| tt 4 | 5.31 | 0.95 | 0.45 | 0.61 | 0.26 |
-| tt 5 | 1.35 | 1.61 | 0.64 | 1.48 | 0.70 |
-| tt 6 | 3.46 | 1.41 | 0.16 | 1.07 | 0.82 |
-| ss 1 | 2.42 | 2.47 | 0.78 | 2.82 | 0.89 |
-| ss 2 | 8.12 | 0.58 | 0.08 | 0.42 | 0.07 |
-| ss 3 | 3.68 | 1.55 | 0.05 | 0.19 | 0.36 |
-| ss 4 | 2.41 | 0.41 | 0.09 | 0.47 | 0.10 |
-| ss 5 | 4.59 | 1.92 | 4.92 | 2.27 | 1.03 |
-| ss 6 | 2.05 | 1.18 | 0.07 | 0.99 | 0.36 |
-| ff 1 | 5.93 | 1.04 | 2.79 | 1.06 | 0.60 |
-| ff 2 | 0.64 | 0.37 | 0.38 | 0.10 | 0.45 |
-| ff 3 | 4.29 | 1.23 | 1.98 | 0.28 | 0.26 |
-| ff 4 | 6.40 | 0.59 | 0.34 | 0.44 | 0.15 |
-| ff 5 | 3.79 | 0.97 | 0.03 | 1.12 | 0.52 |
-| ff 6 | 5.90 | 1.09 | 0.16 | 0.82 | 0.88 |
+| tt 1 | 3.98 | 0.55 | 1.55 | 0.70 | 0.13 |
+| tt 2 | 3.75 | 0.48 | 0.27 | 0.18 | 0.16 |
+| tt 3 | 1.47 | 0.80 | 0.30 | 0.31 | 0.11 |
+| tt 4 | 5.04 | 0.23 | 0.73 | 0.31 | 0.02 |
+| tt 5 | 1.65 | 0.81 | 0.19 | 0.61 | 0.31 |
+| tt 6 | 2.54 | 0.59 | 0.16 | 0.53 | 0.37 |
+| ss 1 | 1.00 | 0.98 | 1.73 | 0.93 | 0.18 |
+| ss 2 | 10.90 | 0.45 | 0.05 | 0.22 | 0.11 |
+| ss 3 | 3.81 | 1.50 | 2.50 | 0.36 | 0.14 |
+| ss 4 | 2.28 | 0.60 | 0.10 | 0.42 | 0.04 |
+| ss 5 | 4.26 | 1.76 | 0.01 | 0.82 | 0.28 |
+| ss 6 | 2.80 | 0.56 | 1.31 | 0.59 | 0.37 |
+| ff 1 | 6.08 | 0.70 | 0.30 | 0.47 | 0.13 |
+| ff 2 | 0.97 | 0.25 | 0.50 | 0.12 | 0.14 |
+| ff 3 | 4.34 | 0.65 | 0.15 | 0.16 | 0.16 |
+| ff 4 | 6.91 | 0.68 | 0.93 | 0.19 | 0.10 |
+| ff 5 | 4.70 | 0.52 | 1.52 | 0.58 | 0.08 |
+| ff 6 | 5.35 | 0.37 | 0.12 | 0.26 | 0.16 |
 
 The trims move the spacings in the right direction at every corner. The table gives the
 I-to-Q spacing with one trim at code 0, 16 or 31 and the other at 16 (trim deck of the
-blocks bench in the CI run, 1 GHz kit-driver clock).
+blocks bench, CI run and ss rerun, 1 GHz kit-driver clock).
 
 | Codes | tt | ss | ff |
 |---|---|---|---|
-| duty 0 | 75.7 | 80.0 | 76.0 |
-| duty 16, skew 16 | 89.4 | 92.4 | 86.4 |
-| duty 31 | 102.6 | 103.6 | 95.9 |
-| skew 0 | 80.0 | 85.2 | 78.5 |
-| skew 31 | 98.4 | 99.4 | 94.1 |
+| duty 0 | 74.7 | 74.3 | 76.0 |
+| duty 16, skew 16 | 89.3 | 93.6 | 86.2 |
+| duty 31 | 103.1 | 113.1 | 95.7 |
+| skew 0 | 81.3 | 83.6 | 79.7 |
+| skew 31 | 97.2 | 103.2 | 92.6 |
 
-## 9. Corner crossings
+## 12. Corner crossings
 
 Every block testbench and the oscillator bench were run once outside CI at ss -40 C, ff
 125 C 1.71 V, ss with low res/cap and ff with high res/cap. The figures and the commands
@@ -256,13 +405,86 @@ pump current spreads from 42 to 159 uA over the crossings, and the loop rows are
 there, since the blocks bench takes no res/cap option. These cases stand in
 `signoff/pending`.
 
-## 10. Tuning
+## 13. Tuning and lock
 
-The tuning curves at tt and 27 C come from the osc bench of the CI run (`make plots`
-redraws them). The lock transient comes from the loop bench at tt of the same run: the
-settling run with behavioural oscillator and dividers, and the transistor run started in
-lock (`make loop` redraws it).
+The tuning curves at tt and 27 C come from the osc bench (`make plots` redraws them). The
+lock transient comes from the loop bench at tt, with the settling run on behavioural
+oscillator and dividers and the transistor run started in lock (`make loop` redraws it).
+Both plots were drawn from the CI run of commit 3bc2949.
 
 ![Tuning curves](tuning_curves.png)
 
 ![Lock transient](lock_transient.png)
+
+## 14. Layout of the quadrature divider
+
+The quadrature divider is the one drawn block. `layout/quad_divider.py` draws it in two rows,
+one latch a row, each row's halves mirror images, so i, ib, q and qb carry equal wire. It
+measures 63.7 by 33.2 um. The figures below come from `signoff run
+signoff/quad_divider.toml` of commit f8552e0, which holds the start-up kick at 1.5 um. The
+kit's DRC (KLayout and Magic) and LVS pass, and Magic's capacitance extraction gives the
+wire below.
+
+| Net | i | ib | q | qb | ck | ckb |
+|---|---|---|---|---|---|---|
+| Wire (fF) | 21.0 | 20.8 | 21.9 | 22.1 | 20.2 | 20.2 |
+
+The quad bench drives the extracted divider from a 1 GHz clock of equal edges through kit
+drivers, loads each output with an output buffer, and searches the skew code that centres
+the four rising-edge spacings. The table gives the code found and the largest deviation
+of the four spacings from 90 deg there, on the extracted layout. The row's limit is 0.5 deg.
+The CI run of 4a3d269, with the kick at 0.42 um, gave 0.118, 0.120 and 0.232 deg.
+
+| Corner | Skew code | Spacing error (deg) |
+|---|---|---|
+| tt | 16 | 0.109 |
+| ss | 16 | 0.149 |
+| ff | 15 | 0.233 |
+
+A 24-seed mismatch probe of the extracted netlist at ss and code 16 (kick at 0.42 um, a
+probe deck outside sign-off) gives 0.20 deg (I to IB) and 0.25 deg (Q to QB) at 1 sigma.
+The gazquad benches still simulate the divider's schematic, because the whole-chip
+operating point with the extracted divider needs simulator work (section 16).
+
+![Quadrature divider layout](plots/quad_divider_layout.png)
+
+## 15. Logic implementation
+
+The logic runs through the kit's stock OpenROAD flow on sky130hd (`flow/run.sh`, bench
+`flow`), timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners
+with a 5 % derate on cells and nets. Both lie outside the supply range on the pessimistic
+side, since the kit has no Liberty at 125 C or 1.71 V.
+
+The table gives the flow's figures in the CI run (bench `flow`, routed logic).
+
+| Figure | Slow corner | Fast corner |
+|---|---|---|
+| Setup slack (ns) | 0.126 | 1.889 |
+| Hold slack (ns) | 0.243 | 0.091 |
+| Power (mW) | 1.58 | 2.29 |
+
+Detailed routing leaves no violation. The power is the total of `report_power` in the
+flow's final report (6_finish.rpt), on routed parasitics with the tool's default switching
+activity, not a simulated one.
+
+## 16. Known limitations
+
+The items below are open in `signoff/pending` or noted in the design notes.
+
+- The self-test reading misses its 1 deg limit on some mismatch samples at every corner
+  (section 11). I-to-Q keeps one set-reset pair of the detector outside the auto-zero, and
+  where two trimmed errors of opposite sign are close, the solve reports the wrong one.
+  Three design attempts are recorded in the design notes.
+- The trims act on the I-to-Q mode only. The I-to-IB and Q-to-QB errors are set by matching
+  alone and are reported per sample.
+- A spacing sample costs more than the 10 CPU-minutes the plan allows, and the idle detector
+  makes the closed-loop deck about 1.5 times as costly a time step, against 1.3.
+- The gazquad benches simulate the divider's schematic. With its extracted netlist the
+  whole-chip operating point fails gmin and source stepping, and the fallback is too slow.
+- At the crossings, the bias cell's K=4 device leaves saturation at 1.71 V with low res/cap
+  or at ff and 125 C, so the oscillator's supply change reaches 0.45 % and 0.159 % against
+  0.15 %, and the fixed-band drift with ff devices and high res/cap is 5.15 % against 4.5 %.
+- The logic's power in the flow's report is vectorless and exceeds the plan's 0.3 mW budget,
+  since the clock tree and the flip-flops' clock pins alone take about 0.9 mW at 50 MHz.
+- ck and ckb rise in about 92 ps at tt from the duty trim with the larger divider clock
+  gates, against 66 ps before. The duty trim covers the 0.6 % duty shift.

@@ -276,6 +276,7 @@ with the block figures of the same run) and from `benches/jitter/settle.spice` r
 | Releasing preset caught 0.8 % of frequency error on the filter at ss, decaying over 20 us | The logic steps the band 10 ns before preset falls | The bypass gate follows preset through 1 MOhm and 0.5 pF, so it stays on about 0.3 us longer: residual 0.04 % |
 | Jitter 11.0 ps left 8 % of margin, and the V-to-I converter's op-amp loads gave most of it | Channel noise of the first-stage loads | Second tail unit, loads 16/4 at the same density, Miller cap 0.55 pF: 9.81 ps at ss (V-to-I 8.9 ps), 7.53 ps at tt |
 | Open: 2.0 us after bias_enable the ring current is 1.0 % low at ss (0.12 % high at tt), against 0.1 % by the end of PRESET | pbias itself is 6 mV from its final value at ss, and the band reference and the V-to-I shift follow it | None yet; the bias cell needs a faster tail. The first band count then starts about 0.4 % low at ss, a quarter of a count in 64 |
+| Open: the jitter estimate's rail check, the ring's charge response on its rail against 2 pi times its static frequency per current, reads 13.7 % at ss against under 0.3 % at tt and ff (blocks bench of the run of 4a3d269 and of 3a9e01e) | Not diagnosed | None yet |
 
 ## 20. Spacing bench
 
