@@ -77,7 +77,10 @@ sim` after the mends, the blocks and loop rows are met there: phase margin 60.2 
 time 16.9 us, settled lock error 8.95 ps, model agreement 16.6 %. Every other row is met
 except selftest_reading (2.50 deg at ss against 1, 5 of 18 samples over, after three
 recorded attempts). The drawn divider's own configuration passes with divider_spacing at
-0.11 to 0.23 deg on the extracted layout. The run took 74 minutes against 60.
+0.11 to 0.23 deg on the extracted layout. The run took 74 minutes against 60. A clean-clone
+run of c54e407, with both mends, then ended `SIGNOFF OPEN` (exit 0) with only
+selftest_reading open (2.26 deg at ss, 7 of 18 samples over) and the divider's
+configuration `SIGNOFF PASS`, in 70 minutes.
 
 ![Lock transient](doc/lock_transient.png)
 
