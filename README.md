@@ -128,23 +128,21 @@ from `benches/blocks/`, and `python3 -m gazquad.crossings` the corner crossings.
 Every bench is a command that `signoff` runs once at each corner (osc also at -40, 27 and
 125 C, spacing for each of 6 mismatch samples; logic and flow once). The blocks and loop benches run
 their independent decks side by side where cores stand idle, each deck one ngspice thread.
-The times below come from the clean-clone run of commit 4a3d269, with all benches sharing the
+The times below come from the clean-clone run of commit c54e407, with all benches sharing the
 machine's 8 cores.
 
 | Bench | What it runs | CPU a run (s) | Wall a run, largest (s) | minutes |
 |---|---|---|---|---|
-| osc | bias, vco_bias, ring and duty_trim loaded by the quad_divider: band ends, the 800, 900 and 1000 MHz points at +-1 % supply, drift to the other temperatures, V-to-I bandwidth | 196 to 289 | 324 | 30 |
-| spacing | clock path, divider, buffers, feedback divider, detector and comparator with the trim logic in d_cosim | 735 to 1042 | 1048 | 90 |
-| blocks | every block testbench, the tuning table, the trim deck, the model with the logic, the jitter estimate | 1431 to 1633 | 1266 | 75 |
-| loop | the loop's block testbenches and tuning, the vctrl load, the settling run and ten transistor cycles in lock, the model on the same start | 1372 to 1752 | 1245 | 75 |
-| logic | the cocotb cases on the model and the Icarus reset test | 73 | 78 | 10 |
-| flow | gazquad_ctrl through the stock OpenROAD flow, one thread | 720 | 819 | 40 |
-| quad (`signoff/quad_divider.toml`) | the extracted divider over its skew-code search | about 150 a corner | 205 for all three | 30 |
+| osc | bias, vco_bias, ring and duty_trim loaded by the quad_divider: band ends, the 800, 900 and 1000 MHz points at +-1 % supply, drift to the other temperatures, V-to-I bandwidth | 191 to 281 | 350 | 30 |
+| spacing | clock path, divider, buffers, feedback divider, detector and comparator with the trim logic in d_cosim | 587 to 1069 | 1141 | 90 |
+| blocks | every block testbench, the tuning table, the trim deck, the model with the logic, the jitter estimate | 1289 to 1678 | 1511 | 75 |
+| loop | the loop's block testbenches and tuning, the vctrl load, the settling run and ten transistor cycles in lock, the model on the same start | 1174 to 1502 | 1295 | 75 |
+| logic | the cocotb cases on the model and the Icarus reset test | 75 | 84 | 10 |
+| flow | gazquad_ctrl through the stock OpenROAD flow, one thread | 633 | 748 | 40 |
+| quad (`signoff/quad_divider.toml`) | the extracted divider over its skew-code search | about 150 a corner | 228 for all three | 30 |
 
-That run took 74 minutes, of which 63 went to the specification rows and 11 to the four
-faults, against the 60 allowed (`ci_time` in `signoff/pending`). Its blocks and loop runs
-at ss stopped on faults that were mended after it (section 2), so their times at ss are
-those of the runs that stopped. Every bench's `minutes` is at least 2.5 times the largest
+That run took 70 minutes, of which 61 went to the specification rows and 9 to the four
+faults, against the 60 allowed (`ci_time` in `signoff/pending`). Every bench's `minutes` is at least 2.5 times the largest
 wall time above.
 
 ## 5. Documents
