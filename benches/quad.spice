@@ -12,10 +12,11 @@ Vclk   clock_supply 0 {vdd}
 * ----------------------------------------------------------------------------
 * 1 GHz clock pair
 * ----------------------------------------------------------------------------
-* Two identical kit driver chains, the second started half a period later,
-* give ck and ckb equal edges and an exact half-period offset.
-Vck_source  ck_source  0 pulse(0 {vdd} 0    20p 20p 480p 1n)
-Vckb_source ckb_source 0 pulse(0 {vdd} 500p 20p 20p 480p 1n)
+* Two identical kit driver chains give ck and ckb equal edges and an exact
+* half-period offset. The ckb source starts high and falls at once, so ck
+* and ckb are complementary from the operating point on.
+Vck_source  ck_source  0 pulse(0     {vdd} 0 20p 20p 480p 1n)
+Vckb_source ckb_source 0 pulse({vdd} 0     0 20p 20p 480p 1n)
 Xck1  ck_source  0 0 clock_supply clock_supply ck_mid  sky130_fd_sc_hd__inv_2
 Xck2  ck_mid     0 0 clock_supply clock_supply ck      sky130_fd_sc_hd__inv_4
 Xckb1 ckb_source 0 0 clock_supply clock_supply ckb_mid sky130_fd_sc_hd__inv_2
@@ -51,7 +52,7 @@ Cadc_qb qb 0 100f
 
 * Start in a legal state, ck low with the Q latch open, so the window below
 * sees the settled sequence and not the start-up kick.
-.ic v(i_core)={vdd} v(ib_core)=0 v(q_core)=0 v(qb_core)={vdd}
+.ic v(i_core)={vdd} v(ib_core)=0 v(q_core)={vdd} v(qb_core)=0
 
 .control
 set num_threads=1
@@ -64,6 +65,9 @@ set wr_singlescale
 * smaller. A code runs once; the best one is then compared with both
 * neighbours. The reader takes the best code from the written runs, and the
 * measures go to a file so that the log carries no figure of their own.
+* Each spacing is ranked as the reader takes it, averaged over two output
+* periods at each output's own mid-swing. Single edges at vdd/2 ranked codes
+* 15 and 16 the other way round at tt, and code 17 was never run.
 let worst = vector(32) * 0 - 1
 let low = 0
 let high = 31
@@ -85,15 +89,23 @@ while step < 7
         tran 1p 12n 6n 1p
         wrdata quad_edges.txt v(i_core) v(q_core) v(ib_core) v(qb_core)
 +              v(skew0) v(skew1) v(skew2) v(skew3) v(skew4)
-        let middle = mean(v(vdd)) / 2
-        meas tran rise_i  when v(i_core)=$&middle  rise=1 > quad_measures.txt
-        meas tran rise_q  when v(q_core)=$&middle  rise=1 td=$&rise_i > quad_measures.txt
-        meas tran rise_ib when v(ib_core)=$&middle rise=1 td=$&rise_q > quad_measures.txt
-        meas tran rise_qb when v(qb_core)=$&middle rise=1 td=$&rise_ib > quad_measures.txt
-        let error_iq  = abs((rise_q - rise_i) / 2n * 360 - 90)
-        let error_qib = abs((rise_ib - rise_q) / 2n * 360 - 90)
-        let error_ibqb = abs((rise_qb - rise_ib) / 2n * 360 - 90)
-        let error_qbi = abs((rise_i + 2n - rise_qb) / 2n * 360 - 90)
+        let level_i  = (vecmax(v(i_core))  + vecmin(v(i_core)))  / 2
+        let level_q  = (vecmax(v(q_core))  + vecmin(v(q_core)))  / 2
+        let level_ib = (vecmax(v(ib_core)) + vecmin(v(ib_core))) / 2
+        let level_qb = (vecmax(v(qb_core)) + vecmin(v(qb_core))) / 2
+        meas tran rise_i1  when v(i_core)=$&level_i   rise=1 > quad_measures.txt
+        meas tran rise_q1  when v(q_core)=$&level_q   rise=1 td=$&rise_i1 > quad_measures.txt
+        meas tran rise_ib1 when v(ib_core)=$&level_ib rise=1 td=$&rise_q1 > quad_measures.txt
+        meas tran rise_qb1 when v(qb_core)=$&level_qb rise=1 td=$&rise_ib1 > quad_measures.txt
+        meas tran rise_i2  when v(i_core)=$&level_i   rise=1 td=$&rise_qb1 > quad_measures.txt
+        meas tran rise_q2  when v(q_core)=$&level_q   rise=1 td=$&rise_i2 > quad_measures.txt
+        meas tran rise_ib2 when v(ib_core)=$&level_ib rise=1 td=$&rise_q2 > quad_measures.txt
+        meas tran rise_qb2 when v(qb_core)=$&level_qb rise=1 td=$&rise_ib2 > quad_measures.txt
+        meas tran rise_i3  when v(i_core)=$&level_i   rise=1 td=$&rise_qb2 > quad_measures.txt
+        let error_iq   = abs((rise_q1 - rise_i1 + rise_q2 - rise_i2) / 4n * 360 - 90)
+        let error_qib  = abs((rise_ib1 - rise_q1 + rise_ib2 - rise_q2) / 4n * 360 - 90)
+        let error_ibqb = abs((rise_qb1 - rise_ib1 + rise_qb2 - rise_ib2) / 4n * 360 - 90)
+        let error_qbi  = abs((rise_i2 - rise_qb1 + rise_i3 - rise_qb2) / 4n * 360 - 90)
         compose errors values $&error_iq $&error_qib $&error_ibqb $&error_qbi
         let worst[code] = vecmax(errors)
       end

@@ -6,6 +6,7 @@ import os
 import sys
 
 OUTPUTS = ("i", "q", "ib", "qb")
+PAIRS = (("i", "ib"), ("q", "qb"))
 SKEW_BITS = 5
 CODES = 32
 LOCK_TOLERANCE = 1e-12
@@ -93,19 +94,30 @@ def spacing_error(spacings):
     return max(abs(value - 90.0) for value in spacings.values())
 
 
+def pair_error(spacings, first, second):
+    # The pair is two spacings apart in the cycle, whichever way it turns
+    following = {label.split("-")[0]: (label.split("-")[1], value) for label, value in spacings.items()}
+    middle, value = following[first]
+    last, rest = following[middle]
+    if last != second:
+        raise ValueError("%s and %s are not opposite outputs" % (first, second))
+    return abs(value + rest - 180.0)
+
+
 def best_code(runs, period):
-    results = {}
+    results, spacings = {}, {}
     for code, time, columns in runs:
         if not 0 <= code < CODES:
             raise ValueError("skew code %d outside 0 to %d" % (code, CODES - 1))
-        results[code] = spacing_error(spacings_deg(time, columns, period))
+        spacings[code] = spacings_deg(time, columns, period)
+        results[code] = spacing_error(spacings[code])
     if not results:
         raise ValueError("no skew code was run")
     code = min(sorted(results), key=results.__getitem__)
     for neighbour in (code - 1, code + 1):
         if 0 <= neighbour < CODES and neighbour not in results:
             raise ValueError("code %d was never compared with code %d" % (code, neighbour))
-    return code, results[code], results
+    return code, results[code], results, spacings[code]
 
 
 def main(argv):
@@ -115,7 +127,8 @@ def main(argv):
     # The post step starts in the project root, the deck wrote in its run folder
     path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), argv[1])
     try:
-        code, error, results = best_code(read_runs(path), float(argv[2]))
+        code, error, results, spacings = best_code(read_runs(path), float(argv[2]))
+        pairs = [(first, second, pair_error(spacings, first, second)) for first, second in PAIRS]
     except (OSError, ValueError) as problem:
         print("error: %s" % problem, file=sys.stderr)
         return 1
@@ -123,6 +136,8 @@ def main(argv):
         print("code %2d  spacing error %.3f deg" % (number, results[number]))
     print("best_code = %d" % code)
     print("spacing_error_deg = %.4f" % error)
+    for first, second, value in pairs:
+        print("%s_%s_error_deg = %.4f" % (first, second, value))
     return 0
 
 

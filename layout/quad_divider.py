@@ -131,7 +131,11 @@ def drivers(gate, out, fixed_gate):
 # left end. Channel lines are listed bottom to top, and nets on one line share
 # it without overlap. The load lines run between the clock lines and the
 # outputs and screen them, so both outputs of a pair see ck and ckb alike.
-# Each output has one load line and the internal node line beside it.
+# The outputs of a pair lie on either side of the sample line, each with the
+# fixed load line beyond it, so the two are mirror images about that line.
+# The output that carries the kick (ib, qb) takes the upper side in both
+# rows, because its kick gate strap runs longer than the dummy's and that
+# balances the longer P straps of the output below.
 I_ROW = {
     "strips": latch_row("i", "ib", "q", "qb", "ck", "ckb", "i_both_low", "vss", "q_both_low", "load_i"),
     "drivers": drivers("skew", "load_i", "vss"),
@@ -142,6 +146,7 @@ I_ROW = {
         ["ckb", "skew2"],
         ["i_both_low", "i_sample_n", "ib_sample_n", "skew3"],
         ["load_i0"], ["load_i1"], ["load_i2"], ["load_i3"], ["load_i4"],
+        ["load_i_fixed"],
         ["i"],
         ["i_sample_p", "ib_sample_p", "skew4"],
         ["ib"],
@@ -158,9 +163,10 @@ Q_ROW = {
         ["ck", "load_i2"],
         ["q_both_low", "qb_sample_n", "q_sample_n", "load_i3"],
         ["load_q0"], ["load_q1"], ["load_q2"], ["load_q3"], ["load_q4"],
-        ["qb"],
-        ["qb_sample_p", "q_sample_p", "load_i4"],
+        ["load_q_fixed"],
         ["q"],
+        ["qb_sample_p", "q_sample_p", "load_i4"],
+        ["qb"],
         ["load_q_fixed"],
     ],
 }
@@ -180,6 +186,13 @@ CROSSINGS = [
 PINNED = ["i", "ib", "q", "qb", "ck", "ckb"]
 LEFT_PINS = ["skew0", "skew1", "skew2", "skew3", "skew4"]
 
+# The two links of a pair span the same lines. The shorter one runs on past
+# its landing, so both carry equal metal and cross the same tracks.
+PAIRS = [("i", "ib"), ("q", "qb")]
+
+# A net on two lines is tied in the free column beside each fixed load
+TIES = [LINK - 4, mirror(LINK - 4)]
+
 # ----------------------------------------------------------------------------
 # Vertical plan of one row
 # ----------------------------------------------------------------------------
@@ -187,8 +200,8 @@ TRACK_PITCH = 0.42
 RAIL = 0.48
 LINES = len(I_ROW["lines"])
 N_TOP = 3.00
-CHANNEL = N_TOP + 1.20
-P_BOTTOM = CHANNEL + TRACK_PITCH * (LINES - 1) + 0.80
+CHANNEL = N_TOP + 0.90                   # 0.17 above the N gate pads
+P_BOTTOM = CHANNEL + TRACK_PITCH * (LINES - 1) + 0.50   # no via on the top line lies under a P gate
 P_TOP = P_BOTTOM + 4.00
 BAR = P_TOP + 0.40
 TAP_P = P_TOP + 1.20                     # keeps the varactor bar off the vdd rail
@@ -356,28 +369,40 @@ def build():
             drawing.text("m1text", rail_net, 0.5, tap_bottom + RAIL / 2)
 
         # Supply nets in the channel
-        place = {net: track_y(base, line) for line, nets in enumerate(row["lines"]) for net in nets}
+        place = {}
+        for line, nets in enumerate(row["lines"]):
+            for net in nets:
+                place.setdefault(net, []).append(track_y(base, line))
         spans = {}
         for x, net, start in straps:
             spans.setdefault(net, []).append(x)
         if "vdd" in spans:
             straps.append((0.9, "vdd", base + ROW_TOP))
             spans["vdd"].append(0.9)
-        drawing.box("met1", tie - LINE / 2, base, tie + LINE / 2, place["vss"] + 0.13)
+        drawing.box("met1", tie - LINE / 2, base, tie + LINE / 2, place["vss"][0] + 0.13)
         spans["vss"] += [latch_column(0), tie]
         for net, x in crossings.items():
             if net in place:
                 spans.setdefault(net, []).append(x)
-                lands.setdefault(net, []).append(place[net])
-                drawing.via2(x, place[net], net)
+                lands.setdefault(net, []).append(place[net][0])
+                drawing.via2(x, place[net][0], net)
 
-        # Straps and vias
+        # Straps and vias, each strap to the nearest line of its net
         for x, net, start in straps:
-            y = place[net]
+            y = min(place[net], key=lambda line_y: abs(line_y - start))
             end = y - 0.13 if start > y else y + 0.13
             drawing.box("met1", x - NARROW / 2, start, x + NARROW / 2, end)
             drawing.via(x, y, net)
-        drawing.via(tie, place["vss"], "vss")
+        drawing.via(tie, place["vss"][0], "vss")
+
+        # Ties between the lines of one net
+        for net, ys in place.items():
+            if len(ys) > 1:
+                for x in map(latch_column, TIES):
+                    drawing.box("met1", x - NARROW / 2, min(ys), x + NARROW / 2, max(ys))
+                    for y in ys:
+                        drawing.via(x, y, net)
+                    spans[net].append(x)
 
         # Tracks
         common = {}
@@ -399,12 +424,16 @@ def build():
                     drawing.text("m2text", net, left + 0.1, y)
 
     # Links between the rows, pinned where they land in the upper row
+    reach = dict(lands)
+    for pair in PAIRS:
+        for net in pair:
+            reach[net] = [y for other in pair for y in lands[other]]
     for net, x in crossings.items():
-        low, high = min(lands[net]), max(lands[net])
+        low, high, pin = min(reach[net]), max(reach[net]), max(lands[net])
         drawing.box("met3", x - CROSSING / 2, low - CROSSING / 2, x + CROSSING / 2, high + CROSSING / 2)
         if net in PINNED:
-            drawing.box("m3pin", x - CROSSING / 2, high - CROSSING / 2, x + CROSSING / 2, high + CROSSING / 2)
-            drawing.text("m3text", net, x, high)
+            drawing.box("m3pin", x - CROSSING / 2, pin - CROSSING / 2, x + CROSSING / 2, pin + CROSSING / 2)
+            drawing.text("m3text", net, x, pin)
 
     # Rails of the two rows tied at the edges
     for x, rail in ((0.25, 0.0), (width - 0.3, TAP_P)):

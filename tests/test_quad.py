@@ -51,6 +51,8 @@ def test_known_file():
     assert spacings["ib-qb"] == pytest.approx(90.0, abs=0.01)
     assert spacings["qb-i"] == pytest.approx(90.0, abs=0.01)
     assert quad.spacing_error(spacings) == pytest.approx(3.6, abs=0.01)
+    assert quad.pair_error(spacings, "i", "ib") == pytest.approx(0.0, abs=0.01)
+    assert quad.pair_error(spacings, "q", "qb") == pytest.approx(3.6, abs=0.01)
 
 
 def test_order_follows_the_edges():
@@ -71,13 +73,29 @@ def test_worst_spacing_in_either_place(spacings, worst):
     assert quad.spacing_error(quad.spacings_deg(*run(spacings), PERIOD)) == pytest.approx(worst, abs=0.01)
 
 
+@pytest.mark.parametrize("order", [("i", "q", "ib", "qb"), ("i", "qb", "ib", "q")])
+def test_pair_spacings_in_either_turn(order):
+    spacings = quad.spacings_deg(*run([91.0, 89.5, 90.2], order=order), PERIOD)
+    assert quad.pair_error(spacings, "i", "ib") == pytest.approx(0.5, abs=0.01)
+    assert quad.pair_error(spacings, order[1], order[3]) == pytest.approx(0.3, abs=0.01)
+    assert quad.pair_error(spacings, "ib", "i") == pytest.approx(0.5, abs=0.01)
+
+
+def test_pair_errors_at_the_best_code():
+    runs = [(code,) + run([90 + 0.4 * (code - 10), 90.3, 89.9]) for code in (9, 10, 11)]
+    code, _, _, spacings = quad.best_code(runs, PERIOD)
+    assert code == 10
+    assert quad.pair_error(spacings, "i", "ib") == pytest.approx(0.3, abs=0.01)
+    assert quad.pair_error(spacings, "q", "qb") == pytest.approx(0.2, abs=0.01)
+
+
 def coded(codes, best, step=0.4):
     return [(code,) + run([90 + step * (code - best), 90, 90 - step * (code - best)]) for code in codes]
 
 
 @pytest.mark.parametrize("best", [3, 28])
 def test_best_code_found_on_either_side(best):
-    code, error, results = quad.best_code(coded(range(quad.CODES), best), PERIOD)
+    code, error, results, _ = quad.best_code(coded(range(quad.CODES), best), PERIOD)
     assert code == best
     assert error == pytest.approx(0.0, abs=0.01)
     assert results[0] == pytest.approx(0.4 * best, abs=0.01)
@@ -85,21 +103,21 @@ def test_best_code_found_on_either_side(best):
 
 @pytest.mark.parametrize("codes", [[15, 16, 7, 8, 11, 12, 9, 10], [10, 9, 12, 11, 8, 7, 16, 15]])
 def test_best_code_from_a_search(codes):
-    code, error, results = quad.best_code(coded(codes, 10), PERIOD)
+    code, error, results, _ = quad.best_code(coded(codes, 10), PERIOD)
     assert code == 10
     assert sorted(results) == sorted(codes)
     assert results[16] == pytest.approx(2.4, abs=0.01)
 
 
 def test_best_code_at_the_end_of_the_range_needs_one_neighbour():
-    code, _, _ = quad.best_code(coded([30, 31], 31), PERIOD)
+    code, _, _, _ = quad.best_code(coded([30, 31], 31), PERIOD)
     assert code == 31
 
 
 def test_whole_file_through_main(tmp_path, capsys, monkeypatch):
     rows = []
     for code in (16, 15, 8, 7, 12, 11, 10):
-        time, columns = run([90 + 0.25 * (code - 11), 90, 90])
+        time, columns = run([90 + 0.25 * (code - 11), 90.2, 89.9])
         bits = [1.8 * ((code >> weight) & 1) for weight in range(quad.SKEW_BITS)]
         rows += [" ".join("%.9e" % value for value in [t] + [c[k] for c in columns] + bits)
                  for k, t in enumerate(time)]
@@ -108,7 +126,9 @@ def test_whole_file_through_main(tmp_path, capsys, monkeypatch):
     assert quad.main(["quad", "quad_edges.txt", "2e-9"]) == 0
     printed = capsys.readouterr().out
     assert "best_code = 11" in printed
-    assert "spacing_error_deg = 0.0" in printed
+    assert "spacing_error_deg = 0.2000" in printed
+    assert "i_ib_error_deg = 0.2000" in printed
+    assert "q_qb_error_deg = 0.1000" in printed
 
 
 # ----------------------------------------------------------------------------
@@ -128,6 +148,12 @@ def test_missing_file_fails():
 def test_best_code_without_its_neighbours_fails():
     with pytest.raises(ValueError, match="never compared"):
         quad.best_code(coded([3, 5, 9], 5), PERIOD)
+
+
+def test_pair_side_by_side_fails():
+    spacings = quad.spacings_deg(*run([90, 90, 90], order=("i", "ib", "q", "qb")), PERIOD)
+    with pytest.raises(ValueError, match="not opposite"):
+        quad.pair_error(spacings, "i", "ib")
 
 
 def test_no_run_fails():
