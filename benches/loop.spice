@@ -162,6 +162,11 @@ cload_qb  qb  0 100f
 + v(xdut.xdivider.qb3)=0 v(xdut.xdivider.qb4)=1.7
 .ic v(xdut.xring.p1)=0 v(xdut.xring.x)=1 v(xdut.xring.y)=0
 
+* The quadrature divider has several DC states, among them one with i, ib, q
+* and qb near mid-rail, which gmin stepping found at ff. The ring start above
+* gives ck high, so the I latch is open and i and ib follow q and qb.
+.ic v(xdut.i_core)=0 v(xdut.ib_core)={vdd} v(xdut.q_core)={vdd} v(xdut.qb_core)=0
+
 * ----------------------------------------------------------------------------
 * Transient
 * ----------------------------------------------------------------------------

@@ -81,6 +81,17 @@ cib     ib 0 14f
 cq      q  0 14f
 cqb     qb 0 14f
 
+* The divider has several DC states, and .ic does not reach the AC point's
+* operating point. 1 kH holds put the outputs in the state that ck gives in
+* both operating points (high, the ring's restoring stage above mid-rail),
+* and are open at the ring's frequency (6 TOhm at 1 GHz).
+* The high holds have their own source, as in the vctrl load deck.
+lhold_i   i   0     1k
+lhold_ib  ib  high  1k
+lhold_q   q   high  1k
+lhold_qb  qb  0     1k
+vhigh     high  0   {vdd}
+
 * the ring starts from one node held low in the operating point
 .ic v(xring.p1)=0
 .options method=trap
@@ -118,6 +129,7 @@ while index < point_count
   option temp=$&celsius
   alter vdd dc=$&supply
   alter vdl dc=$&supply
+  alter vhigh dc=$&supply
   alter venable dc=$&supply
   alter vduty4 dc=$&supply
   let level = supply*(floor(code/1) - 2*floor(code/2))

@@ -72,6 +72,8 @@ def run_deck(deck_text, workdir, name, timeout):
     log.write_text(output)
     if result.returncode != 0:
         raise spice.SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
+    if spice.TRANSIENT_OP in output:
+        raise spice.SimulationError(f"{name}: the operating point needed the transient fallback")
     try:
         reversals, stopped = spacing.check_log(output)
     except spacing.EventError as error:

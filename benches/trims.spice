@@ -93,6 +93,31 @@ Xskew0  clock_source clock_supply skew0_i  skew0_q  skew0_ib  skew0_qb  vdd 0 tr
 Xskew31 clock_source clock_supply skew31_i skew31_q skew31_ib skew31_qb vdd 0 trim_setting duty={code_mid}  skew={code_high}
 
 * ----------------------------------------------------------------------------
+* Divider state
+* ----------------------------------------------------------------------------
+* The source starts low, so ck is low, the Q latch is open and q and qb
+* follow ib and i. The quadrature divider has several DC states, and this
+* is the one each setting starts from.
+.ic v(xduty0.i_core)={vdd}  v(xduty0.ib_core)=0  v(xduty0.q_core)={vdd}  v(xduty0.qb_core)=0
+.ic v(xmid.i_core)={vdd}    v(xmid.ib_core)=0    v(xmid.q_core)={vdd}    v(xmid.qb_core)=0
+.ic v(xduty31.i_core)={vdd} v(xduty31.ib_core)=0 v(xduty31.q_core)={vdd} v(xduty31.qb_core)=0
+.ic v(xskew0.i_core)={vdd}  v(xskew0.ib_core)=0  v(xskew0.q_core)={vdd}  v(xskew0.qb_core)=0
+.ic v(xskew31.i_core)={vdd} v(xskew31.ib_core)=0 v(xskew31.q_core)={vdd} v(xskew31.qb_core)=0
+
+* The feedback divider's dynamic nodes start in a legal state as in the loop
+* deck. Without them the operating point needed the transient fallback.
+.ic v(xduty0.xdivider.qb0)={vdd}  v(xduty0.xdivider.qb1)=0  v(xduty0.xdivider.qb2)={vdd}
++   v(xduty0.xdivider.qb3)=0      v(xduty0.xdivider.qb4)={vdd}
+.ic v(xmid.xdivider.qb0)={vdd}    v(xmid.xdivider.qb1)=0    v(xmid.xdivider.qb2)={vdd}
++   v(xmid.xdivider.qb3)=0        v(xmid.xdivider.qb4)={vdd}
+.ic v(xduty31.xdivider.qb0)={vdd} v(xduty31.xdivider.qb1)=0 v(xduty31.xdivider.qb2)={vdd}
++   v(xduty31.xdivider.qb3)=0     v(xduty31.xdivider.qb4)={vdd}
+.ic v(xskew0.xdivider.qb0)={vdd}  v(xskew0.xdivider.qb1)=0  v(xskew0.xdivider.qb2)={vdd}
++   v(xskew0.xdivider.qb3)=0      v(xskew0.xdivider.qb4)={vdd}
+.ic v(xskew31.xdivider.qb0)={vdd} v(xskew31.xdivider.qb1)=0 v(xskew31.xdivider.qb2)={vdd}
++   v(xskew31.xdivider.qb3)=0     v(xskew31.xdivider.qb4)={vdd}
+
+* ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 * Four output periods after 6 ns. Every setting has settled by then, and

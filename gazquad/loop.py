@@ -11,6 +11,7 @@ BENCH = spice.ROOT / "benches" / "loop.spice"
 TOP = spice.ROOT / "circuits" / "gazquad.spice"
 RECORD = "loop.txt"
 VECTORS = ["ref", "fb", "vctrl", "idd", "i", "q", "ib", "qb"]
+DIVIDER_STATE = ".ic v(xdut.i_core)"
 
 REFERENCE_HZ      = 50e6
 ENABLE_LEAD_S     = 3e-9
@@ -37,10 +38,21 @@ def parameter_header(values):
     return "\n".join(lines) + "\n"
 
 
-def deck(title, header, netlist, values, bench=BENCH):
+def deck(title, header, netlist, values, bench=BENCH, divider_state=True):
+    """The loop deck with this run's parameters.
+
+    divider_state=False drops the .ic on the quadrature divider's outputs, for
+    a netlist whose divider drives them from sources.
+    """
     if not bench.is_file():
         raise spice.SimulationError(f"no loop deck {bench}")
-    body = spice.bench_body(bench) + "\n" + parameter_header(values)
+    body = spice.bench_body(bench)
+    if divider_state:
+        if DIVIDER_STATE not in body:
+            raise spice.SimulationError(f"{bench}: no '{DIVIDER_STATE}' line")
+    else:
+        body = "\n".join(line for line in body.splitlines() if not line.startswith(DIVIDER_STATE))
+    body += "\n" + parameter_header(values)
     return spice.assemble(title, header, netlist, body, includes=[TOP])
 
 
@@ -134,22 +146,38 @@ LOAD_PROBE = """
 * pulses in lock. With the phase detector enabled its latches took an
 * arbitrary state in the operating point, and without the nodeset gmin
 * stepping overflowed the band filter's xhigh-poly resistor in vco_bias.
-* rshunt puts 10 GOhm from every node to ground. Without a shunt the operating
-* point at ss failed gmin and source stepping once the detector's timed devices
-* were widened, and 1 TOhm no longer sufficed with the divider's wider latches.
-* On vctrl, 10 GOhm is 0.02 % of the admittance fitted at 1 MHz.
-.options rshunt=1e10
 iprobe  0      vctrl  dc 0 ac 1
 lhold   vctrl  held   1k
 vhold   held   0      {vctrl_start}
 .nodeset v(vctrl)={vctrl_start} v(xdut.xfilter.integral)={vctrl_start}
 
+* The quadrature divider has several DC states, and .ic does not reach an
+* AC analysis's operating point. 1 kH holds put its outputs in the state that
+* ck gives there (high, with the ring at its DC point), as .ic does for the
+* transient, and leave them free from 1 MHz up. Each hold's current must stay
+* at leakage, so the state held is one of the divider's own.
+* The high holds have their own source: tied to vdd itself, the operating
+* point at tt failed gmin and source stepping.
+lhold_i   xdut.i_core   0     1k
+lhold_ib  xdut.ib_core  high  1k
+lhold_q   xdut.q_core   high  1k
+lhold_qb  xdut.qb_core  0     1k
+vhigh     high          0     {vdd}
+
 .control
+op
+let hold_i = i(lhold_i)
+let hold_ib = i(lhold_ib)
+let hold_q = i(lhold_q)
+let hold_qb = i(lhold_qb)
+print hold_i hold_ib hold_q hold_qb
 ac dec 20 1meg 300meg
 let admittance = 1/v(vctrl)
 wrdata load.txt real(admittance) imag(admittance)
 .endc
 """
+HOLDS = ("hold_i", "hold_ib", "hold_q", "hold_qb")
+HOLD_LIMIT_A = 1e-6
 
 
 def load_deck(title, header, netlist, band, vctrl_start, bench=BENCH):
@@ -163,6 +191,22 @@ def load_deck(title, header, netlist, band, vctrl_start, bench=BENCH):
     values = {"band": band, "vctrl_start": float(vctrl_start), "first_edge": OPEN_FIRST_EDGE_S}
     body = body[:body.index(marker)] + LOAD_PROBE + parameter_header(values)
     return spice.assemble(title, header, netlist, body, includes=[TOP])
+
+
+def hold_currents(output):
+    """Operating-point currents of the divider's output holds, each checked against leakage."""
+    values = spice.parse_figures(output)
+    currents = {}
+    for name in HOLDS:
+        value = values.get(name)
+        if value is None or not math.isfinite(value):
+            raise spice.SimulationError(f"the load run printed no current for {name}")
+        if abs(value) > HOLD_LIMIT_A:
+            raise spice.SimulationError(
+                f"l{name} carries {value:.3g} A in the operating point, so the divider "
+                f"state held is not one of its own")
+        currents[name] = value
+    return currents
 
 
 def read_admittance(path):

@@ -803,7 +803,7 @@ def fit_vi(corner_hz, frequencies_hz, lags_deg):
 # Load on vctrl
 # ----------------------------------------------------------------------------
 LOAD_BAND_HZ = (1e6, 300e6)
-TRANSIENT_OP = "Transient op started"
+TRANSIENT_OP = spice.TRANSIENT_OP
 LOAD_LAGS_S = np.logspace(np.log10(0.3e-9), np.log10(30e-9), 241)
 
 
@@ -866,6 +866,7 @@ def vctrl_load(parameters, band, vctrl, workdir, header, cells, name="load"):
     # run leaves it, which at ss left the V-to-I follower unbiased.
     if TRANSIENT_OP in output:
         raise ModelError(f"{name}: the load run's operating point needed the transient fallback")
+    deck.hold_currents(output)
     frequencies, admittance = deck.read_admittance(Path(workdir) / deck.LOAD_RECORD)
     plain, lagging, lag = fit_lagging_load(frequencies, admittance, parameters.r1_kohm,
                                            parameters.c1_pf, parameters.c2_pf)

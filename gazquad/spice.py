@@ -30,11 +30,14 @@ LEAF_CELLS = [
     "spacing_detector", "comparator",
 ]
 
+# ngspice's last resort for a failed operating point, which settles wherever
+# the run leaves it
+TRANSIENT_OP = "Transient op started"
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 FAILURE_LINE = re.compile(
     r"(^\s*error|error on line|simulation interrupted|timestep too small|"
     r"doanalyses:|could not find|unknown subckt|no such vector|"
-    r"measure.*failed|fatal)", re.IGNORECASE)
+    r"measure.*failed|fatal|transient op started)", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):

@@ -142,7 +142,14 @@ def test_load_deck_probes_the_open_loop_at_its_start(tmp_path):
     assert "iprobe  0      vctrl  dc 0 ac 1" in text
     # an inductor holds vctrl exactly at its start, where leakage moved it through 1 GOhm
     assert "lhold   vctrl  held   1k" in text and "rhold" not in text
-    assert ".tran" not in text and ".ic " not in text
+    lines = text.splitlines()
+    assert ".tran" not in text and not any(line.startswith(".ic") for line in lines)
+    # the divider's outputs are held in the state that ck high gives, with no shunt
+    assert "rshunt" not in text
+    for hold in ("lhold_i   xdut.i_core   0     1k", "lhold_ib  xdut.ib_core  high  1k",
+                 "lhold_q   xdut.q_core   high  1k", "lhold_qb  xdut.qb_core  0     1k",
+                 "vhigh     high          0     {vdd}"):
+        assert hold in lines
     assert text.rstrip().endswith(".end")
     parameters = dict(line.split()[1::2] for line in text.splitlines()
                       if line.startswith(".param ") and "=" in line and len(line.split()) == 4)
@@ -169,3 +176,32 @@ def test_open_values_run_the_reference_with_the_loop_open():
     values = loop.open_values(9, 0.82, 80e-9)
     assert values["first_edge"] < 80e-9
     assert values["first_edge"] - values["enable_lead"] > 80e-9
+
+
+def test_hold_currents_are_read_and_held_to_leakage():
+    output = "hold_i = 3.5e-10\nhold_ib = -1.2e-11\nhold_q = -1.3e-11\nhold_qb = 1.0e-09\n"
+    currents = loop.hold_currents(output)
+    assert currents == pytest.approx({"hold_i": 3.5e-10, "hold_ib": -1.2e-11,
+                                      "hold_q": -1.3e-11, "hold_qb": 1.0e-9})
+    # a hold that fights the divider, of either sign, and a missing or garbled current fail
+    for bad in (output.replace("hold_ib = -1.2e-11", "hold_ib = -2.4e-3"),
+                output.replace("hold_i = 3.5e-10", "hold_i = 1.1e-6"),
+                output.replace("hold_qb = 1.0e-09\n", ""),
+                output.replace("hold_q = -1.3e-11", "hold_q = nan"),
+                output.replace("hold_q = -1.3e-11", "hold_q = 1.3e-11 A")):
+        with pytest.raises(spice.SimulationError):
+            loop.hold_currents(bad)
+
+
+def test_loop_deck_sets_the_divider_state_unless_told_not_to(tmp_path):
+    values = loop.open_values(9, 0.82, 80e-9)
+    state = ".ic v(xdut.i_core)=0 v(xdut.ib_core)={vdd} v(xdut.q_core)={vdd} v(xdut.qb_core)=0"
+    text = loop.deck("loop", tmp_path / "h.spice", tmp_path / "c.spice", values)
+    assert state in text.splitlines()
+    text = loop.deck("loop", tmp_path / "h.spice", tmp_path / "c.spice", values,
+                     divider_state=False)
+    assert "v(xdut.i_core)" not in text and ".ic v(xdut.xring.p1)=0" in text
+    deck = tmp_path / "bench.spice"
+    deck.write_text("* no divider state\n.param band = 1\n")
+    with pytest.raises(spice.SimulationError):
+        loop.deck("loop", tmp_path / "h.spice", tmp_path / "c.spice", values, bench=deck)

@@ -510,11 +510,15 @@ def test_load_run_on_the_transient_fallback_fails(tmp_path, monkeypatch):
     admittance = node_admittance(frequencies, 0.05e-12, 0.4e-12, 5e-9)
     monkeypatch.setattr(model.deck, "read_admittance", lambda path: (frequencies, admittance))
     parameters = linear_parameters(r1_kohm=11.5, c1_pf=43.0, c2_pf=0.6)
-    for note, fails in (("Note: Dynamic gmin stepping completed\n", False),
-                        ("Note: Transient op started\nNote: Transient op finished\n", True)):
+    holds = "hold_i = 3e-10\nhold_ib = -1e-11\nhold_q = -1e-11\nhold_qb = 1e-9\n"
+    for note, fails in (("Note: Dynamic gmin stepping completed\n" + holds, False),
+                        ("Note: Transient op started\nNote: Transient op finished\n" + holds,
+                         True),
+                        ("Note: Dynamic gmin stepping completed\n"
+                         + holds.replace("hold_q = -1e-11", "hold_q = -2e-3"), True)):
         monkeypatch.setattr(model.spice, "run", lambda text, workdir, name, note=note: note)
         if fails:
-            with pytest.raises(model.ModelError):
+            with pytest.raises((model.ModelError, model.spice.SimulationError)):
                 model.vctrl_load(parameters, 8, 0.8, tmp_path, "h.spice", "c.spice")
         else:
             fitted = model.vctrl_load(parameters, 8, 0.8, tmp_path, "h.spice", "c.spice")

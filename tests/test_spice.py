@@ -125,3 +125,17 @@ def test_feedback_divider_ratio_delay_and_power(tmp_path):
     assert figures["fmax_ok_700mhz"] == 1
     assert figures["delay_ps"] == pytest.approx(326, abs=0.5)
     assert figures["power_uw"] == pytest.approx(1.8 ** 2 / 29.16e3 * 1e6, rel=1e-3)
+
+
+def test_a_run_on_the_transient_fallback_fails(tmp_path, monkeypatch):
+    # ngspice's notes of one run: gmin stepping alone passes, the fallback fails
+    passed = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    fallback = ("Note: Starting source stepping\nNote: Transient op started\n"
+                "Note: Transient op finished successfully\n")
+    for output, fails in ((passed, False), (fallback, True)):
+        monkeypatch.setattr(spice, "call", lambda *args, output=output: (0, output))
+        if fails:
+            with pytest.raises(spice.SimulationError, match="Transient op started"):
+                spice.run("* deck\n.end\n", tmp_path, "fallback")
+        else:
+            assert spice.run("* deck\n.end\n", tmp_path, "fallback") == passed

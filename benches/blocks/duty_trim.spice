@@ -67,6 +67,11 @@ Cckb31 ckb31 0 6f
 Xquad0  ck0  ckb0  skew_low skew_low skew_low skew_low skew_high i0  ib0  q0  qb0  vdd vss quad_divider
 Xquad16 ck16 ckb16 skew_low skew_low skew_low skew_low skew_high i16 ib16 q16 qb16 vdd vss quad_divider
 Xquad31 ck31 ckb31 skew_low skew_low skew_low skew_low skew_high i31 ib31 q31 qb31 vdd vss quad_divider
+* The source starts low, so every ck starts low with the Q latch open. The
+* divider has several DC states, and this is the one each load starts from.
+.ic v(i0)={vdd}  v(ib0)=0  v(q0)={vdd}  v(qb0)=0
+.ic v(i16)={vdd} v(ib16)=0 v(q16)={vdd} v(qb16)=0
+.ic v(i31)={vdd} v(ib31)=0 v(q31)={vdd} v(qb31)=0
 Ci0   i0   0 4f
 Cib0  ib0  0 4f
 Cq0   q0   0 4f

@@ -34,11 +34,15 @@ Xduty31 ring31 duty_low duty_low duty_low duty_low duty_high ck31 ckb31 vdd vss 
 * Clock at 1.2 GHz from kit inverters
 * ----------------------------------------------------------------------------
 * duty_trim is specified to 1.1 GHz only, so the range check drives ck and
-* ckb from two kit inverters fed by complementary sources.
+* ckb from two kit driver chains fed by complementary sources, the chains of
+* the quad bench. A single inv_2 swung the drawn divider's clock only to
+* 1.37 V at ss.
 Vfast_true  fast_true  0 pulse(0 {vdd} 1n 50p 50p 367p 833.3p)
 Vfast_comp  fast_comp  0 pulse({vdd} 0 1n 50p 50p 367p 833.3p)
-Xfast_ck  fast_comp vss vss vdd vdd ck_fast  sky130_fd_sc_hd__inv_2
-Xfast_ckb fast_true vss vss vdd vdd ckb_fast sky130_fd_sc_hd__inv_2
+Xfast_ck1   fast_true  vss vss vdd vdd ck_fast_mid  sky130_fd_sc_hd__inv_2
+Xfast_ck2   ck_fast_mid  vss vss vdd vdd ck_fast  sky130_fd_sc_hd__inv_4
+Xfast_ckb1  fast_comp  vss vss vdd vdd ckb_fast_mid sky130_fd_sc_hd__inv_2
+Xfast_ckb2  ckb_fast_mid vss vss vdd vdd ckb_fast sky130_fd_sc_hd__inv_4
 
 * ----------------------------------------------------------------------------
 * Skew codes
@@ -55,9 +59,12 @@ Xquad16   ck16    ckb16    skew_low  skew_low  skew_low  skew_low  skew_high i16
 Xquad31   ck31    ckb31    skew_high skew_high skew_high skew_high skew_high i31   ib31   q31   qb31   vdd      vss quad_divider
 Xquadfast ck_fast ckb_fast skew_low  skew_low  skew_low  skew_low  skew_high ifast ibfast qfast qbfast vdd      vss quad_divider
 
-* The 1 GHz dividers start from their symmetric operating point. The range
-* check starts from all outputs low, the other state that the start-up NOR
-* has to break.
+* The 1 GHz dividers start with ck low and the Q latch open, one of the
+* divider's legal DC states. The range check starts from all outputs low,
+* the state that the start-up NOR has to break.
+.ic v(i0)={vdd}  v(ib0)=0  v(q0)={vdd}  v(qb0)=0
+.ic v(i16)={vdd} v(ib16)=0 v(q16)={vdd} v(qb16)=0
+.ic v(i31)={vdd} v(ib31)=0 v(q31)={vdd} v(qb31)=0
 .ic v(ifast)=0 v(ibfast)=0 v(qfast)=0 v(qbfast)=0
 
 * ----------------------------------------------------------------------------

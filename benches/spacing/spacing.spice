@@ -37,6 +37,10 @@ Cw_ib_core ib_core 0 4f
 Cw_q_core  q_core  0 4f
 Cw_qb_core qb_core 0 4f
 
+* The source starts low, so ck is low and the Q latch open. The divider has
+* several DC states, and this is the one the run starts from.
+.ic v(i_core)={vdd} v(ib_core)=0 v(q_core)={vdd} v(qb_core)=0
+
 * ----------------------------------------------------------------------------
 * Output buffers, ADC loads and taps
 * ----------------------------------------------------------------------------
@@ -62,6 +66,10 @@ Rratio1 vdd ratio1 1k
 Xdivider i_tap ratio0 ratio1 fb vdd 0 feedback_divider
 Cw_fb   fb 0 20f
 Xfb_in  fb 0 0 vlogic vlogic fb_in sky130_fd_sc_hd__inv_2
+
+* The divider's dynamic nodes start in a legal state, as in the loop deck
+.ic v(xdivider.qb0)={vdd} v(xdivider.qb1)=0 v(xdivider.qb2)={vdd} v(xdivider.qb3)=0
++   v(xdivider.qb4)={vdd}
 
 * ----------------------------------------------------------------------------
 * Detector and comparator
