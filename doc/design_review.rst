@@ -378,3 +378,192 @@ revised plan. Tests named below are in ``tests/``; benches run under
        README. The clean-clone run of 3a9e01e took 53 minutes. Open: the
        run of 4a3d269, with the resized divider, the third detector and the
        flow, took 74 minutes (``ci_time`` in ``signoff/pending``).
+
+4. Review of the calibrated loop, the logic, the flow and the drawn divider
+============================================================================
+
+Four reviewers each read one part of the project at commit 16395e7 and ran
+short cases of their own. F46 to F50 came from a review of architecture
+revision 4. Rows whose fix is not built yet say so, and the row of the
+specification that they bear on stays in ``signoff/pending`` where it misses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F27
+     - serious
+     - The self-test figure compared the largest reading with the largest edge
+       error, which can belong to different spacings (2.26 deg at ss sample 1).
+     - The figure becomes the largest difference, spacing by spacing, between
+       the solved errors and the edges of the same run; the registers report
+       all four solved errors.
+     - Not built yet. ``selftest_reading`` stays in ``signoff/pending`` on the
+       old figure.
+   * - F28
+     - serious
+     - The I-to-Q source is the one set-reset pair that the auto-zero does not
+       cover; every per-spacing miss has an I-to-Q error of 1.1 deg or more.
+     - I-to-Q converted in both polarities, the logic taking half the
+       difference.
+     - Not built yet (``selftest_reading`` in ``signoff/pending``).
+   * - F29
+     - moderate
+     - The spacing bench's clock sits 0.6 to 1.0 points below the ring duty it
+       stands for, and the ring duties are constants from an older osc run.
+     - Source high time corrected for its drivers, the run failed beyond 0.2
+       points, the duties' source named and tested.
+     - Not built yet.
+   * - F30
+     - moderate
+     - 60 of 97 feedback cycles of a spacing sample wait for the averaging RC.
+     - DAC summed after the RC, so a DAC decision settles in one cycle.
+     - Not built yet (``spacing`` in ``signoff/pending``).
+   * - F31
+     - moderate
+     - The auto-zero's truncation enters QB->I with weight 1.5.
+     - Chopped sources with a half-code correction in the solve.
+     - Not built yet.
+   * - F32
+     - serious
+     - compare_out drives the search state with no register and 0.126 ns of
+       slow-corner slack.
+     - compare_out registered in one flop and acted on a cycle later.
+     - Not built yet.
+   * - F33
+     - moderate
+     - One missed reference edge at N = 20 in BAND, PRESET or the trims sets
+       ``pause`` but not ``missing``.
+     - A missed edge in BAND found by counting I cycles between reference
+       edges (F49); the one-edge case in the logic bench.
+     - Not built yet.
+   * - F34
+     - serious
+     - No logic case exercises ``early``.
+     - A case with a steady count and a static offset over 2 ns, in which lock
+       is refused.
+     - Not built yet.
+   * - F35
+     - moderate
+     - The count check reads the RTL's own ``running`` and the slip check is
+       shorter than requalifying, so neither can fail.
+     - The bench counts fb and reference edges itself; the slip check is held
+       at least 8 us.
+     - Not built yet.
+   * - F36
+     - moderate
+     - With the count two or more off after acquisition, the sequence waits in
+       LOCK with no end.
+     - Lock timeout with a status bit and a restart under ``auto_relock``.
+     - Not built yet.
+   * - F37
+     - serious
+     - The bias cell's K=4 device leaves saturation at ss with low res/cap,
+       125 C and 1.71 V.
+     - Diodes of lower overdrive, at least 100 mV of VDS - VDSAT at every
+       crossing.
+     - Not built yet (``crossing_supply_ss_rescap_low`` and
+       ``crossing_supply_ff_hot_low`` in ``signoff/pending``).
+   * - F38
+     - serious
+     - Icp*R1 moves 1.41 to 1.63 times at the crossings, where the margin falls
+       to 47 to 54.5 deg.
+     - Pump reference of V/R on the same poly as R1; the loop parameters run
+       at the crossings.
+     - Not built yet.
+   * - F39
+     - moderate
+     - The settling run's behavioural V-to-I lacks the delay and the lagging
+       load that the same run measures.
+     - Delay and lagging load in the behavioural cell, its first ten cycles
+       held against the transistor run.
+     - Not built yet.
+   * - F40
+     - serious
+     - model_error_pct compares vctrl once a cycle and passes models with no
+       V-to-I delay or C1 doubled.
+     - The C1 node compared as well, a frequency-step case, and the step lag
+       held against the pole and delay.
+     - Not built yet.
+   * - F41
+     - moderate
+     - The jitter estimate's rail check reads 13.7 % at ss, and several blocks
+       are not counted.
+     - Rail check diagnosed, kicks at N = 16, uncounted blocks named.
+     - Not built yet.
+   * - F42
+     - serious
+     - The divider has several DC states, so the whole-chip operating point
+       failed with the extracted divider.
+     - ``.ic`` on i, ib, q and qb in every transient deck that holds the
+       divider, agreeing with the clock level at the start; 1 kH holds on the
+       outputs in the decks whose AC analysis needs the same state (vctrl load,
+       osc); the shunts removed; the divider's ``layout`` key in
+       ``signoff/gazquad.toml``.
+     - ``tests/test_operating_point.py`` (loop deck start and vctrl load deck
+       at tt, ss and ff, schematic and extraction). Every deck run through the
+       project's runners fails on the transient fallback, and the load deck on
+       a hold current over 1 uA. Benches ``osc``, ``blocks``, ``loop`` and
+       ``spacing`` simulate the extracted divider.
+   * - F43
+     - moderate
+     - The outputs were not mirror images: i beside load_i4 and ib beside
+       load_i_fixed, links of unequal length.
+     - Each pair drawn about the sample line with the same neighbours and
+       links of equal length.
+     - ``python3 -m gazquad.couplings`` on the extraction (largest difference
+       between partners 0.085 fF for i and ib, 0.098 fF for q and qb, against
+       1.31 and 1.41 fF before). Bench ``quad`` of
+       ``signoff/quad_divider.toml``: ``i_ib_error_deg`` and
+       ``q_qb_error_deg``.
+   * - F44
+     - minor
+     - The layout fault's header said the varactors on the strap float.
+     - Header made true: only the outer diffusion of the edge finger of q's
+       16-unit varactor floats.
+     - ``tests/faults/quad_load_via_missing.patch``, caught by ``lvs``.
+   * - F45
+     - minor
+     - The README said every bench simulates the divider's extraction while
+       the gazquad benches simulated its schematic.
+     - The gazquad benches now simulate the extraction, and the README says
+       what each configuration simulates.
+     - README, sections 2 and 3.
+   * - F46
+     - serious
+     - The skew search on one polarity of I-to-Q puts half that route's offset
+       on every spacing.
+     - Both polarities converted at the start of SKEW, the search run against
+       the auto-zero code plus their mean.
+     - Not built yet (``selftest_reading`` in ``signoff/pending``).
+   * - F47
+     - serious
+     - The two polarities share no pulse cell or merge input, so route
+       mismatch is halved, not cancelled.
+     - I and Q spacing chopped as well; truncating conversions with a
+       half-code correction in the solve.
+     - Not built yet.
+   * - F48
+     - serious
+     - A registered comparator with one-cycle waits acts on a strobe taken
+       before the DAC moved.
+     - DAC after the averaging RC, waits of 2 and 4 cycles counted after the
+       register.
+     - Not built yet.
+   * - F49
+     - serious
+     - Logic clocked by ref cannot time its own missing edge.
+     - In BAND, I cycles counted between reference edges; elsewhere the
+       fb-domain watchdog, with the one-edge gap stated.
+     - Not built yet.
+   * - F50
+     - serious
+     - The rebase lets ``locked`` return on a slipping loop.
+     - ``locked`` dropped after 16 cycles of early or late, 2^14 cycles before
+       it returns, a railed case at 0.03 % in the logic bench.
+     - Not built yet.

@@ -93,8 +93,14 @@ Python 3.11 with venv. Only a last line of `SIGNOFF PASS` from `signoff run` is 
 While rows or parts stand in `signoff/pending`, the run ends `SIGNOFF OPEN`.
 
 The quadrature divider is the one drawn block. `make layout` builds its GDS into
-`build/layout/` from `layout/quad_divider.py`, and every bench that uses the divider
-simulates Magic's capacitance extraction of it.
+`build/layout/` from `layout/quad_divider.py`. The two configurations simulate:
+
+| Configuration | What it simulates |
+|---|---|
+| `signoff/gazquad.toml` | Magic's capacitance extraction of the divider (its `layout` key) in every bench that holds it (osc, blocks, loop, spacing), and the schematics of the other eleven blocks |
+| `signoff/quad_divider.toml` | the divider alone: DRC, LVS and extraction of the layout, and the quad bench on the extraction with kit-driver clocks |
+
+`signoff sim ... --schematic` runs a bench on the divider's schematic instead.
 
 On a fresh machine, the main job (the closed loop at the typical corner, writing
 `doc/lock_transient.png`) is:

@@ -329,6 +329,10 @@ These rows come from `.ci/run` on clean clones of commits 3bc2949 and 84ae582, a
 These rows come from `layout/quad_divider.py` and `signoff run signoff/quad_divider.toml`, with
 the quad bench (`signoff sim signoff/quad_divider.toml quad`) on the schematic and on Magic's
 capacitance extraction of the layout, and from short probe decks on the extracted netlist.
+Couplings come from `python3 -m gazquad.couplings build/extracted/quad_divider.spice`, which
+compares each output with its partner neighbour by neighbour, the partner's neighbour taken as
+the mirror net. It counts i_both_low and q_both_low with vss, because both sit at vss while the
+divider runs and the gate of each kick mirrors the gate of its dummy (vss).
 
 | What failed | Cause | Fix |
 |---|---|---|
@@ -342,9 +346,16 @@ capacitance extraction of the layout, and from short probe decks on the extracte
 | Open: each output still carries 20.5 to 21.8 fF of wire (63.7 by 33.2 um) | Straps, the varactor gate bar and its link (about 4.3 fF) and the fringe of the larger devices | None needed for the rows: at ss the extracted divider holds lock with the wire doubled (0.215 deg) and loses it at three times |
 | Open: ck and ckb rise in 92 ps at tt and 107 ps at ss (20 to 80 %) in place of 66 and 77 ps, and the duty at code 16 moves from 49.99 to 49.43 % | The clock gates grew from 10.5 to 26.5 um on each clock, and duty_trim's output drivers were not changed | None yet. The duty trim covers the shift, and doubling duty_trim's output drivers would restore the edges |
 | The loop bench stopped at ss in the same run: the vctrl load deck's operating point needed the transient fallback | The same operating-point trouble with the resized divider's schematic, where 1 TOhm shunts had sufficed before | 10 GOhm shunts in the load deck (`rshunt=1e10`), 0.02 % of vctrl's admittance at 1 MHz: gmin stepping converges at ss |
-| Open: with the extracted divider in the gazquad benches, the whole-chip operating point failed gmin and source stepping in the vctrl load deck, the trims deck and some spacing samples; the transient fallback ran over 10 minutes in the load deck, and one ss spacing sample did not finish its self-test by 2.6 us | Not found. The same decks converge with the new divider's schematic, and with the extracted netlist stripped of its junction areas and perimeters. No single device's areas cause it (two groups of 17 devices each do), and a nodeset on the divider's outputs or on the feedback divider does not help | 10 GOhm from every node to ground (`rshunt=1e10`, against 1 TOhm now in the load deck) lets the load deck's operating point converge by gmin stepping at tt. Not yet applied to the decks nor run, so the gazquad benches still simulate the divider's schematic |
+| With the extracted divider in the gazquad benches, the whole-chip operating point failed gmin and source stepping in the vctrl load deck, the trims deck and some spacing samples; the transient fallback ran over 10 minutes in the load deck, and one ss spacing sample did not finish its self-test by 2.6 us | The divider has several DC states (section 25), and gmin stepping settled on a different one with each netlist and corner | A start state for the divider in every deck (section 25). The gazquad benches now simulate the extraction |
 | The blocks bench stopped at ss in the clean-clone run of 4a3d269: the 1.2 GHz range check of the divider testbench found no rising i edge | From all outputs low at ss the resized divider never started: i and ib stayed near 0.3 V and qb swung only 0.84 to 1.57 V, because the 0.42 um start-up kick could not pull qb down against the 8 um sample stack | Kick, its dummy and the NOR pull-downs 1.5 um wide in the schematic and the layout (DRC and LVS pass): the divider starts and divides at 1.2 GHz at ss (probe deck of that testbench; 3 um gives the same edges) |
 | The quad bench took 9 to 18 minutes a corner on a loaded machine | It ran all 32 skew codes, 12 ns each at 1 ps steps | The deck searches the code: each step compares a code with the next, since the worst spacing error is convex in the code, and the best is compared with both neighbours. 8 runs in place of 32 at tt, same code and figure (0.118 deg at 16) |
+| The outputs of a pair were not mirror images. i lay beside load_i4 and ib beside load_i_fixed (q and qb alike), and the met3 links of i, ib, q and qb measured 13.38, 12.54, 20.94 and 20.10 um. i coupled 1.97 fF to load_i4 against 0.67 fF for ib, and qb 2.08 fF against 0.66 fF for q (couplings reader). The quad bench on the extracted layout gave I-to-IB 0.041 and 0.047 deg and Q-to-QB 0.087 and 0.120 deg at tt and ss | Each output had a different load line as its outer neighbour, and the output on the lower line landed its link two lines further from the other row than its partner | The fixed load line drawn on both sides of each pair and tied at both ends, with the sample line between the two outputs. The two links of a pair span the same lines, the shorter one running on past its landing. Every coupling is now within 0.1 fF of its partner's (couplings reader, largest 0.085 fF for i and ib and 0.098 fF for q and qb, both on vss with the NOR outputs). The quad bench on the extracted layout gives I-to-IB 0.005 and 0.019 deg and Q-to-QB 0.026 and 0.018 deg at ss and ff, against 0.047 and 0.029 deg and 0.120 and 0.077 deg before, and divider_spacing 0.035 and 0.165 deg against 0.149 and 0.233 deg. For tt see the open row below |
+| With the pairs mirrored and q above the sample line as before, Q-to-QB stayed at 0.128 deg at ss (quad bench on the extracted layout) | qb was the lower output and carried the kick. Its P straps ran longer beside the NOR output's strap, and the kick's gate strap runs to line 2 where the dummy's stops at line 0. Together qb had 0.24 fF more than q on vss and the NOR outputs (couplings reader) | The output with the kick (ib, qb) placed above the sample line in both rows, so that the two effects oppose each other (0.10 fF, couplings reader) |
+| Clock links moved out to the varactor ends of the latch coupled 0.59 fF more to i than to ib on ck (2.55 against 1.96 fF, couplings reader) | Each clock link ran 1.5 um beside an output link for 13 um, and nothing else on met3 lies between them | Clock links kept side by side in the centre, where both output tracks pass under them (ck 1.80 against 1.73 fF) |
+| An LVS short of i to i_both_low and of qb to q_both_low when the NOR outputs moved onto the sample line | The NOR output's N strap and an output's P gate strap share a column, and the N strap then rose past the end of the P strap | NOR outputs kept on their line below the load lines |
+| Reordering the NOR and kick devices so that each output had one strap column from the N row to the P row raised the wire on q and qb to 23.15 fF (couplings reader) | The NOR output's P strap then ran beside a full column of each output, and the two output columns faced each other across a column with no N strap | The former device order kept |
+| The second fixed load line raised the wire to 21.3 to 22.7 fF an output (couplings reader) | Every P strap and link grew by one 0.42 um track pitch | The channel placed 0.17 um above the N gate pads and its top line 0.50 um under the P row (no via on that line lies under a P gate), DRC and LVS clean. i, ib, q and qb carry 20.83, 20.71, 22.06 and 21.93 fF against 21.00, 20.77, 21.89 and 22.06 fF before (couplings reader), and the cell is 63.7 by 32.8 um |
+| The quad bench at tt gave no figure on this drawing, because code 16 was never compared with code 17 | The deck ranked codes by single edges at vdd/2, the reader by the mean over the window at each output's mid-swing. The deck's measure on the run's written edges gave 0.219 deg at code 15 and 0.247 deg at 16, where the reader gave 0.370 and 0.096 deg, so the search turned away from 16 | The deck ranks each code as the reader does, on two output periods at each output's own mid-swing. `signoff sim signoff/quad_divider.toml quad` then gives 0.096, 0.035 and 0.165 deg at tt, ss and ff (codes 16, 16 and 15), I-to-IB 0.010, 0.005 and 0.019 deg and Q-to-QB 0.021, 0.026 and 0.018 deg |
 
 
 ## 24. Logic through the stock flow
@@ -359,3 +370,19 @@ reads the flow's own reports.
 | Setup at the slow corner from compare_out, -3.17 ns, then -0.57 and -0.086 ns | The SDC gave compare_out a fixed 5 ns after the falling edge and ignored the strobe's own delay, 2.39 ns routed at the slow corner, 1.02 ns of it in the clock tree | The half period is split into 3.0 ns for the strobe, 1.0 ns for the comparator (about twice its 511 ps at ss in the blocks bench) and the rest for the logic: +0.126 ns |
 | The flow's final-report hook failed on a variable | The flow sources the hook inside a procedure | `flow/corners.tcl` keeps its work inside its own procedure |
 | Open: the flow reports 1.58 mW at the slow and 2.29 mW at the fast corner against 0.3 mW in the plan's power budget | The figure is vectorless. With no data switching the clock tree and the 229 flip-flop clock pins alone draw about 0.9 mW at 50 MHz | None yet. Clock gating of the trim and self-test registers in lock would cut it. The analog power row does not include the logic |
+
+## 25. The drawn divider in every deck
+
+These rows come from short operating-point decks of the loop deck's start and of the vctrl
+load deck, on the schematic and on Magic's capacitance extraction of the divider at tt, ss and
+ff (`tests/test_operating_point.py` keeps them), and from `signoff sim signoff/gazquad.toml`
+runs of the osc, blocks, loop and spacing benches on the extraction.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The operating point of the vctrl load deck without shunts took 413 s at ss on the extraction and ended on the transient fallback (vctrl 0.18 V against its 0.9 V hold), and at ff gmin stepping settled on i 0.69, ib 0.46, q 0.86 and qb 0.87 V | The divider has several DC states. With the ring at its DC point ck sits high and the Q latch holds through its keepers alone, whose balanced point is a DC solution as good as either stored state, and gmin stepping drifts towards it | Every transient deck that holds the divider sets i, ib, q and qb with `.ic` in the state that the clock level at the start gives: (0, vdd, vdd, 0) with ck high where the ring starts the clock (loop deck), (vdd, 0, vdd, 0) with ck low where a kit-driver source starts low (trims, spacing, the divider and duty trim testbenches, the quad bench). The loop deck's state is dropped for the settling run, whose behavioural divider drives its outputs from sources |
+| A `.nodeset` on the same four outputs did not choose the state: at ff the extraction still settled on the mid-rail state and the schematic needed source stepping | A nodeset only guides the first Newton iterations, and gmin stepping starts again from its own path once they fail. `.ic` is not applied to the operating point of an AC analysis at all | The decks with an AC analysis (vctrl load, and osc for the V-to-I bandwidth) hold the outputs through 1 kH inductors, short at DC and 6 GOhm from 1 MHz up, as they already held vctrl. The load deck prints each hold's current, and a current over 1 uA fails the run, since the state held must be one of the divider's own (at most 20 nA at ss, 1 nA at tt) |
+| With the high holds tied to vdd itself, the load deck at tt failed gmin and source stepping on the extraction, while the same holds on a source of their own converged by dynamic gmin stepping | Not found. The two forms are the same circuit, and only the matrix ordering differs | The high holds have their own source, in the load deck and in the osc deck, where the point loop alters it with vdd |
+| The 10 GOhm shunts in the load deck hid the choice of state | See the first row | Removed. The runners fail any deck whose operating point needs the transient fallback |
+| The divider testbench's 1.2 GHz range check at ss failed on the extraction: i and ib rose every 3.3 ns and swung only from 0.33 V, from all outputs low or from a legal state alike | The check drove each clock from one kit inv_2, which swung the extracted divider's clock, 20 fF of wire more than the schematic's, only to 1.37 V at 1.2 GHz. The schematic's clock rose in 176 ps from the same driver | Each clock from an inv_2 and an inv_4, the chains of the quad bench: the extracted divider divides at 1.2 GHz at ss from all outputs low, every output period within 0.5 % of 1.667 ns (probe of that testbench) |
+| The trims deck's operating point needed the transient fallback at tt on the extraction | The feedback dividers' dynamic nodes had no start state, as the loop deck gives them | The same `.ic` as in the loop deck on each setting's feedback divider, and in the spacing deck. The trims deck then converges at ss and ff without gmin stepping (probe of that deck) |
