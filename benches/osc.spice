@@ -81,19 +81,14 @@ cib     ib 0 14f
 cq      q  0 14f
 cqb     qb 0 14f
 
-* The divider has several DC states, and .ic does not reach the AC point's
-* operating point. 1 kH holds put the outputs in the state that ck gives in
-* both operating points (high, the ring's restoring stage above mid-rail),
-* and are open at the ring's frequency (6 TOhm at 1 GHz).
-* The high holds have their own source, as in the vctrl load deck.
-lhold_i   i   0     1k
-lhold_ib  ib  high  1k
-lhold_q   q   high  1k
-lhold_qb  qb  0     1k
-vhigh     high  0   {vdd}
 
 * the ring starts from one node held low in the operating point
 .ic v(xring.p1)=0
+
+* The divider has several DC states. The ring start gives ck high, so the
+* I latch is open and i and ib follow q and qb. A deck with an AC point and
+* no transient holds the same state through inductors (gazquad/osc.py).
+.ic v(i)=0 v(ib)={vdd} v(q)={vdd} v(qb)=0
 .options method=trap
 .save v(out) i(vdd) i(vsense) v(rail)
 
@@ -129,7 +124,6 @@ while index < point_count
   option temp=$&celsius
   alter vdd dc=$&supply
   alter vdl dc=$&supply
-  alter vhigh dc=$&supply
   alter venable dc=$&supply
   alter vduty4 dc=$&supply
   let level = supply*(floor(code/1) - 2*floor(code/2))

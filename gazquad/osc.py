@@ -107,16 +107,42 @@ def parameter_header(points, window, temp, transient=True, ac_point=None):
     return "\n".join(lines) + "\n"
 
 
+# .ic does not reach the operating point of an AC analysis, so a deck with an AC
+# point holds the divider's outputs through 1 kH, short at DC and 6 GOhm from
+# 1 MHz up. The holds stay out of every transient: with them a 30 ns run at ff
+# and 125 C ended in "timestep too small" at its last point. The high holds have
+# their own source, since tied to a supply node the vctrl load deck's operating
+# point failed at tt. The AC point runs at the corner's own supply.
+AC_HOLDS = """
+lhold_i   i     0     1k
+lhold_ib  ib    high  1k
+lhold_q   q     high  1k
+lhold_qb  qb    0     1k
+vhigh     high  0     {vdd}
+"""
+
+
 def run_deck(points, window, workdir, name, header, cells, transient=True, ac_point=None):
-    """Run the bench deck over points in workdir/name; return (point results, bandwidth MHz)."""
+    """Run the bench deck over points in workdir/name; return (point results, bandwidth MHz).
+
+    The transient points and an AC point run as two decks, since the AC deck holds
+    the divider's outputs.
+    """
     missing = missing_cells(cells)
     if missing:
         raise spice.SimulationError(f"{cells}: no {' or '.join(missing)} cell")
+    if transient and ac_point is not None:
+        results, _ = run_deck(points, window, workdir, name, header, cells)
+        _, bandwidth = run_deck(points, window, workdir, f"{name}_ac", header, cells,
+                                transient=False, ac_point=ac_point)
+        return results, bandwidth
     rundir = Path(workdir) / name
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / PARAMETER_FILE).write_text(
         parameter_header(points, window, header_temperature(header), transient, ac_point))
     title, body = deck_text().split("\n", 1)
+    if not transient:
+        body = body[:body.rindex(".end")] + AC_HOLDS + "\n.end\n"
     deck = "\n".join([title, f".include {Path(header).resolve()}", f".include {Path(cells).resolve()}",
                       body])
     output = spice.run(deck, rundir, "osc")

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_osc.py     band coverage, solver, point parser and bench deck
 # ----------------------------------------------------------------------------
+from pathlib import Path
+
 import pytest
 
 from gazquad import osc, spice
@@ -193,3 +195,30 @@ def test_deck_has_title_parameters_and_netlist():
     assert "xring   rail out vdd 0 ring" in netlist
     assert ".control" not in netlist
     assert ".save v(out) i(vdd) i(vsense) v(rail)\n" in netlist
+
+
+def test_the_ac_point_runs_in_its_own_deck_with_the_divider_held(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt duty_trim a\n.ends\n.subckt quad_divider a\n.ends\n")
+    decks = {}
+
+    def run(text, workdir, name):
+        decks[Path(workdir).name] = text
+        if Path(workdir).name.endswith("_ac"):
+            return "bandwidth = 3.1e+01\n"
+        return "\n".join(point_lines(2))
+
+    monkeypatch.setattr(osc.spice, "run", run)
+    points = [dict(band=8, vctrl=0.9, vdd=1.8), dict(band=9, vctrl=0.8, vdd=1.8)]
+    results, bandwidth = osc.run_deck(points, osc.POINT_WINDOW, tmp_path, "points", header, cells,
+                                      ac_point=1)
+    assert [result["freq"] for result in results] == [1000.0, 1001.0] and bandwidth == 31.0
+    assert sorted(decks) == ["points", "points_ac"]
+    # the holds only where the AC analysis needs the divider's state, never in a transient
+    assert "lhold_i " not in decks["points"] and "ac_point=-1" in (tmp_path / "points" / osc.PARAMETER_FILE).read_text()
+    assert "lhold_ib  ib    high  1k" in decks["points_ac"]
+    assert decks["points_ac"].rstrip().endswith(".end")
+    parameters = (tmp_path / "points_ac" / osc.PARAMETER_FILE).read_text()
+    assert "transient=0 ac_point=1" in parameters

@@ -8,7 +8,6 @@
 * vlow 0.1 V and supply 0.9 mW. Every source that the bench alters is here.
 vdd      vdd      0 {vdd}
 vdl      vdl      0 {vdd}
-vhigh    high     0 {vdd}
 venable  venable  0 {vdd}
 vduty4   dutysrc4 0 {vdd}
 vband0   bandsrc0 0 0
