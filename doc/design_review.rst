@@ -320,11 +320,12 @@ revised plan. Tests named below are in ``tests/``; benches run under
      - Bench ``spacing``: ``i_ib_error_deg`` and ``q_qb_error_deg``; the
        datasheet. On the drawn divider, the quad bench of
        ``signoff/quad_divider.toml`` (extracted layout, tt, ss and ff:
-       divider_spacing 0.12 to 0.23 deg at the best code, which includes
-       I-to-IB and Q-to-QB) and a 24-seed mismatch probe of the extracted
+       divider_spacing at the best code, which includes I-to-IB and Q-to-QB,
+       both also printed) and a 24-seed mismatch probe of the extracted
        netlist at ss (0.20 and 0.25 deg, 1 sigma), design notes section 23.
-       The gazquad benches still simulate the divider's schematic
-       (``quad_divider_layout`` in ``signoff/pending``).
+       The spacing bench of ``signoff/gazquad.toml`` simulates the
+       extraction, so its per-sample I-to-IB and Q-to-QB include the
+       layout.
    * - F19
      - minor
      - The ring is current-fed from one shared rail.

@@ -419,34 +419,52 @@ Both plots were drawn from the CI run of commit 3bc2949.
 ## 14. Layout of the quadrature divider
 
 The quadrature divider is the one drawn block. `layout/quad_divider.py` draws it in two rows,
-one latch a row, each row's halves mirror images, so i, ib, q and qb carry equal wire. It
-measures 63.7 by 33.2 um. The figures below come from `signoff run
-signoff/quad_divider.toml` of commit f8552e0, which holds the start-up kick at 1.5 um. The
-kit's DRC (KLayout and Magic) and LVS pass, and Magic's capacitance extraction gives the
-wire below.
+one latch a row. In each row the two outputs of a latch lie on either side of the sample line,
+each with a fixed load line outside it, and their links span the same tracks, so i and ib,
+and q and qb, have the same neighbours and equal wire. The cell measures 63.7 by 32.8 um.
+The figures below come from `signoff run signoff/quad_divider.toml` in the CI run of commit
+f84a16e, where the kit's DRC (KLayout and Magic) and LVS pass and Magic's capacitance
+extraction gives the wire below.
 
 | Net | i | ib | q | qb | ck | ckb |
 |---|---|---|---|---|---|---|
-| Wire (fF) | 21.0 | 20.8 | 21.9 | 22.1 | 20.2 | 20.2 |
+| Wire (fF) | 20.8 | 20.7 | 22.1 | 21.9 | 20.1 | 20.1 |
+
+`python3 -m gazquad.couplings` lists each output's coupling to every neighbour beside its
+partner's coupling to the mirror net. The largest difference is 0.085 fF between i and ib
+and 0.098 fF between q and qb, against 1.31 and 1.41 fF on the earlier drawing. The NOR
+outputs are counted with vss there, since both sit at vss while the divider runs.
 
 The quad bench drives the extracted divider from a 1 GHz clock of equal edges through kit
 drivers, loads each output with an output buffer, and searches the skew code that centres
-the four rising-edge spacings. The table gives the code found and the largest deviation
-of the four spacings from 90 deg there, on the extracted layout. The row's limit is 0.5 deg.
-The CI run of 4a3d269, with the kick at 0.42 um, gave 0.118, 0.120 and 0.232 deg.
+the four rising-edge spacings. The table gives the code found, the largest deviation of the
+four spacings from 90 deg there (row divider_spacing, at most 0.5 deg) and the I-to-IB and
+Q-to-QB deviations from 180 deg, which no trim code acts on. The earlier drawing gave 0.109,
+0.149 and 0.233 deg, with I-to-IB up to 0.047 deg and Q-to-QB up to 0.120 deg.
 
-| Corner | Skew code | Spacing error (deg) |
-|---|---|---|
-| tt | 16 | 0.109 |
-| ss | 16 | 0.149 |
-| ff | 15 | 0.233 |
+| Corner | Skew code | Spacing error (deg) | I to IB (deg) | Q to QB (deg) |
+|---|---|---|---|---|
+| tt | 16 | 0.096 | 0.010 | 0.021 |
+| ss | 16 | 0.035 | 0.005 | 0.026 |
+| ff | 15 | 0.165 | 0.019 | 0.018 |
 
-A 24-seed mismatch probe of the extracted netlist at ss and code 16 (kick at 0.42 um, a
-probe deck outside sign-off) gives 0.20 deg (I to IB) and 0.25 deg (Q to QB) at 1 sigma.
-The gazquad benches still simulate the divider's schematic, because the whole-chip
-operating point with the extracted divider needs simulator work (section 16).
+A 24-seed mismatch probe of the extracted netlist at ss and code 16 (earlier drawing, kick at
+0.42 um, a probe deck outside sign-off) gives 0.20 deg (I to IB) and 0.25 deg (Q to QB) at
+1 sigma.
 
 ![Quadrature divider layout](plots/quad_divider_layout.png)
+
+### 14.1 The drawn divider in the loop
+
+Every bench of `signoff/gazquad.toml` that holds the divider (osc, blocks, loop, spacing)
+simulates its extraction. Each deck starts the divider in the state that its clock level
+gives, by `.ic` in a transient and by 1 kH holds where an AC analysis needs the same
+operating point, and a run fails if its operating point needs the simulator's transient
+fallback. The table compares the figures on the divider's schematic (CI run of 4a3d269 and
+its ss reruns) with those on the extraction (CI run of f84a16e).
+
+<!-- extraction: begin -->
+<!-- extraction: end -->
 
 ## 15. Logic implementation
 

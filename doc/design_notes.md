@@ -386,3 +386,4 @@ runs of the osc, blocks, loop and spacing benches on the extraction.
 | The 10 GOhm shunts in the load deck hid the choice of state | See the first row | Removed. The runners fail any deck whose operating point needs the transient fallback |
 | The divider testbench's 1.2 GHz range check at ss failed on the extraction: i and ib rose every 3.3 ns and swung only from 0.33 V, from all outputs low or from a legal state alike | The check drove each clock from one kit inv_2, which swung the extracted divider's clock, 20 fF of wire more than the schematic's, only to 1.37 V at 1.2 GHz. The schematic's clock rose in 176 ps from the same driver | Each clock from an inv_2 and an inv_4, the chains of the quad bench: the extracted divider divides at 1.2 GHz at ss from all outputs low, every output period within 0.5 % of 1.667 ns (probe of that testbench) |
 | The trims deck's operating point needed the transient fallback at tt on the extraction | The feedback dividers' dynamic nodes had no start state, as the loop deck gives them | The same `.ic` as in the loop deck on each setting's feedback divider, and in the spacing deck. The trims deck then converges at ss and ff without gmin stepping (probe of that deck) |
+| The osc bench at ff and 125 C failed in the clean-clone run of f84a16e: a 30 ns point ended in "timestep too small" at its last time point, on duty_trim's slice node | The 1 kH holds stayed in every transient of the osc deck. Without them the same point runs (probe of that point) | The osc deck starts the divider by `.ic` in its transients, and an AC point runs as its own deck, the only one with the holds (`gazquad/osc.py`). The osc bench then runs at 125 C at tt, ss and ff |
