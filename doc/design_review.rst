@@ -378,7 +378,9 @@ revised plan. Tests named below are in ``tests/``; benches run under
      - The CPU and wall time of every bench from the last full CI run, in the
        README. The clean-clone run of 3a9e01e took 53 minutes. Open: the
        run of 4a3d269, with the resized divider, the third detector and the
-       flow, took 74 minutes (``ci_time`` in ``signoff/pending``).
+       flow, took 74 minutes. With the extracted divider in every deck the
+       runs of f84a16e and f2c4ae8 took 57 and 65 minutes (``ci_time`` in
+       ``signoff/pending``).
 
 4. Review of the calibrated loop, the logic, the flow and the drawn divider
 ============================================================================

@@ -34,30 +34,31 @@ The datasheet (`doc/datasheet.md`) gives every row of the specification at every
 the loop parameters, the jitter by source, power by block, the block figures, every
 spacing sample, the corner crossings, the drawn divider and the logic's implementation.
 The table below is the sign-off run's own table of rows from `.ci/run` on a clean clone of
-commit 4a3d269, copied by `make datasheet`. Figures come from the transistor schematics (the
-gazquad benches simulate the divider's schematic, its own configuration the extracted
-layout), from the model where a row says so, and from the flow's reports for the logic.
+commit f2c4ae8, copied by `make datasheet`. Figures come from the transistor schematics with
+the quadrature divider simulated from Magic's capacitance extraction of its layout, from the
+model where a row says so, and from the flow's reports for the logic. signoff labels a row
+"on the schematic" while any of its blocks is a schematic.
 
 <!-- results: begin -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency of the lowest band over the control range (transistors) | at most 800 | 718.03 | MHz | ff temp=125 | 502.81 | 718.03 | met on the schematic |
-| Highest frequency of the highest band over the control range (transistors) | at least 1000 | 1084.1 | MHz | ss temp=125 | 1084.1 | 1488.7 | met on the schematic |
-| Smallest overlap of adjacent bands that reach into 0.8 to 1.0 GHz (transistors) | at least 20 | 101.75 | MHz | ss temp=125 | 101.75 | 242.81 | met on the schematic |
-| Largest oscillator frequency change for a 1 % static supply change (transistors) | at most 0.15 | 0.066 | % | ss | 0.03082 | 0.066 | met on the schematic |
-| Largest deviation of the four rising-edge spacings from 90 deg after trim (transistors) | at most 2 | 1.7597 | deg | ss sample 5 | 0.2334 | 1.7597 | met on the schematic |
-| Largest deviation of the four rising-edge spacings from 90 deg before trim, reported (transistors) | no limit | 3.9819 | deg | tt sample 1 | 0.96633 | 10.899 | measured on the schematic (stretch) |
-| Self-test reading of the largest spacing error against the edges, detector untrimmed (transistors) | at most 1 | 2.4989 | deg | ss sample 3 | 0.0096836 | 2.4989 | missed on the schematic |
-| Reference spur at the output from the pump ripple in lock and the measured oscillator gain (transistors) | at most -35 |  | dBc |  |  |  | not measured |
-| Integrated jitter at the output, 10 kHz to 25 MHz, worst N (model estimate) | at most 12 |  | ps |  |  |  | not measured |
-| Integrated jitter at the output, 10 kHz to 25 MHz, worst N, stretch (model estimate) | at most 10 |  | ps |  |  |  | not measured (stretch) |
-| Lock from reset including band search and spacing trim, worst N (model) | at most 30 |  | us |  |  |  | not measured |
-| Loop phase margin, worst over N and the bands in use (model, measured block parameters) | at least 55 |  | deg |  |  |  | not measured |
+| Lowest frequency of the lowest band over the control range (transistors) | at most 800 | 718.02 | MHz | ff temp=125 | 502.83 | 718.02 | met on the schematic |
+| Highest frequency of the highest band over the control range (transistors) | at least 1000 | 1084.1 | MHz | ss temp=125 | 1084.1 | 1488.6 | met on the schematic |
+| Smallest overlap of adjacent bands that reach into 0.8 to 1.0 GHz (transistors) | at least 20 | 101.73 | MHz | ss temp=125 | 101.73 | 246.23 | met on the schematic |
+| Largest oscillator frequency change for a 1 % static supply change (transistors) | at most 0.15 | 0.065502 | % | ss | 0.035974 | 0.065502 | met on the schematic |
+| Largest deviation of the four rising-edge spacings from 90 deg after trim (transistors) | at most 2 | 1.3233 | deg | ss sample 5 | 0.099545 | 1.3233 | met on the schematic |
+| Largest deviation of the four rising-edge spacings from 90 deg before trim, reported (transistors) | no limit | 3.2426 | deg | tt sample 1 | 0.71849 | 10.345 | measured on the schematic (stretch) |
+| Self-test reading of the largest spacing error against the edges, detector untrimmed (transistors) | at most 1 | 2.5713 | deg | ss sample 6 | 0.058516 | 2.5713 | missed on the schematic |
+| Reference spur at the output from the pump ripple in lock and the measured oscillator gain (transistors) | at most -35 | -75.706 | dBc | ss | -86.152 | -75.706 | met on the schematic |
+| Integrated jitter at the output, 10 kHz to 25 MHz, worst N (model estimate) | at most 12 | 9.8128 | ps | ss | 9.8128 | 9.8128 | met on the schematic |
+| Integrated jitter at the output, 10 kHz to 25 MHz, worst N, stretch (model estimate) | at most 10 | 9.8128 | ps | ss | 7.1973 | 9.8128 | met on the schematic (stretch) |
+| Lock from reset including band search and spacing trim, worst N (model) | at most 30 | 18.61 | us | ff | 16.93 | 18.61 | met on the schematic |
+| Loop phase margin, worst over N and the bands in use (model, measured block parameters) | at least 55 | 60.219 | deg | ss | 60.219 | 66.671 | met on the schematic |
 | Open-loop unity-gain frequency over N of 16, 18 and 20 (model, measured block parameters) | at least 1.6, at most 2.4 | 1.8148 | MHz | tt | 1.8148 | 1.8148 | met on the schematic |
-| Largest reference-to-feedback phase error over the last 20 reference cycles, N = 20 (transistors) | at most 50 | 8.134 | ps | tt | 8.134 | 8.134 | met on the schematic |
-| Largest reference-to-feedback phase error over the last 20 reference cycles, N = 20 (transistors) | at most 50 |  | ps |  |  |  | not measured |
-| Supply power of the analog blocks in lock at 500 MHz (transistors) | at most 14 | 5.6673 | mW | tt | 5.6673 | 5.6673 | met on the schematic |
-| Model against transistors on the control-voltage response to a reference phase step | at most 20 |  | % |  |  |  | not measured |
+| Largest reference-to-feedback phase error over the last 20 reference cycles, N = 20 (transistors) | at most 50 | 7.4106 | ps | tt | 7.4106 | 7.4106 | met on the schematic |
+| Largest reference-to-feedback phase error over the last 20 reference cycles, N = 20 (transistors) | at most 50 | 10.283 | ps | ff | 7.4106 | 10.283 | met on the schematic |
+| Supply power of the analog blocks in lock at 500 MHz (transistors) | at most 14 | 5.9839 | mW | tt | 5.9839 | 5.9839 | met on the schematic |
+| Model against transistors on the control-voltage response to a reference phase step | at most 20 | 16.423 | % | ss | 7.875 | 16.423 | met on the schematic |
 | Failed checks of the logic's self-checking bench, including a calibration that cannot succeed | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Output bits unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Setup slack at the slow corner with 5 % derate (routed logic) | at least 0 | 0.1256 | ns | tt | 0.1256 | 0.1256 | met |
@@ -65,22 +66,14 @@ layout), from the model where a row says so, and from the flow's reports for the
 | Setup slack at the fast corner with 5 % derate (routed logic) | at least 0 | 1.889 | ns | tt | 1.889 | 1.889 | met |
 | Hold slack at the fast corner with 5 % derate (routed logic) | at least 0 | 0.0913 | ns | tt | 0.0913 | 0.0913 | met |
 | Violations after detailed routing of the logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Largest frequency change at the 1 GHz point, band and vctrl held from this temperature, when the die moves to -40 or 125 C; vctrl absorbs about 4.5 % (transistors) | at most 4.5 | 3.5686 | % | ss temp=125 | 0.093618 | 3.5686 | met on the schematic |
-| -3 dB bandwidth from vctrl to ring current at the 1 GHz point; 20 MHz costs under 6 deg at the 2 MHz crossover (transistors) | at least 20 | 25.397 | MHz | ss temp=125 | 25.397 | 48.368 | met on the schematic |
+| Largest frequency change at the 1 GHz point, band and vctrl held from this temperature, when the die moves to -40 or 125 C; vctrl absorbs about 4.5 % (transistors) | at most 4.5 | 3.5673 | % | ss temp=125 | 0.097084 | 3.5673 | met on the schematic |
+| -3 dB bandwidth from vctrl to ring current at the 1 GHz point; 20 MHz costs under 6 deg at the 2 MHz crossover (transistors) | at least 20 | 25.398 | MHz | ss temp=125 | 25.398 | 48.369 | met on the schematic |
 <!-- results: end -->
 
-That run ended `SIGNOFF FAIL` on two faults at ss, both mended since: the blocks bench
-stopped when the resized divider did not start from all-low outputs at 1.2 GHz (start-up
-kick now 1.5 um), and the loop bench stopped when the vctrl load deck's operating point
-needed the simulator's transient fallback (10 GOhm shunts now). Rerun at ss with `signoff
-sim` after the mends, the blocks and loop rows are met there: phase margin 60.2 deg, lock
-time 16.9 us, settled lock error 8.95 ps, model agreement 16.6 %. Every other row is met
-except selftest_reading (2.50 deg at ss against 1, 5 of 18 samples over, after three
-recorded attempts). The drawn divider's own configuration passes with divider_spacing at
-0.11 to 0.23 deg on the extracted layout. The run took 74 minutes against 60. A clean-clone
-run of c54e407, with both mends, then ended `SIGNOFF OPEN` (exit 0) with only
-selftest_reading open (2.26 deg at ss, 7 of 18 samples over) and the divider's
-configuration `SIGNOFF PASS`, in 70 minutes.
+The run ended `SIGNOFF OPEN` (exit 0) with only selftest_reading open (2.57 deg at ss sample
+6, 9 of 18 samples over 1 deg, after three recorded attempts), all four faults caught, and
+the divider's own configuration `SIGNOFF PASS` (divider_spacing 0.096, 0.035 and 0.165 deg at
+tt, ss and ff on the extraction). It took 65 minutes against 60.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -134,21 +127,23 @@ from `benches/blocks/`, and `python3 -m gazquad.crossings` the corner crossings.
 Every bench is a command that `signoff` runs once at each corner (osc also at -40, 27 and
 125 C, spacing for each of 6 mismatch samples; logic and flow once). The blocks and loop benches run
 their independent decks side by side where cores stand idle, each deck one ngspice thread.
-The times below come from the clean-clone run of commit c54e407, with all benches sharing the
+The times below come from the clean-clone run of commit f2c4ae8, with all benches sharing the
 machine's 8 cores.
 
 | Bench | What it runs | CPU a run (s) | Wall a run, largest (s) | minutes |
 |---|---|---|---|---|
-| osc | bias, vco_bias, ring and duty_trim loaded by the quad_divider: band ends, the 800, 900 and 1000 MHz points at +-1 % supply, drift to the other temperatures, V-to-I bandwidth | 191 to 281 | 350 | 30 |
-| spacing | clock path, divider, buffers, feedback divider, detector and comparator with the trim logic in d_cosim | 587 to 1069 | 1141 | 90 |
-| blocks | every block testbench, the tuning table, the trim deck, the model with the logic, the jitter estimate | 1289 to 1678 | 1511 | 75 |
-| loop | the loop's block testbenches and tuning, the vctrl load, the settling run and ten transistor cycles in lock, the model on the same start | 1174 to 1502 | 1295 | 75 |
-| logic | the cocotb cases on the model and the Icarus reset test | 75 | 84 | 10 |
-| flow | gazquad_ctrl through the stock OpenROAD flow, one thread | 633 | 748 | 40 |
-| quad (`signoff/quad_divider.toml`) | the extracted divider over its skew-code search | about 150 a corner | 228 for all three | 30 |
+| osc | bias, vco_bias, ring and duty_trim loaded by the extracted quad_divider: band ends, the 800, 900 and 1000 MHz points at +-1 % supply, drift to the other temperatures, V-to-I bandwidth | 181 to 240 | 284 | 30 |
+| spacing | clock path, extracted divider, buffers, feedback divider, detector and comparator with the trim logic in d_cosim | 577 to 1018 | 1082 | 90 |
+| blocks | every block testbench, the tuning table, the trim deck, the model with the logic, the jitter estimate | 1197 to 1542 | 1384 | 75 |
+| loop | the loop's block testbenches and tuning, the vctrl load, the settling run and ten transistor cycles in lock, the model on the same start | 1132 to 1364 | 1132 | 75 |
+| logic | the cocotb cases on the model and the Icarus reset test | 52 | 59 | 10 |
+| flow | gazquad_ctrl through the stock OpenROAD flow, one thread | 546 | 689 | 40 |
+| quad (`signoff/quad_divider.toml`) | the extracted divider over its skew-code search | about 150 a corner | 165 | 30 |
 
-That run took 70 minutes, of which 61 went to the specification rows and 9 to the four
-faults, against the 60 allowed (`ci_time` in `signoff/pending`). Every bench's `minutes` is at least 2.5 times the largest
+That run took 65 minutes (3880 s), of which 55 went to the specification rows and 8 to the
+four faults, against the 60 allowed (`ci_time` in `signoff/pending`). The run of f84a16e
+before it, with the same decks but for the osc holds, took 57 minutes, and its benches used
+8 to 20 % less CPU for the same runs. Every bench's `minutes` is at least 2.5 times the largest
 wall time above.
 
 ## 5. Documents

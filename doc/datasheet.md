@@ -40,16 +40,11 @@ ref ─►┌─────┐up/dn┌────────┐vctrl┌──
    logic (gazquad_ctrl)   ◄──────────────────────────────────────────── comparator
 ```
 
-Every figure in this datasheet comes from the transistor schematics (the drawn divider is
-not yet in the loop) in the run of `.ci/run` on a clean clone of commit 4a3d269 (the CI
-run), unless a line says it comes from the model or the extracted layout. In the CI run
-the blocks and loop benches stopped at ss, in the divider testbench's 1.2 GHz start from
-all outputs low and in the operating point of the vctrl load deck. Their ss figures come
-from `signoff sim signoff/gazquad.toml blocks --corner ss` and `signoff sim
-signoff/gazquad.toml loop --corner ss` of commit 4a3d269 with the divider's start-up kick
-widened to 1.5 um and 10 GOhm shunts in the load deck, the two changes of commit f8552e0
-(the ss reruns). The tuning, lock and phase-noise plots were drawn from the CI run of
-commit 3bc2949 and have not been redrawn since.
+Every figure in this datasheet comes from the transistor schematics, with the quadrature
+divider simulated from Magic's capacitance extraction of its layout, in the run of `.ci/run`
+on a clean clone of commit f2c4ae8 (the CI run), unless a line says it comes from the model
+or names another run. The tuning, lock and phase-noise plots were drawn from the CI run of
+commit 3bc2949, on the divider's schematic, and have not been redrawn since.
 
 ## 2. Pins
 
@@ -125,7 +120,8 @@ The figures in this datasheet hold over the conditions below. The sign-off corne
 ## 5. Start-up sequence
 
 From the release of rst_n the logic steps through the states below. The times come from
-the model with the logic in the blocks bench of the CI run and the ss rerun (N = 16, 18
+the model with the logic in the blocks bench of the CI run of 4a3d269 and its ss rerun, on
+the divider's schematic (N = 16, 18
 and 20 at tt, ss and ff). The band search takes one more step of 1.68 us where the first
 band tried is too slow, as at ff and N = 16.
 
@@ -140,8 +136,7 @@ band tried is too slow, as at ff and N = 16.
 
 ## 6. Sign-off rows
 
-The table gives each row of the specification at its worst corner in the CI run, with the
-blocks and loop rows at ss from the ss reruns, over tt (1.80 V, 27 C), ss (1.71 V, 125 C,
+The table gives each row of the specification at its worst corner in the CI run, over tt (1.80 V, 27 C), ss (1.71 V, 125 C,
 res/cap high) and ff (1.89 V, -40 C, res/cap low). The oscillator rows also run each corner
 at -40, 27 and 125 C, and the spacing rows take 6 mismatch samples at each corner. Rows that
 miss stand in `signoff/pending` with their reason.
@@ -152,19 +147,19 @@ miss stand in `signoff/pending` with their reason.
 | band_high_end | at least 1000 MHz | 1084.1 MHz | ss, 125 C | osc | schematic |
 | band_overlap | at least 20 MHz | 101.7 MHz | ss, 125 C | osc | schematic |
 | supply_sensitivity | at most 0.15 % | 0.066 % | ss | osc | schematic |
-| spacing_trimmed | at most 2 deg | 1.76 deg | ss, sample 5 | spacing | schematic |
-| spacing_untrimmed (stretch) | reported | 10.90 deg | ss, sample 2 | spacing | schematic |
-| selftest_reading | at most 1 deg | 2.50 deg, missed (5 of 18 samples over) | ss, sample 3 | spacing | schematic |
+| spacing_trimmed | at most 2 deg | 1.32 deg | ss, sample 5 | spacing | schematic, divider extracted |
+| spacing_untrimmed (stretch) | reported | 10.34 deg | ss, sample 2 | spacing | schematic, divider extracted |
+| selftest_reading | at most 1 deg | 2.57 deg, missed (9 of 18 samples over) | ss, sample 6 | spacing | schematic, divider extracted |
 | reference_spur | at most -35 dBc | -75.7 dBc | ss | blocks | schematic |
-| jitter | at most 12 ps | 9.82 ps | ss | blocks | model estimate |
-| jitter_stretch | at most 10 ps | 9.82 ps | ss | blocks | model estimate |
+| jitter | at most 12 ps | 9.81 ps | ss | blocks | model estimate |
+| jitter_stretch | at most 10 ps | 9.81 ps | ss | blocks | model estimate |
 | lock_time | at most 30 us | 18.6 us | ff | blocks | model with the logic |
 | phase_margin | at least 55 deg | 60.2 deg | ss | blocks | model, measured block figures |
 | loop_bandwidth | 1.6 to 2.4 MHz | 1.81 MHz | tt | blocks | model, measured block figures |
-| lock_typical | at most 50 ps | 8.1 ps | tt | loop | settling run |
-| lock_corners | at most 50 ps | 10.7 ps | ff | loop | settling run |
-| power | at most 14 mW | 5.67 mW | tt | loop | transistor run in lock |
-| model_agreement | at most 20 % | 16.6 % | ss | loop | model against the transistor run |
+| lock_typical | at most 50 ps | 7.4 ps | tt | loop | settling run |
+| lock_corners | at most 50 ps | 10.3 ps | ff | loop | settling run |
+| power | at most 14 mW | 5.98 mW | tt | loop | transistor run in lock, divider extracted |
+| model_agreement | at most 20 % | 16.4 % | ss | loop | model against the transistor run |
 | logic_bench | 0 failures | 0 |  | logic | RTL in Icarus with the model |
 | logic_reset | 0 unknown bits | 0 |  | logic | RTL in Icarus |
 | flow_setup_slow | at least 0 ns | 0.126 ns | slow Liberty corner | flow | routed logic |
@@ -176,11 +171,11 @@ miss stand in `signoff/pending` with their reason.
 | vi_bandwidth (project) | at least 20 MHz | 25.4 MHz | ss, 125 C | osc | schematic |
 
 The lock figure is the settled error of the specification's two runs: a settling run with
-behavioural oscillator and dividers fitted at that corner (trend 0.026, 0.039 and 0.022 ps
+behavioural oscillator and dividers fitted at that corner (trend 0.019, 0.022 and 0.018 ps
 a cycle over the last 20 cycles at tt, ss and ff, one feedback edge in every cycle), and
 ten reference cycles on transistors from a 1 ns reference step, which show the right count
 and a correction of the right sign at every corner. Model agreement is taken on that
-transistor run: 10.6 % at tt, 16.6 % at ss and 8.8 % at ff.
+transistor run: 10.4 % at tt, 16.4 % at ss and 7.9 % at ff.
 
 The reference spur is the first sideband at the output from the 50 MHz part of the control
 ripple in lock, with fb held at the measured static offset, so it is the pump's own
@@ -189,59 +184,54 @@ contribution, and the measured oscillator gain at the lock point.
 The next table gives every row at every corner, with the spread over temperature or
 mismatch samples where a corner holds several values. Typ is the value at 27 C, or the
 mean of the samples. It was written by the generator of `make datasheet` from the records
-of the CI run of 4a3d269, with the blocks and loop rows at ss taken from the ss reruns
-after its two mends, and their tt and ff values, which the run's ss failure left out of
-its table, taken from the same run's bench logs.
+of the CI run.
 
 <!-- rows by corner: begin -->
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | band_low_end | tt, -40 to 125 C | 568.7 | 586.1 | 609.3 | MHz | at most 800 | schematic |
 | band_low_end | ss, -40 to 125 C | 502.8 | 516.2 | 530.1 | MHz | at most 800 | schematic |
-| band_low_end | ff, -40 to 125 C | 653.6 | 684.6 | 718 | MHz | at most 800 | schematic |
+| band_low_end | ff, -40 to 125 C | 653.7 | 684.6 | 718 | MHz | at most 800 | schematic |
 | band_high_end | tt, -40 to 125 C | 1232 | 1272 | 1293 | MHz | at least 1000 | schematic |
 | band_high_end | ss, -40 to 125 C | 1084 | 1121 | 1141 | MHz | at least 1000 | schematic |
 | band_high_end | ff, -40 to 125 C | 1425 | 1472 | 1489 | MHz | at least 1000 | schematic |
-| band_overlap | tt, -40 to 125 C | 129 | 164.5 | 187 | MHz | at least 20 | schematic |
+| band_overlap | tt, -40 to 125 C | 129 | 164.5 | 186.9 | MHz | at least 20 | schematic |
 | band_overlap | ss, -40 to 125 C | 101.7 | 127.1 | 141.7 | MHz | at least 20 | schematic |
-| band_overlap | ff, -40 to 125 C | 166.5 | 211.9 | 242.8 | MHz | at least 20 | schematic |
-| supply_sensitivity | tt |  | 0.03082 |  | % | at most 0.15 | schematic |
-| supply_sensitivity | ss |  | 0.066 |  | % | at most 0.15 | schematic |
-| supply_sensitivity | ff |  | 0.03839 |  | % | at most 0.15 | schematic |
-| spacing_trimmed | tt, 6 mismatch samples | 0.2334 | 0.5777 | 0.8132 | deg | at most 2 | schematic |
-| spacing_trimmed | ss, 6 mismatch samples | 0.4474 | 0.9758 | 1.76 | deg | at most 2 | schematic |
-| spacing_trimmed | ff, 6 mismatch samples | 0.2508 | 0.5283 | 0.6957 | deg | at most 2 | schematic |
-| spacing_untrimmed | tt, 6 mismatch samples | 1.47 | 3.072 | 5.042 | deg | reported | schematic |
-| spacing_untrimmed | ss, 6 mismatch samples | 0.9952 | 4.174 | 10.9 | deg | reported | schematic |
-| spacing_untrimmed | ff, 6 mismatch samples | 0.9663 | 4.722 | 6.908 | deg | reported | schematic |
-| selftest_reading | tt, 6 mismatch samples | 0.1598 | 0.5344 | 1.548 | deg | at most 1 | schematic |
-| selftest_reading | ss, 6 mismatch samples | 0.009684 | 0.9517 | 2.499 | deg | at most 1 | schematic |
-| selftest_reading | ff, 6 mismatch samples | 0.1217 | 0.5881 | 1.515 | deg | at most 1 | schematic |
+| band_overlap | ff, -40 to 125 C | 166.5 | 211.8 | 246.2 | MHz | at least 20 | schematic |
+| supply_sensitivity | tt |  | 0.03597 |  | % | at most 0.15 | schematic |
+| supply_sensitivity | ss |  | 0.0655 |  | % | at most 0.15 | schematic |
+| supply_sensitivity | ff |  | 0.04034 |  | % | at most 0.15 | schematic |
+| spacing_trimmed | tt, 6 mismatch samples | 0.09954 | 0.4762 | 0.6915 | deg | at most 2 | schematic |
+| spacing_trimmed | ss, 6 mismatch samples | 0.4083 | 0.7762 | 1.323 | deg | at most 2 | schematic |
+| spacing_trimmed | ff, 6 mismatch samples | 0.1312 | 0.4983 | 0.9149 | deg | at most 2 | schematic |
+| spacing_untrimmed | tt, 6 mismatch samples | 0.9028 | 2.812 | 4.833 | deg | reported | schematic |
+| spacing_untrimmed | ss, 6 mismatch samples | 0.7185 | 3.949 | 10.34 | deg | reported | schematic |
+| spacing_untrimmed | ff, 6 mismatch samples | 0.9319 | 4.179 | 6.168 | deg | reported | schematic |
+| selftest_reading | tt, 6 mismatch samples | 0.05852 | 0.704 | 1.327 | deg | at most 1 | schematic |
+| selftest_reading | ss, 6 mismatch samples | 0.4427 | 1.485 | 2.571 | deg | at most 1 | schematic |
+| selftest_reading | ff, 6 mismatch samples | 0.3688 | 0.9015 | 1.665 | deg | at most 1 | schematic |
 | reference_spur | tt |  | -86.15 |  | dBc | at most -35 | schematic |
-| reference_spur | ss |  | -75.7 |  | dBc | at most -35 | schematic |
+| reference_spur | ss |  | -75.71 |  | dBc | at most -35 | schematic |
 | reference_spur | ff |  | -83.55 |  | dBc | at most -35 | schematic |
-| jitter | ss |  | 9.824 |  | ps | at most 12 | model, block figures from the schematic |
-| jitter_stretch | tt |  | 7.513 |  | ps | at most 10 | model, block figures from the schematic |
-| jitter_stretch | ss |  | 9.824 |  | ps | at most 10 | model, block figures from the schematic |
-| jitter_stretch | ff |  | 7.225 |  | ps | at most 10 | model, block figures from the schematic |
+| jitter | ss |  | 9.813 |  | ps | at most 12 | model, block figures from the schematic |
+| jitter_stretch | tt |  | 7.52 |  | ps | at most 10 | model, block figures from the schematic |
+| jitter_stretch | ss |  | 9.813 |  | ps | at most 10 | model, block figures from the schematic |
+| jitter_stretch | ff |  | 7.197 |  | ps | at most 10 | model, block figures from the schematic |
 | lock_time | tt |  | 16.93 |  | us | at most 30 | model, block figures from the schematic |
 | lock_time | ss |  | 16.93 |  | us | at most 30 | model, block figures from the schematic |
 | lock_time | ff |  | 18.61 |  | us | at most 30 | model, block figures from the schematic |
 | phase_margin | tt |  | 65.44 |  | deg | at least 55 | model, block figures from the schematic |
-| phase_margin | ss |  | 60.23 |  | deg | at least 55 | model, block figures from the schematic |
+| phase_margin | ss |  | 60.22 |  | deg | at least 55 | model, block figures from the schematic |
 | phase_margin | ff |  | 66.67 |  | deg | at least 55 | model, block figures from the schematic |
 | loop_bandwidth | tt |  | 1.815 |  | MHz | at least 1.6, at most 2.4 | model, block figures from the schematic |
-| loop_bandwidth | ss |  | 1.518 |  | MHz | at least 1.6, at most 2.4 | model, block figures from the schematic |
-| lock_typical | tt |  | 8.134 |  | ps | at most 50 | schematic |
-| lock_typical | ss |  | 8.952 |  | ps | at most 50 | schematic |
-| lock_corners | tt |  | 8.134 |  | ps | at most 50 | schematic |
-| lock_corners | ss |  | 8.952 |  | ps | at most 50 | schematic |
-| lock_corners | ff |  | 10.71 |  | ps | at most 50 | schematic |
-| power | tt |  | 5.667 |  | mW | at most 14 | schematic |
-| power | ss |  | 5.441 |  | mW | at most 14 | schematic |
-| model_agreement | tt |  | 10.58 |  | % | at most 20 | schematic |
-| model_agreement | ss |  | 16.61 |  | % | at most 20 | schematic |
-| model_agreement | ff |  | 8.778 |  | % | at most 20 | schematic |
+| lock_typical | tt |  | 7.411 |  | ps | at most 50 | schematic |
+| lock_corners | tt |  | 7.411 |  | ps | at most 50 | schematic |
+| lock_corners | ss |  | 9.165 |  | ps | at most 50 | schematic |
+| lock_corners | ff |  | 10.28 |  | ps | at most 50 | schematic |
+| power | tt |  | 5.984 |  | mW | at most 14 | schematic |
+| model_agreement | tt |  | 10.44 |  | % | at most 20 | schematic |
+| model_agreement | ss |  | 16.42 |  | % | at most 20 | schematic |
+| model_agreement | ff |  | 7.875 |  | % | at most 20 | schematic |
 | logic_bench | tt |  | 0 |  |  | at most 0 | RTL |
 | logic_reset | tt |  | 0 |  |  | at most 0 | RTL |
 | flow_setup_slow | tt |  | 0.1256 |  | ns | at least 0 | flow report |
@@ -249,19 +239,19 @@ its table, taken from the same run's bench logs.
 | flow_setup_fast | tt |  | 1.889 |  | ns | at least 0 | flow report |
 | flow_hold_fast | tt |  | 0.0913 |  | ns | at least 0 | flow report |
 | flow_route | tt |  | 0 |  |  | at most 0 | flow report |
-| band_temperature_drift | tt, -40 to 125 C | 1.091 | 1.091 | 1.927 | % | at most 4.5 | schematic |
-| band_temperature_drift | ss, -40 to 125 C | 2.281 | 2.281 | 3.569 | % | at most 4.5 | schematic |
-| band_temperature_drift | ff, -40 to 125 C | 0.09362 | 0.8251 | 0.8251 | % | at most 4.5 | schematic |
+| band_temperature_drift | tt, -40 to 125 C | 1.086 | 1.086 | 1.921 | % | at most 4.5 | schematic |
+| band_temperature_drift | ss, -40 to 125 C | 2.279 | 2.279 | 3.567 | % | at most 4.5 | schematic |
+| band_temperature_drift | ff, -40 to 125 C | 0.09708 | 0.8352 | 0.8352 | % | at most 4.5 | schematic |
 | vi_bandwidth | tt, -40 to 125 C | 29.13 | 35.9 | 40.07 | MHz | at least 20 | schematic |
 | vi_bandwidth | ss, -40 to 125 C | 25.4 | 30.87 | 32.43 | MHz | at least 20 | schematic |
-| vi_bandwidth | ff, -40 to 125 C | 35.63 | 45.04 | 48.37 | MHz | at least 20 | schematic |
+| vi_bandwidth | ff, -40 to 125 C | 35.64 | 45.04 | 48.37 | MHz | at least 20 | schematic |
 <!-- rows by corner: end -->
 
 ## 7. Loop parameters
 
 The loop gain is taken from the block testbenches of each corner in the blocks bench (CI
-run, ss from the ss rerun). The crossover and phase margin come from the model with the
-V-to-I pole and its delay, the vctrl load and the sampling at the reference edges.
+run of 4a3d269, ss from its rerun, on the divider's schematic). The crossover and phase
+margin come from the model with the V-to-I pole and its delay, the vctrl load and the sampling at the reference edges.
 
 | Quantity | tt | ss | ff |
 |---|---|---|---|
@@ -282,7 +272,8 @@ phase margin holds.
 Integrated jitter from 10 kHz to 25 MHz at the output is a model estimate: the ring's
 impulse sensitivity from charge kicks in one transient, the noise of every current-setting
 device from `.noise` at the cycle's bias points, and the closed-loop transfer of the same
-run. The figures come from the blocks bench (CI run, ss from the ss rerun). The worst N is
+run. The figures come from the blocks bench (CI run of 4a3d269, ss from its rerun, on the
+divider's schematic). The worst N is
 16 at every corner.
 
 | Source (ps rms at N = 16) | tt | ss | ff |
@@ -305,7 +296,7 @@ CI run of commit 3bc2949 (`make noise` redraws it).
 The table gives the supply power by block at tt in lock at 500 MHz, all from the CI run.
 Each block figure comes from its testbench in the blocks bench, where the block has its
 own supply and its real loads. The osc bench gives the ring, vco_bias and the bias block
-together, at the 1 GHz point at 27 C (band 9, 1009 MHz), since its deck feeds all three
+together, at the 1 GHz point at 27 C (band 9, 1009.1 MHz), since its deck feeds all three
 from one supply and duty_trim and quad_divider from another. The rest is the difference
 to the whole transistor run in lock of the loop bench (N = 20, 100 fF on each output, the
 reference driver on its own supply).
@@ -313,12 +304,12 @@ reference driver on its own supply).
 | Block | Conditions | Power (mW) |
 |---|---|---|
 | ring, vco_bias, bias | osc bench, 1 GHz point | 2.465 |
-| duty_trim | 1 GHz input, code 16, driving a quad_divider | 0.531 |
-| quad_divider | 1 GHz clock, skew code 16, output buffers as load | 0.483 |
+| duty_trim | 1 GHz input, code 16, driving a quad_divider | 0.676 |
+| quad_divider (extracted) | 1 GHz clock, skew code 16, output buffers as load | 0.653 |
 | output_buffer, four | 500 MHz, 100 fF and 20 fF of route each, 0.420 mW a buffer | 1.681 |
 | feedback_divider | ratio 2 from a 500 MHz tap | 0.108 |
 | pfd, pump, filter, idle detector and comparator (difference) | | 0.400 |
-| whole IP in lock | loop bench, transistor run in lock | 5.667 |
+| whole IP in lock | loop bench, transistor run in lock | 5.984 |
 
 The comparator takes 0.025 mW in its testbench, clocked at 50 MHz. The loop deck holds
 compare_clock low, so the comparator is idle in the difference. The logic is not in the
@@ -326,8 +317,7 @@ transistor figure. The flow's report gives it separately (section 15).
 
 ## 10. Block figures
 
-The table gives the block testbenches' figures at each corner (blocks bench of the CI run,
-ss from the ss rerun).
+The table gives the block testbenches' figures at each corner (blocks bench of the CI run).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -342,8 +332,8 @@ ss from the ss rerun).
 | vctrl ripple in lock, peak to peak (mV) | 4.3 | 6.0 | 4.1 |
 | Preset settling of vctrl and the C1 node (us) | 0.66 | 1.00 | 0.41 |
 | Bias unit current (uA), change for 1 % supply (%), start-up (ns) | 9.91, 0.15, 116 | 10.17, 0.12, 197 | 9.86, 0.16, 72 |
-| Duty step per code (%), duty at code 16 (%) | 0.50, 49.5 | 0.69, 52.5 | 0.34, 48.6 |
-| Skew step per code (deg) | 0.49 | 0.56 | 0.41 |
+| Duty step per code (%), duty at code 16 (%) | 0.50, 48.6 | 0.70, 52.2 | 0.34, 47.7 |
+| Skew step per code (deg) | 0.51 | 0.54 | 0.43 |
 | Buffer rising delay (ps), rising mismatch 1 sigma (ps) | 104, 0.72 | 129, 0.94 | 81, 0.52 |
 | Feedback divider delay (ps) | 333 | 431 | 261 |
 | Detector gain against 2*a*vdd/360, settling to 0.1 deg (ns), ripple (deg) | 1.13, 65, 0.09 | 1.09, 87, 0.08 | 1.13, 54, 0.15 |
@@ -362,36 +352,36 @@ alone, and the self-test reports them without a code to correct them.
 
 | Corner, sample | Before trim (deg) | After trim (deg) | Self-test against edges (deg) | I-to-IB (deg) | Q-to-QB (deg) |
 |---|---|---|---|---|---|
-| tt 1 | 3.98 | 0.55 | 1.55 | 0.70 | 0.13 |
-| tt 2 | 3.75 | 0.48 | 0.27 | 0.18 | 0.16 |
-| tt 3 | 1.47 | 0.80 | 0.30 | 0.31 | 0.11 |
-| tt 4 | 5.04 | 0.23 | 0.73 | 0.31 | 0.02 |
-| tt 5 | 1.65 | 0.81 | 0.19 | 0.61 | 0.31 |
-| tt 6 | 2.54 | 0.59 | 0.16 | 0.53 | 0.37 |
-| ss 1 | 1.00 | 0.98 | 1.73 | 0.93 | 0.18 |
-| ss 2 | 10.90 | 0.45 | 0.05 | 0.22 | 0.11 |
-| ss 3 | 3.81 | 1.50 | 2.50 | 0.36 | 0.14 |
-| ss 4 | 2.28 | 0.60 | 0.10 | 0.42 | 0.04 |
-| ss 5 | 4.26 | 1.76 | 0.01 | 0.82 | 0.28 |
-| ss 6 | 2.80 | 0.56 | 1.31 | 0.59 | 0.37 |
-| ff 1 | 6.08 | 0.70 | 0.30 | 0.47 | 0.13 |
-| ff 2 | 0.97 | 0.25 | 0.50 | 0.12 | 0.14 |
-| ff 3 | 4.34 | 0.65 | 0.15 | 0.16 | 0.16 |
-| ff 4 | 6.91 | 0.68 | 0.93 | 0.19 | 0.10 |
-| ff 5 | 4.70 | 0.52 | 1.52 | 0.58 | 0.08 |
-| ff 6 | 5.35 | 0.37 | 0.12 | 0.26 | 0.16 |
+| tt 1 | 3.24 | 0.58 | 1.33 | 0.35 | 0.24 |
+| tt 2 | 4.00 | 0.64 | 0.39 | 0.43 | 0.04 |
+| tt 3 | 0.90 | 0.10 | 1.10 | 0.04 | 0.07 |
+| tt 4 | 4.83 | 0.48 | 0.23 | 0.24 | 0.37 |
+| tt 5 | 1.95 | 0.69 | 0.06 | 0.33 | 0.66 |
+| tt 6 | 1.94 | 0.37 | 1.12 | 0.24 | 0.35 |
+| ss 1 | 0.72 | 0.67 | 1.42 | 0.48 | 0.31 |
+| ss 2 | 10.34 | 0.94 | 0.44 | 0.57 | 0.02 |
+| ss 3 | 3.89 | 0.49 | 1.24 | 0.06 | 0.12 |
+| ss 4 | 2.04 | 0.41 | 0.91 | 0.25 | 0.48 |
+| ss 5 | 3.58 | 1.32 | 2.32 | 0.49 | 0.83 |
+| ss 6 | 3.12 | 0.82 | 2.57 | 0.36 | 0.50 |
+| ff 1 | 5.23 | 0.41 | 0.59 | 0.06 | 0.19 |
+| ff 2 | 0.93 | 0.52 | 1.02 | 0.28 | 0.13 |
+| ff 3 | 3.67 | 0.58 | 0.83 | 0.01 | 0.03 |
+| ff 4 | 6.17 | 0.44 | 0.94 | 0.06 | 0.39 |
+| ff 5 | 4.75 | 0.91 | 1.66 | 0.24 | 0.30 |
+| ff 6 | 4.33 | 0.13 | 0.37 | 0.05 | 0.19 |
 
 The trims move the spacings in the right direction at every corner. The table gives the
 I-to-Q spacing with one trim at code 0, 16 or 31 and the other at 16 (trim deck of the
-blocks bench, CI run and ss rerun, 1 GHz kit-driver clock).
+blocks bench, CI run, 1 GHz kit-driver clock).
 
 | Codes | tt | ss | ff |
 |---|---|---|---|
-| duty 0 | 74.7 | 74.3 | 76.0 |
-| duty 16, skew 16 | 89.3 | 93.6 | 86.2 |
-| duty 31 | 103.1 | 113.1 | 95.7 |
-| skew 0 | 81.3 | 83.6 | 79.7 |
-| skew 31 | 97.2 | 103.2 | 92.6 |
+| duty 0 | 75.5 | 75.8 | 76.6 |
+| duty 16, skew 16 | 89.7 | 93.6 | 87.0 |
+| duty 31 | 103.3 | 111.2 | 96.5 |
+| skew 0 | 81.2 | 84.1 | 80.1 |
+| skew 31 | 97.7 | 102.6 | 93.4 |
 
 ## 12. Corner crossings
 
@@ -423,7 +413,7 @@ one latch a row. In each row the two outputs of a latch lie on either side of th
 each with a fixed load line outside it, and their links span the same tracks, so i and ib,
 and q and qb, have the same neighbours and equal wire. The cell measures 63.7 by 32.8 um.
 The figures below come from `signoff run signoff/quad_divider.toml` in the CI run of commit
-f84a16e, where the kit's DRC (KLayout and Magic) and LVS pass and Magic's capacitance
+f2c4ae8, where the kit's DRC (KLayout and Magic) and LVS pass and Magic's capacitance
 extraction gives the wire below.
 
 | Net | i | ib | q | qb | ck | ckb |
@@ -461,10 +451,28 @@ simulates its extraction. Each deck starts the divider in the state that its clo
 gives, by `.ic` in a transient and by 1 kH holds where an AC analysis needs the same
 operating point, and a run fails if its operating point needs the simulator's transient
 fallback. The table compares the figures on the divider's schematic (CI run of 4a3d269 and
-its ss reruns) with those on the extraction (CI run of f84a16e).
+its ss reruns) with those on the extraction (CI run of f2c4ae8).
 
-<!-- extraction: begin -->
-<!-- extraction: end -->
+| Figure | Corner | Schematic divider | Extracted divider |
+|---|---|---|---|
+| Skew step per code (deg), divider testbench | tt, ss, ff | 0.49, 0.56, 0.41 | 0.51, 0.54, 0.43 |
+| Largest spacing error before trim (deg), 6 samples | tt, ss, ff | 5.04, 10.90, 6.91 | 4.83, 10.34, 6.17 |
+| Largest spacing error after trim (deg), 6 samples | tt, ss, ff | 0.81, 1.76, 0.70 | 0.69, 1.32, 0.91 |
+| Self-test against the edges, largest (deg), 6 samples | tt, ss, ff | 1.55, 2.50, 1.52 | 1.33, 2.57, 1.66 |
+| Power in lock (mW), transistor run | tt, ss | 5.67, 5.44 | 5.98, 5.70 |
+| quad_divider power (mW), 1 GHz, code 16 | tt | 0.483 | 0.653 |
+| duty_trim power (mW), driving one divider | tt | 0.531 | 0.676 |
+| Settled lock error (ps), settling run | tt, ss, ff | 8.13, 8.95, 10.71 | 7.41, 9.17, 10.28 |
+| Model agreement (%) | tt, ss, ff | 10.6, 16.6, 8.8 | 10.4, 16.4, 7.9 |
+| Lowest band's low end (MHz), corner's own temperature | tt, ss, ff | 586.1, 530.1, 653.6 | 586.1, 530.1, 653.7 |
+| Highest band's high end (MHz), corner's own temperature | tt, ss, ff | 1272, 1084.1, 1488.7 | 1271.7, 1084.1, 1488.6 |
+
+The extraction adds about 20 fF of wire to each output and each clock. The divider and the
+duty trim that drives it take 0.17 and 0.15 mW more at tt, and the divider testbench's
+1.2 GHz check needs a kit driver chain in place of one inv_2 to swing the clock. The ring's
+band ends do not move, since the oscillator bench loads the ring through the duty trim's
+buffers. Every row stays within its limit where it did on the schematic, and selftest_reading
+misses on both.
 
 ## 15. Logic implementation
 
@@ -497,8 +505,6 @@ The items below are open in `signoff/pending` or noted in the design notes.
   alone and are reported per sample.
 - A spacing sample costs more than the 10 CPU-minutes the plan allows, and the idle detector
   makes the closed-loop deck about 1.5 times as costly a time step, against 1.3.
-- The gazquad benches simulate the divider's schematic. With its extracted netlist the
-  whole-chip operating point fails gmin and source stepping, and the fallback is too slow.
 - At the crossings, the bias cell's K=4 device leaves saturation at 1.71 V with low res/cap
   or at ff and 125 C, so the oscillator's supply change reaches 0.45 % and 0.159 % against
   0.15 %, and the fixed-band drift with ff devices and high res/cap is 5.15 % against 4.5 %.

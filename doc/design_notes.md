@@ -323,6 +323,7 @@ These rows come from `.ci/run` on clean clones of commits 3bc2949 and 84ae582, a
 | The blocks run at tt took 17 minutes in the faults and the loop runs 16 to 22 minutes at the end of the rows, with most cores idle | Each run's decks went one after another, though the block testbenches, the trims deck and the band table share nothing, nor do the transistor run in lock and the settling run | The blocks and loop runs start their independent decks side by side, at most four at once, each deck one ngspice thread in its own folder, with each deck's CPU counted to its own thread. Alone at tt: blocks 7.1 minutes, loop 8.8 |
 | With the decks side by side at all times, a clean-clone CI run took 57 minutes (rows 50, faults 7) and the ff spacing samples took up to 23 minutes of wall time | While the blocks runs started their extra decks, 14 runs shared 8 cores, the spacing samples slowed and the loop runs, queued behind them, started later | A deck beyond the first starts only while the run queue shows an idle core (`/proc/loadavg`), so the extra decks use the cores left idle at the end of the rows and during the faults; the spacing bench's `minutes` raised to 60. The clean-clone run of 3a9e01e then took 53 minutes |
 | Open: the clean-clone run of 4a3d269 took 74 minutes (specification rows 63, faults 11) | The resized divider and the third detector made every transistor deck dearer: spacing 735 to 1042 CPU-s a sample, blocks 1431 to 1633 and loop 1372 to 1752 CPU-s a run, against 539 to 829, 1043 to 1188 and 866 to 1073 in the run of 3a9e01e. The flow adds 720 CPU-s, and the blocks, loop and flow runs start only after the 18 spacing samples | None yet. About 480 CPU-minutes do not fit 60 minutes on 8 cores even when packed perfectly, so the decks themselves must get cheaper, the spacing sample first |
+| Open: the clean-clone runs of f84a16e and f2c4ae8, with the extracted divider in every deck, took 57 and 65 minutes | The two runs hold the same decks but for the osc holds, yet the spacing samples, blocks and loop runs took 8 to 20 % more CPU in the second (spacing 577 to 1018 against 515 to 805 CPU-s a sample). The run sits at its limit within the spread of one machine's speed | None yet. The spacing sample's cost comes down by design in the self-test rework (DAC after the averaging RC), which is the largest share of the run |
 
 ## 23. Quadrature divider layout
 
