@@ -37,7 +37,7 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|i
 FAILURE_LINE = re.compile(
     r"(^\s*error|error on line|simulation interrupted|timestep too small|"
     r"doanalyses:|could not find|unknown subckt|no such vector|"
-    r"measure.*failed|fatal|transient op started)", re.IGNORECASE)
+    r"measure.*failed|fatal|" + re.escape(TRANSIENT_OP) + ")", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
