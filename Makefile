@@ -30,7 +30,9 @@ signoff: setup layout
 	cat build/quad_divider.log; \
 	test $$main -eq 0 && test $$drawn -eq 0
 
+# The spacing bench's ring duties are held against this run's osc bench
 check: test signoff
+	$(PYTHON) -m gazquad.ringduty build/signoff/gazquad
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -55,6 +55,7 @@ def run(corner, workdir, figures):
     figures["power_mw"] = top["supply"]
     figures["vi_bandwidth_mhz"] = bandwidth
     figures["drift_pct"] = osc.temperature_drift(top["freq"], moved)
+    figures["duty_pct"] = top["duty"]
 
     tuning["points"] = [
         dict(target_mhz=target, band=b, vctrl=v, f_mhz=f, f_low_supply_mhz=fl,

@@ -19,23 +19,29 @@ from gazquad import measure, spacing, spice  # noqa: E402
 
 BENCH = spice.ROOT / "benches" / "spacing"
 DECK = BENCH / "spacing.spice"
+CLOCK_DECK = BENCH / "clock_duty.spice"
 SOURCES = [spice.ROOT / "rtl" / "gazquad_trim.sv", BENCH / "gazquad_trim_cosim.sv"]
 VVP = "gazquad_trim_cosim.vvp"
 
-# Ring duty (%) at the 1 GHz point, printed by the osc bench at each corner
-# and temperature (signoff sim osc, schematic).
+# Ring duty (%) at the 1 GHz point, printed as duty_pct by the osc bench at
+# each corner and temperature (signoff sim osc at every corner, divider
+# extracted, the decks of b03a6ab). `python3 -m gazquad.ringduty` holds this
+# table against the osc runs of every sign-off run.
 RING_DUTY_PCT = {
-    ("tt", 27): 49.36,
-    ("ss", -40): 48.23,
+    ("tt", 27): 49.33,
+    ("ss", -40): 48.27,
     ("ss", 27): 48.72,
-    ("ss", 125): 49.54,
-    ("ff", -40): 49.47,
-    ("ff", 27): 49.18,
-    ("ff", 125): 49.61,
+    ("ss", 125): 49.56,
+    ("ff", -40): 49.31,
+    ("ff", 27): 49.11,
+    ("ff", 125): 49.63,
 }
 
 CLOCK_PERIOD_S = 1e-9
-STOP_S = 2.6e-6
+STOP_S = 5.0e-6
+
+# The bench clock may stand this far from the ring duty it carries (points)
+DUTY_TOLERANCE_PCT = 0.2
 
 
 def workdir_for(corner, arguments):
@@ -82,6 +88,37 @@ def run_deck(deck_text, workdir, name, timeout):
 
 
 # ----------------------------------------------------------------------------
+# Clock
+# ----------------------------------------------------------------------------
+def clock_high_time(header, cells, workdir, duty_pct):
+    """Source high time that gives the ring duty at ring_out through the kit drivers.
+
+    The two kit inverters move the duty by most of a point, so one short run
+    measures their shift at this corner and the source takes it back.
+    """
+    target = duty_pct / 100 * CLOCK_PERIOD_S
+    body = spice.bench_body(CLOCK_DECK) + f"\n.param clock_high={target:.6e}\n"
+    deck = spice.assemble("spacing bench clock", header, cells, body)
+    output = spice.run(deck, workdir, "clock_duty", timeout=600)
+    measured = spice.checked_figures(output, ["clock_duty_pct"], "clock_duty")["clock_duty_pct"]
+    if not 40 < measured < 60:
+        raise spice.SimulationError(f"clock_duty: ring_out duty {measured:.2f} % is not a clock")
+    return target - (measured - duty_pct) / 100 * CLOCK_PERIOD_S, measured
+
+
+def ring_out_duty(time, ring, level):
+    """Mean duty (%) of ring_out after the first 20 ns."""
+    rises = measure.crossings(time, ring, level, "rise")
+    falls = measure.crossings(time, ring, level, "fall")
+    rises = rises[rises > 20e-9]
+    if rises.size < 3:
+        raise measure.MeasurementError("ring_out has too few rising edges")
+    falls = falls[falls > rises[0]]
+    count = min(rises.size - 1, falls.size)
+    return float(100 * np.mean((falls[:count] - rises[:count]) / np.diff(rises)[:count]))
+
+
+# ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
 def run(corner, workdir, stop=STOP_S):
@@ -92,8 +129,9 @@ def run(corner, workdir, stop=STOP_S):
     if key not in RING_DUTY_PCT:
         raise spice.SimulationError(f"no recorded ring duty for {corner.name} at {corner.temp:g} C")
     duty = RING_DUTY_PCT[key]
+    clock_high, uncorrected = clock_high_time(header, cells, workdir, duty)
     parameters = [
-        f".param clock_high={duty / 100 * CLOCK_PERIOD_S:.6e}",
+        f".param clock_high={clock_high:.6e}",
         f".param stop={stop:.6e}",
     ]
     body = spice.bench_body(DECK) + "\n" + "\n".join(parameters) + "\n"
@@ -104,6 +142,7 @@ def run(corner, workdir, stop=STOP_S):
             f"the self-test result was not valid by {stop * 1e6:.2f} us (see {workdir / 'spacing.log'})")
 
     events = spacing.sequence(spacing.parse_events(output))
+    spacing.check_largest(events["selftest_codes"], events["selftest_largest"], events["selftest_index"])
     table = np.array(spice.read_table(workdir / "edges.txt"))
     if table.ndim != 2 or table.shape[1] != 14:
         raise spice.SimulationError("edges.txt: expected seven vectors")
@@ -113,46 +152,55 @@ def run(corner, workdir, stop=STOP_S):
     waves = [table[keep, 2 * index + 1] for index in range(4)]
     level = corner.vdd / 2
 
+    clock_duty = ring_out_duty(time, table[keep, 9], level)
+    if abs(clock_duty - duty) > DUTY_TOLERANCE_PCT:
+        raise spice.SimulationError(
+            f"ring_out duty {clock_duty:.2f} % stands {clock_duty - duty:+.2f} points from the "
+            f"ring's {duty:.2f} %, more than {DUTY_TOLERANCE_PCT}")
+
     untrimmed = spacing.errors_deg(
         spacing.window_spacings(time, waves, level, events["start_s"], events["zero_end_s"]))
     trimmed = spacing.errors_deg(
         spacing.window_spacings(time, waves, level, events["selftest_s"], events["valid_s"]))
     i_ib, q_qb = spacing.pair_errors(trimmed)
-
-    ring = table[keep, 9]
-    rises = measure.crossings(time, ring, level, "rise")
-    falls = measure.crossings(time, ring, level, "fall")
-    rises = rises[rises > 20e-9]
-    falls = falls[falls > rises[0]]
-    count = min(rises.size - 1, falls.size)
-    clock_duty = 100 * np.mean((falls[:count] - rises[:count]) / np.diff(rises)[:count])
+    differences = spacing.selftest_differences_deg(events["selftest_codes"], trimmed)
+    readings = spacing.chopped_readings_deg(events["forward"], events["reverse"])
+    edges = spacing.reading_edges(trimmed)
 
     figures = dict(
         untrimmed_error_deg=float(np.max(np.abs(untrimmed))),
         trimmed_error_deg=float(np.max(np.abs(trimmed))),
-        selftest_error_deg=spacing.selftest_error_deg(events["selftest_code"], trimmed),
+        selftest_error_deg=spacing.selftest_error_deg(events["selftest_codes"], trimmed),
         i_ib_error_deg=abs(i_ib),
         q_qb_error_deg=abs(q_qb),
-        selftest_reading_deg=spacing.SELFTEST_DEG_PER_CODE * events["selftest_code"],
+        selftest_largest_deg=spacing.SELFTEST_DEG_PER_CODE * events["selftest_largest"],
+        selftest_index=events["selftest_index"],
         selftest_measured_deg=spacing.largest(trimmed),
         zero_code=events["zero_code"],
         duty_code=events["duty_code"],
         skew_code=events["skew_code"],
+        skew_target_code=events["skew_target"],
         trim_saturated=events["trim_saturated"],
         selftest_saturated=events["selftest_saturated"],
         decisions=events["decisions"],
         clock_duty_pct=clock_duty,
+        clock_duty_uncorrected_pct=uncorrected,
         shim_reversals=reversals,
     )
     notes = [
         "untrimmed errors I->Q Q->IB IB->QB QB->I: " + " ".join(f"{e:+.2f}" for e in untrimmed),
         "trimmed errors I->Q Q->IB IB->QB QB->I: " + " ".join(f"{e:+.2f}" for e in trimmed),
+        "self-test errors I->Q Q->IB IB->QB QB->I: "
+        + " ".join(f"{spacing.SELFTEST_DEG_PER_CODE * code:+.3f}" for code in events["selftest_codes"]),
+        "self-test minus edges I->Q Q->IB IB->QB QB->I: " + " ".join(f"{d:+.2f}" for d in differences),
         f"I-to-IB {i_ib:+.2f} deg, Q-to-QB {q_qb:+.2f} deg (no code acts on these)",
-        "self-test readings (0.25 deg a code) I, Q, I-to-Q: "
-        + " ".join(str(value) for value in events["readings"]),
-        "readings minus edges I, Q, I-to-Q (deg): "
-        + " ".join(f"{spacing.SELFTEST_DEG_PER_CODE * code - edge:+.2f}"
-                   for code, edge in zip(events["readings"], spacing.reading_edges(trimmed))),
+        "chopped readings I, Q, I-to-Q (deg): " + " ".join(f"{r:+.3f}" for r in readings),
+        "chopped readings minus edges I, Q, I-to-Q (deg): "
+        + " ".join(f"{r - e:+.2f}" for r, e in zip(readings, edges)),
+        "forward codes " + " ".join(str(code) for code in events["forward"])
+        + ", reverse codes " + " ".join(str(code) for code in events["reverse"]),
+        f"skew search: I-to-Q forward {events['skew_forward']}, reverse {events['skew_reverse']}, "
+        f"target {events['skew_target']}, auto-zero {events['zero_code']}",
         f"trims done at {events['done_s'] * 1e6:.3f} us, self-test valid at "
         f"{events['valid_s'] * 1e6:.3f} us",
     ]

@@ -7,15 +7,23 @@ import numpy as np
 
 from gazquad import measure, spice
 
-SELFTEST_DEG_PER_CODE = 0.25
+# Self-test errors and the chopped readings come in 0.125 deg codes, a
+# conversion in DAC codes of 0.25 deg of reading
+SELFTEST_DEG_PER_CODE = 0.125
+READING_DEG_PER_CODE = 0.25
 
 EVENT_LINE = re.compile(r"^trim_event\s+(\w+)\s+([-+0-9.eE]+)((?:\s+-?\w+)*)\s*$")
 EVENT_FIELDS = {
     "start": (),
-    "done": ("zero", "duty", "skew", "saturated"),
+    "done": ("zero", "duty", "skew", "saturated", "target", "forward", "reverse"),
     "selftest": (),
-    "valid": ("error", "saturated", "readings"),
+    "valid": ("errors", "largest", "index", "saturated", "forward", "reverse"),
     "decision": ("select", "dac", "duty", "skew", "out"),
+}
+
+# fields that carry several values, by event
+EVENT_LISTS = {
+    "valid": {"errors": 4, "forward": 3, "reverse": 3},
 }
 
 
@@ -80,7 +88,8 @@ def integer(token, line):
 def parse_events(text):
     """trim_event lines of the simulator log as (kind, time_s, fields) tuples.
 
-    Times come from the logic in ns. readings carries three values.
+    Times come from the logic in ns. Lists (the self-test's four errors and
+    its forward and reverse codes) are tuples.
     """
     events = []
     for line in text.splitlines():
@@ -92,22 +101,21 @@ def parse_events(text):
         kind = match.group(1)
         if kind not in EVENT_FIELDS:
             raise EventError(f"unknown event {kind!r}")
+        lists = EVENT_LISTS.get(kind, {})
         tokens = match.group(3).split()
         fields = {}
         index = 0
         while index < len(tokens):
             name = tokens[index]
-            if name == "readings":
-                values = tokens[index + 1:index + 4]
-                if len(values) != 3:
-                    raise EventError(f"readings needs three values: {line.strip()!r}")
-                fields[name] = tuple(integer(value, line) for value in values)
-                index += 4
-            else:
-                if index + 1 >= len(tokens):
-                    raise EventError(f"field {name!r} has no value: {line.strip()!r}")
-                fields[name] = integer(tokens[index + 1], line)
-                index += 2
+            count = lists.get(name, 1)
+            values = tokens[index + 1:index + 1 + count]
+            if len(values) != count or any(not re.fullmatch(r"-?\d+", value) for value in values):
+                raise EventError(f"field {name!r} needs {count} integer value(s): {line.strip()!r}")
+            if name in fields:
+                raise EventError(f"field {name!r} given twice: {line.strip()!r}")
+            numbers = tuple(integer(value, line) for value in values)
+            fields[name] = numbers if name in lists else numbers[0]
+            index += 1 + count
         missing = [name for name in EVENT_FIELDS[kind] if name not in fields]
         if missing:
             raise EventError(f"{kind} event lacks {', '.join(missing)}")
@@ -133,6 +141,9 @@ def sequence(events):
     zero_decisions = [event for event in decisions if event[2]["select"] == 1]
     if not zero_decisions:
         raise EventError("no auto-zero decision")
+    index = valid[2]["index"]
+    if not 0 <= index <= 3:
+        raise EventError(f"largest error index {index} out of range")
     return dict(
         start_s=start[1],
         zero_end_s=zero_decisions[-1][1],
@@ -143,9 +154,15 @@ def sequence(events):
         duty_code=done[2]["duty"],
         skew_code=done[2]["skew"],
         trim_saturated=done[2]["saturated"],
-        selftest_code=valid[2]["error"],
+        skew_target=done[2]["target"],
+        skew_forward=done[2]["forward"],
+        skew_reverse=done[2]["reverse"],
+        selftest_codes=valid[2]["errors"],
+        selftest_largest=valid[2]["largest"],
+        selftest_index=index,
         selftest_saturated=valid[2]["saturated"],
-        readings=valid[2]["readings"],
+        forward=valid[2]["forward"],
+        reverse=valid[2]["reverse"],
         decisions=len(decisions),
     )
 
@@ -194,6 +211,33 @@ def reading_edges(errors):
     return float(e1 + e2), float(e2 + e3), float(e1 + e3)
 
 
-def selftest_error_deg(code, errors):
-    """|self-test reading - largest measured error with its sign|."""
-    return abs(SELFTEST_DEG_PER_CODE * code - largest(errors))
+def chopped_readings_deg(forward, reverse):
+    """Half the difference of each source's reverse and forward balance codes (deg)."""
+    forward = np.asarray(forward, dtype=float)
+    reverse = np.asarray(reverse, dtype=float)
+    if forward.shape != (3,) or reverse.shape != (3,):
+        raise measure.MeasurementError("three forward and three reverse codes are needed")
+    return READING_DEG_PER_CODE * (reverse - forward) / 2
+
+
+def selftest_differences_deg(codes, errors):
+    """Each solved spacing error against the same spacing from the edges (deg)."""
+    codes = np.asarray(codes, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if codes.shape != (4,) or errors.shape != (4,) or not np.all(np.isfinite(errors)):
+        raise measure.MeasurementError("four solved errors and four measured errors are needed")
+    return SELFTEST_DEG_PER_CODE * codes - errors
+
+
+def selftest_error_deg(codes, errors):
+    """Largest |solved error - measured error| over the four spacings."""
+    return float(np.max(np.abs(selftest_differences_deg(codes, errors))))
+
+
+def check_largest(codes, largest_code, index):
+    """The reported largest magnitude and its index agree with the four errors."""
+    magnitudes = np.abs(np.asarray(codes, dtype=int))
+    if magnitudes.shape != (4,):
+        raise EventError("four self-test errors are needed")
+    if largest_code != magnitudes.max() or magnitudes[index] != largest_code:
+        raise EventError(f"largest {largest_code} at index {index} does not match errors {tuple(codes)}")

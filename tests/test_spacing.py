@@ -40,10 +40,10 @@ trim_event start 110.0000
 trim_event decision 250.0000 select 1 dac 64 duty 16 skew 16 out 1
 trim_event decision 290.0000 select 1 dac 32 duty 16 skew 16 out 0
 trim_event decision 400.0000 select 2 dac 40 duty 16 skew 16 out 1
-trim_event done 1400.0000 zero 40 duty 13 skew 17 saturated 0
+trim_event done 1400.0000 zero 40 duty 13 skew 17 saturated 0 target 45 forward 30 reverse 61
 trim_event selftest 1450.0000
-trim_event decision 1500.0000 select 3 dac 40 duty 13 skew 17 out 0
-trim_event valid 2300.0000 error -6 saturated 0 readings 3 -2 5
+trim_event decision 1500.0000 select 11 dac 40 duty 13 skew 17 out 0
+trim_event valid 2300.0000 errors 3 -6 1 2 largest 6 index 1 saturated 0 forward 38 41 36 reverse 42 39 44
 """
 
 
@@ -55,24 +55,35 @@ def test_events_known_answer():
     assert result["selftest_s"] == pytest.approx(1450e-9)
     assert result["valid_s"] == pytest.approx(2300e-9)
     assert (result["zero_code"], result["duty_code"], result["skew_code"]) == (40, 13, 17)
-    assert result["selftest_code"] == -6
-    assert result["readings"] == (3, -2, 5)
+    assert (result["skew_target"], result["skew_forward"], result["skew_reverse"]) == (45, 30, 61)
+    assert result["selftest_codes"] == (3, -6, 1, 2)
+    assert (result["selftest_largest"], result["selftest_index"]) == (6, 1)
+    assert result["forward"] == (38, 41, 36)
+    assert result["reverse"] == (42, 39, 44)
     assert result["decisions"] == 4
 
 
 def test_events_garbled_line_fails():
     with pytest.raises(spacing.EventError):
-        spacing.parse_events(GOOD_LOG.replace("duty 13 skew 17", "duty 13 skew"))
+        spacing.parse_events(GOOD_LOG.replace("duty 13 skew 17 out", "duty 13 skew out"))
     with pytest.raises(spacing.EventError):
-        spacing.parse_events(GOOD_LOG.replace("readings 3 -2 5", "readings 3 -2"))
+        spacing.parse_events(GOOD_LOG.replace("errors 3 -6 1 2", "errors 3 -6 1"))
+    with pytest.raises(spacing.EventError):
+        spacing.parse_events(GOOD_LOG.replace("forward 38 41 36", "forward 38 x 36"))
+    with pytest.raises(spacing.EventError):
+        spacing.parse_events(GOOD_LOG.replace("target 45 forward", "target 45 target 46 forward"))
     with pytest.raises(spacing.EventError):
         spacing.parse_events("trim_event done soon zero 1\n")
+    with pytest.raises(spacing.EventError):
+        spacing.sequence(spacing.parse_events(GOOD_LOG.replace("index 1", "index 4")))
 
 
 def test_events_missing_or_out_of_order_fail():
     without_valid = "\n".join(line for line in GOOD_LOG.splitlines() if "valid" not in line)
     with pytest.raises(spacing.EventError):
         spacing.sequence(spacing.parse_events(without_valid))
+    with pytest.raises(spacing.EventError):
+        spacing.parse_events(GOOD_LOG.replace(" reverse 42 39 44", ""))
     swapped = GOOD_LOG.replace("selftest 1450.0000", "selftest 1300.0000")
     with pytest.raises(spacing.EventError):
         spacing.sequence(spacing.parse_events(swapped))
@@ -177,12 +188,41 @@ def test_reading_edges_known_answer():
     assert spacing.reading_edges([-0.5, 2.0, -2.5, 1.0]) == pytest.approx((1.5, -0.5, -3.0))
 
 
-def test_selftest_error_uses_sign_and_scale():
-    errors = [1.0, -2.5, 2.0, -0.5]
-    assert spacing.selftest_error_deg(-10, errors) == pytest.approx(0.0)
-    assert spacing.selftest_error_deg(-9, errors) == pytest.approx(0.25)
-    assert spacing.selftest_error_deg(10, errors) == pytest.approx(5.0)
-    assert spacing.selftest_error_deg(-5, errors) == pytest.approx(1.25)
+def test_selftest_error_is_per_spacing():
+    edges = [0.50, -1.01, 0.20, 0.31]
+    # the self-test reads every spacing within 0.125 deg except Q->IB
+    assert spacing.selftest_error_deg((4, -6, 2, 2), edges) == pytest.approx(0.26)
+    # both orders of a pair of opposite sign: the swapped reading scores the
+    # sum of the two, not the difference of the two largest
+    swapped = [-1.01, 1.25, 0.0, -0.24]
+    assert spacing.selftest_error_deg((10, -8, 0, -2), swapped) == pytest.approx(2.26)
+    assert spacing.selftest_error_deg((-8, 10, 0, -2), swapped) == pytest.approx(0.01)
+    # a factor of two in the scale is seen
+    assert spacing.selftest_error_deg((8, -16, 4, 4), [1.0, -2.0, 0.5, 0.5]) == pytest.approx(0.0)
+    assert spacing.selftest_error_deg((16, -32, 8, 8), [1.0, -2.0, 0.5, 0.5]) == pytest.approx(2.0)
+
+
+def test_selftest_error_rejects_garbled_input():
+    with pytest.raises(measure.MeasurementError):
+        spacing.selftest_error_deg((1, 2, 3), [0.0, 0.0, 0.0, 0.0])
+    with pytest.raises(measure.MeasurementError):
+        spacing.selftest_error_deg((1, 2, 3, 4), [0.0, float("nan"), 0.0, 0.0])
+
+
+def test_chopped_readings_known_answer():
+    readings = spacing.chopped_readings_deg((38, 41, 36), (42, 39, 48))
+    assert readings == pytest.approx([0.5, -0.25, 1.5])
+    with pytest.raises(measure.MeasurementError):
+        spacing.chopped_readings_deg((38, 41), (42, 39, 48))
+
+
+def test_largest_must_match_the_errors():
+    spacing.check_largest((3, -6, 1, 2), 6, 1)
+    spacing.check_largest((-6, 3, 1, 2), 6, 0)
+    with pytest.raises(spacing.EventError):
+        spacing.check_largest((3, -6, 1, 2), 6, 0)
+    with pytest.raises(spacing.EventError):
+        spacing.check_largest((3, -6, 1, 2), 3, 0)
 
 
 # ----------------------------------------------------------------------------

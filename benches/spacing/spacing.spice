@@ -4,7 +4,7 @@
 * ----------------------------------------------------------------------------
 
 .param clock_high=0.5n
-.param stop=2.6u
+.param stop=5u
 
 * KLU and device bypass cut the cost of a time point by about a third. Bypass
 * moved the I-to-Q reading by 0.02 deg at trtol=3.
@@ -93,14 +93,14 @@ Xdecision   decision 0 0 vlogic vlogic decision_in sky130_fd_sc_hd__inv_2
 
 Asense [fb decision] [d_fb d_decision] to_logic
 Atrim  [d_fb d_decision]
-+      [d_select2 d_select1 d_select0 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
++      [d_select3 d_select2 d_select1 d_select0 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
 +       d_compare d_duty4 d_duty3 d_duty2 d_duty1 d_duty0 d_skew4 d_skew3 d_skew2 d_skew1 d_skew0
 +       d_finished]
 +      trim_logic
-Adrive [d_select2 d_select1 d_select0 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
+Adrive [d_select3 d_select2 d_select1 d_select0 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
 +       d_compare d_duty4 d_duty3 d_duty2 d_duty1 d_duty0 d_skew4 d_skew3 d_skew2 d_skew1 d_skew0
 +       d_finished]
-+      [select2_source select1_source select0_source dac6_source dac5_source dac4_source
++      [select3_source select2_source select1_source select0_source dac6_source dac5_source dac4_source
 +       dac3_source dac2_source dac1_source dac0_source compare_source duty4_source duty3_source
 +       duty2_source duty1_source duty0_source skew4_source skew3_source skew2_source
 +       skew1_source skew0_source finished]
@@ -109,6 +109,7 @@ Adrive [d_select2 d_select1 d_select0 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 
 Rselect0 select0_source select0 1k
 Rselect1 select1_source select1 1k
 Rselect2 select2_source select2 1k
+Rselect3 select3_source select3 1k
 Rdac0    dac0_source    dac0    1k
 Rdac1    dac1_source    dac1    1k
 Rdac2    dac2_source    dac2    1k
@@ -139,8 +140,10 @@ Cfinished finished 0 1f
 * 10 % more Newton iterations.
 set xtrtol=5
 
-* The run ends as soon as the self-test result is valid. stop is only the
-* limit for a sequence that never finishes.
+* Only the vectors read afterwards are kept, which saves about a tenth of
+* the run's time. The run ends as soon as the self-test result is valid;
+* stop is only the limit for a sequence that never finishes.
+save v(i) v(q) v(ib) v(qb) v(ring_out) v(avgp) v(avgn) v(finished)
 stop when v(finished) > 0.9
 tran 20p $&stop_time 0 20p
 wrdata edges.txt v(i) v(q) v(ib) v(qb) v(ring_out) v(avgp) v(avgn)
