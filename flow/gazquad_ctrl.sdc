@@ -52,16 +52,23 @@ set_output_delay -clock ref_clk -min 0.0 $control_outputs
 # ----------------------------------------------------------------------------
 # Comparator
 # ----------------------------------------------------------------------------
-# The strobe rises on the falling edge of ref and the decision is taken on the
-# next rising edge. The half period is split into 3.0 ns for the strobe to
-# leave (about 1 ns of it is the clock tree at the slow corner), 1.0 ns for
-# the comparator (about twice its bench delay at ss) and the rest for the
-# logic.
+# The strobe rises on the falling edge of ref and ends on the next rising
+# edge. It keeps 3.0 ns to leave (about 1 ns of it is the clock tree at the
+# slow corner), so the comparator has most of the half period.
 set_output_delay -clock ref_clk -clock_fall 0.0 [get_ports compare_clock]
 set_max_delay 3.0 -from [get_cells {trim.strobe_fall* trim.strobe_rise*}] \
     -to [get_ports compare_clock]
-set_input_delay -clock ref_clk -clock_fall -max 4.0 [get_ports compare_out]
-set_input_delay -clock ref_clk -clock_fall -min 0.5 [get_ports compare_out]
+
+# compare_out feeds one flop alone, taken on the rising edge that ends the
+# strobe, and the sequencer acts on that flop a cycle later. A decision near
+# balance can still be regenerating at that edge, so the input is treated as
+# asynchronous: a bound of a quarter reference period into the flop and no
+# hold check.
+set compare_input [get_ports compare_out]
+set_input_delay -clock ref_clk 0.0 $compare_input
+set_max_delay 5.0 -ignore_clock_latency -from $compare_input \
+    -to [get_cells {trim.compare_held*}]
+set_false_path -hold -from $compare_input
 
 # ----------------------------------------------------------------------------
 # Asynchronous inputs

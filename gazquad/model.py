@@ -522,15 +522,31 @@ def _check_code(value, count, name):
 # ----------------------------------------------------------------------------
 # Spacing detector
 # ----------------------------------------------------------------------------
-class Detector:
-    """Trimmed spacings and the comparator's settled decision for one seed."""
+SOURCES = (3, 4, 5)          # I spacing, Q spacing, I-to-Q
+REVERSE = 8                  # select[3]: the same source in reverse polarity
 
-    def __init__(self, parameters, seed=0):
+
+class Detector:
+    """Trimmed spacings and the comparator's settled decision for one seed.
+
+    route_offsets_mv maps a forward or reverse source (3, 4, 5, 11, 12, 13) to
+    the offset of its own route, which the auto-zero does not see. An offset
+    carried alike by both polarities of a source cancels in the chopped reading.
+    """
+
+    def __init__(self, parameters, seed=0, route_offsets_mv=None):
         if not parameters.has_detector:
             raise ModelError("these parameters carry no detector figures")
         self.parameters = parameters
         rng = np.random.default_rng(seed)
         self.offset_mv = parameters.zero_offset_mv + parameters.offset_sigma_mv * rng.standard_normal()
+        self.route_offsets_mv = {}
+        for select, value in (route_offsets_mv or {}).items():
+            if select not in SOURCES + tuple(source | REVERSE for source in SOURCES):
+                raise ModelError(f"select {select!r} has no route of its own")
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ModelError(f"route offset {value!r} of select {select}")
+            self.route_offsets_mv[select] = float(value)
 
     def spacings_deg(self, duty, skew):
         duty = _check_code(duty, CODES, "duty")
@@ -546,7 +562,17 @@ class Detector:
         return middle + float(_code_shift(_check_code(duty, CODES, "duty"), low - middle, high - middle))
 
     def error_deg(self, select, duty, skew):
-        """Spacing error that each source reads, in degrees of the I-to-Q source's gain."""
+        """Spacing error that each source reads, in degrees of the I-to-Q source's gain.
+
+        A reverse source reads its forward source's error negated; every other
+        code with select[3] set is off.
+        """
+        if isinstance(select, bool) or select not in range(16):
+            raise ModelError(f"select {select!r} out of range")
+        if select & REVERSE:
+            if (select & ~REVERSE) not in SOURCES:
+                return 0.0
+            return -self.error_deg(select & ~REVERSE, duty, skew)
         iq, qib, ibqb, qbi = self.spacings_deg(duty, skew)
         if select in (0, 1):
             return 0.0
@@ -563,7 +589,8 @@ class Detector:
     def difference_mv(self, select, dac, duty, skew):
         dac = _check_code(dac, 128, "dac")
         p = self.parameters
-        return (self.offset_mv + p.detector_gain_mv_per_deg * self.error_deg(select, duty, skew)
+        return (self.offset_mv + self.route_offsets_mv.get(select, 0.0)
+                + p.detector_gain_mv_per_deg * self.error_deg(select, duty, skew)
                 + (dac - 64) * p.dac_step_mv)
 
     def decision(self, select, dac, duty, skew):

@@ -31,7 +31,7 @@ module gazquad_ctrl #(
     output logic [3:0] band,
     output logic [4:0] duty,
     output logic [4:0] skew,
-    output logic [2:0] select,
+    output logic [3:0] select,
     output logic [6:0] dac,
     output logic       compare_clock,
     output logic       locked,
@@ -46,9 +46,13 @@ module gazquad_ctrl #(
     localparam logic [3:0] ADDR_DUTY     = 4'h2;
     localparam logic [3:0] ADDR_SKEW     = 4'h3;
     localparam logic [3:0] ADDR_STATUS   = 4'h4;
-    localparam logic [3:0] ADDR_ERROR    = 4'h5;
+    localparam logic [3:0] ADDR_LARGEST  = 4'h5;
     localparam logic [3:0] ADDR_SELFTEST = 4'h6;
     localparam logic [3:0] ADDR_STATE    = 4'h7;
+    localparam logic [3:0] ADDR_I_Q      = 4'h8;
+    localparam logic [3:0] ADDR_Q_IB     = 4'h9;
+    localparam logic [3:0] ADDR_IB_QB    = 4'hA;
+    localparam logic [3:0] ADDR_QB_I     = 4'hB;
 
     typedef enum logic [2:0] {
         S_RESET   = 3'd0,
@@ -247,7 +251,9 @@ module gazquad_ctrl #(
     logic              trim_start, selftest_start;
     logic [4:0]        trim_duty, trim_skew;
     logic              trim_busy, trim_done, trim_saturated;
-    logic signed [7:0] selftest_error;
+    logic signed [7:0] error_i_q, error_q_ib, error_ib_qb, error_qb_i;
+    logic [6:0]        largest_magnitude;
+    logic [1:0]        largest_index;
     logic              selftest_valid, selftest_saturated;
 
     // Held in reset through PRESET, which aborts a trim or self-test on every
@@ -268,7 +274,12 @@ module gazquad_ctrl #(
         .busy               (trim_busy),
         .done               (trim_done),
         .saturated          (trim_saturated),
-        .selftest_error     (selftest_error),
+        .error_i_q          (error_i_q),
+        .error_q_ib         (error_q_ib),
+        .error_ib_qb        (error_ib_qb),
+        .error_qb_i         (error_qb_i),
+        .largest_magnitude  (largest_magnitude),
+        .largest_index      (largest_index),
         .selftest_valid     (selftest_valid),
         .selftest_saturated (selftest_saturated)
     );
@@ -541,9 +552,13 @@ module gazquad_ctrl #(
             ADDR_DUTY:     prdata = {3'd0, duty};
             ADDR_SKEW:     prdata = {3'd0, skew};
             ADDR_STATUS:   prdata = {3'd0, cal_fail, ref_lost, lost_lock, locked};
-            ADDR_ERROR:    prdata = selftest_error;
-            ADDR_SELFTEST: prdata = {5'd0, trim_busy, selftest_saturated, selftest_valid};
+            ADDR_LARGEST:  prdata = {1'b0, largest_magnitude};
+            ADDR_SELFTEST: prdata = {3'd0, largest_index, trim_busy, selftest_saturated, selftest_valid};
             ADDR_STATE:    prdata = {5'd0, state};
+            ADDR_I_Q:      prdata = error_i_q;
+            ADDR_Q_IB:     prdata = error_q_ib;
+            ADDR_IB_QB:    prdata = error_ib_qb;
+            ADDR_QB_I:     prdata = error_qb_i;
             default:       prdata = 8'd0;
         endcase
     end

@@ -218,6 +218,42 @@ def test_offset_depends_on_the_seed():
     assert model.Detector(parameters, 3).offset_mv == model.Detector(parameters, 3).offset_mv
 
 
+def test_reverse_sources_read_the_error_negated():
+    detector = model.Detector(linear_parameters(offset_sigma_mv=0.0))
+    assert detector.error_deg(5, 16, 16) == pytest.approx(1.0)
+    assert detector.error_deg(13, 16, 16) == pytest.approx(-1.0)
+    for source in (3, 4, 5):
+        assert detector.error_deg(source | 8, 0, 31) == pytest.approx(-detector.error_deg(source, 0, 31))
+    assert detector.error_deg(9, 0, 31) == 0.0
+    assert detector.error_deg(10, 0, 31) == 0.0
+
+
+def test_route_offset_of_both_polarities_cancels_in_the_chop():
+    parameters = linear_parameters(offset_sigma_mv=0.0)
+    plain = model.Detector(parameters)
+    routed = model.Detector(parameters, route_offsets_mv={5: 4.0, 13: 4.0})
+
+    def chopped(detector):
+        return detector.difference_mv(5, 64, 16, 16) - detector.difference_mv(13, 64, 16, 16)
+
+    assert chopped(routed) == pytest.approx(18.0)
+    assert chopped(plain) == pytest.approx(18.0)
+    assert routed.difference_mv(5, 64, 16, 16) - plain.difference_mv(5, 64, 16, 16) == pytest.approx(4.0)
+    assert routed.difference_mv(1, 64, 16, 16) == pytest.approx(plain.difference_mv(1, 64, 16, 16))
+
+
+def test_route_offset_garbled_or_without_a_route_fails():
+    parameters = linear_parameters()
+    with pytest.raises(model.ModelError):
+        model.Detector(parameters, route_offsets_mv={1: 2.0})
+    with pytest.raises(model.ModelError):
+        model.Detector(parameters, route_offsets_mv={5: float("nan")})
+    with pytest.raises(model.ModelError):
+        model.Detector(parameters).error_deg(16, 16, 16)
+    with pytest.raises(model.ModelError):
+        model.Detector(parameters).error_deg(6, 16, 16)
+
+
 # ----------------------------------------------------------------------------
 # Parameter files
 # ----------------------------------------------------------------------------

@@ -1,9 +1,6 @@
 # ----------------------------------------------------------------------------
-# test_spacing.py   trim events, spacing errors and the trim logic
+# test_spacing.py   trim events and spacing errors
 # ----------------------------------------------------------------------------
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +8,6 @@ import pytest
 
 from gazquad import measure, spacing
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
 
@@ -184,57 +180,3 @@ def test_selftest_error_uses_sign_and_scale():
     assert spacing.selftest_error_deg(10, errors) == pytest.approx(5.0)
     assert spacing.selftest_error_deg(-5, errors) == pytest.approx(1.25)
 
-
-# ----------------------------------------------------------------------------
-# Trim logic against a behavioural detector
-# ----------------------------------------------------------------------------
-FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+)$")
-
-
-def run_logic(tmp_path, **case):
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        pytest.fail("iverilog and vvp are needed for the trim logic test")
-    binary = tmp_path / "trim.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl" / "gazquad_trim.sv"),
-                    str(CASES / "gazquad_trim_tb.sv")], check=True, capture_output=True)
-    arguments = [f"+{name}={value}" for name, value in case.items()]
-    result = subprocess.run(["vvp", "-n", str(binary)] + arguments, check=True,
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    assert "FAIL" not in result.stdout
-    assert figures["failures"] == 0
-    return figures
-
-
-def test_logic_cancels_offset_and_trims(tmp_path):
-    figures = run_logic(tmp_path, offset=3.4, duty_centre=12.6, e1=1.2, e2=-0.7, e3=2.5)
-    assert figures["zero_code"] == 60
-    assert figures["duty"] == 13
-    assert abs(figures["i_to_q_residual_deg"]) <= 0.75
-    assert figures["saturated"] == 0
-    assert figures["selftest_reading_deg"] == pytest.approx(figures["selftest_expected_deg"], abs=0.4)
-
-
-def test_logic_negative_offset_and_high_duty(tmp_path):
-    figures = run_logic(tmp_path, offset=-7.8, duty_centre=20.3, e1=-0.4, e2=1.9, e3=-1.1)
-    assert figures["zero_code"] == 71
-    assert figures["duty"] == 20
-    assert abs(figures["i_to_q_residual_deg"]) <= 0.75
-    assert figures["selftest_reading_deg"] == pytest.approx(figures["selftest_expected_deg"], abs=0.4)
-
-
-def test_logic_flags_saturated_search(tmp_path):
-    figures = run_logic(tmp_path, duty_centre=40.0)
-    assert figures["duty"] == 31
-    assert figures["saturated"] == 1
-
-
-def test_logic_selftest_sign_of_largest_error(tmp_path):
-    # the largest error is negative and lies on Q->IB
-    figures = run_logic(tmp_path, e1=0.5, e2=-3.2, e3=0.9)
-    assert figures["selftest_expected_deg"] < -2.5
-    assert figures["selftest_reading_deg"] == pytest.approx(figures["selftest_expected_deg"], abs=0.4)

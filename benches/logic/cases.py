@@ -10,9 +10,9 @@ from pathlib import Path
 
 import cocotb
 
-from gazquad.model import DIVIDES
-from harness import (ADDR_CONTROL, ADDR_ERROR, ADDR_SELFTEST, ADDR_STATUS, REFERENCE_PERIOD_S,
-                     Bench, parameters_from_environment)
+from gazquad.model import DIVIDES, Detector
+from harness import (ADDR_CONTROL, ADDR_ERRORS, ADDR_LARGEST, ADDR_SELFTEST, ADDR_STATUS,
+                     REFERENCE_PERIOD_S, Bench, parameters_from_environment)
 
 CYCLE = REFERENCE_PERIOD_S
 LOCK_LIMIT_S = 30e-6
@@ -22,6 +22,7 @@ ACQUIRE_S = 2e-6
 HOLD_VCTRL_V = 0.15
 CONTROL_LOW_V = 0.45
 SELFTEST_TOLERANCE_DEG = 1.0
+SELFTEST_DEG_PER_CODE = 0.125
 
 STATUS_LOCKED = 0x01
 STATUS_LOST_LOCK = 0x02
@@ -221,14 +222,13 @@ async def ratio_write_selftest(dut):
     await bench.write(ADDR_CONTROL, 2 | 8)
     done = await bench.run_until(lambda b: int(b.dut.selftest_valid.value) == 1, 10e-6)
     flags = await bench.read(ADDR_SELFTEST)
-    reading = await bench.read(ADDR_ERROR)
-    reading = (reading - 256 if reading >= 128 else reading) * 0.25
+    reading = await bench.read(ADDR_LARGEST) * SELFTEST_DEG_PER_CODE
     errors = [value - 90 for value in bench.detector.spacings_deg(bench.output("duty"),
                                                                    bench.output("skew"))]
-    largest = max(errors, key=abs)
+    largest = max(abs(value) for value in errors)
     bench.check(done and flags & 1, "self-test valid")
     bench.check(abs(reading - largest) <= SELFTEST_TOLERANCE_DEG,
-                f"self-test reads {reading:+.2f} deg against the model's {largest:+.2f} deg")
+                f"self-test reads {reading:.2f} deg largest against the model's {largest:.2f} deg")
 
     # second self-test cut short by a ratio write
     await bench.write(ADDR_CONTROL, 2 | 8)
@@ -249,10 +249,78 @@ async def ratio_write_selftest(dut):
 
 
 # ----------------------------------------------------------------------------
+# Self-test errors
+# ----------------------------------------------------------------------------
+# Errors added to the locked spacings, the largest on Q->IB and then, in the
+# other order, on IB->QB.
+SELFTEST_SHIFTS_DEG = ([0.9, -1.6, 0.4, 0.3], [0.3, 0.4, -1.6, 0.9])
+
+# Route offsets carried alike by both polarities of a source. The auto-zero
+# does not see them, so without the chop they would reach every error.
+SELFTEST_ROUTES_MV = {3: 10.0, 11: 10.0, 5: -6.0, 13: -6.0}
+
+# Three readings of less than one 0.125 deg code each, halved, and the
+# rounding of the half code.
+SELFTEST_LIMIT_DEG = 0.25
+
+
+async def read_signed(bench, address):
+    value = await bench.read(address)
+    return value - 256 if value >= 128 else value
+
+
+@case
+async def selftest_errors(dut):
+    parameters = copy.deepcopy(parameters_from_environment())
+    # DAC at its design scale of 0.25 deg of reading a code, as the registers assume
+    parameters.dac_step_mv = parameters.detector_gain_mv_per_deg / 4
+    bench = Bench(dut, "selftest_errors", parameters)
+    bench.detector = Detector(parameters, route_offsets_mv=SELFTEST_ROUTES_MV)
+    _, lock_time = await lock_from_reset(bench, 20)
+    if lock_time is None:
+        finish(bench)
+        return
+    bench.check(bench.output("select") == 0 and bench.output("dac") == 0,
+                "detector off and its DAC parked at 0 in lock")
+    duty, skew = bench.output("duty"), bench.output("skew")
+    spacing = bench.detector.error_deg(5, duty, skew)
+    bench.check(abs(spacing) <= 1.0, f"I-to-Q error after trim {spacing:+.2f} deg beside a "
+                                     f"{SELFTEST_ROUTES_MV[5]:+.0f} mV route offset")
+
+    locked_table = copy.deepcopy(parameters.spacing_deg)
+    for order, shift in enumerate(SELFTEST_SHIFTS_DEG):
+        for name, values in locked_table.items():
+            parameters.spacing_deg[name] = [value + delta for value, delta in zip(values, shift)]
+        await bench.write(ADDR_CONTROL, 2 | 8)
+        started = await bench.run_until(lambda b: int(b.dut.trim.busy.value) == 1, 1e-6)
+        done = await bench.run_until(lambda b: int(b.dut.selftest_valid.value) == 1, 10e-6)
+        flags = await bench.read(ADDR_SELFTEST)
+        readings = [await read_signed(bench, address) * SELFTEST_DEG_PER_CODE
+                    for address in ADDR_ERRORS]
+        largest = await bench.read(ADDR_LARGEST) * SELFTEST_DEG_PER_CODE
+        index = (flags >> 3) & 3
+        errors = [value - 90 for value in bench.detector.spacings_deg(duty, skew)]
+        worst = max(range(4), key=lambda k: abs(errors[k]))
+        misses = [abs(reading - error) for reading, error in zip(readings, errors)]
+        text = " ".join(f"{reading:+.3f}/{error:+.3f}" for reading, error in zip(readings, errors))
+
+        bench.check(started and done and flags & 3 == 1, f"self-test {order + 1} valid, not saturated "
+                                                         f"(flags 0x{flags:02x})")
+        bench.check(max(misses) <= SELFTEST_LIMIT_DEG,
+                    f"self-test {order + 1} errors I->Q Q->IB IB->QB QB->I (read/model, deg): {text}")
+        bench.check(index == worst and abs(largest - abs(errors[worst])) <= SELFTEST_LIMIT_DEG,
+                    f"self-test {order + 1} largest {largest:.3f} deg at index {index} "
+                    f"(model {abs(errors[worst]):.3f} deg at {worst})")
+        bench.check(bench.output("select") == 0 and bench.output("dac") == 0 and bench.output("locked"),
+                    f"self-test {order + 1} leaves the detector off, the DAC at 0 and the loop locked")
+    finish(bench)
+
+
+# ----------------------------------------------------------------------------
 # Reset during calibration and during a conversion
 # ----------------------------------------------------------------------------
 RESET_VALUES = dict(bias_enable=0, loop_enable=0, preset=1, locked=0, ref_lost=0, band=8,
-                    duty=16, skew=16, select=0, dac=64, compare_clock=0, ratio=2)
+                    duty=16, skew=16, select=0, dac=0, compare_clock=0, ratio=2)
 
 
 async def reset_in_the_middle(bench, condition, text):

@@ -21,7 +21,7 @@ module reset_tb;
     logic [1:0] ratio;
     logic [3:0] band;
     logic [4:0] duty, skew;
-    logic [2:0] select;
+    logic [3:0] select;
     logic [6:0] dac;
 
     gazquad_ctrl dut (.*);
@@ -29,7 +29,7 @@ module reset_tb;
     // ------------------------------------------------------------------------
     // Unknown bits, every read address
     // ------------------------------------------------------------------------
-    localparam int WIDTH = 40;
+    localparam int WIDTH = 41;
 
     logic [WIDTH-1:0] unknown = '0;
     bit               clocks  = 1'b0;

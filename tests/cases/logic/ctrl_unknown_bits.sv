@@ -23,7 +23,7 @@ module gazquad_ctrl (
     output logic [3:0] band,
     output logic [4:0] duty,
     output logic [4:0] skew,
-    output logic [2:0] select,
+    output logic [3:0] select,
     output logic [6:0] dac,
     output logic       compare_clock,
     output logic       locked,
@@ -39,8 +39,8 @@ module gazquad_ctrl (
     assign band          = 4'b1x00;
     assign duty          = 5'd16;
     assign skew          = 5'd16;
-    assign select        = 3'd0;
-    assign dac           = 7'd64;
+    assign select        = 4'd0;
+    assign dac           = 7'd0;
     assign compare_clock = 1'b0;
     assign locked        = 1'b0;
     assign ref_lost      = 1'bz;

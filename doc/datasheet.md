@@ -86,7 +86,9 @@ APB-style on ref.
 
 ## 3. Registers
 
-The registers are 8 bits wide. Bits not listed read 0.
+The registers are 8 bits wide and bits not listed read 0. The self-test registers count
+0.125 deg a code and hold the last result until the next self-test completes or the
+sequence restarts.
 
 | Address | Name | Bits | Reset | Access and meaning |
 |---|---|---|---|---|
@@ -94,10 +96,14 @@ The registers are 8 bits wide. Bits not listed read 0.
 | 0x1 | band | band[3:0] | 0x08 | result of the band search, writable as an override outside the search |
 | 0x2 | duty | duty[4:0] | 0x10 | result of the duty search; a write overrides it |
 | 0x3 | skew | skew[4:0] | 0x10 | result of the skew search; a write overrides it |
-| 0x4 | status | locked[0], lost_lock[1], ref_lost[2], cal_fail[4:3] | 0x00 | lost_lock and ref_lost are sticky and cleared by writing 1. cal_fail[0]: no band reaches the target; cal_fail[1]: a trim code saturated |
-| 0x5 | selftest error | error[7:0] | 0x00 | signed, 0.25 deg a code, the largest of the four spacing errors |
-| 0x6 | selftest flags | valid[0], saturated[1], busy[2] | 0x00 | read only |
+| 0x4 | status | locked[0], lost_lock[1], ref_lost[2], cal_fail[4:3] | 0x00 | lost_lock and ref_lost are sticky and cleared by writing 1. cal_fail[0]: no band reaches the target; cal_fail[1]: a trim code or an I-to-Q conversion of the trims saturated |
+| 0x5 | selftest largest | magnitude[6:0] | 0x00 | read only, the largest magnitude of the four spacing errors |
+| 0x6 | selftest flags | valid[0], saturated[1], busy[2], index[4:3] | 0x00 | read only. index names the largest error (0 I to Q, 1 Q to IB, 2 IB to QB, 3 QB to I). saturated: a conversion reached the end of its range |
 | 0x7 | state | state[2:0] | 0x00 | reset, preset, band, acquire, trim, lock, hold |
+| 0x8 | error I to Q | error[7:0] | 0x00 | read only, signed |
+| 0x9 | error Q to IB | error[7:0] | 0x00 | read only, signed |
+| 0xA | error IB to QB | error[7:0] | 0x00 | read only, signed |
+| 0xB | error QB to I | error[7:0] | 0x00 | read only, signed |
 
 A missed reference edge in preset, band search or the trims restarts the sequence. While
 the reference is missing the PFD and pump are disabled and vctrl holds on C1; when the
