@@ -18,7 +18,8 @@
 .param skew          = 16
 .param ratio         = 2
 .param select        = 0
-.param dac           = 64
+.param reverse       = 0
+.param dac           = 0
 .param reference_hz  = 50meg
 .param source_edge   = 100p
 
@@ -75,6 +76,7 @@ rcompare_clock  compare_clock_source   compare_clock   1k
 .param select0 = {select - 2*floor(select/2)}
 .param select1 = {floor(select/2) - 2*floor(select/4)}
 .param select2 = {floor(select/4) - 2*floor(select/8)}
+.param select3 = {reverse}
 .param dac0    = {dac - 2*floor(dac/2)}
 .param dac1    = {floor(dac/2) - 2*floor(dac/4)}
 .param dac2    = {floor(dac/4) - 2*floor(dac/8)}
@@ -121,6 +123,8 @@ vselect1  select1_source  0 {vdd*select1}
 rselect1  select1_source  select1  1k
 vselect2  select2_source  0 {vdd*select2}
 rselect2  select2_source  select2  1k
+vselect3  select3_source  0 {vdd*select3}
+rselect3  select3_source  select3  1k
 vdac0     dac0_source     0 {vdd*dac0}
 rdac0     dac0_source     dac0     1k
 vdac1     dac1_source     0 {vdd*dac1}
@@ -141,7 +145,7 @@ rdac6     dac6_source     dac6     1k
 * ----------------------------------------------------------------------------
 xdut ref bias_enable loop_enable preset ratio0 ratio1
 + band0 band1 band2 band3 duty0 duty1 duty2 duty3 duty4
-+ skew0 skew1 skew2 skew3 skew4 select0 select1 select2
++ skew0 skew1 skew2 skew3 skew4 select0 select1 select2 select3
 + dac0 dac1 dac2 dac3 dac4 dac5 dac6 compare_clock
 + i q ib qb fb early late compare_out vctrl vdd 0 gazquad
 

@@ -71,14 +71,16 @@ Cq_tap     q_tap   vss 8f
 Cib_tap    ib_tap  vss 8f
 Cqb_tap    qb_tap  vss 8f
 
-* the feedback divider at N = 20 on the I tap, and the idle detector at
-* DAC code 64
+* the feedback divider at N = 20 on the I tap, and the idle detector with
+* the DAC parked at code 0
 Xdivider i_tap vss vdd fb vdd vss feedback_divider
 Cfb      fb    vss 20f   ; 100 um back to the phase detector
-Xdetector ck ckb i_tap ib_tap q_tap qb_tap vss vss vss
-+ vss vss vss vss vss vss vdd avgp avgn vdd vss spacing_detector
+Xdetector ck ckb i_tap ib_tap q_tap qb_tap vss vss vss vss
++ vss vss vss vss vss vss vss avgp avgn dacp dacn vdd vss spacing_detector
 Cavgp    avgp  vss 10f
 Cavgn    avgn  vss 10f
+Cdacp    dacp  vss 10f
+Cdacn    dacn  vss 10f
 .ends trim_setting
 
 * ----------------------------------------------------------------------------

@@ -2,10 +2,10 @@
 * comparator.spice   preamplifier, StrongARM latch and output SR latch
 * ----------------------------------------------------------------------------
 *
-* out is high when inp is above inn at the rising clk edge, and holds while
-* clk is low.
+* out is high when (inp - inn) + (refp - refn) is above zero at the rising clk
+* edge, and holds while clk is low.
 
-.subckt comparator clk inp inn out vdd vss
+.subckt comparator clk inp inn refp refn out vdd vss
 
 * ----------------------------------------------------------------------------
 * Preamplifier bias
@@ -16,17 +16,25 @@ XRB   vdd      cascode  vss  sky130_fd_pr__res_xhigh_po_0p69 l=31.7 ; 100 kOhm, 
 XRC   cascode  pbias_r  vss  sky130_fd_pr__res_xhigh_po_0p69 l=63.4 ; 200 kOhm, about 3.8 uA in all
 XM1   pbias_r  pbias_r  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; bias diode, L=2 as the unit
 XM2   tail     pbias_r  vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tail, 2 units, about 7.6 uA
+XM2r  tail_ref pbias_r  vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; reference pair's tail, equal to the signal pair's
 
 * ----------------------------------------------------------------------------
 * Preamplifier
 * ----------------------------------------------------------------------------
 XM3   drain_a  inp      tail vss  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; W*L=20 for offset sigma near 1 mV
 XM4   drain_b  inn      tail vss  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; W*L=20 for offset sigma near 1 mV
+* The DAC's pair is the signal pair's device into the same cascodes with the
+* same sign, so one millivolt of refp - refn weighs as one of inp - inn.
+XM3r  drain_a  refp     tail_ref vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; same device as XM3
+XM4r  drain_b  refn     tail_ref vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; same device as XM4
 * The cascodes keep the latch's kick on pre_a and pre_b off the input gates.
 XM30  pre_a    cascode  drain_a vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; cascode, wide for a low drain swing
 XM31  pre_b    cascode  drain_b vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; cascode, wide for a low drain swing
-XRA   vdd      pre_a    vss  sky130_fd_pr__res_xhigh_po_0p69 l=47.55 ; 150 kOhm, gain about 10
-XRBL  vdd      pre_b    vss  sky130_fd_pr__res_xhigh_po_0p69 l=47.55 ; 150 kOhm, gain about 10
+* Halved loads carry both tails at the old drop, so the StrongARM input keeps
+* its headroom, and the load pole follows a DAC step twice as fast as
+* a split tail on the old loads would.
+XRA   vdd      pre_a    vss  sky130_fd_pr__res_xhigh_po_0p69 l=23.775 ; 75 kOhm, gain about 5 from each pair
+XRBL  vdd      pre_b    vss  sky130_fd_pr__res_xhigh_po_0p69 l=23.775 ; 75 kOhm, gain about 5 from each pair
 
 * ----------------------------------------------------------------------------
 * StrongARM latch

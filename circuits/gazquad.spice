@@ -6,7 +6,7 @@
 
 .subckt gazquad ref bias_enable loop_enable preset ratio0 ratio1
 + band0 band1 band2 band3 duty0 duty1 duty2 duty3 duty4
-+ skew0 skew1 skew2 skew3 skew4 select0 select1 select2
++ skew0 skew1 skew2 skew3 skew4 select0 select1 select2 select3
 + dac0 dac1 dac2 dac3 dac4 dac5 dac6 compare_clock
 + i q ib qb fb early late compare_out vctrl vdd vss
 
@@ -73,10 +73,12 @@ cw_fb      fb      vss 20f   ; 100 um back to the phase detector
 * ----------------------------------------------------------------------------
 * Spacing detector and comparator
 * ----------------------------------------------------------------------------
-xdetector ck ckb i_tap ib_tap q_tap qb_tap select0 select1 select2
-+ dac0 dac1 dac2 dac3 dac4 dac5 dac6 avgp avgn vdd vss spacing_detector
+xdetector ck ckb i_tap ib_tap q_tap qb_tap select0 select1 select2 select3
++ dac0 dac1 dac2 dac3 dac4 dac5 dac6 avgp avgn dacp dacn vdd vss spacing_detector
 cw_avgp    avgp    vss 10f   ; 50 um, matched
 cw_avgn    avgn    vss 10f
-xcomparator compare_clock avgp avgn compare_out vdd vss comparator
+cw_dacp    dacp    vss 10f   ; 50 um, matched
+cw_dacn    dacn    vss 10f
+xcomparator compare_clock avgp avgn dacp dacn compare_out vdd vss comparator
 
 .ends gazquad

@@ -26,6 +26,20 @@ XMpb y  b  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.243
 XMpc y  c  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum
 .ends detector_nand3
 
+.subckt detector_aoi21 a b c y vdd vss
+XMna y  a  s1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum
+XMnb s1 b  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum
+XMnc y  c  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum
+XMpa s2 a  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum
+XMpb s2 b  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum
+XMpc y  c  s2  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum
+.ends detector_aoi21
+
+.subckt detector_pass a on on_b y vdd vss
+XMn  y  on   a   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static logic, minimum
+XMp  y  on_b a   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static logic, minimum
+.ends detector_pass
+
 * ----------------------------------------------------------------------------
 * Tap gate and edge delay
 * ----------------------------------------------------------------------------
@@ -63,11 +77,12 @@ XMp3 s2    enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 a
 * stack sits on the output, so every route has the same timed edge. A stacked
 * NOR gave the second input 11 ps more than the first. Current flows only
 * while a pulse is high.
-.subckt detector_merge a b c d merged vdd vss
+.subckt detector_merge a b c d e merged vdd vss
 XMna merged a   vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58 ; timed edge, W=4 for a third of the W=1 threshold spread
 XMnb merged b   vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58 ; timed edge, W=4 for a third of the W=1 threshold spread
 XMnc merged c   vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58 ; timed edge, W=4 for a third of the W=1 threshold spread
 XMnd merged d   vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58 ; timed edge, W=4 for a third of the W=1 threshold spread
+XMne merged e   vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58 ; timed edge, W=4 for a third of the W=1 threshold spread
 XMp  merged vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; load, ratio to the route kept for a low level near 0.2 V
 .ends detector_merge
 
@@ -110,8 +125,8 @@ XMp2 s2  data     vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.1
 * Leaf and three-pole average
 * ----------------------------------------------------------------------------
 * Sections of 1.5 kOhm / 3 pF, 5 kOhm / 1 pF and 40 kOhm / 50 fF with the
-* comparator input and the DAC resistor on the last node. The impedance rises
-* along the ladder, so the sections load each other little.
+* comparator input on the last node. The impedance rises along the ladder, so
+* the sections load each other little.
 .subckt detector_average in average vdd vss
 XMan  sharp  in    vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 ; W=1, since W=0.5 spreads 44 mV in threshold
 XMap  sharp  in    vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 ; W=2 for matching
@@ -130,17 +145,18 @@ XC3   average vss      sky130_fd_pr__cap_mim_m3_1 w=5     l=5     ; 50 fF beside
 * ----------------------------------------------------------------------------
 * DAC bit
 * ----------------------------------------------------------------------------
-* One R-2R stage of each ladder. The p ladder takes the bit, the n ladder its
-* inverse, so a code step moves the averages apart.
-.subckt detector_dac_bit bit p_node p_next n_node n_next vdd vss
-XMn1  n_leg bit   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 2 kOhm against a 200 kOhm leg
-XMp1  n_leg bit   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2 kOhm against a 200 kOhm leg
-XMn2  p_leg n_leg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 2 kOhm against a 200 kOhm leg
-XMp2  p_leg n_leg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2 kOhm against a 200 kOhm leg
-XRp2  p_leg  p_node vss sky130_fd_pr__res_high_po_0p35 l=199.7 ; 2R, 200 kOhm
-XRp   p_node p_next vss sky130_fd_pr__res_high_po_0p35 l=99.37 ; R, 100 kOhm
-XRn2  n_leg  n_node vss sky130_fd_pr__res_high_po_0p35 l=199.7 ; 2R, 200 kOhm
-XRn   n_node n_next vss sky130_fd_pr__res_high_po_0p35 l=99.37 ; R, 100 kOhm
+* The two 2R legs of one bit, the p ladder's from the bit and the n ladder's
+* from its inverse. Driver widths follow the bit weight, so a driver's
+* resistance against the 80 kOhm leg moves no bit by more than about 0.05
+* code. The p leg pulls down through foot, which is open while the detector
+* is off.
+.subckt detector_dac_bit bit p_node n_node foot vdd vss wn=0.42 wp=0.84
+XMn1  n_leg bit   vss  vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XMp1  n_leg bit   vdd  vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMn2  p_leg n_leg foot vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XMp2  p_leg n_leg vdd  vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XRp2  p_leg p_node vss sky130_fd_pr__res_high_po_0p35 l=79.44 ; 2R, 80 kOhm
+XRn2  n_leg n_node vss sky130_fd_pr__res_high_po_0p35 l=79.44 ; 2R, 80 kOhm
 .ends detector_dac_bit
 
 * ----------------------------------------------------------------------------
@@ -157,13 +173,16 @@ XC   load vss          sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF
 * ----------------------------------------------------------------------------
 * Spacing detector
 * ----------------------------------------------------------------------------
-* select2..0   source         latch set by      latch reset by
-*   001        zero           ck while q low    ck while q high
-*   010        CK duty        ck                ckb
-*   011        I spacing      I                 IB
-*   100        Q spacing      Q                 QB
-*   101        I-to-Q         I or IB           Q or QB
-*   000, 11x   off, latch cleared, every tap gate closed
+* select3 select2..0   source              latch set by      latch reset by
+*   0       001        zero                ck while q low    ck while q high
+*   0       010        CK duty             ck                ckb
+*   0       011        I spacing           I                 IB
+*   1       011        I spacing reverse   IB                I
+*   0       100        Q spacing           Q                 QB
+*   1       100        Q spacing reverse   QB                Q
+*   0       101        I-to-Q              I or IB           Q or QB
+*   1       101        I-to-Q reverse      Q or QB           I or IB
+*   1 001, 1 010, x 000, x 11x   off, latch cleared, every tap gate closed
 *
 * avgp follows q and avgn follows qb whenever a source is on, and both follow
 * q in off, so avgp - avgn rises when the reset edge of the source comes
@@ -172,13 +191,18 @@ XC   load vss          sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF
 * the merges, both leaves, the RC and the comparator at one set and one reset
 * a period, as I spacing and Q spacing do, so auto-zero removes them from
 * those two sources and from one of the two set-reset pairs of I-to-Q and CK
-* duty. The DAC raises avgp and lowers avgn as its code rises and code 64
-* adds nothing. One code is 2*vdd*(1-a)/128 of avgp - avgn and one degree
-* 2*a*vdd/360, with the source share a = 0.918, so a code is about 0.25
-* degree of spacing at 500 MHz whatever vdd is.
+* duty. A reverse reading is minus the spacing plus the same shared offsets,
+* so half the difference of the two polarities cancels the shared path and
+* the auto-zero code and averages the set and reset routes.
+*
+* The DAC is not summed into the averages. Its two ladders drive dacp and
+* dacn, which the comparator's second input pair takes, and one code is
+* 2*vdd/128 * 4/45 = vdd/720 of dacp - dacn, a quarter of the 2*vdd/360 that
+* one degree gives avgp - avgn. A code is therefore 0.25 degree of spacing at
+* 500 MHz whatever vdd is, and code 64 is balanced.
 
-.subckt spacing_detector ck ckb i ib q qb select0 select1 select2
-+ dac0 dac1 dac2 dac3 dac4 dac5 dac6 avgp avgn vdd vss
+.subckt spacing_detector ck ckb i ib q qb select0 select1 select2 select3
++ dac0 dac1 dac2 dac3 dac4 dac5 dac6 avgp avgn dacp dacn vdd vss
 
 * select decode
 Xs0b    select0 s0b                       vdd vss detector_inv
@@ -190,11 +214,21 @@ Xi_on   i_on_b i_on                       vdd vss detector_inv
 Xq_onb  select2 s1b q_on_b                vdd vss detector_nand2
 Xq_on   q_on_b q_on                       vdd vss detector_inv
 Xduty_b select1 s0b s2b duty_b            vdd vss detector_nand3
-Xck_on  zero_b duty_b ck_on               vdd vss detector_nand2
+Xck_on  zero_b duty_b reverse ck_on       vdd vss detector_aoi21
 Xck_onb ck_on ck_on_b                     vdd vss detector_inv
 Xxor_b  q_on select0 xor_b                vdd vss detector_nand2
 Xxor    xor_b xor                         vdd vss detector_inv
 Xrun    i_on_b q_on_b ck_on_b run         vdd vss detector_nand3
+
+* Polarity. Within I spacing, Q spacing and I-to-Q the eight routes need
+* only four enables: reverse and reverse_b for the routes of I and QB, and
+* straight_b (reverse XOR xor) and crossed_b for those of IB and Q.
+Xs3b      select3 reverse_b               vdd vss detector_inv
+Xs3       reverse_b reverse               vdd vss detector_inv
+Xpass_f   xor_b reverse_b reverse mux     vdd vss detector_pass
+Xpass_r   xor   reverse reverse_b mux     vdd vss detector_pass
+Xstraight mux straight_b                  vdd vss detector_inv
+Xcrossed  straight_b crossed_b            vdd vss detector_inv
 
 * tap gates and edge delays
 Xedge_i   i   i_on  i_gate   i_delayed   vdd vss detector_edge
@@ -207,23 +241,21 @@ Xload_q   q  vdd vss detector_divider_load
 Xload_ib  ib vdd vss detector_divider_load
 Xload_qb  qb vdd vss detector_divider_load
 
-* Pulse routes. IB and Q change role in I-to-Q, so they have two routes
-* each. I and QB carry a disabled spare route, so all four taps see two. The
-* zero routes from ck follow the DAC.
-Xset_i      i_gate   i_delayed   vss          set_i      vdd vss detector_pulse
-Xspare_i    i_gate   i_delayed   vdd          spare_i    vdd vss detector_pulse
-Xreset_ib   ib_gate  ib_delayed  xor          reset_ib   vdd vss detector_pulse
-Xset_ib     ib_gate  ib_delayed  xor_b        set_ib     vdd vss detector_pulse
-Xset_q      q_gate   q_delayed   xor          set_q      vdd vss detector_pulse
-Xreset_q    q_gate   q_delayed   xor_b        reset_q    vdd vss detector_pulse
-Xreset_qb   qb_gate  qb_delayed  vss          reset_qb   vdd vss detector_pulse
-Xspare_qb   qb_gate  qb_delayed  vdd          spare_qb   vdd vss detector_pulse
+* Pulse routes, two a tap. The zero routes from ck follow the DAC.
+Xset_i      i_gate   i_delayed   reverse      set_i      vdd vss detector_pulse
+Xreset_i    i_gate   i_delayed   reverse_b    reset_i    vdd vss detector_pulse
+Xreset_ib   ib_gate  ib_delayed  straight_b   reset_ib   vdd vss detector_pulse
+Xset_ib     ib_gate  ib_delayed  crossed_b    set_ib     vdd vss detector_pulse
+Xset_q      q_gate   q_delayed   straight_b   set_q      vdd vss detector_pulse
+Xreset_q    q_gate   q_delayed   crossed_b    reset_q    vdd vss detector_pulse
+Xreset_qb   qb_gate  qb_delayed  reverse      reset_qb   vdd vss detector_pulse
+Xset_qb     qb_gate  qb_delayed  reverse_b    set_qb     vdd vss detector_pulse
 Xset_ck     ck_gate  ck_delayed  zero         set_ck     vdd vss detector_pulse
 Xreset_ckb  ckb_gate ckb_delayed zero         reset_ckb  vdd vss detector_pulse
 
 * latch
-Xset   set_i set_ib set_q set_ck         set_b   vdd vss detector_merge
-Xreset reset_ib reset_q reset_qb reset_ckb reset_b vdd vss detector_merge
+Xset   set_i set_ib set_q set_qb set_ck           set_b   vdd vss detector_merge
+Xreset reset_i reset_ib reset_q reset_qb reset_ckb reset_b vdd vss detector_merge
 Xlatch set_b reset_b run latch_q latch_qb vdd vss detector_latch
 
 * Leaf inputs. The n leaf takes qb whenever a source is on, zero included,
@@ -238,19 +270,44 @@ Xn_qb   latch_qb active idle   leaf_n vdd vss detector_select
 Xaverage_p leaf_p avgp vdd vss detector_average
 Xaverage_n leaf_n avgn vdd vss detector_average
 
-* Seven-bit DAC. The p ladder ends in a 2R to vss and the n ladder in a 2R
-* to vdd, so the n ladder reads 128 - code and code 64 is balanced.
-XRp_end vss    p0 vss sky130_fd_pr__res_high_po_0p35 l=199.7 ; 2R termination
-XRn_end vdd    n0 vss sky130_fd_pr__res_high_po_0p35 l=199.7 ; 2R termination
-Xbit0   dac0 p0 p1 n0 n1 vdd vss detector_dac_bit
-Xbit1   dac1 p1 p2 n1 n2 vdd vss detector_dac_bit
-Xbit2   dac2 p2 p3 n2 n3 vdd vss detector_dac_bit
-Xbit3   dac3 p3 p4 n3 n4 vdd vss detector_dac_bit
-Xbit4   dac4 p4 p5 n4 n5 vdd vss detector_dac_bit
-Xbit5   dac5 p5 p6 n5 n6 vdd vss detector_dac_bit
-Xbit6   dac6 p6 p7 n6 n7 vdd vss detector_dac_bit
-XRp_sum p7     avgp vss sky130_fd_pr__res_high_po_0p35 l=322.9 ; 323 kOhm, with the ladder's 200 kOhm sets the share
-XRn_sum n7     avgn vss sky130_fd_pr__res_high_po_0p35 l=322.9 ; 323 kOhm, with the ladder's 200 kOhm sets the share
+* ----------------------------------------------------------------------------
+* Seven-bit DAC
+* ----------------------------------------------------------------------------
+* R-2R ladders of 40 kOhm with the outputs at the MSB nodes (40 kOhm each).
+* The p ladder ends in a 2R to foot and the n ladder in a 2R to vdd, so the
+* n ladder reads 128 - code. Ra between the outputs sets the code to
+* Ra / (Ra + 2R) = 4/45 of the ladder difference and the differential source
+* resistance to 3.6 kOhm, so a full-scale step settles to 0.1 code in about
+* 7 time constants of 0.6 ns at the comparator's second pair.
+*
+* A linear DAC balanced at code 64 holds 64 codes across Ra at code 0, so
+* Ra cannot be left without current at code 0 by the ladders alone. The p
+* ladder's pull-downs and termination therefore return through one footer
+* that is open while the detector is off. The p ladder then rises to the n
+* ladder's vdd, and the parked DAC (code 0) draws no current.
+Xbit0   dac0 p0 n0 foot vdd vss detector_dac_bit wn=0.42 wp=0.84
+Xbit1   dac1 p1 n1 foot vdd vss detector_dac_bit wn=0.42 wp=0.84
+Xbit2   dac2 p2 n2 foot vdd vss detector_dac_bit wn=0.5  wp=1
+Xbit3   dac3 p3 n3 foot vdd vss detector_dac_bit wn=1    wp=2
+Xbit4   dac4 p4 n4 foot vdd vss detector_dac_bit wn=2    wp=4
+Xbit5   dac5 p5 n5 foot vdd vss detector_dac_bit wn=4    wp=8
+Xbit6   dac6 dacp dacn foot vdd vss detector_dac_bit wn=8 wp=16
+XRp_end foot p0   vss sky130_fd_pr__res_high_po_0p35 l=79.44  ; 2R termination
+XRn_end vdd  n0   vss sky130_fd_pr__res_high_po_0p35 l=79.44  ; 2R termination
+XRp01   p0   p1   vss sky130_fd_pr__res_high_po_0p35 l=39.235 ; R, 40 kOhm
+XRp12   p1   p2   vss sky130_fd_pr__res_high_po_0p35 l=39.235 ; R, 40 kOhm
+XRp23   p2   p3   vss sky130_fd_pr__res_high_po_0p35 l=39.235 ; R, 40 kOhm
+XRp34   p3   p4   vss sky130_fd_pr__res_high_po_0p35 l=39.235 ; R, 40 kOhm
+XRp45   p4   p5   vss sky130_fd_pr__res_high_po_0p35 l=39.235 ; R, 40 kOhm
+XRp56   p5   dacp vss sky130_fd_pr__res_high_po_0p35 l=39.235 ; R, 40 kOhm
+XRn01   n0   n1   vss sky130_fd_pr__res_high_po_0p35 l=39.235 ; R, 40 kOhm
+XRn12   n1   n2   vss sky130_fd_pr__res_high_po_0p35 l=39.235 ; R, 40 kOhm
+XRn23   n2   n3   vss sky130_fd_pr__res_high_po_0p35 l=39.235 ; R, 40 kOhm
+XRn34   n3   n4   vss sky130_fd_pr__res_high_po_0p35 l=39.235 ; R, 40 kOhm
+XRn45   n4   n5   vss sky130_fd_pr__res_high_po_0p35 l=39.235 ; R, 40 kOhm
+XRn56   n5   dacn vss sky130_fd_pr__res_high_po_0p35 l=39.235 ; R, 40 kOhm
+XRa     dacp dacn vss sky130_fd_pr__res_high_po_0p35 l=6.875  ; Ra = 8R/41, 7.8 kOhm
+XMfoot  foot active vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 60 Ohm, under 0.05 code of p ladder error
 
 * ----------------------------------------------------------------------------
 * Zero source and leaf enables
@@ -277,7 +334,7 @@ Xhold_set   zero leaf_p set_zero_off      vdd vss detector_nand2
 Xhold_reset zero leaf_n reset_zero_off    vdd vss detector_nand2
 Xset_zero   ck_gate ck_delayed set_zero_off   set_zero   vdd vss detector_pulse
 Xreset_zero ck_gate ck_delayed reset_zero_off reset_zero vdd vss detector_pulse
-XMset_zero   set_b   set_zero   vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; fifth set merge input
-XMreset_zero reset_b reset_zero vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; fifth reset merge input
+XMset_zero   set_b   set_zero   vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sixth set merge input
+XMreset_zero reset_b reset_zero vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sixth reset merge input
 
 .ends spacing_detector

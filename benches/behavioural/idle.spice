@@ -6,12 +6,14 @@ rnbias nbias vss 100k
 rpbias pbias vdd 100k
 .ends bias
 
-.subckt spacing_detector ck ckb i ib q qb select0 select1 select2
-+ dac0 dac1 dac2 dac3 dac4 dac5 dac6 avgp avgn vdd vss
+.subckt spacing_detector ck ckb i ib q qb select0 select1 select2 select3
++ dac0 dac1 dac2 dac3 dac4 dac5 dac6 avgp avgn dacp dacn vdd vss
 rp avgp vss 100k
 rn avgn vss 100k
+rdp dacp vdd 100k
+rdn dacn vdd 100k
 .ends spacing_detector
 
-.subckt comparator clk inp inn out vdd vss
+.subckt comparator clk inp inn refp refn out vdd vss
 rout out vss 100k
 .ends comparator

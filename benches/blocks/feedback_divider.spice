@@ -40,11 +40,13 @@ Ctap3    clk3     0        8f
 * divider clock, so those taps are a little heavier than in the top level.
 Rdetector_off detector_off 0 1k
 Xdetector detector_off detector_off clk2 clk0 clk1 clk3
-+ detector_off detector_off detector_off
++ detector_off detector_off detector_off detector_off
 + detector_off detector_off detector_off detector_off detector_off detector_off detector_off
-+ avgp avgn vdd vss spacing_detector
++ avgp avgn dacp dacn vdd vss spacing_detector
 Cavgp     avgp     0        10f
 Cavgn     avgn     0        10f
+Cdacp     dacp     0        10f
+Cdacn     dacn     0        10f
 
 * dividers at ratio 0, 1 and 2, and ratio 2 at 700 MHz
 * The ratio 2 divider at 500 MHz is on its own supply for the power figure.

@@ -32,10 +32,12 @@ Xdivider tap      ratio0   ratio1   fb       vdd      vss  feedback_divider
 Cfb      fb       0        20f
 Rquiet   quiet    0        1k
 Xdetect  quiet    quiet    tap      quiet    quiet    quiet
-+ quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet
-+ avgp avgn vdd vss spacing_detector
++ quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet
++ avgp avgn dacp dacn vdd vss spacing_detector
 Cavgp    avgp     0        10f
 Cavgn    avgn     0        10f
+Cdacp    dacp     0        10f
+Cdacn    dacn     0        10f
 
 * mismatch set
 * 40 copies with the same loads, each fed through its own 2 kOhm from one

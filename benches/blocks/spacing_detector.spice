@@ -1,6 +1,10 @@
 * spacing_detector testbench
 * expects: zero_offset_mv dac_step_mv dac_step_deg gain_mv_per_deg gain_ratio settle_ns dac_settle_ns ripple_mv ripple_deg
 * expects: i_spacing_deg q_spacing_deg xor_deg ck_duty_deg
+* expects: i_spacing_reverse_deg q_spacing_reverse_deg xor_reverse_deg
+* expects: i_spacing_chopped_deg q_spacing_chopped_deg xor_chopped_deg
+* expects: settle_start_ns settle_source_ns settle_reverse_ns dac_settle_step_ns dac_settle_full_ns dac_idle_ua
+* expects: reverse_gain_ratio
 * ----------------------------------------------------------------------------
 * spacing_detector.spice   spacing detector testbench
 * ----------------------------------------------------------------------------
@@ -58,39 +62,50 @@ Cw_ckb  ckb 0 6f
 * ----------------------------------------------------------------------------
 * Every run starts off and selects its source at 1 ns, so a reading never
 * carries the kick of an earlier source. Runs, in order:
-*   1  I-to-Q, Q on time, code 64, then code 96 from 90 ns
-*   2  I-to-Q, Q 2 degrees late, code 64
-*   3  zero to 90 ns, then I spacing (zero toggles its latch from the
-*      first ck edge, and its averages take as long as a source's to settle)
-*   4  Q spacing
+*   1  I-to-Q, Q on time, reversed at 90 ns. The DAC steps from code 64 to
+*      96 at 20 ns, to 0 at 45 ns, to 127 at 60 ns and back to 64 at 95 ns.
+*   2  I-to-Q, Q 2 degrees late, code 64, reversed at 90 ns
+*   3  zero to 90 ns, I spacing to 180 ns, then I spacing reversed
+*   4  Q spacing, reversed at 90 ns
 *   5  CK duty
 *   6  I spacing with the taps at 400 MHz, for the ripple
+*   7  off at code 0, for the parked DAC's current
 Vsel0  select0_source 0 pwl(0 0 1n 0 1.1n {vdd})
 Vsel1  select1_source 0 pwl(0 0 1u 0)
 Vsel2  select2_source 0 pwl(0 0 1n 0 1.1n {vdd})
-Vdac5  dac5_source    0 pwl(0 0 90n 0 90.1n {vdd})
+Vsel3  select3_source 0 pwl(0 0 90n 0 90.1n {vdd})
+Vdac0  dac0_source    0 pwl(0 0 60n 0 60.1n {vdd} 95n {vdd} 95.1n 0)
+Vdac1  dac1_source    0 pwl(0 0 60n 0 60.1n {vdd} 95n {vdd} 95.1n 0)
+Vdac2  dac2_source    0 pwl(0 0 60n 0 60.1n {vdd} 95n {vdd} 95.1n 0)
+Vdac3  dac3_source    0 pwl(0 0 60n 0 60.1n {vdd} 95n {vdd} 95.1n 0)
+Vdac4  dac4_source    0 pwl(0 0 60n 0 60.1n {vdd} 95n {vdd} 95.1n 0)
+Vdac5  dac5_source    0 pwl(0 0 20n 0 20.1n {vdd} 45n {vdd} 45.1n 0 60n 0 60.1n {vdd} 95n {vdd} 95.1n 0)
+Vdac6  dac6_source    0 pwl(0 {vdd} 45n {vdd} 45.1n 0 60n 0 60.1n {vdd})
 Rsel0  select0_source select0 1k
 Rsel1  select1_source select1 1k
 Rsel2  select2_source select2 1k
-Rdac0  0   dac0 1k
-Rdac1  0   dac1 1k
-Rdac2  0   dac2 1k
-Rdac3  0   dac3 1k
-Rdac4  0   dac4 1k
+Rsel3  select3_source select3 1k
+Rdac0  dac0_source dac0 1k
+Rdac1  dac1_source dac1 1k
+Rdac2  dac2_source dac2 1k
+Rdac3  dac3_source dac3 1k
+Rdac4  dac4_source dac4 1k
 Rdac5  dac5_source dac5 1k
-Rdac6  vdd dac6 1k
+Rdac6  dac6_source dac6 1k
 
 * ----------------------------------------------------------------------------
 * Detector and comparator
 * ----------------------------------------------------------------------------
 * The comparator is held idle (clk low through 1 kOhm), so the averages carry
-* no decision kickback.
-Xdet   ck ckb i ib q qb select0 select1 select2 dac0 dac1 dac2 dac3 dac4 dac5 dac6
-+      avgp avgn vdd 0 spacing_detector
+* no decision kickback. Its second pair is the DAC's load.
+Xdet   ck ckb i ib q qb select0 select1 select2 select3
++      dac0 dac1 dac2 dac3 dac4 dac5 dac6 avgp avgn dacp dacn vdd 0 spacing_detector
 Cw_avgp avgp 0 10f
 Cw_avgn avgn 0 10f
+Cw_dacp dacp 0 10f
+Cw_dacn dacn 0 10f
 Rclk    0 clk_idle 1k
-Xcmp    clk_idle avgp avgn decision vdd 0 comparator
+Xcmp    clk_idle avgp avgn dacp dacn decision vdd 0 comparator
 Cw_out  decision 0 5f
 
 * The averages start at mid-supply, near where every source settles.
@@ -99,20 +114,37 @@ Cw_out  decision 0 5f
 
 .control
 * run 1
-tran 10p 120n 0 10p
+tran 10p 180n 0 10p
 let supply = v(vdd)[0]
-let formula = 2 * 0.918 * supply / 360
+let formula = 2 * supply / 360
 let dif = v(avgp) - v(avgn)
-meas tran xor_a  avg dif from=70n  to=90n
-meas tran step_a avg dif from=110n to=120n
+let ladder = v(dacp) - v(dacn)
+meas tran xor_a   avg dif    from=70n  to=90n
+meas tran xor_r   avg dif    from=170n to=180n
+meas tran code64  avg ladder from=170n to=180n
+meas tran code96  avg ladder from=40n  to=45n
+meas tran code127 avg ladder from=90n  to=95n
+let step = (code96 - code64) / 32
+let tolerance = 0.1 * abs(step)
+let error = abs(ladder - code96)
+meas tran step_settled when error=$&tolerance cross=last from=20n to=45n
+let error = abs(ladder - code127)
+meas tran full_settled when error=$&tolerance cross=last from=60n to=95n
 
 * run 2
 alter @Vq[pulse] = [ $&supply 0 1.011111n 50p 50p 950p 2n ]
+alter @Vdac0[pwl] = [ 0 0 1u 0 ]
+alter @Vdac1[pwl] = [ 0 0 1u 0 ]
+alter @Vdac2[pwl] = [ 0 0 1u 0 ]
+alter @Vdac3[pwl] = [ 0 0 1u 0 ]
+alter @Vdac4[pwl] = [ 0 0 1u 0 ]
 alter @Vdac5[pwl] = [ 0 0 1u 0 ]
-tran 10p 90n 0 10p
+alter @Vdac6[pwl] = [ 0 $&supply 1u $&supply ]
+tran 10p 180n 0 10p
 let supply = v(vdd)[0]
 let dif = v(avgp) - v(avgn)
-meas tran xor_b avg dif from=70n to=90n
+meas tran xor_b   avg dif from=70n  to=90n
+meas tran xor_b_r avg dif from=170n to=180n
 let gain = (xor_b - tran1.xor_a) / 2
 let tolerance = 0.1 * gain
 let error = abs(dif - xor_b)
@@ -122,24 +154,32 @@ meas tran xor_settled when error=$&tolerance cross=last from=1n to=90n
 alter @Vq[pulse] = [ $&supply 0 1.0n 50p 50p 950p 2n ]
 alter @Vsel1[pwl] = [ 0 0 90n 0 90.1n $&supply ]
 alter @Vsel2[pwl] = [ 0 0 1u 0 ]
-tran 10p 180n 0 10p
+alter @Vsel3[pwl] = [ 0 0 180n 0 180.1n $&supply ]
+tran 10p 270n 0 10p
 let supply = v(vdd)[0]
 let dif = v(avgp) - v(avgn)
 meas tran zero_c avg dif from=80n  to=90n
 meas tran i_c    avg dif from=170n to=180n
+meas tran i_r    avg dif from=260n to=270n
+let tolerance = 0.1 * tran2.gain
+let error = abs(dif - i_c)
+meas tran i_settled when error=$&tolerance cross=last from=90n to=180n
 
 * run 4
 alter @Vsel0[pwl] = [ 0 0 1u 0 ]
 alter @Vsel1[pwl] = [ 0 0 1u 0 ]
 alter @Vsel2[pwl] = [ 0 0 1n 0 1.1n $&supply ]
-tran 10p 50n 0 10p
+alter @Vsel3[pwl] = [ 0 0 90n 0 90.1n $&supply ]
+tran 10p 180n 0 10p
 let supply = v(vdd)[0]
 let dif = v(avgp) - v(avgn)
-meas tran q_d avg dif from=40n to=50n
+meas tran q_d avg dif from=80n  to=90n
+meas tran q_r avg dif from=170n to=180n
 
 * run 5
 alter @Vsel1[pwl] = [ 0 0 1n 0 1.1n $&supply ]
 alter @Vsel2[pwl] = [ 0 0 1u 0 ]
+alter @Vsel3[pwl] = [ 0 0 1u 0 ]
 tran 10p 50n 0 10p
 let supply = v(vdd)[0]
 let dif = v(avgp) - v(avgn)
@@ -155,30 +195,61 @@ tran 10p 50n 0 10p
 let dif = v(avgp) - v(avgn)
 meas tran ripple_max max dif from=47.5n to=50n
 meas tran ripple_min min dif from=47.5n to=50n
+let ripple_mv = 1e3 * (ripple_max - ripple_min)
 
+* run 7: the ladder current is read from Ra and the p termination
+alter @Vsel0[pwl] = [ 0 0 1u 0 ]
+alter @Vsel1[pwl] = [ 0 0 1u 0 ]
+alter @Vdac6[pwl] = [ 0 0 1u 0 ]
+tran 10p 5n 0 10p
+let across_a = abs(v(dacp) - v(dacn)) / 7.8e3
+let across_end = abs(v(xdet.foot) - v(xdet.p0)) / 80e3
+meas tran idle_a avg across_a from=4n to=5n
+meas tran idle_end avg across_end from=4n to=5n
+
+* figures
 let gain = tran2.gain
 let zero = tran3.zero_c
 let zero_offset_mv = 1e3 * zero
-let dac_step_mv = 1e3 * (tran1.step_a - tran1.xor_a) / 32
+let dac_step_mv = 1e3 * tran1.step
 let gain_mv_per_deg = 1e3 * gain
 let gain_ratio = gain / tran1.formula
 let dac_step_deg = dac_step_mv / gain_mv_per_deg
-let settle_ns = 1e9 * (tran2.xor_settled - 1n)
-let ripple_mv = 1e3 * (ripple_max - ripple_min)
+let ripple_mv = tran6.ripple_mv
 let ripple_deg = 0.5 * ripple_mv / gain_mv_per_deg
 let i_spacing_deg = (tran3.i_c - zero) / gain
 let q_spacing_deg = (tran4.q_d - zero) / gain
 let xor_deg = (tran1.xor_a - zero) / gain
 let ck_duty_deg = (tran5.ck_e - zero) / gain
+let i_spacing_reverse_deg = (tran3.i_r - zero) / gain
+let q_spacing_reverse_deg = (tran4.q_r - zero) / gain
+let xor_reverse_deg = (tran1.xor_r - zero) / gain
+let i_spacing_chopped_deg = 0.5 * (tran3.i_c - tran3.i_r) / gain
+let q_spacing_chopped_deg = 0.5 * (tran4.q_d - tran4.q_r) / gain
+let xor_chopped_deg = 0.5 * (tran1.xor_a - tran1.xor_r) / gain
+let dac_settle_step_ns = 1e9 * (tran1.step_settled - 20n)
+let dac_settle_full_ns = 1e9 * (tran1.full_settled - 60n)
+let dac_settle_ns = 0.5 * (dac_settle_step_ns + dac_settle_full_ns + abs(dac_settle_step_ns - dac_settle_full_ns))
+let dac_idle_ua = 1e6 * (idle_a + idle_end)
+let reverse_gain_ratio = (tran2.xor_b_r - tran1.xor_r) / (2 * gain)
 
-* conversion step: run 1 from code 64 to 96 at 90 ns, to 0.1 degree
+* source steps: from off with the averages at mid-supply, zero to I
+* spacing, and I-to-Q forward to reverse
+let settle_start_ns = 1e9 * (tran2.xor_settled - 1n)
+let settle_source_ns = 1e9 * (tran3.i_settled - 90n)
 setplot tran1
 let tolerance = 0.1 * tran2.gain
-let error = abs(dif - step_a)
-meas tran dac_settled when error=$&tolerance cross=last from=90n to=120n
-let dac_settle_ns = 1e9 * (dac_settled - 90n)
-setplot tran6
-let dac_settle_ns = tran1.dac_settle_ns
+let error = abs(dif - xor_r)
+meas tran xor_r_settled when error=$&tolerance cross=last from=90n to=180n
+let settle_reverse_ns = 1e9 * (xor_r_settled - 90n)
+setplot tran7
+let settle_reverse_ns = tran1.settle_reverse_ns
+let larger = 0.5 * (settle_start_ns + settle_source_ns + abs(settle_start_ns - settle_source_ns))
+let settle_ns = 0.5 * (larger + settle_reverse_ns + abs(larger - settle_reverse_ns))
 print zero_offset_mv dac_step_mv dac_step_deg gain_mv_per_deg gain_ratio settle_ns dac_settle_ns
 print ripple_mv ripple_deg i_spacing_deg q_spacing_deg xor_deg ck_duty_deg
+print i_spacing_reverse_deg q_spacing_reverse_deg xor_reverse_deg
+print i_spacing_chopped_deg q_spacing_chopped_deg xor_chopped_deg
+print settle_start_ns settle_source_ns settle_reverse_ns dac_settle_step_ns dac_settle_full_ns dac_idle_ua
+print reverse_gain_ratio
 .endc

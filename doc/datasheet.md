@@ -17,7 +17,8 @@ The ring output passes a five-bit duty-cycle trim into a master-slave latch divi
 whose outputs carry five-bit switched loads for the I-to-Q skew. Four buffers drive the ADC
 and four matched taps behind them drive the feedback divider (8, 9 or 10) and the spacing
 detector. The detector forms its sources from rising edges only, selects one ahead of a
-shared output path with a 7-bit DAC at its last pole, and is read by a clocked comparator.
+shared output path, and is read by a clocked comparator whose second input pair takes a
+7-bit DAC.
 
 The logic `rtl/gazquad_ctrl.sv` runs on the reference. From reset it presets the loop,
 searches the band by counting feedback edges, releases the loop, auto-zeroes the detector,
@@ -62,12 +63,13 @@ bit 0 first. Every digital input comes from the logic.
 | duty0 to duty4 | in | duty-cycle trim, code 16 nominal |
 | skew0 to skew4 | in | I-to-Q skew trim, code 16 nominal |
 | select0 to select2 | in | detector source: 0 off, 1 zero, 2 CK duty, 3 I spacing, 4 Q spacing, 5 I-to-Q |
-| dac0 to dac6 | in | detector DAC, code 64 adds nothing |
+| select3 | in | high converts I spacing, Q spacing and I-to-Q in reverse (set and reset edges swapped) and turns zero and CK duty off |
+| dac0 to dac6 | in | detector DAC at the comparator's second input pair, 0.25 deg of spacing a code at 500 MHz, code 64 balanced; parked at code 0 while the detector is off |
 | compare_clock | in | comparator clock, decision on the rising edge |
 | i, q, ib, qb | out | sampling clocks, rising edges at 0, 90, 180 and 270 degrees |
 | fb | out | feedback divider output |
 | early, late | out | feedback more than about 2 ns late, or early |
-| compare_out | out | comparator decision, high when avgp is above avgn |
+| compare_out | out | comparator decision, high when avgp - avgn + dacp - dacn is above zero |
 | vctrl | analog | loop filter node |
 | vdd, vss | supply | 1.8 V +-5 % |
 

@@ -388,3 +388,34 @@ runs of the osc, blocks, loop and spacing benches on the extraction.
 | The divider testbench's 1.2 GHz range check at ss failed on the extraction: i and ib rose every 3.3 ns and swung only from 0.33 V, from all outputs low or from a legal state alike | The check drove each clock from one kit inv_2, which swung the extracted divider's clock, 20 fF of wire more than the schematic's, only to 1.37 V at 1.2 GHz. The schematic's clock rose in 176 ps from the same driver | Each clock from an inv_2 and an inv_4, the chains of the quad bench: the extracted divider divides at 1.2 GHz at ss from all outputs low, every output period within 0.5 % of 1.667 ns (probe of that testbench) |
 | The trims deck's operating point needed the transient fallback at tt on the extraction | The feedback dividers' dynamic nodes had no start state, as the loop deck gives them | The same `.ic` as in the loop deck on each setting's feedback divider, and in the spacing deck. The trims deck then converges at ss and ff without gmin stepping (probe of that deck) |
 | The osc bench at ff and 125 C failed in the clean-clone run of f84a16e: a 30 ns point ended in "timestep too small" at its last time point, on duty_trim's slice node | The 1 kH holds stayed in every transient of the osc deck. Without them the same point runs (probe of that point) | The osc deck starts the divider by `.ic` in its transients, and an AC point runs as its own deck, the only one with the holds (`gazquad/osc.py`). The osc bench then runs at 125 C at tt, ss and ff |
+
+## 26. Spacing detector: chopped sources and the DAC at the comparator
+
+I spacing, Q spacing and I-to-Q are converted in both polarities. With select3 high the latch
+sets on the edge that the forward source resets on, so a reverse reading is minus the spacing
+plus the same shared offsets, and half the difference of the two readings cancels the latch,
+leaves, RC, comparator, DAC and auto-zero code. The former spare routes of I and QB carry the
+reverse polarity, so every tap has one set and one reset route and both merges take five route
+inputs and the zero device. Four enables serve the eight routes: select3 and its inverse for
+the routes of I and QB, and select3 XOR the I-to-Q decode (a pass-gate multiplexer) for those of
+IB and Q. select3 also turns zero and CK duty off through the AOI gate that drives ck_on. The
+decode grew by 14 transistors and the merges by 2.
+
+The DAC no longer reaches the averaging nodes. Two R-2R ladders of 40 kOhm drive dacp and dacn
+into the comparator's second input pair, and 7.8 kOhm (8R/41) of the same poly between them
+sets one code to vdd/720 of dacp - dacn. With the source's 2*vdd/360 a degree that is 0.25 deg
+of spacing at 500 MHz, and the reading is a resistor ratio. The second pair is the signal
+pair's device with its own tail into the same cascodes, and the loads were halved to 75 kOhm,
+so the preamplifier keeps its 0.57 V drop and its load pole is twice as fast as a split tail
+on the old loads would give.
+
+These rows come from the detector and comparator testbenches (`python3 -m gazquad.blockrun`)
+at tt, and from a DC mismatch deck of 60 comparators at tt with the kit's mismatch switched on.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| A DAC code step settled in 26.4 ns at tt (blockrun at the parent commit), against 8 ns for a strobe 10 ns after the step | The DAC drove the 1 pF second section through the 40 kOhm third section | DAC at the comparator's second pair from a 3.6 kOhm differential source: 2.54 ns for 64 to 96 and 2.80 ns for 0 to 127 at tt |
+| A linear DAC balanced at code 64 cannot draw zero current at code 0 with a resistor between its outputs | At code 0 the two ladders sit at vss and vdd and 64 codes stand across Ra | The p ladder's pull-downs and termination return through one footer (W = 20, about 60 Ohm) gated by the detector's active enable. Parked at code 0 with the detector off, both ladders rise to vdd and Ra and the termination carry 3.4 nA at tt |
+| The second pair's weight read exactly 1 | The comparator testbench reads its ramp at clk edges, 0.2 mV apart, so a 10 mV reference resolved the weight to 2 % only | Reference of -40 mV, 0.5 % resolution |
+| Open: the preamplifier's offset is 2.26 mV sigma at tt (60 mismatch samples, both pairs balanced, DC) against 1.5 mV | Two pairs of W*L = 20 add as the root sum, and each pair gives about 1.6 mV, not the 1 mV the size was chosen for | None yet. Pairs of W*L = 40 would halve the variance but double the capacitance on the last averaging node |
+| Open: the averages settle in 67.2 ns at tt and 85.5 ns at ss after a source step, against the 50 ns the logic waits (65.3 ns at tt at the parent commit) | The slowest pole of the interacting three-pole RC, which removing the DAC resistors did not move | None yet. The logic waits for a source step need 4 cycles, or the RC a lower impedance |
