@@ -74,12 +74,14 @@ Xfb_in  fb 0 0 vlogic vlogic fb_in sky130_fd_sc_hd__inv_2
 * ----------------------------------------------------------------------------
 * Detector and comparator
 * ----------------------------------------------------------------------------
-Xdetector ck ckb i_tap ib_tap q_tap qb_tap select0 select1 select2
-+         dac0 dac1 dac2 dac3 dac4 dac5 dac6 avgp avgn vdd 0 spacing_detector
+Xdetector ck ckb i_tap ib_tap q_tap qb_tap select0 select1 select2 select3
++         dac0 dac1 dac2 dac3 dac4 dac5 dac6 avgp avgn dacp dacn vdd 0 spacing_detector
 Cw_avgp avgp 0 10f
 Cw_avgn avgn 0 10f
+Cw_dacp dacp 0 10f
+Cw_dacn dacn 0 10f
 
-Xcomparator compare_clock avgp avgn decision vdd 0 comparator
+Xcomparator compare_clock avgp avgn dacp dacn decision vdd 0 comparator
 Xdecision   decision 0 0 vlogic vlogic decision_in sky130_fd_sc_hd__inv_2
 
 * ----------------------------------------------------------------------------
