@@ -418,4 +418,4 @@ at tt, and from a DC mismatch deck of 60 comparators at tt with the kit's mismat
 | A linear DAC balanced at code 64 cannot draw zero current at code 0 with a resistor between its outputs | At code 0 the two ladders sit at vss and vdd and 64 codes stand across Ra | The p ladder's pull-downs and termination return through one footer (W = 20, about 60 Ohm) gated by the detector's active enable. Parked at code 0 with the detector off, both ladders rise to vdd and Ra and the termination carry 3.4 nA at tt |
 | The second pair's weight read exactly 1 | The comparator testbench reads its ramp at clk edges, 0.2 mV apart, so a 10 mV reference resolved the weight to 2 % only | Reference of -40 mV, 0.5 % resolution |
 | Open: the preamplifier's offset is 2.26 mV sigma at tt (60 mismatch samples, both pairs balanced, DC) against 1.5 mV | Two pairs of W*L = 20 add as the root sum, and each pair gives about 1.6 mV, not the 1 mV the size was chosen for | None yet. Pairs of W*L = 40 would halve the variance but double the capacitance on the last averaging node |
-| Open: the averages settle in 67.2 ns at tt and 85.5 ns at ss after a source step, against the 50 ns the logic waits (65.3 ns at tt at the parent commit) | The slowest pole of the interacting three-pole RC, which removing the DAC resistors did not move | None yet. The logic waits for a source step need 4 cycles, or the RC a lower impedance |
+| Open: the averages settle in 67.2 ns at tt, 85.5 ns at ss and 87.5 ns at ss and -40 C after a source step (the worst of a start from mid-supply, zero to I spacing, and I-to-Q forward to reverse), against the 50 ns the logic waits (65.3 ns at tt at the parent commit) | The slowest pole of the interacting three-pole RC, which removing the DAC resistors did not move | None yet. The logic waits for a source step need 4 cycles, or the RC a lower impedance |
