@@ -276,9 +276,12 @@ Xaverage_n leaf_n avgn vdd vss detector_average
 * R-2R ladders of 40 kOhm with the outputs at the MSB nodes (40 kOhm each).
 * The p ladder ends in a 2R to foot and the n ladder in a 2R to vdd, so the
 * n ladder reads 128 - code. Ra between the outputs sets the code to
-* Ra / (Ra + 2R) = 4/45 of the ladder difference and the differential source
-* resistance to 3.6 kOhm, so a full-scale step settles to 0.1 code in about
-* 7 time constants of 0.6 ns at the comparator's second pair.
+* Ra / (Ra + 2R) = 0.103 of the ladder difference, a quarter degree of
+* spacing at the source gain the testbench measures (1.10 to 1.27 times
+* 2*vdd/360 over the corners and crossings, 1.16 at tt). Ra sized to the
+* formula alone read a code as 0.20 to 0.23 deg. A full-scale step settles
+* to 0.1 code in about 7 time constants of under 1 ns at the comparator's
+* second pair.
 *
 * A linear DAC balanced at code 64 holds 64 codes across Ra at code 0, so
 * Ra cannot be left without current at code 0 by the ladders alone. The p
@@ -306,7 +309,7 @@ XRn23   n2   n3   vss sky130_fd_pr__res_high_po_0p35 l=39.235 ; R, 40 kOhm
 XRn34   n3   n4   vss sky130_fd_pr__res_high_po_0p35 l=39.235 ; R, 40 kOhm
 XRn45   n4   n5   vss sky130_fd_pr__res_high_po_0p35 l=39.235 ; R, 40 kOhm
 XRn56   n5   dacn vss sky130_fd_pr__res_high_po_0p35 l=39.235 ; R, 40 kOhm
-XRa     dacp dacn vss sky130_fd_pr__res_high_po_0p35 l=6.875  ; Ra = 8R/41, 7.8 kOhm
+XRa     dacp dacn vss sky130_fd_pr__res_high_po_0p35 l=8.282  ; Ra 9.2 kOhm, a code 1.16 times vdd/720
 XMfoot  foot active vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 60 Ohm, under 0.05 code of p ladder error
 
 * ----------------------------------------------------------------------------

@@ -406,38 +406,50 @@ specification that they bear on stays in ``signoff/pending`` where it misses.
      - The figure becomes the largest difference, spacing by spacing, between
        the solved errors and the edges of the same run; the registers report
        all four solved errors.
-     - Not built yet. ``selftest_reading`` stays in ``signoff/pending`` on the
-       old figure.
+     - ``spacing.selftest_error_deg`` (spacing bench, every sample) and
+       ``tests/test_spacing.py`` (per-spacing figure with a swapped pair of
+       opposite sign in both orders, a scale of two, garbled inputs); the
+       registers in ``tests/test_trim_logic.py`` and the logic bench's
+       ``selftest_errors`` case.
    * - F28
      - serious
      - The I-to-Q source is the one set-reset pair that the auto-zero does not
        cover; every per-spacing miss has an I-to-Q error of 1.1 deg or more.
      - I-to-Q converted in both polarities, the logic taking half the
        difference.
-     - Not built yet (``selftest_reading`` in ``signoff/pending``).
+     - Spacing bench (readings minus edges printed per sample) and the trim
+       testbench's shared and route offsets in ``tests/test_trim_logic.py``.
    * - F29
      - moderate
      - The spacing bench's clock sits 0.6 to 1.0 points below the ring duty it
        stands for, and the ring duties are constants from an older osc run.
      - Source high time corrected for its drivers, the run failed beyond 0.2
        points, the duties' source named and tested.
-     - Not built yet.
+     - ``clock_duty_pct`` and its 0.2-point check in every spacing sample;
+       ``python3 -m gazquad.ringduty`` in ``make check`` against the run's osc
+       bench, with ``tests/test_ringduty.py``.
    * - F30
      - moderate
      - 60 of 97 feedback cycles of a spacing sample wait for the averaging RC.
      - DAC summed after the RC, so a DAC decision settles in one cycle.
-     - Not built yet (``spacing`` in ``signoff/pending``).
+     - Detector testbench ``dac_settle_step_ns`` and ``dac_settle_full_ns``
+       (2.2 to 3.5 ns at the corners and crossings). The sample's cost stays
+       open (``spacing`` in ``signoff/pending``): the chopped sources took the
+       cycles that the DAC saved.
    * - F31
      - moderate
      - The auto-zero's truncation enters QB->I with weight 1.5.
      - Chopped sources with a half-code correction in the solve.
-     - Not built yet.
+     - Chopped readings, in which the two truncations cancel; the trim
+       testbench's offset sweep in ``tests/test_trim_logic.py``.
    * - F32
      - serious
      - compare_out drives the search state with no register and 0.126 ns of
        slow-corner slack.
      - compare_out registered in one flop and acted on a cycle later.
-     - Not built yet.
+     - ``tests/test_trim_logic.py`` (the testbench scrambles compare_out once
+       the flop has taken it) and the flow's slack rows with compare_out
+       constrained as an asynchronous input.
    * - F33
      - moderate
      - One missed reference edge at N = 20 in BAND, PRESET or the trims sets
@@ -543,21 +555,26 @@ specification that they bear on stays in ``signoff/pending`` where it misses.
        on every spacing.
      - Both polarities converted at the start of SKEW, the search run against
        the auto-zero code plus their mean.
-     - Not built yet (``selftest_reading`` in ``signoff/pending``).
+     - ``tests/test_trim_logic.py`` (an I-to-Q route offset of -2.27 deg
+       left out of the trim) and ``spacing.trimmed_error_deg`` in every
+       sample.
    * - F47
      - serious
      - The two polarities share no pulse cell or merge input, so route
        mismatch is halved, not cancelled.
      - I and Q spacing chopped as well; truncating conversions with a
        half-code correction in the solve.
-     - Not built yet.
+     - Detector testbench reverse readings and ``reverse_gain_ratio``; the
+       spacing bench's readings minus edges.
    * - F48
      - serious
      - A registered comparator with one-cycle waits acts on a strobe taken
        before the DAC moved.
      - DAC after the averaging RC, waits of 2 and 4 cycles counted after the
        register.
-     - Not built yet.
+     - Detector testbench DAC settling against the half cycle before the
+       strobe. The averages' settling after a source step (55 to 87 ns against
+       the 50 ns wait) is open in the design notes.
    * - F49
      - serious
      - Logic clocked by ref cannot time its own missing edge.

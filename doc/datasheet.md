@@ -16,15 +16,16 @@ noise does not reach the ring.
 The ring output passes a five-bit duty-cycle trim into a master-slave latch divide-by-2
 whose outputs carry five-bit switched loads for the I-to-Q skew. Four buffers drive the ADC
 and four matched taps behind them drive the feedback divider (8, 9 or 10) and the spacing
-detector. The detector forms its sources from rising edges only, selects one ahead of a
-shared output path, and is read by a clocked comparator whose second input pair takes a
-7-bit DAC.
+detector. The detector forms its sources from rising edges only, in both polarities where
+a source measures a spacing, selects one ahead of a shared output path, and is read by a
+clocked comparator whose second input pair takes a 7-bit DAC.
 
 The logic `rtl/gazquad_ctrl.sv` runs on the reference. From reset it presets the loop,
 searches the band by counting feedback edges, releases the loop, auto-zeroes the detector,
-trims duty and skew by one-polarity binary searches that end with a neighbour comparison,
-and declares lock on phase. On request it runs the self-test, three conversions solved for
-the four spacing errors.
+trims duty by a binary search against the auto-zero code, converts I-to-Q in both
+polarities and trims skew against their mean, each search ending with a neighbour
+comparison, and declares lock on phase. On request it runs the self-test: I spacing, Q
+spacing and I-to-Q each converted in both polarities, solved for the four spacing errors.
 
 The blocks and their connections are shown below.
 
@@ -139,8 +140,12 @@ band tried is too slow, as at ff and N = 16.
 | PRESET | vctrl and the C1 node held at vdd/2, PFD and pump idle | 0.15 | 2.0 |
 | BAND | binary search of the band, each step 0.4 us of settling and 64 reference cycles of count | 2.15 | 6.72 (8.40) |
 | ACQUIRE | loop released, count cleared on the release edge | 8.87 | 2.0 |
-| TRIM | auto-zero, duty and skew searches, each decision three 20 ns cycles | 10.87 | 1.04 |
-| LOCK | locked asserted after 256 reference cycles with early and late low | 11.91 | 5.02 |
+| TRIM | auto-zero, duty search, I-to-Q in both polarities, skew search: 86 reference cycles | 10.87 | 1.72 |
+| LOCK | locked asserted after 256 reference cycles with early and late low | 12.59 | 5.02 |
+
+The TRIM length is the trim logic's own count, 86 reference cycles of 20 ns in the trim
+testbench, which replaced the 52 cycles of the one-polarity searches; the later starts
+follow from it.
 
 ## 6. Sign-off rows
 

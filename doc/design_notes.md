@@ -402,9 +402,10 @@ IB and Q. select3 also turns zero and CK duty off through the AOI gate that driv
 decode grew by 14 transistors and the merges by 2.
 
 The DAC no longer reaches the averaging nodes. Two R-2R ladders of 40 kOhm drive dacp and dacn
-into the comparator's second input pair, and 7.8 kOhm (8R/41) of the same poly between them
-sets one code to vdd/720 of dacp - dacn. With the source's 2*vdd/360 a degree that is 0.25 deg
-of spacing at 500 MHz, and the reading is a resistor ratio. The second pair is the signal
+into the comparator's second input pair, and 9.2 kOhm of the same poly between them sets one
+code to 1.16 times vdd/720 of dacp - dacn. The source gives 1.10 to 1.27 times 2*vdd/360 a
+degree (1.16 at tt), so a code is 0.25 deg of spacing at 500 MHz, and the reading is a resistor
+ratio. The second pair is the signal
 pair's device with its own tail into the same cascodes, and the loads were halved to 75 kOhm,
 so the preamplifier keeps its 0.57 V drop and its load pole is twice as fast as a split tail
 on the old loads would give.
@@ -417,5 +418,36 @@ at tt, and from a DC mismatch deck of 60 comparators at tt with the kit's mismat
 | A DAC code step settled in 26.4 ns at tt (blockrun at the parent commit), against 8 ns for a strobe 10 ns after the step | The DAC drove the 1 pF second section through the 40 kOhm third section | DAC at the comparator's second pair from a 3.6 kOhm differential source: 2.54 ns for 64 to 96 and 2.80 ns for 0 to 127 at tt |
 | A linear DAC balanced at code 64 cannot draw zero current at code 0 with a resistor between its outputs | At code 0 the two ladders sit at vss and vdd and 64 codes stand across Ra | The p ladder's pull-downs and termination return through one footer (W = 20, about 60 Ohm) gated by the detector's active enable. Parked at code 0 with the detector off, both ladders rise to vdd and Ra and the termination carry 3.4 nA at tt |
 | The second pair's weight read exactly 1 | The comparator testbench reads its ramp at clk edges, 0.2 mV apart, so a 10 mV reference resolved the weight to 2 % only | Reference of -40 mV, 0.5 % resolution |
-| Open: the preamplifier's offset is 2.26 mV sigma at tt (60 mismatch samples, both pairs balanced, DC) against 1.5 mV | Two pairs of W*L = 20 add as the root sum, and each pair gives about 1.6 mV, not the 1 mV the size was chosen for | None yet. Pairs of W*L = 40 would halve the variance but double the capacitance on the last averaging node |
+| A code read 0.196 to 0.226 deg of spacing at the corners and crossings with Ra = 7.8 kOhm | Ra was sized to the formula 2*vdd/360 a degree, but the leaves' swing gives 1.10 to 1.27 times that | Ra raised to 9.2 kOhm, which scales a code by 1.16, the source gain at tt; the spread over corners stays, about 7 % either way |
+| Open: the preamplifier's offset is 2.26 mV sigma at tt (60 mismatch samples, both pairs balanced, DC) against 1.5 mV | Two pairs of W*L = 20 add as the root sum, and each pair gives about 1.6 mV, not the 1 mV the size was chosen for | None yet. Every reading is taken against the auto-zero code and the self-test chops it out, so it costs range, not accuracy. Pairs of W*L = 40 would halve the variance but double the capacitance on the last averaging node |
 | Open: the averages settle in 67.2 ns at tt, 85.5 ns at ss and 87.5 ns at ss and -40 C after a source step (the worst of a start from mid-supply, zero to I spacing, and I-to-Q forward to reverse), against the 50 ns the logic waits (65.3 ns at tt at the parent commit) | The slowest pole of the interacting three-pole RC, which removing the DAC resistors did not move | None yet. The logic waits for a source step need 4 cycles, or the RC a lower impedance |
+
+## 27. Chopped self-test and registered comparator
+
+The trim logic now registers compare_out in one flop and acts on it a cycle later. A DAC step
+is strobed on the falling edge half a cycle after it and acted on two cycles after it, a duty
+step three, a skew step or a source change four, and the first decision after the detector was
+off five. Before the skew search, I-to-Q is converted in both polarities at skew code 16, and
+the search runs against the mean of the two balance codes with the half-code correction, so
+the I-to-Q route's offset stays out of the trim. The search's first decision is taken from
+that forward conversion. The self-test converts I spacing, Q spacing and I-to-Q forward and
+reverse, five bits each around the auto-zero code, and takes each reading as the reverse code
+minus the forward code in 0.125 deg units, in which both truncations cancel. The four solved
+errors, the largest magnitude and its index are registers. One trim takes 86 reference cycles
+(31 decisions) and one self-test 74 (30 decisions), against about 50 and 43 before.
+
+The self-test figure is now judged spacing by spacing: each solved error against the same
+spacing from the edges of the same run. The bench clock's high time is corrected for its two
+kit inverters by a short run of the clock path before each sample, and the sample fails if the
+duty at ring_out stands more than 0.2 points from the ring duty it carries.
+
+These rows come from `signoff sim signoff/gazquad.toml spacing --corner ss --samples 6` with
+the divider extracted, from a nominal tt run of `benches/spacing.py`, and from
+`signoff sim signoff/gazquad.toml osc` at every corner, all with Ra = 7.8 kOhm (section 26).
+
+| What failed | Cause | Fix |
+|---|---|---|
+| selftest_reading 2.57 deg at ss sample 6, 9 of 18 samples over 1 (third attempt, clean-clone run of f2c4ae8) | I-to-Q kept one set-reset pair outside the auto-zero (1.1 deg rms), and the signed largest reading was compared with the signed largest edge error, which can belong to another spacing | Every self-test source converted in both polarities and the figure taken per spacing (fourth attempt): 0.39 to 0.74 deg at ss over 6 samples, readings minus edges within -0.84 to +0.63 deg; 0.49 deg at tt nominal |
+| The bench clock read 48.48 % at ring_out at tt against the 49.33 % it stands for | The two kit inverters shorten the high time by about 0.85 point | A short run of the clock path measures the shift and the source takes it back: 49.42 % at tt, 49.52 to 49.56 % at ss |
+| The recorded ring duty at ff and -40 C stood 0.16 point from a fresh osc run | The table came from an osc run on the divider's schematic | Table taken from the osc runs on the extraction, and `python3 -m gazquad.ringduty` fails `make check` when the sign-off run's osc bench differs by more than 0.1 point |
+| Open: a spacing sample costs 1558 to 1689 CPU-s at ss with seven samples side by side on 8 cores, and 1719 CPU-s at tt nominal, against 600 | 160 logic cycles (3.3 us) against 93, at the same cost a time point (150 ns windows of the new and the old deck side by side: 47.9 and 46.5 s) | None yet. The conversions are already narrowed to the trimmed residual (five bits in the self-test, six for the reverse pre-skew conversion) |
