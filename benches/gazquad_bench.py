@@ -256,7 +256,6 @@ def blocks_main(corner, workdir, header, netlist):
 # ----------------------------------------------------------------------------
 LOOP_BLOCKS = ["pfd", "charge_pump", "loop_filter", "pump_lock", "feedback_divider"]
 SETTLING_CELLS = ["ring", "settling"]
-SETTLING_IDLE = ["spacing_detector", "comparator"]
 SETTLING_MAX_STEP_S = 200e-12
 STEP_S = 1e-9
 INLOCK_CYCLES = 10
@@ -431,14 +430,10 @@ def settling_netlist(workdir, netlist):
     """Fitted behavioural cells ahead of the transistor cells.
 
     ngspice keeps the first definition of a subcircuit, so these replace the oscillator
-    and dividers of the netlist included after them. The detector and comparator sit
-    idle in lock and take part in no loop dynamics, so their resting stand-ins replace
-    them too: they were about half the transistors of this run.
+    and dividers of the netlist included after them.
     """
     workdir.mkdir(parents=True, exist_ok=True)
     parts = [(BEHAVIOURAL / f"{name}.spice").read_text() for name in SETTLING_CELLS]
-    idle = (BEHAVIOURAL / "idle.spice").read_text()
-    parts += [extract_subcircuit(idle, cell) for cell in SETTLING_IDLE]
     parts.append(f".include {Path(netlist).resolve()}")
     cells = workdir / "cells_settling.spice"
     cells.write_text("\n".join(parts) + "\n")

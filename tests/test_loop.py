@@ -205,15 +205,3 @@ def test_loop_deck_sets_the_divider_state_unless_told_not_to(tmp_path):
     deck.write_text("* no divider state\n.param band = 1\n")
     with pytest.raises(spice.SimulationError):
         loop.deck("loop", tmp_path / "h.spice", tmp_path / "c.spice", values, bench=deck)
-
-
-def test_settling_cells_replace_the_idle_detector(tmp_path):
-    from benches import gazquad_bench
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt spacing_detector a b\n.ends spacing_detector\n")
-    text = gazquad_bench.settling_netlist(tmp_path / "settling", netlist).read_text()
-    include = text.index(f".include {netlist.resolve()}")
-    for cell in ("ring", "quad_divider", "feedback_divider", "spacing_detector", "comparator"):
-        assert -1 < text.lower().index(f".subckt {cell} ") < include
-    # the bias stays transistors, since the pump takes its current from it
-    assert ".subckt bias " not in text.lower()
