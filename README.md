@@ -70,10 +70,20 @@ model where a row says so, and from the flow's reports for the logic. signoff la
 | -3 dB bandwidth from vctrl to ring current at the 1 GHz point; 20 MHz costs under 6 deg at the 2 MHz crossover (transistors) | at least 20 | 25.398 | MHz | ss temp=125 | 25.398 | 48.369 | met on the schematic |
 <!-- results: end -->
 
-The run ended `SIGNOFF OPEN` (exit 0) with only selftest_reading open (2.57 deg at ss sample
-6, 9 of 18 samples over 1 deg, after three recorded attempts), all four faults caught, and
-the divider's own configuration `SIGNOFF PASS` (divider_spacing 0.096, 0.035 and 0.165 deg at
-tt, ss and ff on the extraction). It took 65 minutes against 60.
+That run ended `SIGNOFF OPEN` (exit 0) with only selftest_reading open (2.57 deg at ss sample
+6, 9 of 18 samples over 1 deg), all four faults caught, and the divider's own configuration
+`SIGNOFF PASS`. It took 65 minutes against 60.
+
+The clean-clone run of 516a929 has the chopped self-test: every self-test source converted
+in both polarities and the skew search run against the mean of both I-to-Q polarities. Its
+self-test read every spacing within 0.78 deg of the edges on all 18 samples (0.16 to 0.60 deg
+at tt, 0.31 to 0.78 at ss, 0.22 to 0.59 at ff), and the trimmed spacing was 0.14 to 1.19 deg
+(section 11 of the datasheet). That run ended `SIGNOFF FAIL` on one row: its settling run,
+with the idle detector and comparator replaced by resting stand-ins, did not settle at ss
+(trend 0.275 ps a cycle against 0.2). The next commit takes the stand-ins out again, and
+`signoff sim signoff/gazquad.toml loop --corner ss` then settled to 8.84 ps. All four faults
+were caught, the divider's configuration passed, and the run took about 100 minutes, its rows
+82.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -127,23 +137,23 @@ from `benches/blocks/`, and `python3 -m gazquad.crossings` the corner crossings.
 Every bench is a command that `signoff` runs once at each corner (osc also at -40, 27 and
 125 C, spacing for each of 6 mismatch samples; logic and flow once). The blocks and loop benches run
 their independent decks side by side where cores stand idle, each deck one ngspice thread.
-The times below come from the clean-clone run of commit f2c4ae8, with all benches sharing the
-machine's 8 cores.
+The CPU times below come from the clean-clone run of commit 516a929, with all benches sharing
+the machine's 8 cores. A spacing sample's wall time is its own printed figure, and the blocks
+and loop walls run from each run's header file to its log.
 
 | Bench | What it runs | CPU a run (s) | Wall a run, largest (s) | minutes |
 |---|---|---|---|---|
-| osc | bias, vco_bias, ring and duty_trim loaded by the extracted quad_divider: band ends, the 800, 900 and 1000 MHz points at +-1 % supply, drift to the other temperatures, V-to-I bandwidth | 181 to 240 | 284 | 30 |
-| spacing | clock path, extracted divider, buffers, feedback divider, detector and comparator with the trim logic in d_cosim | 577 to 1018 | 1082 | 90 |
-| blocks | every block testbench, the tuning table, the trim deck, the model with the logic, the jitter estimate | 1197 to 1542 | 1384 | 75 |
-| loop | the loop's block testbenches and tuning, the vctrl load, the settling run and ten transistor cycles in lock, the model on the same start | 1132 to 1364 | 1132 | 75 |
-| logic | the cocotb cases on the model and the Icarus reset test | 52 | 59 | 10 |
-| flow | gazquad_ctrl through the stock OpenROAD flow, one thread | 546 | 689 | 40 |
-| quad (`signoff/quad_divider.toml`) | the extracted divider over its skew-code search | about 150 a corner | 165 | 30 |
+| osc | bias, vco_bias, ring and duty_trim loaded by the extracted quad_divider: band ends, the 800, 900 and 1000 MHz points at +-1 % supply, drift to the other temperatures, V-to-I bandwidth | 192 to 278 | about 280 | 30 |
+| spacing | clock path, extracted divider, buffers, feedback divider, detector and comparator with the trim logic in d_cosim | 1168 to 1264 at tt, 1049 to 1180 at ss, 1586 to 1693 at ff | 1793 | 150 |
+| blocks | every block testbench, the tuning table, the trim deck, the model with the logic, the jitter estimate | 1444 to 1901 | 1707 | 100 |
+| loop | the loop's block testbenches and tuning, the vctrl load, the settling run and ten transistor cycles in lock, the model on the same start | 922 to 1181 | 1118 | 75 |
+| logic | the cocotb cases on the model and the Icarus reset test | 59 | 61 | 10 |
+| flow | gazquad_ctrl through the stock OpenROAD flow, one thread | 644 | 712 | 40 |
+| quad (`signoff/quad_divider.toml`) | the extracted divider over its skew-code search | about 150 a corner | about 165 | 30 |
 
-That run took 65 minutes (3880 s), of which 55 went to the specification rows and 8 to the
-four faults, against the 60 allowed (`ci_time` in `signoff/pending`). The run of f84a16e
-before it, with the same decks but for the osc holds, took 57 minutes, and its benches used
-8 to 20 % less CPU for the same runs. Every bench's `minutes` is at least 2.5 times the largest
+The chopped self-test made a spacing sample about twice as dear (160 logic cycles against 93),
+so that run's rows took 82 minutes and the whole run far more than the 60 allowed (`ci_time`
+and `spacing` in `signoff/pending`). Every bench's `minutes` is at least 2.5 times the largest
 wall time above.
 
 ## 5. Documents

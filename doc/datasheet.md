@@ -45,7 +45,9 @@ ref ─►┌─────┐up/dn┌────────┐vctrl┌──
 Every figure in this datasheet comes from the transistor schematics, with the quadrature
 divider simulated from Magic's capacitance extraction of its layout, in the run of `.ci/run`
 on a clean clone of commit f2c4ae8 (the CI run), unless a line says it comes from the model
-or names another run. The tuning, lock and phase-noise plots were drawn from the CI run of
+or names another run. The spacing samples of section 11 come from the clean-clone run of
+516a929, the first with the chopped self-test; the other rows of that run are not copied here
+yet. The tuning, lock and phase-noise plots were drawn from the CI run of
 commit 3bc2949, on the divider's schematic, and have not been redrawn since.
 
 ## 2. Pins
@@ -359,30 +361,32 @@ fixed seed.
 
 The spacing bench runs duty_trim, quad_divider, buffers, feedback divider, detector and
 comparator on transistors with the trim and self-test logic in d_cosim, from a 1 GHz clock
-that carries the ring's measured duty. The table gives every sample of the CI run. The two
+that carries the ring's measured duty. The table gives every sample of the clean-clone run
+of 516a929, with the divider extracted. The self-test column is the largest difference,
+over the four spacings, between a solved error and the same spacing from the edges. The two
 trims act on the I-to-Q mode only, so the I-to-IB and Q-to-QB errors are set by matching
 alone, and the self-test reports them without a code to correct them.
 
 | Corner, sample | Before trim (deg) | After trim (deg) | Self-test against edges (deg) | I-to-IB (deg) | Q-to-QB (deg) |
 |---|---|---|---|---|---|
-| tt 1 | 3.24 | 0.58 | 1.33 | 0.35 | 0.24 |
-| tt 2 | 4.00 | 0.64 | 0.39 | 0.43 | 0.04 |
-| tt 3 | 0.90 | 0.10 | 1.10 | 0.04 | 0.07 |
-| tt 4 | 4.83 | 0.48 | 0.23 | 0.24 | 0.37 |
-| tt 5 | 1.95 | 0.69 | 0.06 | 0.33 | 0.66 |
-| tt 6 | 1.94 | 0.37 | 1.12 | 0.24 | 0.35 |
-| ss 1 | 0.72 | 0.67 | 1.42 | 0.48 | 0.31 |
-| ss 2 | 10.34 | 0.94 | 0.44 | 0.57 | 0.02 |
-| ss 3 | 3.89 | 0.49 | 1.24 | 0.06 | 0.12 |
-| ss 4 | 2.04 | 0.41 | 0.91 | 0.25 | 0.48 |
-| ss 5 | 3.58 | 1.32 | 2.32 | 0.49 | 0.83 |
-| ss 6 | 3.12 | 0.82 | 2.57 | 0.36 | 0.50 |
-| ff 1 | 5.23 | 0.41 | 0.59 | 0.06 | 0.19 |
-| ff 2 | 0.93 | 0.52 | 1.02 | 0.28 | 0.13 |
-| ff 3 | 3.67 | 0.58 | 0.83 | 0.01 | 0.03 |
-| ff 4 | 6.17 | 0.44 | 0.94 | 0.06 | 0.39 |
-| ff 5 | 4.75 | 0.91 | 1.66 | 0.24 | 0.30 |
-| ff 6 | 4.33 | 0.13 | 0.37 | 0.05 | 0.19 |
+| tt 1 | 1.86 | 0.54 | 0.29 | 0.37 | 0.31 |
+| tt 2 | 5.25 | 0.44 | 0.21 | 0.45 | 0.03 |
+| tt 3 | 1.17 | 0.14 | 0.16 | 0.05 | 0.06 |
+| tt 4 | 3.49 | 0.38 | 0.60 | 0.18 | 0.36 |
+| tt 5 | 0.75 | 0.65 | 0.47 | 0.39 | 0.61 |
+| tt 6 | 0.39 | 0.41 | 0.41 | 0.28 | 0.26 |
+| ss 1 | 2.08 | 0.52 | 0.39 | 0.52 | 0.40 |
+| ss 2 | 11.48 | 0.41 | 0.60 | 0.61 | 0.02 |
+| ss 3 | 5.75 | 0.26 | 0.31 | 0.07 | 0.08 |
+| ss 4 | 0.59 | 1.05 | 0.43 | 0.26 | 0.49 |
+| ss 5 | 4.52 | 1.19 | 0.78 | 0.50 | 0.72 |
+| ss 6 | 4.62 | 0.69 | 0.34 | 0.32 | 0.48 |
+| ff 1 | 3.45 | 0.49 | 0.49 | 0.25 | 0.17 |
+| ff 2 | 0.99 | 0.21 | 0.29 | 0.33 | 0.05 |
+| ff 3 | 1.80 | 0.34 | 0.24 | 0.07 | 0.04 |
+| ff 4 | 4.57 | 0.47 | 0.22 | 0.21 | 0.12 |
+| ff 5 | 3.01 | 0.49 | 0.59 | 0.22 | 0.58 |
+| ff 6 | 2.62 | 0.49 | 0.28 | 0.13 | 0.20 |
 
 The trims move the spacings in the right direction at every corner. The table gives the
 I-to-Q spacing with one trim at code 0, 16 or 31 and the other at 16 (trim deck of the
@@ -510,14 +514,16 @@ activity, not a simulated one.
 
 The items below are open in `signoff/pending` or noted in the design notes.
 
-- The self-test reading misses its 1 deg limit on some mismatch samples at every corner
-  (section 11). I-to-Q keeps one set-reset pair of the detector outside the auto-zero, and
-  where two trimmed errors of opposite sign are close, the solve reports the wrong one.
-  Three design attempts are recorded in the design notes.
+- The detector's averages settle in 55 to 87 ns after a large source step, against the 50 ns
+  that the logic waits. The self-test's source steps are a few codes, and the readings stay
+  within 0.78 deg of the edges on all 18 samples (section 11).
+- The comparator's offset is 2.26 mV sigma against 1.5 mV. The auto-zero and the chopped
+  readings remove it, so it costs conversion range only.
 - The trims act on the I-to-Q mode only. The I-to-IB and Q-to-QB errors are set by matching
   alone and are reported per sample.
-- A spacing sample costs more than the 10 CPU-minutes the plan allows, and the idle detector
-  makes the closed-loop deck about 1.5 times as costly a time step, against 1.3.
+- A spacing sample costs 17 to 28 CPU-minutes against the 10 the plan allows, since the
+  chopped self-test doubled its logic cycles, and the idle detector makes the closed-loop deck
+  about 1.5 times as costly a time step, against 1.3.
 - At the crossings, the bias cell's K=4 device leaves saturation at 1.71 V with low res/cap
   or at ff and 125 C, so the oscillator's supply change reaches 0.45 % and 0.159 % against
   0.15 %, and the fixed-band drift with ff devices and high res/cap is 5.15 % against 4.5 %.

@@ -325,6 +325,10 @@ These rows come from `.ci/run` on clean clones of commits 3bc2949 and 84ae582, a
 | Open: the clean-clone run of 4a3d269 took 74 minutes (specification rows 63, faults 11) | The resized divider and the third detector made every transistor deck dearer: spacing 735 to 1042 CPU-s a sample, blocks 1431 to 1633 and loop 1372 to 1752 CPU-s a run, against 539 to 829, 1043 to 1188 and 866 to 1073 in the run of 3a9e01e. The flow adds 720 CPU-s, and the blocks, loop and flow runs start only after the 18 spacing samples | None yet. About 480 CPU-minutes do not fit 60 minutes on 8 cores even when packed perfectly, so the decks themselves must get cheaper, the spacing sample first |
 | Open: the clean-clone runs of f84a16e and f2c4ae8, with the extracted divider in every deck, took 57 and 65 minutes | The two runs hold the same decks but for the osc holds, yet the spacing samples, blocks and loop runs took 8 to 20 % more CPU in the second (spacing 577 to 1018 against 515 to 805 CPU-s a sample). The run sits at its limit within the spread of one machine's speed | None yet. The spacing sample's cost comes down by design in the self-test rework (DAC after the averaging RC), which is the largest share of the run |
 
+The clean-clone run of 516a929, with the chopped self-test, took its rows 82 minutes: spacing
+1049 to 1693 CPU-s a sample (twice the cycles of the earlier samples), blocks 1444 to 1901 and
+loop 922 to 1181 CPU-s a run, the blocks and loop runs again starting after the 18 samples.
+
 ## 23. Quadrature divider layout
 
 These rows come from `layout/quad_divider.py` and `signoff run signoff/quad_divider.toml`, with
@@ -450,4 +454,5 @@ the divider extracted, from a nominal tt run of `benches/spacing.py`, and from
 | selftest_reading 2.57 deg at ss sample 6, 9 of 18 samples over 1 (third attempt, clean-clone run of f2c4ae8) | I-to-Q kept one set-reset pair outside the auto-zero (1.1 deg rms), and the signed largest reading was compared with the signed largest edge error, which can belong to another spacing | Every self-test source converted in both polarities and the figure taken per spacing (fourth attempt): 0.39 to 0.74 deg at ss over 6 samples, readings minus edges within -0.84 to +0.63 deg; 0.49 deg at tt nominal |
 | The bench clock read 48.48 % at ring_out at tt against the 49.33 % it stands for | The two kit inverters shorten the high time by about 0.85 point | A short run of the clock path measures the shift and the source takes it back: 49.42 % at tt, 49.52 to 49.56 % at ss |
 | The recorded ring duty at ff and -40 C stood 0.16 point from a fresh osc run | The table came from an osc run on the divider's schematic | Table taken from the osc runs on the extraction, and `python3 -m gazquad.ringduty` fails `make check` when the sign-off run's osc bench differs by more than 0.1 point |
+| The settling run with the idle detector and comparator replaced by resting stand-ins (189 against about 500 CPU-s) did not settle at ss in the clean-clone run of 516a929: trend 0.275 ps a cycle against 0.2, error 12.4 ps, so lock_corners had no figure there and the run ended SIGNOFF FAIL | Not diagnosed. The stand-ins also drop the comparator's two tails from the bias line that feeds the pump | Reverted: the settling run keeps the transistor detector and comparator |
 | Open: a spacing sample costs 1558 to 1689 CPU-s at ss with seven samples side by side on 8 cores, and 1719 CPU-s at tt nominal, against 600 | 160 logic cycles (3.3 us) against 93, at the same cost a time point (150 ns windows of the new and the old deck side by side: 47.9 and 46.5 s) | None yet. The conversions are already narrowed to the trimmed residual (five bits in the self-test, six for the reverse pre-skew conversion) |
