@@ -74,14 +74,15 @@ That run ended `SIGNOFF OPEN` (exit 0) with only selftest_reading open (2.57 deg
 6, 9 of 18 samples over 1 deg), all four faults caught, and the divider's own configuration
 `SIGNOFF PASS`. It took 65 minutes against 60.
 
-The clean-clone run of 516a929 has the chopped self-test: every self-test source converted
+The clean-clone run of 516a929 (transistor schematics with the divider extracted) has the
+chopped self-test: every self-test source converted
 in both polarities and the skew search run against the mean of both I-to-Q polarities. Its
 self-test read every spacing within 0.78 deg of the edges on all 18 samples (0.16 to 0.60 deg
 at tt, 0.31 to 0.78 at ss, 0.22 to 0.59 at ff), and the trimmed spacing was 0.14 to 1.19 deg
 (section 11 of the datasheet). That run ended `SIGNOFF FAIL` on one row: its settling run,
 with the idle detector and comparator replaced by resting stand-ins, did not settle at ss
 (trend 0.275 ps a cycle against 0.2). The next commit takes the stand-ins out again, and
-`signoff sim signoff/gazquad.toml loop --corner ss` then settled to 8.84 ps. All four faults
+`signoff sim signoff/gazquad.toml loop --corner ss` (divider extracted) then settled to 8.84 ps. All four faults
 were caught, the divider's configuration passed, and the run took about 100 minutes, its rows
 82.
 

@@ -145,8 +145,8 @@ band tried is too slow, as at ff and N = 16.
 | TRIM | auto-zero, duty search, I-to-Q in both polarities, skew search: 86 reference cycles | 10.87 | 1.72 |
 | LOCK | locked asserted after 256 reference cycles with early and late low | 12.59 | 5.02 |
 
-The TRIM length is the trim logic's own count, 86 reference cycles of 20 ns in the trim
-testbench, which replaced the 52 cycles of the one-polarity searches; the later starts
+The TRIM length is the trim logic's own count, 86 reference cycles of 20 ns in the RTL trim
+testbench (Icarus), which replaced the 52 cycles of the one-polarity searches; the later starts
 follow from it.
 
 ## 6. Sign-off rows
@@ -515,13 +515,16 @@ activity, not a simulated one.
 The items below are open in `signoff/pending` or noted in the design notes.
 
 - The detector's averages settle in 55 to 87 ns after a large source step, against the 50 ns
-  that the logic waits. The self-test's source steps are a few codes, and the readings stay
-  within 0.78 deg of the edges on all 18 samples (section 11).
-- The comparator's offset is 2.26 mV sigma against 1.5 mV. The auto-zero and the chopped
-  readings remove it, so it costs conversion range only.
+  that the logic waits (detector testbench through `python3 -m gazquad.blockrun` at every
+  corner and crossing, schematic). The self-test's source steps are a few codes, and the
+  readings stay within 0.78 deg of the edges on all 18 samples (section 11).
+- The comparator's offset is 2.26 mV sigma against 1.5 mV (a DC deck of 60 mismatch samples
+  at tt, schematic). The auto-zero and the chopped readings remove it, so it costs
+  conversion range only.
 - The trims act on the I-to-Q mode only. The I-to-IB and Q-to-QB errors are set by matching
   alone and are reported per sample.
-- A spacing sample costs 17 to 28 CPU-minutes against the 10 the plan allows, since the
+- A spacing sample costs 17 to 28 CPU-minutes (clean-clone run of 516a929) against the 10
+  the plan allows, since the
   chopped self-test doubled its logic cycles, and the idle detector makes the closed-loop deck
   about 1.5 times as costly a time step, against 1.3.
 - At the crossings, the bias cell's K=4 device leaves saturation at 1.71 V with low res/cap
