@@ -17,5 +17,8 @@ esac
 rm -rf "$work"
 mkdir -p "$work"
 
+# The sign-off run starts the flow last, when most cores have gone idle. Four
+# threads routed exactly the same database as one (same stage hashes from
+# detailed routing on, same reports) in half the wall time.
 make -C "$FLOW_HOME" --no-print-directory \
-    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=1 all
+    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=4 all
