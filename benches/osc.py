@@ -24,14 +24,14 @@ def run(corner, workdir, figures):
     header, cells = spice.inputs(workdir, corner)
 
     # band ends and coverage
-    tuning = osc.band_table(corner, workdir, header, cells)
+    tuning = osc.band_table(corner, workdir, header, cells, osc.CORE_WINDOW, core=True)
     (workdir / "tuning.json").write_text(json.dumps(tuning, indent=1) + "\n")
     figures["fmin_mhz"], figures["fmax_mhz"], figures["overlap_mhz"] = osc.coverage(tuning)
     for entry in tuning["bands"]:
         figures[f"kvco_band{entry['band']}_mhz_per_v"] = entry["kvco_mhz_per_v"]
 
     # 800/900/1000 MHz at nominal and +-1 % supply, the 1000 MHz point moved
-    # to the other temperature extremes, and the V-to-I bandwidth there
+    # to the other temperature extremes
     choices = [osc.solve(tuning, target) for target in osc.TARGETS_MHZ]
     temp = osc.header_temperature(header)
     points = []
@@ -43,29 +43,35 @@ def run(corner, workdir, figures):
     others = [other for other in osc.EXTREME_TEMPS if other != temp]
     for other in others:
         points.append(dict(band=band, vctrl=vctrl, vdd=corner.vdd, temp=other))
-    results, bandwidth = osc.run_deck(points, osc.POINT_WINDOW, workdir, "points", header, cells,
-                                      ac_point=top_index)
+    results = osc.simulate(points, osc.CORE_WINDOW, workdir, "points", header, cells, core=True)
+
+    # Duty, swing and power at the 1000 MHz point need the restoring stage
+    # settled, so that point alone runs the long window, with the V-to-I
+    # bandwidth there.
+    waveform, bandwidth = osc.run_deck([points[top_index]], osc.POINT_WINDOW, workdir, "waveform",
+                                       header, cells, ac_point=0)
 
     nominal = [results[3 * k]["freq"] for k in range(len(choices))]
     lowered = [results[3 * k + 1]["freq"] for k in range(len(choices))]
     raised = [results[3 * k + 2]["freq"] for k in range(len(choices))]
     top = results[top_index]
     moved = [result["freq"] for result in results[3 * len(choices):]]
+    shape = waveform[0]
     figures["supply_pct"] = osc.supply_change(nominal, lowered, raised)
-    figures["power_mw"] = top["supply"]
+    figures["power_mw"] = shape["supply"]
     figures["vi_bandwidth_mhz"] = bandwidth
     figures["drift_pct"] = osc.temperature_drift(top["freq"], moved)
-    figures["duty_pct"] = top["duty"]
+    figures["duty_pct"] = shape["duty"]
 
     tuning["points"] = [
         dict(target_mhz=target, band=b, vctrl=v, f_mhz=f, f_low_supply_mhz=fl,
              f_high_supply_mhz=fh)
         for target, (b, v), f, fl, fh in zip(osc.TARGETS_MHZ, choices, nominal, lowered, raised)]
     tuning["drift"] = [dict(temp=other, f_mhz=f) for other, f in zip(others, moved)]
-    tuning["waveform"] = dict(duty_pct=top["duty"], high_v=top["vhigh"], low_v=top["vlow"])
+    tuning["waveform"] = dict(duty_pct=shape["duty"], high_v=shape["vhigh"], low_v=shape["vlow"])
     (workdir / "tuning.json").write_text(json.dumps(tuning, indent=1) + "\n")
     return [f"1000 MHz point: band {band}, vctrl {vctrl:.3f} V, {top['freq']:.1f} MHz, "
-            f"duty {top['duty']:.1f} %, out {top['vlow']:.3f} to {top['vhigh']:.3f} V",
+            f"duty {shape['duty']:.1f} %, out {shape['vlow']:.3f} to {shape['vhigh']:.3f} V",
             "drift to " + ", ".join(f"{other:g} C: {f:.1f} MHz" for other, f in zip(others, moved))]
 
 

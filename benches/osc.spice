@@ -16,6 +16,8 @@
 .param tstop    = 50n
 .param tstep    = 20p
 .param transient = 1
+.param core     = 0
+.param points   = 1
 .param ac_point = -1
 
 * ----------------------------------------------------------------------------
@@ -97,11 +99,19 @@ cqb     qb 0 14f
 * ----------------------------------------------------------------------------
 .include osc_parameters.spice
 
+* KLU gives the same waveforms as the default solver at about two thirds of
+* the time. The ring core is saved here, below the netlist that other decks
+* reuse with their own saves.
+.options klu
+.save v(xring.p1)
+
 .csparam run_temp      = {temp}
 .csparam run_tstart    = {tstart}
 .csparam run_tstop     = {tstop}
 .csparam run_tstep     = {tstep}
 .csparam run_transient = {transient}
+.csparam run_core      = {core}
+.csparam run_points    = {points}
 .csparam run_ac_point  = {ac_point}
 
 * ----------------------------------------------------------------------------
@@ -110,10 +120,12 @@ cqb     qb 0 14f
 * Each point prints freq_i (MHz, mean over the whole periods in the window),
 * duty_i (% of the last period), vhigh_i, vlow_i (V) and supply_i (mW). The
 * point named by ac_point also gets the vctrl to ring current bandwidth (MHz).
+* With core set, freq_i alone is printed, counted on the ring node p1 at the
+* middle of its swing. The core settles in a few ns, while out lags behind the
+* restoring stage's 6 ns coupling, so a short window serves the frequency.
 .control
-let point_count = length(point_band)
 let index = 0
-while index < point_count
+while index < run_points
   let supply = point_vdd[index]
   let code = point_band[index]
   let celsius = run_temp
@@ -138,23 +150,39 @@ while index < point_count
 
   if run_transient > 0
     tran $&run_tstep $&run_tstop
-    let half = supply/2
-    meas tran first when v(out)=$&half rise=1 td=$&run_tstart
-    meas tran second when v(out)=$&half rise=2 td=$&run_tstart
+
+    * edges of out, or of the ring core
+    if run_core > 0
+      meas tran peak max v(xring.p1) from=$&run_tstart to=$&run_tstop
+      meas tran trough min v(xring.p1) from=$&run_tstart to=$&run_tstop
+      let half = (peak + trough)/2
+      let probe = v(xring.p1)
+    else
+      let half = supply/2
+      let probe = v(out)
+    end
+    meas tran first when probe=$&half rise=1 td=$&run_tstart
+    meas tran second when probe=$&half rise=2 td=$&run_tstart
     let edges = floor((run_tstop - first)/(second - first)) - 1
-    meas tran last when v(out)=$&half rise=$&edges td=$&run_tstart
-    let late = edges - 1
-    meas tran final when v(out)=$&half rise=$&late td=$&run_tstart
-    meas tran fall when v(out)=$&half fall=1 td=$&final
-    meas tran high max v(out) from=$&run_tstart to=$&run_tstop
-    meas tran low min v(out) from=$&run_tstart to=$&run_tstop
-    meas tran current avg i(vdd) from=$&run_tstart to=$&run_tstop
+    meas tran last when probe=$&half rise=$&edges td=$&run_tstart
     let freq_{$&index} = (edges - 1)/(last - first)/1e6
-    let duty_{$&index} = 100*(fall - final)/(last - final)
-    let vhigh_{$&index} = high
-    let vlow_{$&index} = low
-    let supply_{$&index} = -current*supply*1e3
-    print freq_{$&index} duty_{$&index} vhigh_{$&index} vlow_{$&index} supply_{$&index}
+
+    * waveform of out
+    if run_core > 0
+      print freq_{$&index}
+    else
+      let late = edges - 1
+      meas tran final when probe=$&half rise=$&late td=$&run_tstart
+      meas tran fall when probe=$&half fall=1 td=$&final
+      meas tran high max v(out) from=$&run_tstart to=$&run_tstop
+      meas tran low min v(out) from=$&run_tstart to=$&run_tstop
+      meas tran current avg i(vdd) from=$&run_tstart to=$&run_tstop
+      let duty_{$&index} = 100*(fall - final)/(last - final)
+      let vhigh_{$&index} = high
+      let vlow_{$&index} = low
+      let supply_{$&index} = -current*supply*1e3
+      print freq_{$&index} duty_{$&index} vhigh_{$&index} vlow_{$&index} supply_{$&index}
+    end
     destroy all
   end
 

@@ -19,10 +19,12 @@ EXTREME_TEMPS = (-40.0, 125.0)
 KELVIN = 273.15
 
 # transient windows (s): settle, then count rising edges of out; duty is
-# taken from the last period, after the restoring stage has settled
+# taken from the last period, after the restoring stage has settled. The ring
+# core settles well inside CORE_WINDOW's start.
 STEP = 20e-12
 BAND_WINDOW = (8e-9, 30e-9)
 POINT_WINDOW = (20e-9, 50e-9)
+CORE_WINDOW = (6e-9, 16e-9)
 
 POINT_FIGURES = ("freq", "duty", "vhigh", "vlow", "supply")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
@@ -73,10 +75,11 @@ def header_temperature(header):
         raise spice.SimulationError(f"{header}: .temp {temps[-1]!r} is not a number") from error
 
 
-def parameter_header(points, window, temp, transient=True, ac_point=None):
+def parameter_header(points, window, temp, transient=True, ac_point=None, core=False):
     """The .param values and point list that the bench deck includes.
 
-    A point without a temperature of its own runs at temp.
+    A point without a temperature of its own runs at temp. With core, the
+    frequency is counted on the ring core and is the only figure printed.
     """
     if not points:
         raise ValueError("no points to run")
@@ -100,9 +103,13 @@ def parameter_header(points, window, temp, transient=True, ac_point=None):
         f".param band={first['band']:d} vctrl={first['vctrl']:.6f} vdd={first['vdd']:.6f} temp={temp:g}",
         f".param tstart={start:g} tstop={stop:g} tstep={STEP:g}",
         f".param transient={1 if transient else 0} ac_point={-1 if ac_point is None else ac_point:d}",
+        f".param core={1 if core else 0} points={len(points):d}",
         ".control",
     ]
-    lines += [f"compose {name:<12} values {' '.join(values)}" for name, values in columns.items()]
+    # ngspice makes a one-value compose a scalar, which cannot be indexed, so
+    # every column ends with a spare copy of its last value
+    lines += [f"compose {name:<12} values {' '.join(values + values[-1:])}"
+              for name, values in columns.items()]
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 
@@ -122,38 +129,43 @@ vhigh     high  0     {vdd}
 """
 
 
-def run_deck(points, window, workdir, name, header, cells, transient=True, ac_point=None):
+def run_deck(points, window, workdir, name, header, cells, transient=True, ac_point=None,
+             core=False):
     """Run the bench deck over points in workdir/name; return (point results, bandwidth MHz).
 
     The transient points and an AC point run as two decks, since the AC deck holds
-    the divider's outputs.
+    the divider's outputs. With core, each result holds the ring core's frequency alone.
     """
     missing = missing_cells(cells)
     if missing:
         raise spice.SimulationError(f"{cells}: no {' or '.join(missing)} cell")
     if transient and ac_point is not None:
-        results, _ = run_deck(points, window, workdir, name, header, cells)
+        results, _ = run_deck(points, window, workdir, name, header, cells, core=core)
         _, bandwidth = run_deck(points, window, workdir, f"{name}_ac", header, cells,
                                 transient=False, ac_point=ac_point)
         return results, bandwidth
     rundir = Path(workdir) / name
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / PARAMETER_FILE).write_text(
-        parameter_header(points, window, header_temperature(header), transient, ac_point))
+        parameter_header(points, window, header_temperature(header), transient, ac_point, core))
     title, body = deck_text().split("\n", 1)
     if not transient:
         body = body[:body.rindex(".end")] + AC_HOLDS + "\n.end\n"
     deck = "\n".join([title, f".include {Path(header).resolve()}", f".include {Path(cells).resolve()}",
                       body])
     output = spice.run(deck, rundir, "osc")
-    results = parse_points(output, len(points)) if transient else []
+    figures = ("freq",) if core else POINT_FIGURES
+    results = parse_points(output, len(points), figures) if transient else []
     bandwidth = parse_bandwidth(output) if ac_point is not None else None
     return results, bandwidth
 
 
-def simulate(points, window, workdir, name, header, cells):
-    """Frequency, duty, swing and supply power of each point (one transient each)."""
-    return run_deck(points, window, workdir, name, header, cells)[0]
+def simulate(points, window, workdir, name, header, cells, core=False):
+    """Frequency, duty, swing and supply power of each point (one transient each).
+
+    With core, the ring core's frequency alone.
+    """
+    return run_deck(points, window, workdir, name, header, cells, core=core)[0]
 
 
 def bandwidth(point, workdir, header, cells):
@@ -174,8 +186,8 @@ def parse_number(text, what):
     return value
 
 
-def parse_points(output, count):
-    """Every figure of every point exactly once, finite, with a positive frequency."""
+def parse_points(output, count, figures=POINT_FIGURES):
+    """Every one of figures for every point exactly once, finite, with a positive frequency."""
     results = [dict() for _ in range(count)]
     for line in output.splitlines():
         match = RESULT_LINE.match(line)
@@ -183,13 +195,15 @@ def parse_points(output, count):
             continue
         figure, index = match.group(1), int(match.group(2))
         what = f"point {index} {figure}"
+        if figure not in figures:
+            raise spice.SimulationError(f"{what}: not expected from this deck")
         if index >= count:
             raise spice.SimulationError(f"{what}: only {count} points were run")
         if figure in results[index]:
             raise spice.SimulationError(f"{what}: printed twice")
         results[index][figure] = parse_number(match.group(3), what)
     for index, result in enumerate(results):
-        for figure in POINT_FIGURES:
+        for figure in figures:
             if figure not in result:
                 raise spice.SimulationError(f"point {index}: no {figure} measured")
         if result["freq"] <= 0:
@@ -214,12 +228,12 @@ def control_range(vdd):
     return MARGIN, vdd - MARGIN
 
 
-def band_table(corner, workdir, header, cells):
+def band_table(corner, workdir, header, cells, window=BAND_WINDOW, core=False):
     """Frequency at both ends of the control range in every band."""
     low, high = control_range(corner.vdd)
     points = [dict(band=band, vctrl=vctrl, vdd=corner.vdd)
               for band in range(BANDS) for vctrl in (low, high)]
-    results = simulate(points, BAND_WINDOW, workdir, "bands", header, cells)
+    results = simulate(points, window, workdir, "bands", header, cells, core)
     table = []
     for band in range(BANDS):
         f_low = results[2 * band]["freq"]

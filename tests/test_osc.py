@@ -163,9 +163,13 @@ def test_parameter_header_lists_every_point_in_order():
     assert ".param band=3 vctrl=0.500000 vdd=1.800000 temp=125" in text
     assert ".param tstart=2e-08 tstop=5e-08" in text
     assert "ac_point=1" in text
-    assert "compose point_band   values 3 12" in text
-    assert "compose point_vctrl  values 0.500000 1.250000" in text
-    assert "compose point_kelvin values 0 233.15" in text
+    assert "core=0 points=2" in text
+    assert "compose point_band   values 3 12 12\n" in text
+    assert "compose point_vctrl  values 0.500000 1.250000 1.250000\n" in text
+    assert "compose point_kelvin values 0 233.15 233.15\n" in text
+    text = osc.parameter_header(points[:1], (6e-9, 16e-9), 27, core=True)
+    assert "core=1 points=1" in text
+    assert "compose point_band   values 3 3\n" in text
     with pytest.raises(ValueError):
         osc.parameter_header([], (20e-9, 50e-9), 27)
     with pytest.raises(ValueError):
