@@ -99,8 +99,8 @@ cqb     qb 0 14f
 * ----------------------------------------------------------------------------
 .include osc_parameters.spice
 
-* KLU gives the same waveforms as the default solver at about two thirds of
-* the time. The ring core is saved here, below the netlist that other decks
+* KLU gives the same edges as the default solver, to well under 1 fs, in
+* less time. The ring core is saved here, below the netlist that other decks
 * reuse with their own saves.
 .options klu
 .save v(xring.p1)
@@ -152,19 +152,25 @@ while index < run_points
     tran $&run_tstep $&run_tstop
 
     * edges of out, or of the ring core
+    * The core count starts at the second edge, because meas can misplace a
+    * crossing that lies within a time step of td by several ps.
     if run_core > 0
       meas tran peak max v(xring.p1) from=$&run_tstart to=$&run_tstop
       meas tran trough min v(xring.p1) from=$&run_tstart to=$&run_tstop
       let half = (peak + trough)/2
       let probe = v(xring.p1)
+      let lead = 2
     else
       let half = supply/2
       let probe = v(out)
+      let lead = 1
     end
-    meas tran first when probe=$&half rise=1 td=$&run_tstart
-    meas tran second when probe=$&half rise=2 td=$&run_tstart
+    meas tran first when probe=$&half rise=$&lead td=$&run_tstart
+    let next = lead + 1
+    meas tran second when probe=$&half rise=$&next td=$&run_tstart
     let edges = floor((run_tstop - first)/(second - first)) - 1
-    meas tran last when probe=$&half rise=$&edges td=$&run_tstart
+    let count = edges + lead - 1
+    meas tran last when probe=$&half rise=$&count td=$&run_tstart
     let freq_{$&index} = (edges - 1)/(last - first)/1e6
 
     * waveform of out

@@ -19,12 +19,14 @@ EXTREME_TEMPS = (-40.0, 125.0)
 KELVIN = 273.15
 
 # transient windows (s): settle, then count rising edges of out; duty is
-# taken from the last period, after the restoring stage has settled. The ring
-# core settles well inside CORE_WINDOW's start.
+# taken from the last period, after the restoring stage has settled. Counted
+# on the ring core from its second edge after 6 ns, the frequency is within
+# about 0.015 % of its settled value, while out carries the restoring stage's
+# settling for tens of ns.
 STEP = 20e-12
 BAND_WINDOW = (8e-9, 30e-9)
 POINT_WINDOW = (20e-9, 50e-9)
-CORE_WINDOW = (6e-9, 16e-9)
+CORE_WINDOW = (6e-9, 17e-9)
 
 POINT_FIGURES = ("freq", "duty", "vhigh", "vlow", "supply")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
