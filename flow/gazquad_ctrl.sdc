@@ -60,10 +60,10 @@ set_max_delay 3.0 -from [get_cells {trim.strobe_fall* trim.strobe_rise*}] \
     -to [get_ports compare_clock]
 
 # compare_out feeds one flop alone, taken on the rising edge that ends the
-# strobe, and the sequencer acts on that flop a cycle later. A decision near
-# balance can still be regenerating at that edge, so the input is treated as
-# asynchronous: a bound of a quarter reference period into the flop and no
-# hold check.
+# strobe. In a conversion the DAC pins follow that flop within the cycle, and
+# the sequencer acts on it a cycle later. A decision near balance can still be
+# regenerating at that edge, so the input is treated as asynchronous: a bound
+# of a quarter reference period into the flop and no hold check.
 set compare_input [get_ports compare_out]
 set_input_delay -clock ref_clk 0.0 $compare_input
 set_max_delay 5.0 -ignore_clock_latency -from $compare_input \

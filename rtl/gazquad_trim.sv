@@ -10,11 +10,12 @@ module gazquad_trim #(
     parameter int SKEW_HALF_STEP = 2,  // DAC codes in half a skew step
     parameter int REVERSE_BITS   = 6,  // reverse I-to-Q window, +-32 codes about its expected balance
     parameter int SELFTEST_BITS  = 5,  // every self-test conversion
-    parameter int START_WAIT     = 5,  // cycles from the off state to the acting edge
-    parameter int SOURCE_WAIT    = 4,
+    parameter int START_WAIT     = 6,  // cycles from the off state to the acting edge
+    parameter int SOURCE_WAIT    = 5,
     parameter int DUTY_WAIT      = 3,
     parameter int SKEW_WAIT      = 4,
-    parameter int DAC_WAIT       = 2
+    parameter int DUTY_WIDE_WAIT = 4,  // a duty step of 4 codes or more
+    parameter int SKEW_WIDE_WAIT = 5   // a skew step of 4 codes or more
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -62,6 +63,7 @@ module gazquad_trim #(
     } operation_t;
 
     localparam int WAIT_WIDTH = 4;
+    localparam int STEP_WAIT  = 1;   // a conversion step, its trial already shown
 
     // a step that changes the source and a trim code waits for the slower
     localparam int DUTY_SOURCE_WAIT = (DUTY_WAIT > SOURCE_WAIT) ? DUTY_WAIT : SOURCE_WAIT;
@@ -86,6 +88,7 @@ module gazquad_trim #(
     logic signed [8:0]      window_low;      // DAC code of conversion result 0
     logic [6:0]             window_top;      // all ones of the running conversion
     logic                   clamped;         // a trial code left 0..127
+    logic [6:0]             dac_code;        // DAC code of the trial under test
     logic [6:0]             zero_code;
     logic [6:0]             forward_code;    // forward balance code of the present source
     logic [6:0]             target_code;     // I-to-Q balance of a zero reading
@@ -115,6 +118,10 @@ module gazquad_trim #(
         cleared = keep ? conversion : conversion & ~(7'd1 << bit_index);
         trial   = cleared | ((7'd1 << bit_index) >> 1);
     end
+
+    // The averages take longer to follow a search step of 4 codes or more
+    logic wide_step;
+    assign wide_step = bit_index >= 3;
 
     assign trial_code   = window_code(window_low, trial);
     assign balance_code = window_code(window_low, cleared);
@@ -226,17 +233,33 @@ module gazquad_trim #(
     assign busy = (operation != OP_IDLE);
 
     // ------------------------------------------------------------------------
+    // DAC
+    // ------------------------------------------------------------------------
+    // In a conversion, compare_held holds the decision on the present trial a
+    // cycle before the sequencer acts on it. The DAC shows the next trial
+    // from that register at once and the strobe follows half a cycle later,
+    // so a conversion decides one bit a cycle while no state takes
+    // compare_out unregistered.
+    logic converting;
+    logic showing_next;
+
+    assign converting   = (operation == OP_ZERO) || (operation == OP_FORWARD) ||
+                          (operation == OP_REVERSE) || (operation == OP_SELFTEST);
+    assign showing_next = converting && (wait_count == 1) && (bit_index != 0);
+    assign dac          = showing_next ? trial_code[6:0] : dac_code;
+
+    // ------------------------------------------------------------------------
     // Comparator strobe and decision register
     // ------------------------------------------------------------------------
-    // compare_clock is high from the falling edge 1.5 cycles before the acting
-    // edge to the rising edge at which compare_held takes the decision. Each
-    // edge moves one flip-flop, so the pulse cannot glitch. The comparator's
-    // latch holds its output past the strobe, and compare_held has the whole
-    // cycle to resolve a slow decision before any state uses it.
+    // compare_clock is high from a falling edge to the rising edge at which
+    // compare_held takes the decision: 1.5 cycles before the acting edge after
+    // a source or trim change, and in every cycle that shows a next trial.
+    // Each edge moves one flip-flop, so the pulse cannot glitch. The
+    // comparator's latch holds its output past the strobe.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
             strobe_fall <= 1'b0;
-        else if (wait_count == 2)
+        else if (wait_count == 2 || showing_next)
             strobe_fall <= ~strobe_fall;
     end
 
@@ -258,7 +281,8 @@ module gazquad_trim #(
     // Every step sets its codes and loads the wait to its acting edge. The DAC
     // is summed after the averaging RC and settles within the half cycle to
     // the strobe. The DAC is parked at 0 whenever the detector is off, since
-    // its ladder then draws no current.
+    // its ladder then draws no current. A conversion step registers the trial
+    // that the DAC has shown since the last edge.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             operation          <= OP_IDLE;
@@ -277,7 +301,7 @@ module gazquad_trim #(
             reading_x          <= '0;
             saturated_readings <= 1'b0;
             select             <= SOURCE_OFF;
-            dac                <= 7'd0;
+            dac_code           <= 7'd0;
             duty               <= 5'd16;
             skew               <= 5'd16;
             done               <= 1'b0;
@@ -301,7 +325,7 @@ module gazquad_trim #(
             window_top     <= 7'd127;
             clamped        <= 1'b0;
             select         <= SOURCE_ZERO;
-            dac            <= 7'd64;
+            dac_code       <= 7'd64;
             wait_count     <= WAIT_WIDTH'(START_WAIT);
             done           <= 1'b0;
             saturated      <= 1'b0;
@@ -317,7 +341,7 @@ module gazquad_trim #(
             window_top         <= SELFTEST_TOP;
             clamped            <= 1'b0;
             select             <= SOURCE_I_SPACING;
-            dac                <= zero_code;
+            dac_code           <= zero_code;
             wait_count         <= WAIT_WIDTH'(START_WAIT);
             selftest_valid     <= 1'b0;
             saturated_readings <= 1'b0;
@@ -337,12 +361,12 @@ module gazquad_trim #(
                 OP_ZERO: begin
                     if (bit_index != 0) begin
                         conversion <= trial;
-                        dac        <= trial;
+                        dac_code   <= trial;
                         bit_index  <= bit_index - 1'b1;
-                        wait_count <= WAIT_WIDTH'(DAC_WAIT);
+                        wait_count <= WAIT_WIDTH'(STEP_WAIT);
                     end else begin
                         zero_code  <= cleared;
-                        dac        <= cleared;
+                        dac_code   <= cleared;
                         operation  <= OP_DUTY;
                         bit_index  <= 3'd4;
                         neighbour  <= 1'b0;
@@ -375,18 +399,18 @@ module gazquad_trim #(
                         window_low <= '0;
                         window_top <= 7'd127;
                         skew       <= 5'd16;
-                        dac        <= 7'd64;
+                        dac_code   <= 7'd64;
                         select     <= SOURCE_I_TO_Q;
                         wait_count <= WAIT_WIDTH'(DUTY_SOURCE_WAIT);
                     end else if (bit_index != 0) begin
                         conversion <= trial;
                         duty       <= trial[4:0];
                         bit_index  <= bit_index - 1'b1;
-                        wait_count <= WAIT_WIDTH'(DUTY_WAIT);
+                        wait_count <= WAIT_WIDTH'(wide_step ? DUTY_WIDE_WAIT : DUTY_WAIT);
                     end else begin
                         conversion <= cleared;
                         duty       <= cleared[4:0] + 1'b1;
-                        dac        <= half_step_code(zero_code, DUTY_HALF_STEP, DUTY_RISES);
+                        dac_code   <= half_step_code(zero_code, DUTY_HALF_STEP, DUTY_RISES);
                         neighbour  <= 1'b1;
                         wait_count <= WAIT_WIDTH'(DUTY_WAIT);
                     end
@@ -401,9 +425,9 @@ module gazquad_trim #(
                 OP_FORWARD: begin
                     if (bit_index != 0) begin
                         conversion <= trial;
-                        dac        <= trial;
+                        dac_code   <= trial;
                         bit_index  <= bit_index - 1'b1;
-                        wait_count <= WAIT_WIDTH'(DAC_WAIT);
+                        wait_count <= WAIT_WIDTH'(STEP_WAIT);
                     end else begin
                         forward_code <= cleared;
                         saturated    <= saturated | balance_end;
@@ -413,7 +437,7 @@ module gazquad_trim #(
                         window_low   <= reverse_centre - $signed({2'b00, REVERSE_FIRST});
                         window_top   <= REVERSE_TOP;
                         select       <= SOURCE_I_TO_Q | REVERSE;
-                        dac          <= reverse_first_code[6:0];
+                        dac_code     <= reverse_first_code[6:0];
                         clamped      <= reverse_first_code[7];
                         wait_count   <= WAIT_WIDTH'(SOURCE_WAIT);
                     end
@@ -422,10 +446,10 @@ module gazquad_trim #(
                 OP_REVERSE: begin
                     if (bit_index != 0) begin
                         conversion <= trial;
-                        dac        <= trial_code[6:0];
+                        dac_code   <= trial_code[6:0];
                         clamped    <= clamped | trial_code[7];
                         bit_index  <= bit_index - 1'b1;
-                        wait_count <= WAIT_WIDTH'(DAC_WAIT);
+                        wait_count <= WAIT_WIDTH'(STEP_WAIT);
                     end else begin
                         saturated   <= saturated | clamped | balance_end;
                         target_code <= target_sum[7:1];
@@ -436,7 +460,7 @@ module gazquad_trim #(
                         neighbour  <= 1'b0;
                         conversion <= first_trial;
                         skew       <= first_trial[4:0];
-                        dac        <= target_sum[7:1];
+                        dac_code   <= target_sum[7:1];
                         select     <= SOURCE_I_TO_Q;
                         wait_count <= WAIT_WIDTH'(SKEW_SOURCE_WAIT);
                     end
@@ -457,18 +481,18 @@ module gazquad_trim #(
                         end
                         operation <= OP_IDLE;
                         neighbour <= 1'b0;
-                        dac       <= 7'd0;
+                        dac_code  <= 7'd0;
                         select    <= SOURCE_OFF;
                         done      <= 1'b1;
                     end else if (bit_index != 0) begin
                         conversion <= trial;
                         skew       <= trial[4:0];
                         bit_index  <= bit_index - 1'b1;
-                        wait_count <= WAIT_WIDTH'(SKEW_WAIT);
+                        wait_count <= WAIT_WIDTH'(wide_step ? SKEW_WIDE_WAIT : SKEW_WAIT);
                     end else begin
                         conversion <= cleared;
                         skew       <= cleared[4:0] + 1'b1;
-                        dac        <= half_step_code(target_code, SKEW_HALF_STEP, SKEW_RISES);
+                        dac_code   <= half_step_code(target_code, SKEW_HALF_STEP, SKEW_RISES);
                         neighbour  <= 1'b1;
                         wait_count <= WAIT_WIDTH'(SKEW_WAIT);
                     end
@@ -484,16 +508,16 @@ module gazquad_trim #(
                 OP_SELFTEST: begin
                     if (bit_index != 0) begin
                         conversion <= trial;
-                        dac        <= trial_code[6:0];
+                        dac_code   <= trial_code[6:0];
                         clamped    <= clamped | trial_code[7];
                         bit_index  <= bit_index - 1'b1;
-                        wait_count <= WAIT_WIDTH'(DAC_WAIT);
+                        wait_count <= WAIT_WIDTH'(STEP_WAIT);
                     end else begin
                         saturated_readings <= saturated_readings | clamped | balance_end;
                         bit_index  <= 3'(SELFTEST_BITS - 1);
                         conversion <= SELFTEST_FIRST;
                         clamped    <= 1'b0;
-                        dac        <= zero_code;
+                        dac_code   <= zero_code;
                         wait_count <= WAIT_WIDTH'(SOURCE_WAIT);
 
                         if (!select[3]) begin
@@ -513,7 +537,7 @@ module gazquad_trim #(
                                     reading_x  <= chopped;
                                     operation  <= OP_SOLVE;
                                     select     <= SOURCE_OFF;
-                                    dac        <= 7'd0;
+                                    dac_code   <= 7'd0;
                                     wait_count <= '0;
                                 end
                             endcase

@@ -157,9 +157,9 @@ def test_chopped_readings_carry_no_truncation_bias(binary):
 
 def test_cycle_and_decision_counts(binary):
     figures = run_logic(binary, e1=0.4, e2=-0.6, e3=0.3)
-    assert figures["trim_cycles"] == 86
+    assert figures["trim_cycles"] == 77
     assert figures["trim_decisions"] == 31
-    assert figures["selftest_cycles"] == 74
+    assert figures["selftest_cycles"] == 56
     assert figures["selftest_decisions"] == 30
 
 

@@ -119,8 +119,10 @@ module gazquad_trim_tb;
     localparam real DAC_SETTLE    = 0.5 * PERIOD;
     localparam real DUTY_SETTLE   = 1.5 * PERIOD;
     localparam real SKEW_SETTLE   = 2.5 * PERIOD;
-    localparam real SOURCE_SETTLE = 2.5 * PERIOD;
-    localparam real START_SETTLE  = 3.5 * PERIOD;
+    localparam real WIDE_SETTLE   = 1.0 * PERIOD;   // more for a trim step of 4 codes or more
+    localparam int  WIDE_STEP     = 4;
+    localparam real SOURCE_SETTLE = 3.5 * PERIOD;
+    localparam real START_SETTLE  = 4.5 * PERIOD;
 
     realtime dac_changed = 0, duty_changed = 0, skew_changed = 0, select_changed = 0;
     bit      from_off = 1'b1;
@@ -128,9 +130,24 @@ module gazquad_trim_tb;
     int      strobes = 0;
     int      unfit_strobes = 0;
 
-    always @(dac)  dac_changed  = $realtime;
-    always @(duty) duty_changed = $realtime;
-    always @(skew) skew_changed = $realtime;
+    real duty_need = DUTY_SETTLE, skew_need = SKEW_SETTLE;
+    int  duty_last = 16, skew_last = 16;
+
+    function automatic real trim_need(input int now, input int last, input real need);
+        trim_need = ((now > last ? now - last : last - now) >= WIDE_STEP) ? need + WIDE_SETTLE : need;
+    endfunction
+
+    always @(dac) dac_changed = $realtime;
+    always @(duty) begin
+        duty_changed = $realtime;
+        duty_need    = trim_need(duty, duty_last, DUTY_SETTLE);
+        duty_last    = duty;
+    end
+    always @(skew) begin
+        skew_changed = $realtime;
+        skew_need    = trim_need(skew, skew_last, SKEW_SETTLE);
+        skew_last    = skew;
+    end
     logic [3:0] last_source = 4'd0;
     always @(select) begin
         select_changed = $realtime;
@@ -146,8 +163,8 @@ module gazquad_trim_tb;
         strobes++;
         if (!source_on(select))
             unfit_strobes++;
-        if (!settled(dac_changed, DAC_SETTLE) || !settled(duty_changed, DUTY_SETTLE) ||
-            !settled(skew_changed, SKEW_SETTLE) ||
+        if (!settled(dac_changed, DAC_SETTLE) || !settled(duty_changed, duty_need) ||
+            !settled(skew_changed, skew_need) ||
             !settled(select_changed, from_off ? START_SETTLE : SOURCE_SETTLE)) begin
             settle_failures++;
             $display("unsettled strobe at %0t: select %0d dac %0d duty %0d skew %0d", $realtime,
