@@ -433,9 +433,10 @@ specification that they bear on stays in ``signoff/pending`` where it misses.
      - 60 of 97 feedback cycles of a spacing sample wait for the averaging RC.
      - DAC summed after the RC, so a DAC decision settles in one cycle.
      - Detector testbench ``dac_settle_step_ns`` and ``dac_settle_full_ns``
-       (2.2 to 3.5 ns at the corners and crossings). The sample's cost stays
-       open (``spacing`` in ``signoff/pending``): the chopped sources took the
-       cycles that the DAC saved.
+       (2.2 to 3.5 ns at the corners and crossings). A conversion now decides
+       a bit a cycle, the DAC showing the next trial from the decision
+       register. The sample's cost stays open (``spacing`` in
+       ``signoff/pending``).
    * - F31
      - moderate
      - The auto-zero's truncation enters QB->I with weight 1.5.
@@ -570,11 +571,15 @@ specification that they bear on stays in ``signoff/pending`` where it misses.
      - serious
      - A registered comparator with one-cycle waits acts on a strobe taken
        before the DAC moved.
-     - DAC after the averaging RC, waits of 2 and 4 cycles counted after the
-       register.
+     - DAC after the averaging RC. In a conversion the DAC shows the next
+       trial from the decision register, strobed half a cycle later; a source
+       change waits 5 cycles, a start 6, a duty step 3 and a skew step 4
+       (4 and 5 for steps of 4 codes or more).
      - Detector testbench DAC settling against the half cycle before the
-       strobe. The averages' settling after a source step (55 to 87 ns against
-       the 50 ns wait) is open in the design notes.
+       strobe; the trim testbench's settling check at every strobe
+       (``tests/test_trim_logic.py``). The first strobe after a source step
+       comes 70 ns after it, against the 55 to 87 ns the averages take, open
+       in the design notes.
    * - F49
      - serious
      - Logic clocked by ref cannot time its own missing edge.

@@ -142,12 +142,11 @@ band tried is too slow, as at ff and N = 16.
 | PRESET | vctrl and the C1 node held at vdd/2, PFD and pump idle | 0.15 | 2.0 |
 | BAND | binary search of the band, each step 0.4 us of settling and 64 reference cycles of count | 2.15 | 6.72 (8.40) |
 | ACQUIRE | loop released, count cleared on the release edge | 8.87 | 2.0 |
-| TRIM | auto-zero, duty search, I-to-Q in both polarities, skew search: 86 reference cycles | 10.87 | 1.72 |
-| LOCK | locked asserted after 256 reference cycles with early and late low | 12.59 | 5.02 |
+| TRIM | auto-zero, duty search, I-to-Q in both polarities, skew search: 77 reference cycles | 10.87 | 1.54 |
+| LOCK | locked asserted after 256 reference cycles with early and late low | 12.41 | 5.02 |
 
-The TRIM length is the trim logic's own count, 86 reference cycles of 20 ns in the RTL trim
-testbench (Icarus), which replaced the 52 cycles of the one-polarity searches; the later starts
-follow from it.
+The TRIM length is the trim logic's own count, 77 reference cycles of 20 ns in the RTL trim
+testbench (Icarus), with conversions deciding a bit a cycle; the later starts follow from it.
 
 ## 6. Sign-off rows
 

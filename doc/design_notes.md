@@ -456,3 +456,26 @@ the divider extracted, from a nominal tt run of `benches/spacing.py`, and from
 | The recorded ring duty at ff and -40 C stood 0.16 point from a fresh osc run | The table came from an osc run on the divider's schematic | Table taken from the osc runs on the extraction, and `python3 -m gazquad.ringduty` fails `make check` when the sign-off run's osc bench differs by more than 0.1 point |
 | The settling run with the idle detector and comparator replaced by resting stand-ins (189 against about 500 CPU-s) did not settle at ss in the clean-clone run of 516a929: trend 0.275 ps a cycle against 0.2, error 12.4 ps, so lock_corners had no figure there and the run ended SIGNOFF FAIL | Not diagnosed. The stand-ins also drop the comparator's two tails from the bias line that feeds the pump | Reverted: the settling run keeps the transistor detector and comparator |
 | Open: a spacing sample costs 1558 to 1689 CPU-s at ss with seven samples side by side on 8 cores, and 1719 CPU-s at tt nominal, against 600 | 160 logic cycles (3.3 us) against 93, at the same cost a time point (150 ns windows of the new and the old deck side by side: 47.9 and 46.5 s) | None yet. The conversions are already narrowed to the trimmed residual (five bits in the self-test, six for the reverse pre-skew conversion) |
+
+## 28. Conversions a bit a cycle, and the bench costs
+
+In a conversion the decision register holds the comparator's answer on the present trial a
+cycle before the sequencer acts on it. The DAC now shows the next trial from that register at
+once, and the strobe follows on the next falling edge, so a conversion decides a bit every
+cycle instead of every second one. No state takes compare_out unregistered, and the DAC still
+has the half cycle (10 ns) to settle that it had before (2.2 to 3.5 ns needed). The first strobe
+after a source change now comes 3.5 cycles after it, and 4.5 after the detector starts from
+off, a cycle later than before. A search step of 4 codes or more waits a cycle longer (duty 4,
+skew 5). One trim takes 77 reference cycles and one self-test 56, against 86 and 74, and a
+spacing sample ends at 2.78 us against 3.32.
+
+These rows come from `signoff sim signoff/gazquad.toml spacing --corner ss --samples 2` (and tt,
+ff) with the divider extracted, each step against the same two samples, and from the trim
+testbench (tests/test_trim_logic.py).
+
+| What failed | Cause | Fix |
+|---|---|---|
+| With the earlier waits, the auto-zero at ss sample 2 ended at 63 where a later first strobe reads 65, and the pre-skew I-to-Q forward conversion at 64 where it reads 58 | The first decision was strobed 70 ns after the detector started and 50 ns after a source change, inside the averages' settling (section 26), and a binary search cannot undo a wrong first decision: the code ends at the edge of the half it chose | First strobes a cycle later, at 90 and 70 ns |
+| With a bit a cycle and the earlier first waits, ss sample 2's Q spacing forward conversion ended 4 codes high (self-test 0.72 deg against 0.60) | Its second decision came 70 ns after the source change | The same later first strobe, which puts the second decision at 90 ns, as before |
+| With the later first strobes alone, ss samples 1 and 2 trimmed to 1.00 and 0.82 deg against 0.52 and 0.41 | The skew step from code 8 to 12 (about 18 codes of the I-to-Q reading) was strobed 50 ns after it and read on the wrong side of a target 4 codes away, so the search ended a code high (I-to-Q mode +0.57 deg) | Search steps of 4 codes or more wait a cycle longer, and the trim testbench requires that settling of such steps: ss samples 1 and 2 then trimmed to 0.52 and 0.86 deg, self-test 0.39 and 0.49 deg; tt samples 1 and 2 0.46 and 0.44, self-test 0.09 and 0.21 |
+| Open: ss sample 2 keeps an I-to-Q mode of +0.55 deg after trim | The chopped I-to-Q reading stands 0.49 deg from the edges, and the skew search trims to that reading | None yet. It is inside the 2 deg of spacing_trimmed |
