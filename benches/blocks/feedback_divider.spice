@@ -35,18 +35,21 @@ Xbuffer3 in3      adc3     clk3     vdd      vss  output_buffer
 Cadc3    adc3     0        120f
 Ctap3    clk3     0        8f
 
-* The four taps share one detector, the ratio 2 divider on its I input as in
-* the top level. The other inputs add the dummy inverter that matches the
-* divider clock, so those taps are a little heavier than in the top level.
-Rdetector_off detector_off 0 1k
-Xdetector detector_off detector_off clk2 clk0 clk1 clk3
-+ detector_off detector_off detector_off detector_off
-+ detector_off detector_off detector_off detector_off detector_off detector_off detector_off
-+ avgp avgn dacp dacn vdd vss spacing_detector
-Cavgp     avgp     0        10f
-Cavgn     avgn     0        10f
-Cdacp     dacp     0        10f
-Cdacn     dacn     0        10f
+* The four taps share the inputs of one idle detector, the ratio 2 divider on
+* its I input as in the top level. An idle detector holds its tap gates shut
+* through its enable inverters, so the taps see only the tap gates and the
+* dummy divider clock loads, and these are placed here as in the detector.
+* The dummy loads make the IB, Q and QB taps a little heavier than in the top
+* level.
+Xdetector_i_on    vdd  detector_i_on                   vdd vss detector_inv
+Xdetector_q_on    vdd  detector_q_on                   vdd vss detector_inv
+Xdetector_i       clk2 detector_i_on i_gate  i_delayed  vdd vss detector_edge
+Xdetector_ib      clk0 detector_i_on ib_gate ib_delayed vdd vss detector_edge
+Xdetector_q       clk1 detector_q_on q_gate  q_delayed  vdd vss detector_edge
+Xdetector_qb      clk3 detector_q_on qb_gate qb_delayed vdd vss detector_edge
+Xdetector_load_ib clk0                                  vdd vss detector_divider_load
+Xdetector_load_q  clk1                                  vdd vss detector_divider_load
+Xdetector_load_qb clk3                                  vdd vss detector_divider_load
 
 * dividers at ratio 0, 1 and 2, and ratio 2 at 700 MHz
 * The ratio 2 divider at 500 MHz is on its own supply for the power figure.
