@@ -3,7 +3,7 @@
 * trims.spice     output spacings at trim codes 0, mid and full scale
 * ----------------------------------------------------------------------------
 
-.options method=trap
+.options method=trap klu
 
 * ----------------------------------------------------------------------------
 * Codes

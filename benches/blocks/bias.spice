@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * bias.spice      bias testbench: current, supply, start-up, enable
 * ----------------------------------------------------------------------------
-.options method=trap
+.options method=trap klu
 
 Vdd     vdd     0  {vdd}
 

@@ -5,7 +5,7 @@
 * comparator.spice   clocked comparator testbench
 * ----------------------------------------------------------------------------
 
-.options method=trap
+.options method=trap klu
 
 Vdd    vdd    0 {vdd}
 Vlogic vlogic 0 {vdd}

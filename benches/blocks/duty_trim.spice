@@ -4,7 +4,7 @@
 * duty_trim.spice   duty-cycle trim testbench
 * ----------------------------------------------------------------------------
 
-.options method=trap
+.options method=trap klu
 
 Vdd    vdd   0 {vdd}
 Vdd16  vdd16 0 {vdd}

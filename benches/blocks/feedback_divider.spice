@@ -7,7 +7,7 @@
 Vdd      vdd      0        {vdd}
 Vss      vss      0        0
 Vdivider vdivider 0        {vdd}
-.options method=trap
+.options method=trap klu
 
 * static ratio codes
 Rhigh    high     vdd      1k

@@ -4,7 +4,7 @@
 * loop_filter.spice   preset settling and passive values
 * ----------------------------------------------------------------------------
 
-.options method=trap
+.options method=trap klu
 
 Vdd   vdd 0 {vdd}
 

@@ -7,7 +7,7 @@
 Vdd      vdd      0        {vdd}
 Vss      vss      0        0
 Vbuffer  vbuffer  0        {vdd}
-.options method=trap
+.options method=trap klu
 .option seed=11
 
 * quad divider stand-in

@@ -4,7 +4,7 @@
 * pfd.spice      phase-frequency detector testbench
 * ----------------------------------------------------------------------------
 
-.options method=trap
+.options method=trap klu
 
 Vdd   vdd 0 {vdd}
 Vss   vss 0 0

@@ -4,7 +4,7 @@
 * quad_divider.spice   quadrature divider testbench
 * ----------------------------------------------------------------------------
 
-.options method=trap trtol=1
+.options method=trap klu trtol=1
 
 Vdd      vdd       0 {vdd}
 Vdd_quad vdd_quad  0 {vdd}
