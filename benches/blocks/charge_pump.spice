@@ -4,7 +4,7 @@
 * charge_pump.spice   pump currents, matching and disabled leakage
 * ----------------------------------------------------------------------------
 
-.options method=trap reltol=1e-4 chgtol=1e-16
+.options method=trap klu reltol=1e-4 chgtol=1e-16
 
 Vdd   vdd 0 {vdd}
 
@@ -94,50 +94,57 @@ Xnode node_up node_upb node_dn node_dnb enable ratio0 ratio1 nbias node_vctrl vd
 op
 let top = v(vdd) - 0.45
 set top = $&top
+set supply = $&v(vdd)
 
 * ratio 0
-alterparam ratio_low=0
-alterparam ratio_high=0
-alterparam up_on=1
-alterparam down_on=0
-reset
+alter vratio0 dc = 0
+alter vratio1 dc = 0
+alter vup dc = $supply
+alter vupb dc = 0
+alter vdn dc = 0
+alter vdnb dc = $supply
 dc vhold 0.45 $top 0.015
 let current = i(vhold)
 meas dc at_lock find current at=0.9
-alterparam up_on=0
-alterparam down_on=1
-reset
+alter vup dc = 0
+alter vupb dc = $supply
+alter vdn dc = $supply
+alter vdnb dc = 0
 dc vhold 0.45 $top 0.015
 let current = -i(vhold)
 meas dc at_lock find current at=0.9
 
 * ratio 1
-alterparam ratio_low=1
-alterparam up_on=1
-alterparam down_on=0
-reset
+alter vratio0 dc = $supply
+alter vup dc = $supply
+alter vupb dc = 0
+alter vdn dc = 0
+alter vdnb dc = $supply
 dc vhold 0.45 $top 0.015
 let current = i(vhold)
 meas dc at_lock find current at=0.9
-alterparam up_on=0
-alterparam down_on=1
-reset
+alter vup dc = 0
+alter vupb dc = $supply
+alter vdn dc = $supply
+alter vdnb dc = 0
 dc vhold 0.45 $top 0.015
 let current = -i(vhold)
 meas dc at_lock find current at=0.9
 
 * ratio 2
-alterparam ratio_low=0
-alterparam ratio_high=1
-alterparam up_on=1
-alterparam down_on=0
-reset
+alter vratio0 dc = 0
+alter vratio1 dc = $supply
+alter vup dc = $supply
+alter vupb dc = 0
+alter vdn dc = 0
+alter vdnb dc = $supply
 dc vhold 0.45 $top 0.015
 let current = i(vhold)
 meas dc at_lock find current at=0.9
-alterparam up_on=0
-alterparam down_on=1
-reset
+alter vup dc = 0
+alter vupb dc = $supply
+alter vdn dc = $supply
+alter vdnb dc = 0
 dc vhold 0.45 $top 0.015
 let current = -i(vhold)
 meas dc at_lock find current at=0.9
@@ -180,20 +187,22 @@ print up_r0_bottom_ua up_r0_top_ua up_r1_bottom_ua up_r1_top_ua up_r2_bottom_ua 
 print mismatch_bottom_pct mismatch_top_pct
 
 * switched nodes at ratio 2, the last code set above
-alterparam node_up_on=0
-alterparam node_down_on=0
-reset
+alter vnode_up dc = 0
+alter vnode_upb dc = $supply
+alter vnode_dn dc = 0
+alter vnode_dnb dc = $supply
 ac lin 1 1e9 1e9
 let off_pf = 1e12*imag(1/v(node_vctrl))/(2*pi*1e9)
 set off_pf = $&off_pf
-alterparam node_up_on=1
-reset
+alter vnode_up dc = $supply
+alter vnode_upb dc = 0
 ac lin 1 1e9 1e9
 let node_up_pf = 1e12*imag(1/v(node_vctrl))/(2*pi*1e9) - $off_pf
 print node_up_pf
-alterparam node_up_on=0
-alterparam node_down_on=1
-reset
+alter vnode_up dc = 0
+alter vnode_upb dc = $supply
+alter vnode_dn dc = $supply
+alter vnode_dnb dc = 0
 ac lin 1 1e9 1e9
 let node_dn_pf = 1e12*imag(1/v(node_vctrl))/(2*pi*1e9) - $off_pf
 print node_dn_pf
