@@ -79,8 +79,9 @@ def extract_subcircuit(text, cell):
 # ----------------------------------------------------------------------------
 # Blocks
 # ----------------------------------------------------------------------------
-def block_tasks(names, corner, workdir, header, netlist):
-    return {name: functools.partial(blockrun.run_block, name, corner, workdir, header, netlist)
+def block_tasks(names, corner, workdir, header, netlist, model=False):
+    return {name: functools.partial(blockrun.run_block, name, corner, workdir, header, netlist,
+                                    model)
             for name in names}
 
 
@@ -265,7 +266,8 @@ class LoopStart:
     """Band, vctrl and model parameters of one corner, all simulated by this run."""
 
     def __init__(self, corner, workdir, header, netlist):
-        first = block_tasks(LOOP_BLOCKS, corner, workdir / "blocks", header, netlist)
+        # the testbenches run only as far as the figures that the model takes
+        first = block_tasks(LOOP_BLOCKS, corner, workdir / "blocks", header, netlist, model=True)
         first["tuning"] = functools.partial(Tuning, corner, workdir / "tuning", header, netlist)
         done = tasks.side_by_side({name: first[name] for name in ["tuning"] + LOOP_BLOCKS})
         figures = block_figures(done, LOOP_BLOCKS)

@@ -8,7 +8,11 @@ import sys
 from gazquad import spice
 
 
-def run_block(name, corner, workroot, header=None, netlist=None):
+MODEL_SWITCH = ".control\nset model_figures\n.endc\n"
+
+
+def run_block(name, corner, workroot, header=None, netlist=None, model=False):
+    """Figures of one block testbench; with model, those the loop model takes alone."""
     bench = spice.ROOT / "benches" / "blocks" / f"{name}.spice"
     if not bench.is_file():
         raise spice.SimulationError(f"no testbench {bench}")
@@ -16,9 +20,14 @@ def run_block(name, corner, workroot, header=None, netlist=None):
     if header is None:
         header, netlist = spice.inputs(workdir, corner)
     text = bench.read_text()
-    deck = spice.assemble(f"{name} testbench", header, netlist, spice.bench_body(bench))
-    output = spice.run(deck, workdir, name)
+    body = spice.bench_body(bench)
     expected = spice.expected_figures(text)
+    if model:
+        expected, short = spice.model_figures(text)
+        if short:
+            body = MODEL_SWITCH + body
+    deck = spice.assemble(f"{name} testbench", header, netlist, body)
+    output = spice.run(deck, workdir, name)
     figures = spice.checked_figures(output, expected, name)
     return {figure: figures[figure] for figure in expected}
 

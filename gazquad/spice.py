@@ -149,17 +149,34 @@ def bench_body(path):
     return "\n".join(text[1:])
 
 
-def expected_figures(text):
+def expected_figures(text, tag="expects"):
+    """Figures named on the bench's '* expects:' lines, or on the lines of another tag."""
     names = []
     for line in text.splitlines():
-        match = re.match(r"^\*\s*expects:\s*(.*)$", line)
+        match = re.match(rf"^\*\s*{tag}:\s*(.*)$", line)
         if match:
             names += match.group(1).split()
     if not names:
-        raise SimulationError("the bench names no figure on an '* expects:' line")
+        raise SimulationError(f"the bench names no figure on an '* {tag}:' line")
     if len(set(names)) != len(names):
         raise SimulationError("the bench names a figure twice")
     return names
+
+
+def model_figures(text):
+    """The figures that the loop model takes from a bench, and whether the bench runs short.
+
+    A bench with '* model:' lines leaves out what the model does not take when the
+    control variable model_figures is set; one without them runs whole.
+    """
+    expected = expected_figures(text)
+    if not re.search(r"^\*\s*model:", text, re.MULTILINE):
+        return expected, False
+    names = expected_figures(text, "model")
+    unknown = [name for name in names if name not in expected]
+    if unknown:
+        raise SimulationError(f"model figures {unknown} are not among the expected figures")
+    return names, True
 
 
 # ----------------------------------------------------------------------------

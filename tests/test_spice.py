@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from gazquad import spice
+from gazquad import blockrun, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 BLOCKS = spice.ROOT / "benches" / "blocks"
@@ -47,6 +47,18 @@ def test_a_bench_must_name_its_figures():
 def test_every_block_bench_names_its_figures():
     for bench in sorted(BLOCKS.glob("*.spice")):
         assert spice.expected_figures(bench.read_text()), bench.name
+        names, _ = spice.model_figures(bench.read_text())
+        assert names, bench.name
+
+
+def test_model_figures_of_a_bench():
+    text = "* expects: a b c\n* model: c\n* model: a\n"
+    assert spice.model_figures(text) == (["c", "a"], True)
+    assert spice.model_figures("* expects: a b\n") == (["a", "b"], False)
+    with pytest.raises(spice.SimulationError):
+        spice.model_figures("* expects: a b\n* model: d\n")
+    with pytest.raises(spice.SimulationError):
+        spice.model_figures("* expects: a b\n* model:\n")
 
 
 # ----------------------------------------------------------------------------
@@ -88,12 +100,21 @@ def test_unknown_corners_fail():
 # ----------------------------------------------------------------------------
 # Bench measurements on known waveforms
 # ----------------------------------------------------------------------------
-def known_answer(bench, tmp_path):
-    """The bench's own .control block run on the known sources of tests/cases."""
+def known_answer(bench, tmp_path, model=False):
+    """The bench's own .control block run on the known sources of tests/cases.
+
+    With model, the run takes the loop model's figures alone and returns the whole
+    output besides.
+    """
     text = (BLOCKS / f"{bench}.spice").read_text()
     control = text[text.index("\n.control"):text.index("\n.endc") + 6]
-    deck = (CASES / f"{bench}_sources.spice").read_text() + control + "\n.end\n"
+    switch = blockrun.MODEL_SWITCH if model else ""
+    deck = (CASES / f"{bench}_sources.spice").read_text() + switch + control + "\n.end\n"
     output = spice.run(deck, tmp_path, bench, timeout=120)
+    if model:
+        names, short = spice.model_figures(text)
+        assert short
+        return spice.checked_figures(output, names, bench), output
     return spice.checked_figures(output, spice.expected_figures(text), bench)
 
 
@@ -104,6 +125,12 @@ def test_pump_lock_offset_and_ripple(tmp_path):
     assert figures["ripple_fund_mv"] == pytest.approx(1.5, rel=2e-3)
     assert figures["idle_drift_mv"] == pytest.approx(0.5, rel=2e-3)
     assert figures["lock_residual_ps"] == pytest.approx(0, abs=0.05)
+
+
+def test_pump_lock_offset_alone_for_the_model(tmp_path):
+    figures, output = known_answer("pump_lock", tmp_path, model=True)
+    assert figures == {"static_offset_ps": pytest.approx(25, abs=0.05)}
+    assert "ripple_mv" not in spice.parse_figures(output)
 
 
 def test_duty_trim_duty_skew_delay_and_power(tmp_path):
@@ -125,6 +152,12 @@ def test_feedback_divider_ratio_delay_and_power(tmp_path):
     assert figures["fmax_ok_700mhz"] == 1
     assert figures["delay_ps"] == pytest.approx(326, abs=0.5)
     assert figures["power_uw"] == pytest.approx(1.8 ** 2 / 29.16e3 * 1e6, rel=1e-3)
+
+
+def test_feedback_divider_delay_alone_for_the_model(tmp_path):
+    figures, output = known_answer("feedback_divider", tmp_path, model=True)
+    assert figures == {"delay_ps": pytest.approx(326, abs=0.5)}
+    assert "ratio_r2" not in spice.parse_figures(output)
 
 
 def test_a_run_on_the_transient_fallback_fails(tmp_path, monkeypatch):

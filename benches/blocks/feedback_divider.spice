@@ -1,5 +1,6 @@
 * feedback_divider testbench
 * expects: ratio_r0 ratio_r1 ratio_r2 delay_ps fmax_ok_700mhz power_uw
+* model: delay_ps
 * ----------------------------------------------------------------------------
 * feedback_divider.spice   division ratios, delay and speed
 * ----------------------------------------------------------------------------
@@ -80,7 +81,13 @@ Cfb3      fb3      0        20f
 .ic v(xdivider3.qb0)={vdd} v(xdivider3.qb1)=0 v(xdivider3.qb2)={vdd} v(xdivider3.qb3)=0 v(xdivider3.qb4)={vdd}
 
 .control
-tran 25p 74n 0 25p
+* The loop model takes the delay alone, so its run ends after the 25th slow
+* clock.
+if $?model_figures
+  tran 25p 55n 0 25p
+else
+  tran 25p 74n 0 25p
+end
 let half = 0.5 * v(vdd)[0]
 
 * clock periods at the divider pins
@@ -89,32 +96,36 @@ let slow_period = slow_cycles / 20
 meas tran fast_cycles trig v(clk3) val=half rise=5 targ v(clk3) val=half rise=25
 let fast_period = fast_cycles / 20
 
-* division ratios after 12 ns
-* Two periods are averaged. If they differ by half a clock or more the count
-* is uneven and 100 is added, so it cannot read as the right ratio.
-meas tran first0 trig v(fb0) val=half rise=1 td=12n targ v(fb0) val=half rise=2 td=12n
-meas tran second0 trig v(fb0) val=half rise=2 td=12n targ v(fb0) val=half rise=3 td=12n
-let ratio_r0 = (first0 + second0) / (2 * slow_period) + 100 * (abs(first0 - second0) gt 0.5 * slow_period)
-meas tran first1 trig v(fb1) val=half rise=1 td=12n targ v(fb1) val=half rise=2 td=12n
-meas tran second1 trig v(fb1) val=half rise=2 td=12n targ v(fb1) val=half rise=3 td=12n
-let ratio_r1 = (first1 + second1) / (2 * slow_period) + 100 * (abs(first1 - second1) gt 0.5 * slow_period)
-meas tran first2 trig v(fb2) val=half rise=1 td=12n targ v(fb2) val=half rise=2 td=12n
-meas tran second2 trig v(fb2) val=half rise=2 td=12n targ v(fb2) val=half rise=3 td=12n
-let ratio_r2 = (first2 + second2) / (2 * slow_period) + 100 * (abs(first2 - second2) gt 0.5 * slow_period)
-meas tran first3 trig v(fb3) val=half rise=1 td=12n targ v(fb3) val=half rise=2 td=12n
-meas tran second3 trig v(fb3) val=half rise=2 td=12n targ v(fb3) val=half rise=3 td=12n
-let ratio_fast = (first3 + second3) / (2 * fast_period) + 100 * (abs(first3 - second3) gt 0.5 * fast_period)
-let fmax_ok_700mhz = abs(ratio_fast - 10) lt 0.01
-
 * clk rise to out rise at ratio 2
 * The launching clk edge is the last one before the out edge. The delay is
 * far below one clock period, so whole periods are removed from the span.
 meas tran span trig v(clk2) val=half rise=1 td=12n targ v(fb2) val=half rise=1 td=12n
 let delay_ps = (span - floor(span / slow_period) * slow_period) * 1e12
 
-* power at ratio 2, one output period
-meas tran supply avg i(vdivider) from=12n to=32n
-let power_uw = -supply * v(vdd)[0] * 1e6
+if $?model_figures
+  print delay_ps
+else
+  * division ratios after 12 ns
+  * Two periods are averaged. If they differ by half a clock or more the count
+  * is uneven and 100 is added, so it cannot read as the right ratio.
+  meas tran first0 trig v(fb0) val=half rise=1 td=12n targ v(fb0) val=half rise=2 td=12n
+  meas tran second0 trig v(fb0) val=half rise=2 td=12n targ v(fb0) val=half rise=3 td=12n
+  let ratio_r0 = (first0 + second0) / (2 * slow_period) + 100 * (abs(first0 - second0) gt 0.5 * slow_period)
+  meas tran first1 trig v(fb1) val=half rise=1 td=12n targ v(fb1) val=half rise=2 td=12n
+  meas tran second1 trig v(fb1) val=half rise=2 td=12n targ v(fb1) val=half rise=3 td=12n
+  let ratio_r1 = (first1 + second1) / (2 * slow_period) + 100 * (abs(first1 - second1) gt 0.5 * slow_period)
+  meas tran first2 trig v(fb2) val=half rise=1 td=12n targ v(fb2) val=half rise=2 td=12n
+  meas tran second2 trig v(fb2) val=half rise=2 td=12n targ v(fb2) val=half rise=3 td=12n
+  let ratio_r2 = (first2 + second2) / (2 * slow_period) + 100 * (abs(first2 - second2) gt 0.5 * slow_period)
+  meas tran first3 trig v(fb3) val=half rise=1 td=12n targ v(fb3) val=half rise=2 td=12n
+  meas tran second3 trig v(fb3) val=half rise=2 td=12n targ v(fb3) val=half rise=3 td=12n
+  let ratio_fast = (first3 + second3) / (2 * fast_period) + 100 * (abs(first3 - second3) gt 0.5 * fast_period)
+  let fmax_ok_700mhz = abs(ratio_fast - 10) lt 0.01
 
-print ratio_r0 ratio_r1 ratio_r2 delay_ps fmax_ok_700mhz power_uw
+  * power at ratio 2, one output period
+  meas tran supply avg i(vdivider) from=12n to=32n
+  let power_uw = -supply * v(vdd)[0] * 1e6
+
+  print ratio_r0 ratio_r1 ratio_r2 delay_ps fmax_ok_700mhz power_uw
+end
 .endc

@@ -1,5 +1,6 @@
 * pfd testbench
 * expects: overlap_ps up_width_ps dn_width_ps idle_pulses early_lag_3ns early_lock late_lead_3ns late_lock up_minus_dn_ps up_pair_skew_ps dn_pair_skew_ps
+* model: overlap_ps
 * ----------------------------------------------------------------------------
 * pfd.spice      phase-frequency detector testbench
 * ----------------------------------------------------------------------------
@@ -85,7 +86,12 @@ Xlateload  late  vss vss vdd vdd late_logic  sky130_fd_sc_hd__inv_1
 * Measurements
 * ----------------------------------------------------------------------------
 .control
-tran 10p 410n 0 20p
+* The loop model takes the overlap alone, so its run ends after cycle 3.
+if $?model_figures
+  tran 10p 90n 0 20p
+else
+  tran 10p 410n 0 20p
+end
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level/2
 let quarter = vdd_level/4
@@ -105,31 +111,35 @@ meas tran late_aligned find v(late) at=88n
 let early_lock = early_aligned gt half
 let late_lock = late_aligned gt half
 
-* fb 1 ns late, cycle 7
-meas tran up_late trig v(up) val=$&half rise=1 td=145n targ v(up) val=$&half fall=1 td=145n
-meas tran dn_late trig v(dn) val=$&half rise=1 td=145n targ v(dn) val=$&half fall=1 td=145n
-let up_minus_dn_ps = (up_late - dn_late)*1e12
+if $?model_figures
+  print overlap_ps
+else
+  * fb 1 ns late, cycle 7
+  meas tran up_late trig v(up) val=$&half rise=1 td=145n targ v(up) val=$&half fall=1 td=145n
+  meas tran dn_late trig v(dn) val=$&half rise=1 td=145n targ v(dn) val=$&half fall=1 td=145n
+  let up_minus_dn_ps = (up_late - dn_late)*1e12
 
-* fb 3 ns late, cycle 11, and 3 ns early, cycle 15
-meas tran early_lagging find v(early) at=248n
-meas tran late_leading find v(late) at=318n
-let early_lag_3ns = early_lagging gt half
-let late_lead_3ns = late_leading gt half
+  * fb 3 ns late, cycle 11, and 3 ns early, cycle 15
+  meas tran early_lagging find v(early) at=248n
+  meas tran late_leading find v(late) at=318n
+  let early_lag_3ns = early_lagging gt half
+  let late_lead_3ns = late_leading gt half
 
-* enable low from 320 ns: count up and dn pulses above a quarter of vdd. An
-* output already high when the window opens counts as one pulse.
-let window = (time gt 325n) * (time lt 410n)
-let points = length(time)
-let up_high = (v(up) gt quarter) * window
-let dn_high = (v(dn) gt quarter) * window
-let up_steps = up_high[1,points-1] - up_high[0,points-2]
-let dn_steps = dn_high[1,points-1] - dn_high[0,points-2]
-let up_rises = (up_steps gt 0.5)
-let dn_rises = (dn_steps gt 0.5)
-let idle_pulses = mean(up_rises)*length(up_rises) + mean(dn_rises)*length(dn_rises)
+  * enable low from 320 ns: count up and dn pulses above a quarter of vdd. An
+  * output already high when the window opens counts as one pulse.
+  let window = (time gt 325n) * (time lt 410n)
+  let points = length(time)
+  let up_high = (v(up) gt quarter) * window
+  let dn_high = (v(dn) gt quarter) * window
+  let up_steps = up_high[1,points-1] - up_high[0,points-2]
+  let dn_steps = dn_high[1,points-1] - dn_high[0,points-2]
+  let up_rises = (up_steps gt 0.5)
+  let dn_rises = (dn_steps gt 0.5)
+  let idle_pulses = mean(up_rises)*length(up_rises) + mean(dn_rises)*length(dn_rises)
 
-print overlap_ps up_width_ps dn_width_ps up_pair_skew_ps dn_pair_skew_ps
-print up_minus_dn_ps
-print early_lock late_lock early_lag_3ns late_lead_3ns
-print idle_pulses
+  print overlap_ps up_width_ps dn_width_ps up_pair_skew_ps dn_pair_skew_ps
+  print up_minus_dn_ps
+  print early_lock late_lock early_lag_3ns late_lead_3ns
+  print idle_pulses
+end
 .endc

@@ -1,5 +1,6 @@
 * pump_lock testbench
 * expects: static_offset_ps ripple_mv ripple_fund_mv idle_drift_mv lock_residual_ps
+* model: static_offset_ps
 * ----------------------------------------------------------------------------
 * pump_lock.spice   pfd, pump and filter at the lock point
 * ----------------------------------------------------------------------------
@@ -143,31 +144,36 @@ print idle_drift_mv
 if pump_step > 0
   print static_offset_ps
 
-  * lock point: fb moved by the static offset, so no net charge flows a
-  * cycle and what remains on vctrl is the pump's own ripple. The run goes
-  * past the last window because ngspice biases an average that ends on the
-  * final time point differently, which would read as a drift.
-  let shift = static_offset_ps*1e-12
-  alterparam fb_shift = $&shift
-  reset
-  tran 10p 210n 0 100p
+  * The loop model takes the offset alone, so its run ends here.
+  if $?model_figures
+    echo lock point left out for the loop model
+  else
+    * lock point: fb moved by the static offset, so no net charge flows a
+    * cycle and what remains on vctrl is the pump's own ripple. The run goes
+    * past the last window because ngspice biases an average that ends on the
+    * final time point differently, which would read as a drift.
+    let shift = static_offset_ps*1e-12
+    alterparam fb_shift = $&shift
+    reset
+    tran 10p 210n 0 100p
 
-  meas tran lock3 avg v(vctrl) from=65n  to=85n
-  meas tran lock9 avg v(vctrl) from=185n to=205n
-  let drift_lock = (lock9 - lock3)/6
-  let lock_residual_ps = -100*drift_lock/tran1.pump_step
+    meas tran lock3 avg v(vctrl) from=65n  to=85n
+    meas tran lock9 avg v(vctrl) from=185n to=205n
+    let drift_lock = (lock9 - lock3)/6
+    let lock_residual_ps = -100*drift_lock/tran1.pump_step
 
-  meas tran ripple_top    max v(vctrl) from=185n to=205n
-  meas tran ripple_bottom min v(vctrl) from=185n to=205n
-  let ripple_mv = 1000*(ripple_top - ripple_bottom)
+    meas tran ripple_top    max v(vctrl) from=185n to=205n
+    meas tran ripple_bottom min v(vctrl) from=185n to=205n
+    let ripple_mv = 1000*(ripple_top - ripple_bottom)
 
-  * 50 MHz component over cycles 4-9, any residual drift removed
-  let level = v(vctrl) - drift_lock*time/20n
-  let in_phase = level*cos(2*pi*50e6*time)
-  let quadrature = level*sin(2*pi*50e6*time)
-  meas tran cosine integ in_phase   from=85n to=205n
-  meas tran sine   integ quadrature from=85n to=205n
-  let ripple_fund_mv = 1000*sqrt(cosine^2 + sine^2)*2/120n
-  print ripple_mv ripple_fund_mv lock_residual_ps
+    * 50 MHz component over cycles 4-9, any residual drift removed
+    let level = v(vctrl) - drift_lock*time/20n
+    let in_phase = level*cos(2*pi*50e6*time)
+    let quadrature = level*sin(2*pi*50e6*time)
+    meas tran cosine integ in_phase   from=85n to=205n
+    meas tran sine   integ quadrature from=85n to=205n
+    let ripple_fund_mv = 1000*sqrt(cosine^2 + sine^2)*2/120n
+    print ripple_mv ripple_fund_mv lock_residual_ps
+  end
 end
 .endc
