@@ -7,7 +7,7 @@
 .param ring_spacing=6.4n ring_kicks=28 rail_spacing=9.4n rail_kicks=8
 .param step_time=5p
 
-.options method=trap
+.options method=trap klu
 
 Vdd     vdd     0  {vdd}
 Vdl     vdl     0  {vdd}

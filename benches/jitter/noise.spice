@@ -7,6 +7,7 @@
 .csparam vcontrol_low={vcontrol - 0.01}
 .csparam vcontrol_high={vcontrol + 0.01}
 
+* KLU is left out, since with it the noise analyses wrote no device contributions.
 .options method=trap noiseall
 
 Vdd     vdd     0  {vdd}
