@@ -7,7 +7,8 @@
 .param ring_spacing=6.4n ring_kicks=28 rail_spacing=9.4n rail_kicks=8
 .param step_time=5p
 
-.options method=trap klu
+* KLU is left out, since with it this run diverged at ss.
+.options method=trap
 
 Vdd     vdd     0  {vdd}
 Vdl     vdl     0  {vdd}
