@@ -418,8 +418,8 @@ def settling_run(corner, settling, header, netlist, start, stop):
     cells = settling_netlist(settling, netlist)
     fit = {**settling_values(start), "max_step": SETTLING_MAX_STEP_S}
     # The behavioural divider drives its outputs from sources, so they take no .ic.
-    # These runs keep the default solver, since with KLU the settled lock error
-    # moved by 0.13 ps at tt.
+    # These runs keep the default solver. At tt KLU moved the settled lock error
+    # by 0.13 ps, about as far as a 1.5 fs change in the fitted divider delay does.
     edge, _ = first_edge(corner, settling / "open", header, cells, start.band, start.vctrl,
                          STEP_S, fit, divider_state=False, klu=False)
     values = {**loop.closed_values(start.band, start.vctrl, edge, stop), **fit}
