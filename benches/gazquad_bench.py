@@ -288,11 +288,11 @@ class LoopStart:
         self.parameters.to_json(workdir / "model_parameters.json")
 
 
-def run_loop(corner, workdir, name, header, netlist, values, divider_state=True, klu=True):
+def run_loop(corner, workdir, name, header, netlist, values, divider_state=True):
     """One run of the loop deck; its record with the CPU, wall time and step count."""
     cpu, wall = spice.thread_cpu_seconds(), time.time()
     spice.run(loop.deck(f"{name} {corner.name}", header, netlist, values,
-                        divider_state=divider_state, klu=klu),
+                        divider_state=divider_state),
               workdir, "loop", timeout=3600)
     steps = len(spice.read_table(workdir / loop.RECORD))
     record_time, waves = loop.read_record(workdir / loop.RECORD)
@@ -303,11 +303,11 @@ def run_loop(corner, workdir, name, header, netlist, values, divider_state=True,
 
 
 def first_edge(corner, workdir, header, netlist, band, vctrl, lead, extra=None,
-               divider_state=True, klu=True):
+               divider_state=True):
     """Reference edge for a step of lead, and the ring frequency before the loop closes."""
     values = {**loop.open_values(band, vctrl, OPEN_LOOP_S), **(extra or {})}
     record_time, waves, _ = run_loop(corner, workdir, "open loop", header, netlist, values,
-                                     divider_state, klu)
+                                     divider_state)
     driver = loop.reference_driver_delay(record_time, waves["ref"], corner.vdd,
                                          values["first_edge"])
     edge = loop.first_reference_edge(record_time, waves["fb"], corner.vdd, lead_s=lead,
@@ -417,14 +417,12 @@ def settling_run(corner, settling, header, netlist, start, stop):
     """Behavioural oscillator and dividers, from a 1 ns step, until settled."""
     cells = settling_netlist(settling, netlist)
     fit = {**settling_values(start), "max_step": SETTLING_MAX_STEP_S}
-    # The behavioural divider drives its outputs from sources, so they take no .ic.
-    # These runs keep the default solver. At tt KLU moved the settled lock error
-    # by 0.13 ps, about as far as a 1.5 fs change in the fitted divider delay does.
+    # the behavioural divider drives its outputs from sources, so they take no .ic
     edge, _ = first_edge(corner, settling / "open", header, cells, start.band, start.vctrl,
-                         STEP_S, fit, divider_state=False, klu=False)
+                         STEP_S, fit, divider_state=False)
     values = {**loop.closed_values(start.band, start.vctrl, edge, stop), **fit}
     record_time, waves, costs = run_loop(corner, settling, "settling loop", header, cells, values,
-                                         divider_state=False, klu=False)
+                                         divider_state=False)
     result = loop.lock_figures(record_time, waves, corner.vdd, outputs=False)
     figures = named("settling", {"first_edge_ns": edge * 1e9, **costs})
     return figures, settled_figures(result, "settling run")

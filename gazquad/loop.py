@@ -38,11 +38,11 @@ def parameter_header(values):
     return "\n".join(lines) + "\n"
 
 
-def deck(title, header, netlist, values, bench=BENCH, divider_state=True, klu=False):
+def deck(title, header, netlist, values, bench=BENCH, divider_state=True):
     """The loop deck with this run's parameters.
 
     divider_state=False drops the .ic on the quadrature divider's outputs, for
-    a netlist whose divider drives them from sources. klu=True solves with KLU.
+    a netlist whose divider drives them from sources.
     """
     if not bench.is_file():
         raise spice.SimulationError(f"no loop deck {bench}")
@@ -53,8 +53,6 @@ def deck(title, header, netlist, values, bench=BENCH, divider_state=True, klu=Fa
     else:
         body = "\n".join(line for line in body.splitlines() if not line.startswith(DIVIDER_STATE))
     body += "\n" + parameter_header(values)
-    if klu:
-        body += ".options klu\n"
     return spice.assemble(title, header, netlist, body, includes=[TOP])
 
 

@@ -205,12 +205,3 @@ def test_loop_deck_sets_the_divider_state_unless_told_not_to(tmp_path):
     deck.write_text("* no divider state\n.param band = 1\n")
     with pytest.raises(spice.SimulationError):
         loop.deck("loop", tmp_path / "h.spice", tmp_path / "c.spice", values, bench=deck)
-
-
-def test_loop_deck_solves_with_klu_only_when_told(tmp_path):
-    values = loop.open_values(9, 0.82, 80e-9)
-    text = loop.deck("loop", tmp_path / "h.spice", tmp_path / "c.spice", values)
-    assert not any("klu" in line.lower() for line in text.splitlines() if line.startswith(".option"))
-    text = loop.deck("loop", tmp_path / "h.spice", tmp_path / "c.spice", values, klu=True)
-    lines = text.splitlines()
-    assert ".options klu" in lines and lines.index(".options klu") < lines.index(".end")
