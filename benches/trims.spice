@@ -71,24 +71,16 @@ Cq_tap     q_tap   vss 8f
 Cib_tap    ib_tap  vss 8f
 Cqb_tap    qb_tap  vss 8f
 
-* The feedback divider at N = 20 on the I tap, and the inputs of the idle
-* detector. An idle detector holds its tap gates shut through its enable
-* gates, so ck, ckb and the taps see only the tap gates and the dummy divider
-* clock loads, and these are placed here as in the detector.
+* the feedback divider at N = 20 on the I tap, and the idle detector with
+* the DAC parked at code 0
 Xdivider i_tap vss vdd fb vdd vss feedback_divider
 Cfb      fb    vss 20f   ; 100 um back to the phase detector
-Xi_on     vdd          i_on                         vdd vss detector_inv
-Xq_on     vdd          q_on                         vdd vss detector_inv
-Xck_on    vdd vdd vss  ck_on                        vdd vss detector_aoi21
-Xedge_i   i_tap        i_on  i_gate   i_delayed     vdd vss detector_edge
-Xedge_ib  ib_tap       i_on  ib_gate  ib_delayed    vdd vss detector_edge
-Xedge_q   q_tap        q_on  q_gate   q_delayed     vdd vss detector_edge
-Xedge_qb  qb_tap       q_on  qb_gate  qb_delayed    vdd vss detector_edge
-Xedge_ck  ck           ck_on ck_gate  ck_delayed    vdd vss detector_edge
-Xedge_ckb ckb          ck_on ckb_gate ckb_delayed   vdd vss detector_edge
-Xload_q   q_tap                                     vdd vss detector_divider_load
-Xload_ib  ib_tap                                    vdd vss detector_divider_load
-Xload_qb  qb_tap                                    vdd vss detector_divider_load
+Xdetector ck ckb i_tap ib_tap q_tap qb_tap vss vss vss vss
++ vss vss vss vss vss vss vss avgp avgn dacp dacn vdd vss spacing_detector
+Cavgp    avgp  vss 10f
+Cavgn    avgn  vss 10f
+Cdacp    dacp  vss 10f
+Cdacn    dacn  vss 10f
 .ends trim_setting
 
 * ----------------------------------------------------------------------------
