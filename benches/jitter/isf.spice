@@ -7,6 +7,7 @@
 .param ring_spacing=6.4n ring_kicks=28 rail_spacing=9.4n rail_kicks=8
 .param step_time=5p
 
+* KLU is left out, since with it this run diverged at ss.
 .options method=trap
 
 Vdd     vdd     0  {vdd}
