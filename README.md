@@ -149,7 +149,7 @@ and loop walls run from each run's header file to its log.
 | blocks | every block testbench, the tuning table, the trim deck, the model with the logic, the jitter estimate | 1444 to 1901 | 1707 | 100 |
 | loop | the loop's block testbenches and tuning, the vctrl load, the settling run and ten transistor cycles in lock, the model on the same start | 922 to 1181 | 1118 | 75 |
 | logic | the cocotb cases on the model and the Icarus reset test | 59 | 61 | 10 |
-| flow | gazquad_ctrl through the stock OpenROAD flow, one thread | 644 | 712 | 40 |
+| flow | gazquad_ctrl through the stock OpenROAD flow, four threads | 644 | 712 | 40 |
 | quad (`signoff/quad_divider.toml`) | the extracted divider over its skew-code search | about 150 a corner | about 165 | 30 |
 
 The chopped self-test made a spacing sample about twice as dear (160 logic cycles against 93),

@@ -479,3 +479,17 @@ testbench (tests/test_trim_logic.py).
 | With a bit a cycle and the earlier first waits, ss sample 2's Q spacing forward conversion ended 4 codes high (self-test 0.72 deg against 0.60) | Its second decision came 70 ns after the source change | The same later first strobe, which puts the second decision at 90 ns, as before |
 | With the later first strobes alone, ss samples 1 and 2 trimmed to 1.00 and 0.82 deg against 0.52 and 0.41 | The skew step from code 8 to 12 (about 18 codes of the I-to-Q reading) was strobed 50 ns after it and read on the wrong side of a target 4 codes away, so the search ended a code high (I-to-Q mode +0.57 deg) | Search steps of 4 codes or more wait a cycle longer, and the trim testbench requires that settling of such steps: ss samples 1 and 2 then trimmed to 0.52 and 0.86 deg, self-test 0.39 and 0.49 deg; tt samples 1 and 2 0.46 and 0.44, self-test 0.09 and 0.21 |
 | Open: ss sample 2 keeps an I-to-Q mode of +0.55 deg after trim | The chopped I-to-Q reading stands 0.49 deg from the edges, and the skew search trims to that reading | None yet. It is inside the 2 deg of spacing_trimmed |
+
+The osc, blocks and loop benches were made cheaper in the same step, each figure compared with
+the earlier run of the same bench at tt, ss and ff (`signoff sim`, one corner at a time).
+
+| What failed | Cause | Fix |
+|---|---|---|
+| An osc run cost 192 to 337 CPU-s, 12 runs a sign-off run | The band ends and the supply and drift points each ran 30 ns, counted on `out` from 8 ns | Frequencies are counted on the ring core (xring.p1) from its second rising edge after 6 ns up to 17 ns; duty, swing and power at the 1000 MHz point still come from `out` over 20 to 50 ns. An osc run then costs 94 to 124 CPU-s |
+| The earlier band ends read up to 0.14 % low (ss, 125 C, against a 30 to 70 ns count on the core) | `out` keeps drifting for about 30 ns after the core settles, through the restoring stage's 185 kOhm and 32 fF | The core count above reads within 0.02 % of settled. fmax at ss moved by +0.11 % and Kvco by up to 0.6 %, the earlier figures' own error |
+| The 1000 MHz point at tt and 27 C moved from band 9 to band 8 with the settled band table (drift 1.09 to 1.43 %, V-to-I bandwidth 35.9 to 38.0 MHz, power 2.46 to 2.51 mW) | Bands 8 and 9 put vctrl 0.068 and 0.0685 V from mid-range, and the solver takes the nearer | Open: a tie of under 1 mV decides the band at tt; every osc row holds in either band |
+| `meas` placed a crossing within one time step of its window start about 7 ps late | ngspice's interpolation at the window's first point | The core count starts at the second edge after the window start |
+| The feedback divider testbench loaded its taps with a whole idle detector (74 CPU-s at tt) | Only the detector's tap gates, their enable inverters and the dummy divider loads see the taps | The taps carry those devices alone: 33 CPU-s, delay moved by 0.001 ps at tt and 0.038 ps at ff |
+| The charge pump testbench re-expanded the kit models at every code (56 CPU-s at tt) | `alterparam` with `reset` | Codes stepped by `alter`: 21 CPU-s, every figure unchanged but a leakage 3000 times below the current tolerance |
+| KLU moved the pump-lock offset (-2.244 to -2.386 ps), the detector's reverse settling (1.2 ns), the ring's impulse sensitivity at ss, the loop's model agreement at ff (8.13 to 8.37 %), and the trims deck with the detector's input devices alone moved the ff spacings by 0.10 deg | Each a figure read near a threshold or a staircase, or a load that is not equivalent at ff (not diagnosed) | Those decks keep the default solver and the whole detector. The other block testbenches and the trims deck use KLU (figures within 5 to 6 digits, 15 to 40 % cheaper), and the loop's start runs each testbench only as far as the model's figures |
+| Open: the detector testbench still costs 456 to 793 CPU-s a corner | Its readings still move 0.2 to 0.6 mV per 10 ns at every window end, so no window can be shortened without moving them | None yet |
