@@ -99,10 +99,9 @@ cqb     qb 0 14f
 * ----------------------------------------------------------------------------
 .include osc_parameters.spice
 
-* KLU gives the same edges as the default solver, to well under 1 fs, in
-* less time. The ring core is saved here, below the netlist that other decks
-* reuse with their own saves.
-.options klu
+* The ring core is saved here, below the netlist that other decks reuse with
+* their own saves. The default solver stays: with KLU the operating point at
+* ss and ff, 27 C, overflowed a kit resistor's body expression on its way.
 .save v(xring.p1)
 
 .csparam run_temp      = {temp}
