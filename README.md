@@ -74,17 +74,15 @@ That run ended `SIGNOFF OPEN` (exit 0) with only selftest_reading open (2.57 deg
 6, 9 of 18 samples over 1 deg), all four faults caught, and the divider's own configuration
 `SIGNOFF PASS`. It took 65 minutes against 60.
 
-The clean-clone run of 516a929 (transistor schematics with the divider extracted) has the
-chopped self-test: every self-test source converted
-in both polarities and the skew search run against the mean of both I-to-Q polarities. Its
-self-test read every spacing within 0.78 deg of the edges on all 18 samples (0.16 to 0.60 deg
-at tt, 0.31 to 0.78 at ss, 0.22 to 0.59 at ff), and the trimmed spacing was 0.14 to 1.19 deg
-(section 11 of the datasheet). That run ended `SIGNOFF FAIL` on one row: its settling run,
-with the idle detector and comparator replaced by resting stand-ins, did not settle at ss
-(trend 0.275 ps a cycle against 0.2). The next commit takes the stand-ins out again, and
-`signoff sim signoff/gazquad.toml loop --corner ss` (divider extracted) then settled to 8.84 ps. All four faults
-were caught, the divider's configuration passed, and the run took about 100 minutes, its rows
-82.
+The clean-clone run of cd50f37 (transistor schematics with the divider extracted) has the
+chopped self-test with conversions that decide a bit a cycle. Its self-test read every
+spacing within 0.55 deg of the edges on all 18 samples (0.09 to 0.28 deg at tt, 0.22 to 0.55
+at ss, 0.22 to 0.51 at ff), and the trimmed spacing was 0.14 to 1.05 deg (section 11 of the
+datasheet). Its osc bench gave no figures at ss and ff at 27 C: with KLU, the operating
+point overflowed a kit resistor's body expression on its way, so the rows ended with an
+error after 61 minutes and the run was stopped before its faults. The next commit returns
+the osc decks to the default solver, and `signoff sim signoff/gazquad.toml osc --corner ss,ff
+--at temp=27` then passed.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -138,24 +136,26 @@ from `benches/blocks/`, and `python3 -m gazquad.crossings` the corner crossings.
 Every bench is a command that `signoff` runs once at each corner (osc also at -40, 27 and
 125 C, spacing for each of 6 mismatch samples; logic and flow once). The blocks and loop benches run
 their independent decks side by side where cores stand idle, each deck one ngspice thread.
-The CPU times below come from the clean-clone run of commit 516a929, with all benches sharing
+The CPU times below come from the clean-clone run of commit cd50f37, with all benches sharing
 the machine's 8 cores. A spacing sample's wall time is its own printed figure, and the blocks
-and loop walls run from each run's header file to its log.
+and loop walls run from each run's folder to its log.
 
 | Bench | What it runs | CPU a run (s) | Wall a run, largest (s) | minutes |
 |---|---|---|---|---|
-| osc | bias, vco_bias, ring and duty_trim loaded by the extracted quad_divider: band ends, the 800, 900 and 1000 MHz points at +-1 % supply, drift to the other temperatures, V-to-I bandwidth | 192 to 278 | about 280 | 30 |
-| spacing | clock path, extracted divider, buffers, feedback divider, detector and comparator with the trim logic in d_cosim | 1168 to 1264 at tt, 1049 to 1180 at ss, 1586 to 1693 at ff | 1793 | 150 |
-| blocks | every block testbench, the tuning table, the trim deck, the model with the logic, the jitter estimate | 1444 to 1901 | 1707 | 100 |
-| loop | the loop's block testbenches and tuning, the vctrl load, the settling run and ten transistor cycles in lock, the model on the same start | 922 to 1181 | 1118 | 75 |
-| logic | the cocotb cases on the model and the Icarus reset test | 59 | 61 | 10 |
-| flow | gazquad_ctrl through the stock OpenROAD flow, four threads | 644 | 712 | 40 |
+| osc | bias, vco_bias, ring and duty_trim loaded by the extracted quad_divider: band ends, the 800, 900 and 1000 MHz points at +-1 % supply, drift to the other temperatures, V-to-I bandwidth | 66 to 122 | about 125 | 30 |
+| spacing | clock path, extracted divider, buffers, feedback divider, detector and comparator with the trim logic in d_cosim | 880 to 903 at tt, 789 to 886 at ss, 1185 to 1352 at ff | 1460 | 150 |
+| blocks | every block testbench, the tuning table, the trim deck, the model with the logic, the jitter estimate | 1308 to 1741 | 1562 | 100 |
+| loop | the loop's block testbenches (as far as the model's figures) and tuning, the vctrl load, the settling run and ten transistor cycles in lock, the model on the same start | 984 to 1197 | 1215 | 75 |
+| logic | the cocotb cases on the model and the Icarus reset test | 71 | 72 | 10 |
+| flow | gazquad_ctrl through the stock OpenROAD flow, four threads | 695 | 307 | 40 |
 | quad (`signoff/quad_divider.toml`) | the extracted divider over its skew-code search | about 150 a corner | about 165 | 30 |
 
-The chopped self-test made a spacing sample about twice as dear (160 logic cycles against 93),
-so that run's rows took 82 minutes and the whole run far more than the 60 allowed (`ci_time`
-and `spacing` in `signoff/pending`). Every bench's `minutes` is at least 2.5 times the largest
-wall time above.
+That run's rows took 61 minutes, against 82 in the run of 516a929: conversions now decide a
+bit a cycle (139 logic cycles a sample against 166), and the osc, blocks and loop runs cost
+about half, four fifths and nine tenths of what they did. The 18 spacing samples still take
+about 18,000 of the rows' 27,800 CPU-s, so the whole run stays over the 60 minutes allowed
+(`ci_time` and `spacing` in `signoff/pending`). Every bench's `minutes` is at least 2.5 times
+the largest wall time above.
 
 ## 5. Documents
 

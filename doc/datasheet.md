@@ -46,8 +46,8 @@ Every figure in this datasheet comes from the transistor schematics, with the qu
 divider simulated from Magic's capacitance extraction of its layout, in the run of `.ci/run`
 on a clean clone of commit f2c4ae8 (the CI run), unless a line says it comes from the model
 or names another run. The spacing samples of section 11 come from the clean-clone run of
-516a929, the first with the chopped self-test; the other rows of that run are not copied here
-yet. The tuning, lock and phase-noise plots were drawn from the CI run of
+cd50f37, whose conversions decide a bit a cycle; the other rows of that run are not copied
+here. The tuning, lock and phase-noise plots were drawn from the CI run of
 commit 3bc2949, on the divider's schematic, and have not been redrawn since.
 
 ## 2. Pins
@@ -361,31 +361,32 @@ fixed seed.
 The spacing bench runs duty_trim, quad_divider, buffers, feedback divider, detector and
 comparator on transistors with the trim and self-test logic in d_cosim, from a 1 GHz clock
 that carries the ring's measured duty. The table gives every sample of the clean-clone run
-of 516a929, with the divider extracted. The self-test column is the largest difference,
-over the four spacings, between a solved error and the same spacing from the edges. The two
+of cd50f37, with the divider extracted, in which a conversion decides a bit a cycle. The
+self-test column is the largest difference, over the four spacings, between a solved error
+and the same spacing from the edges. The two
 trims act on the I-to-Q mode only, so the I-to-IB and Q-to-QB errors are set by matching
 alone, and the self-test reports them without a code to correct them.
 
 | Corner, sample | Before trim (deg) | After trim (deg) | Self-test against edges (deg) | I-to-IB (deg) | Q-to-QB (deg) |
 |---|---|---|---|---|---|
-| tt 1 | 1.86 | 0.54 | 0.29 | 0.37 | 0.31 |
+| tt 1 | 1.85 | 0.46 | 0.09 | 0.34 | 0.31 |
 | tt 2 | 5.25 | 0.44 | 0.21 | 0.45 | 0.03 |
 | tt 3 | 1.17 | 0.14 | 0.16 | 0.05 | 0.06 |
-| tt 4 | 3.49 | 0.38 | 0.60 | 0.18 | 0.36 |
-| tt 5 | 0.75 | 0.65 | 0.47 | 0.39 | 0.61 |
-| tt 6 | 0.39 | 0.41 | 0.41 | 0.28 | 0.26 |
-| ss 1 | 2.08 | 0.52 | 0.39 | 0.52 | 0.40 |
-| ss 2 | 11.48 | 0.41 | 0.60 | 0.61 | 0.02 |
+| tt 4 | 3.49 | 0.38 | 0.28 | 0.18 | 0.35 |
+| tt 5 | 0.75 | 0.66 | 0.16 | 0.39 | 0.61 |
+| tt 6 | 0.39 | 0.41 | 0.15 | 0.28 | 0.26 |
+| ss 1 | 2.08 | 0.52 | 0.39 | 0.51 | 0.40 |
+| ss 2 | 11.49 | 0.86 | 0.49 | 0.61 | 0.01 |
 | ss 3 | 5.75 | 0.26 | 0.31 | 0.07 | 0.08 |
-| ss 4 | 0.59 | 1.05 | 0.43 | 0.26 | 0.49 |
-| ss 5 | 4.52 | 1.19 | 0.78 | 0.50 | 0.72 |
-| ss 6 | 4.62 | 0.69 | 0.34 | 0.32 | 0.48 |
-| ff 1 | 3.45 | 0.49 | 0.49 | 0.25 | 0.17 |
-| ff 2 | 0.99 | 0.21 | 0.29 | 0.33 | 0.05 |
-| ff 3 | 1.80 | 0.34 | 0.24 | 0.07 | 0.04 |
-| ff 4 | 4.57 | 0.47 | 0.22 | 0.21 | 0.12 |
-| ff 5 | 3.01 | 0.49 | 0.59 | 0.22 | 0.58 |
-| ff 6 | 2.62 | 0.49 | 0.28 | 0.13 | 0.20 |
+| ss 4 | 0.59 | 1.05 | 0.55 | 0.26 | 0.50 |
+| ss 5 | 4.52 | 0.68 | 0.22 | 0.53 | 0.77 |
+| ss 6 | 4.62 | 0.69 | 0.40 | 0.32 | 0.48 |
+| ff 1 | 3.46 | 0.49 | 0.43 | 0.24 | 0.18 |
+| ff 2 | 0.98 | 0.21 | 0.22 | 0.33 | 0.05 |
+| ff 3 | 1.80 | 0.29 | 0.31 | 0.03 | 0.10 |
+| ff 4 | 4.57 | 0.46 | 0.24 | 0.21 | 0.14 |
+| ff 5 | 3.02 | 0.49 | 0.51 | 0.22 | 0.58 |
+| ff 6 | 2.61 | 0.50 | 0.49 | 0.14 | 0.20 |
 
 The trims move the spacings in the right direction at every corner. The table gives the
 I-to-Q spacing with one trim at code 0, 16 or 31 and the other at 16 (trim deck of the
@@ -497,35 +498,40 @@ The logic runs through the kit's stock OpenROAD flow on sky130hd (`flow/run.sh`,
 with a 5 % derate on cells and nets. Both lie outside the supply range on the pessimistic
 side, since the kit has no Liberty at 125 C or 1.71 V.
 
-The table gives the flow's figures in the CI run (bench `flow`, routed logic).
+The table gives the flow's figures in the clean-clone run of cd50f37 (bench `flow`, routed
+logic, four threads).
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
-| Setup slack (ns) | 0.126 | 1.889 |
-| Hold slack (ns) | 0.243 | 0.091 |
-| Power (mW) | 1.58 | 2.29 |
+| Setup slack (ns) | 0.168 | 1.845 |
+| Hold slack (ns) | 0.177 | 0.086 |
+| Power (mW) | 3.17 | 4.59 |
 
 Detailed routing leaves no violation. The power is the total of `report_power` in the
 flow's final report (6_finish.rpt), on routed parasitics with the tool's default switching
-activity, not a simulated one.
+activity, not a simulated one. It rose from 1.58 mW at the slow corner when the DAC outputs
+began to follow the decision register through the trial-code logic: the default activity of
+compare_out now reaches that logic and the output pins in every cycle, where in lock the
+detector is off and nothing there toggles.
 
 ## 16. Known limitations
 
 The items below are open in `signoff/pending` or noted in the design notes.
 
-- The detector's averages settle in 55 to 87 ns after a large source step, against the 50 ns
-  that the logic waits (detector testbench through `python3 -m gazquad.blockrun` at every
-  corner and crossing, schematic). The self-test's source steps are a few codes, and the
-  readings stay within 0.78 deg of the edges on all 18 samples (section 11).
+- The detector's averages settle in 55 to 87 ns after a large source step, against the 70 ns
+  from a source change to the logic's first strobe (detector testbench through
+  `python3 -m gazquad.blockrun` at every corner and crossing, schematic). The second decision
+  comes at 90 ns, and the readings stay within 0.55 deg of the edges on all 18 samples
+  (section 11).
 - The comparator's offset is 2.26 mV sigma against 1.5 mV (a DC deck of 60 mismatch samples
   at tt, schematic). The auto-zero and the chopped readings remove it, so it costs
   conversion range only.
 - The trims act on the I-to-Q mode only. The I-to-IB and Q-to-QB errors are set by matching
   alone and are reported per sample.
-- A spacing sample costs 17 to 28 CPU-minutes (clean-clone run of 516a929) against the 10
-  the plan allows, since the
-  chopped self-test doubled its logic cycles, and the idle detector makes the closed-loop deck
-  about 1.5 times as costly a time step, against 1.3.
+- A spacing sample costs 13 to 23 CPU-minutes (clean-clone run of cd50f37) against the 10
+  the plan allows: the chopped self-test and the pre-skew I-to-Q pair take 139 logic cycles
+  even with a bit decided every cycle. The idle detector makes the closed-loop deck about 1.5
+  times as costly a time step, against 1.3.
 - At the crossings, the bias cell's K=4 device leaves saturation at 1.71 V with low res/cap
   or at ff and 125 C, so the oscillator's supply change reaches 0.45 % and 0.159 % against
   0.15 %, and the fixed-band drift with ff devices and high res/cap is 5.15 % against 4.5 %.

@@ -328,6 +328,10 @@ These rows come from `.ci/run` on clean clones of commits 3bc2949 and 84ae582, a
 The clean-clone run of 516a929, with the chopped self-test, took its rows 82 minutes: spacing
 1049 to 1693 CPU-s a sample (twice the cycles of the earlier samples), blocks 1444 to 1901 and
 loop 922 to 1181 CPU-s a run, the blocks and loop runs again starting after the 18 samples.
+The clean-clone run of cd50f37 (section 28) took its rows 61 minutes and 27,800 CPU-s:
+spacing 789 to 1352 CPU-s a sample (18,000 in all), osc 66 to 122, blocks 1308 to 1741 and
+loop 984 to 1197 a run, the flow 307 s of wall time on four threads. The last ff samples,
+started after 31 minutes, and the blocks and loop runs behind them set the end of the rows.
 
 ## 23. Quadrature divider layout
 
