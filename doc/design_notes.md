@@ -492,6 +492,7 @@ the earlier run of the same bench at tt, ss and ff (`signoff sim`, one corner at
 | An osc run cost 192 to 337 CPU-s, 12 runs a sign-off run | The band ends and the supply and drift points each ran 30 ns, counted on `out` from 8 ns | Frequencies are counted on the ring core (xring.p1) from its second rising edge after 6 ns up to 17 ns; duty, swing and power at the 1000 MHz point still come from `out` over 20 to 50 ns. An osc run then costs 94 to 124 CPU-s |
 | The earlier band ends read up to 0.14 % low (ss, 125 C, against a 30 to 70 ns count on the core) | `out` keeps drifting for about 30 ns after the core settles, through the restoring stage's 185 kOhm and 32 fF | The core count above reads within 0.02 % of settled. fmax at ss moved by +0.11 % and Kvco by up to 0.6 %, the earlier figures' own error |
 | The 1000 MHz point at tt and 27 C moved from band 9 to band 8 with the settled band table (drift 1.09 to 1.43 %, V-to-I bandwidth 35.9 to 38.0 MHz, power 2.46 to 2.51 mW) | Bands 8 and 9 put vctrl 0.068 and 0.0685 V from mid-range, and the solver takes the nearer | Open: a tie of under 1 mV decides the band at tt; every osc row holds in either band |
+| The osc bench gave no figures at ss and ff, 27 C, in the clean-clone run of cd50f37 ("1.63579e+269, 2 out of range for ^" in b.xvco_bias.xrc2.x0.brbody) | With KLU, the operating point's Newton steps overflowed the body expression of a kit resistor | The osc decks keep the default solver, which cost about 6 % more; `signoff sim` at ss and ff, 27 C, then passed |
 | `meas` placed a crossing within one time step of its window start about 7 ps late | ngspice's interpolation at the window's first point | The core count starts at the second edge after the window start |
 | The feedback divider testbench loaded its taps with a whole idle detector (74 CPU-s at tt) | Only the detector's tap gates, their enable inverters and the dummy divider loads see the taps | The taps carry those devices alone: 33 CPU-s, delay moved by 0.001 ps at tt and 0.038 ps at ff |
 | The charge pump testbench re-expanded the kit models at every code (56 CPU-s at tt) | `alterparam` with `reset` | Codes stepped by `alter`: 21 CPU-s, every figure unchanged but a leakage 3000 times below the current tolerance |
