@@ -58,18 +58,14 @@ Cw_ib_tap ib_tap 0 8f
 Cw_qb_tap qb_tap 0 8f
 
 * ----------------------------------------------------------------------------
-* Feedback divider by 10, logic clock
+* Reference, the logic's clock
 * ----------------------------------------------------------------------------
-* fb is loaded by a kit inverter for the logic's clock input.
-Rratio0 0   ratio0 1k
-Rratio1 vdd ratio1 1k
-Xdivider i_tap ratio0 ratio1 fb vdd 0 feedback_divider
-Cw_fb   fb 0 20f
-Xfb_in  fb 0 0 vlogic vlogic fb_in sky130_fd_sc_hd__inv_2
-
-* The divider's dynamic nodes start in a legal state, as in the loop deck
-.ic v(xdivider.qb0)={vdd} v(xdivider.qb1)=0 v(xdivider.qb2)={vdd} v(xdivider.qb3)=0
-+   v(xdivider.qb4)={vdd}
+* The trims run in lock, where the reference rises with fb. This one
+* rises where the feedback divider's output does at tt (15.14 ns and every
+* 20 ns after), and the I tap carries the divider's clock input as a
+* dummy load instead of the divider itself, which cost a tenth of a run.
+Vref    ref 0 pulse({vdd} 0 5.115n 50p 50p 9.95n 20n)
+Xload_i i_tap vdd 0 detector_divider_load
 
 * ----------------------------------------------------------------------------
 * Detector and comparator
@@ -93,8 +89,8 @@ Xdecision   decision 0 0 vlogic vlogic decision_in sky130_fd_sc_hd__inv_2
 .model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p)
 .model trim_logic d_cosim simulation="ivlng" sim_args=["gazquad_trim_cosim.vvp"] delay=10p
 
-Asense [fb decision] [d_fb d_decision] to_logic
-Atrim  [d_fb d_decision]
+Asense [ref decision] [d_ref d_decision] to_logic
+Atrim  [d_ref d_decision]
 +      [d_select3 d_select2 d_select1 d_select0 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
 +       d_compare d_duty4 d_duty3 d_duty2 d_duty1 d_duty0 d_skew4 d_skew3 d_skew2 d_skew1 d_skew0
 +       d_finished]
