@@ -62,10 +62,10 @@ the run or the open item (a key of ``signoff/pending``) that covers it.
      - serious
      - Two 5 ns poles leave 1.4 deg of ripple in a duty reading, sampled at a
        fixed phase.
-     - Three 5 ns poles, three reference cycles a decision, decisions clocked
-       from the feedback divider in the spacing bench.
+     - Three 5 ns poles, and decisions clocked from the reference at the phase
+       that fb has in lock.
      - Bench ``blocks``: ``spacing_detector_ripple_deg``. Bench
-       ``spacing``: decisions clocked from the feedback divider, row
+       ``spacing``: decisions clocked from a reference aligned with fb, row
        ``selftest_reading``.
    * - R6
      - moderate

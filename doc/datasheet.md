@@ -358,9 +358,9 @@ fixed seed.
 
 ## 11. Spacing, trims and self-test
 
-The spacing bench runs duty_trim, quad_divider, buffers, feedback divider, detector and
-comparator on transistors with the trim and self-test logic in d_cosim, from a 1 GHz clock
-that carries the ring's measured duty. The table gives every sample of the clean-clone run
+The spacing bench runs duty_trim, quad_divider, buffers, detector and comparator on
+transistors with the trim and self-test logic in d_cosim, from a 1 GHz clock that carries the
+ring's measured duty. The logic runs on a 50 MHz reference at the phase that fb has in lock. The table gives every sample of the clean-clone run
 of cd50f37, with the divider extracted, in which a conversion decides a bit a cycle. The
 self-test column is the largest difference, over the four spacings, between a solved error
 and the same spacing from the edges. The two

@@ -498,3 +498,51 @@ the earlier run of the same bench at tt, ss and ff (`signoff sim`, one corner at
 | The charge pump testbench re-expanded the kit models at every code (56 CPU-s at tt) | `alterparam` with `reset` | Codes stepped by `alter`: 21 CPU-s, every figure unchanged but a leakage 3000 times below the current tolerance |
 | KLU moved the pump-lock offset (-2.244 to -2.386 ps), the detector's reverse settling (1.2 ns), the ring's impulse sensitivity at ss, the loop's model agreement at ff (8.13 to 8.37 %), and the trims deck with the detector's input devices alone moved the ff spacings by 0.10 deg | Each a figure read near a threshold or a staircase, or a load that is not equivalent at ff (not diagnosed) | Those decks keep the default solver and the whole detector. The other block testbenches and the trims deck use KLU (figures within 5 to 6 digits, 15 to 40 % cheaper), and the loop's start runs each testbench only as far as the model's figures |
 | Open: the detector testbench still costs 456 to 793 CPU-s a corner | Its readings still move 0.2 to 0.6 mV per 10 ns at every window end, so no window can be shortened without moving them | None yet |
+
+## 29. The spacing sample's cost, by block
+
+A spacing sample costs about 1 ms of CPU a Newton iteration, 4.4 iterations a time point and
+13 ps a time point over its 2.8 us. The rows below come from 400 ns copies of the tt sample 1
+deck of the clean-clone run of 6697f2a, each with one block taken out or one option changed,
+run four at a time beside other work (transient analysis time against 138 s for the deck as it
+stands), and from `signoff sim signoff/gazquad.toml spacing --corner tt --samples 0`.
+
+| Change to the 400 ns deck | Analysis time | Time points (rejected) |
+|---|---|---|
+| None | 138 s | 29,947 (3,296) |
+| Detector and comparator out, averages loaded by resistors | 57 s | 30,721 (3,624) |
+| Comparator alone out | 133 s | 29,949 (3,287) |
+| Feedback divider out, ideal logic clock | 123 s | 30,372 (3,276) |
+| Output buffers and ADC loads out | 114 s | 25,497 (379) |
+| Schematic divider in place of the extraction | 141 s | 31,477 (4,266) |
+| `reltol=2e-3` | 123 s | 25,682 (807) |
+| `vntol=1e-5 abstol=1e-10` | 133 s | 29,940 (3,291) |
+| Largest step 50 ps in place of 20 ps | 152 s | 31,503 (7,699) |
+| `method=gear` | 201 s | 45,937 (10,920) |
+| `xtrtol=7` | 130 s | 26,511 (1,203) |
+
+The detector's 279 transistors take about 60 % of a sample. No option buys much without moving
+the readings (section 26 has the trtol runs), and the buffers and the ADC loads are the
+product's. The feedback divider only clocked the logic, whose clock in the product is the
+reference, so the bench now drives the logic from an ideal 50 MHz source that rises where fb
+did at tt (15.14 ns and every 20 ns after), and the I tap carries the detector's dummy divider
+load like the other three. With mismatch off at tt the sample then cost 908 against 1053 CPU-s
+side by side, untrimmed 0.184 against 0.194 deg (the I tap's load now equals the others'),
+trimmed 0.186 against 0.189 deg, self-test 0.162 against 0.169 deg, every code the same.
+Note that the mismatch draws follow the netlist, so every sample of the bench is a new draw
+from this change on (tt sample 2: self-test 0.61 deg, trimmed 0.44 deg).
+
+Two thirds of a sample's 139 cycles wait for the averages. The averages of the detector
+testbench's run 3 (tt) show why: a source change throws a kick of 39 mV (zero to I spacing)
+and 70 mV (I spacing forward to reverse) into the difference, although the readings before
+and after it lie within 1 mV, because the latch holds its old state up to the next edge of the
+new route. The kick decays with the ladder's dominant time constant of about 15 ns, down to
+1.2 mV 80 ns after the change. A linear model of the ladder (the averaging RC with its driver,
+400 MHz ripple 1.92 mV) puts the best four-section ladder within the same ripple and 4.2 pF at
+a 1 % kick decay of 41 ns against 60 ns, worth about a cycle a source change and a search step
+(about 16 % of a sample). A source change timed to the latch state, or a leaf held through the
+change, would remove the kick itself. Neither is built yet.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The clean-clone run of 26551d7 ended with a failed ring-duty check: the spacing bench's table held 49.11 % at ff, 27 C against the osc bench's 49.31 % | The osc bench now runs the 1000 MHz point alone on the band table counted on the ring core, so the point's band and vctrl, and with them its duty, moved at ff, 27 C. Spacing runs at ff use -40 C, so no sample used the stale entry | The table takes every duty from the osc runs of 6697f2a (ff, 27 C 49.31 %, tt 49.37 %, the others within 0.02 point) |
