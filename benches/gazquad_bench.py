@@ -16,11 +16,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from gazquad import (blockrun, jitter, loop, loopgain, measure, model, osc, spice, tasks,  # noqa: E402
                      trims)
 
-# longest first, since the runs are taken up in this order beside the trims deck
-# and the band table
 BLOCK_BENCHES = ["spacing_detector", "pump_lock", "feedback_divider", "pfd", "charge_pump",
                  "output_buffer", "quad_divider", "comparator", "duty_trim", "bias",
                  "loop_filter"]
+
+# decks of the first blocks stage by CPU at tt, longest first, since they are
+# taken up in this order
+FIRST_STAGE = ["trims", "spacing_detector.i_spacing", "spacing_detector.xor",
+               "spacing_detector.xor_late", "spacing_detector.q_spacing", "tuning", "pump_lock",
+               "pfd", "feedback_divider", "spacing_detector.ck_duty", "spacing_detector.ripple",
+               "quad_divider", "charge_pump", "comparator", "output_buffer", "duty_trim",
+               "spacing_detector.idle", "bias", "loop_filter"]
 BEHAVIOURAL = spice.ROOT / "benches" / "behavioural"
 RATIOS = {16: 0, 18: 1, 20: 2}
 OPEN_LOOP_S = 80e-9
@@ -80,19 +86,25 @@ def extract_subcircuit(text, cell):
 # Blocks
 # ----------------------------------------------------------------------------
 def block_tasks(names, corner, workdir, header, netlist, model=False):
-    return {name: functools.partial(blockrun.run_block, name, corner, workdir, header, netlist,
-                                    model)
-            for name in names}
+    """One task per ngspice deck: a testbench's name, or name.part where it runs in parts."""
+    decks = {}
+    for name in names:
+        for part, deck in blockrun.bench_decks(name, corner, workdir, header, netlist,
+                                               model).items():
+            decks[f"{name}.{part}" if part else name] = deck
+    return decks
 
 
 def block_figures(results, names):
     """Figures of the block testbenches under their bench's prefix, with each one's CPU."""
     figures = {}
     for name in names:
-        result, cpu = results[name]
+        parts = {key.partition(".")[2]: result for key, result in results.items()
+                 if key == name or key.startswith(name + ".")}
+        result = blockrun.bench_figures(name, {part: output for part, (output, _) in parts.items()})
         for figure, value in result.items():
             figures[f"{name}_{figure}"] = value
-        figures[f"{name}_cpu_s"] = cpu
+        figures[f"{name}_cpu_s"] = sum(cpu for _, cpu in parts.values())
     return figures
 
 
@@ -197,7 +209,8 @@ def blocks_main(corner, workdir, header, netlist):
     first = block_tasks(BLOCK_BENCHES, corner, workdir, header, netlist)
     first["trims"] = functools.partial(run_trims, workdir / "trims", header, netlist, corner)
     first["tuning"] = functools.partial(Tuning, corner, workdir / "tuning", header, netlist)
-    order = ["spacing_detector", "trims", "tuning"] + BLOCK_BENCHES[1:]
+    order = sorted(first, key=lambda name: (FIRST_STAGE.index(name) if name in FIRST_STAGE
+                                            else len(FIRST_STAGE)))
     done = tasks.side_by_side({name: first[name] for name in order})
     figures = block_figures(done, BLOCK_BENCHES)
     tuning, figures["tuning_cpu_s"] = done["tuning"]

@@ -149,6 +149,34 @@ def bench_body(path):
     return "\n".join(text[1:])
 
 
+PART_LINE = re.compile(r"^\*\s*part:(.*)$", re.MULTILINE)
+
+
+def bench_parts(body):
+    """A bench's decks as part name -> deck body.
+
+    A bench without '* part:' lines is one deck, named "". With them, each part
+    runs the text ahead of the first part line followed by its own text.
+    """
+    marks = list(PART_LINE.finditer(body))
+    if not marks:
+        return {"": body}
+    common = body[:marks[0].start()]
+    parts = {}
+    for mark, following in zip(marks, marks[1:] + [None]):
+        fields = mark.group(1).split()
+        if len(fields) != 1 or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", fields[0]):
+            raise SimulationError(f"a part line needs one plain name: {mark.group(0)!r}")
+        name = fields[0]
+        if name in parts:
+            raise SimulationError(f"the bench names part {name} twice")
+        own = body[mark.end():following.start() if following else len(body)]
+        if ".control" not in own:
+            raise SimulationError(f"part {name} has no .control block")
+        parts[name] = common + mark.group(0) + own
+    return parts
+
+
 def expected_figures(text, tag="expects"):
     """Figures named on the bench's '* expects:' lines, or on the lines of another tag."""
     names = []

@@ -60,27 +60,20 @@ Cw_ckb  ckb 0 6f
 * ----------------------------------------------------------------------------
 * Select and DAC codes
 * ----------------------------------------------------------------------------
-* Every run starts off and selects its source at 1 ns, so a reading never
-* carries the kick of an earlier source. Runs, in order:
-*   1  I-to-Q, Q on time, reversed at 90 ns. The DAC steps from code 64 to
-*      96 at 20 ns, to 0 at 45 ns, to 127 at 60 ns and back to 64 at 95 ns.
-*   2  I-to-Q, Q 2 degrees late, code 64, reversed at 90 ns
-*   3  zero to 90 ns, I spacing to 180 ns, then I spacing reversed
-*   4  Q spacing, reversed at 90 ns
-*   5  CK duty
-*   6  I spacing with the taps at 400 MHz, for the ripple
-*   7  off at code 0, for the parked DAC's current
+* The sources below select I-to-Q from off at 1 ns, reversed at 90 ns, with
+* the DAC at code 64. Each part alters what it needs from there, so a reading
+* never carries the kick of an earlier source.
 Vsel0  select0_source 0 pwl(0 0 1n 0 1.1n {vdd})
 Vsel1  select1_source 0 pwl(0 0 1u 0)
 Vsel2  select2_source 0 pwl(0 0 1n 0 1.1n {vdd})
 Vsel3  select3_source 0 pwl(0 0 90n 0 90.1n {vdd})
-Vdac0  dac0_source    0 pwl(0 0 60n 0 60.1n {vdd} 95n {vdd} 95.1n 0)
-Vdac1  dac1_source    0 pwl(0 0 60n 0 60.1n {vdd} 95n {vdd} 95.1n 0)
-Vdac2  dac2_source    0 pwl(0 0 60n 0 60.1n {vdd} 95n {vdd} 95.1n 0)
-Vdac3  dac3_source    0 pwl(0 0 60n 0 60.1n {vdd} 95n {vdd} 95.1n 0)
-Vdac4  dac4_source    0 pwl(0 0 60n 0 60.1n {vdd} 95n {vdd} 95.1n 0)
-Vdac5  dac5_source    0 pwl(0 0 20n 0 20.1n {vdd} 45n {vdd} 45.1n 0 60n 0 60.1n {vdd} 95n {vdd} 95.1n 0)
-Vdac6  dac6_source    0 pwl(0 {vdd} 45n {vdd} 45.1n 0 60n 0 60.1n {vdd})
+Vdac0  dac0_source    0 pwl(0 0 1u 0)
+Vdac1  dac1_source    0 pwl(0 0 1u 0)
+Vdac2  dac2_source    0 pwl(0 0 1u 0)
+Vdac3  dac3_source    0 pwl(0 0 1u 0)
+Vdac4  dac4_source    0 pwl(0 0 1u 0)
+Vdac5  dac5_source    0 pwl(0 0 1u 0)
+Vdac6  dac6_source    0 pwl(0 {vdd} 1u {vdd})
 Rsel0  select0_source select0 1k
 Rsel1  select1_source select1 1k
 Rsel2  select2_source select2 1k
@@ -112,11 +105,31 @@ Cw_out  decision 0 5f
 .ic v(xdet.xaverage_p.first)={vdd/2} v(xdet.xaverage_p.second)={vdd/2} v(avgp)={vdd/2}
 .ic v(xdet.xaverage_n.first)={vdd/2} v(xdet.xaverage_n.second)={vdd/2} v(avgn)={vdd/2}
 
+* ----------------------------------------------------------------------------
+* Parts
+* ----------------------------------------------------------------------------
+* Each part below runs as its own deck. The figures that take readings of
+* more than one part (the gain, the readings in degrees and the source
+* settling) are formed from the printed readings and the written averages by
+* gazquad/detector.py, so the readings are printed to eight digits.
 .control
-* run 1
+set numdgt=8
+.endc
+
+* part: xor
+* I-to-Q, Q on time. The DAC steps from code 64 to 96 at 20 ns, to 0 at
+* 45 ns, to 127 at 60 ns and back to 64 at 95 ns.
+.control
+let high = @vdd[dc]
+alter @Vdac0[pwl] = [ 0 0 60n 0 60.1n $&high 95n $&high 95.1n 0 ]
+alter @Vdac1[pwl] = [ 0 0 60n 0 60.1n $&high 95n $&high 95.1n 0 ]
+alter @Vdac2[pwl] = [ 0 0 60n 0 60.1n $&high 95n $&high 95.1n 0 ]
+alter @Vdac3[pwl] = [ 0 0 60n 0 60.1n $&high 95n $&high 95.1n 0 ]
+alter @Vdac4[pwl] = [ 0 0 60n 0 60.1n $&high 95n $&high 95.1n 0 ]
+alter @Vdac5[pwl] = [ 0 0 20n 0 20.1n $&high 45n $&high 45.1n 0 60n 0 60.1n $&high 95n $&high 95.1n 0 ]
+alter @Vdac6[pwl] = [ 0 $&high 45n $&high 45.1n 0 60n 0 60.1n $&high ]
 tran 10p 180n 0 10p
 let supply = v(vdd)[0]
-let formula = 2 * supply / 360
 let dif = v(avgp) - v(avgn)
 let ladder = v(dacp) - v(dacn)
 meas tran xor_a   avg dif    from=70n  to=90n
@@ -130,126 +143,100 @@ let error = abs(ladder - code96)
 meas tran step_settled when error=$&tolerance cross=last from=20n to=45n
 let error = abs(ladder - code127)
 meas tran full_settled when error=$&tolerance cross=last from=60n to=95n
+let dac_step_mv = 1e3 * step
+let dac_settle_step_ns = 1e9 * (step_settled - 20n)
+let dac_settle_full_ns = 1e9 * (full_settled - 60n)
+let dac_settle_ns = 0.5 * (dac_settle_step_ns + dac_settle_full_ns + abs(dac_settle_step_ns - dac_settle_full_ns))
+wrdata average.txt dif
+print supply xor_a xor_r
+print dac_step_mv dac_settle_ns dac_settle_step_ns dac_settle_full_ns
+.endc
 
-* run 2
-alter @Vq[pulse] = [ $&supply 0 1.011111n 50p 50p 950p 2n ]
-alter @Vdac0[pwl] = [ 0 0 1u 0 ]
-alter @Vdac1[pwl] = [ 0 0 1u 0 ]
-alter @Vdac2[pwl] = [ 0 0 1u 0 ]
-alter @Vdac3[pwl] = [ 0 0 1u 0 ]
-alter @Vdac4[pwl] = [ 0 0 1u 0 ]
-alter @Vdac5[pwl] = [ 0 0 1u 0 ]
-alter @Vdac6[pwl] = [ 0 $&supply 1u $&supply ]
+* part: xor_late
+* I-to-Q, Q 2 degrees late
+.control
+let high = @vdd[dc]
+alter @Vq[pulse] = [ $&high 0 1.011111n 50p 50p 950p 2n ]
 tran 10p 180n 0 10p
-let supply = v(vdd)[0]
 let dif = v(avgp) - v(avgn)
 meas tran xor_b   avg dif from=70n  to=90n
 meas tran xor_b_r avg dif from=170n to=180n
-let gain = (xor_b - tran1.xor_a) / 2
-let tolerance = 0.1 * gain
-let error = abs(dif - xor_b)
-meas tran xor_settled when error=$&tolerance cross=last from=1n to=90n
+wrdata average.txt dif
+print xor_b xor_b_r
+.endc
 
-* run 3
-alter @Vq[pulse] = [ $&supply 0 1.0n 50p 50p 950p 2n ]
-alter @Vsel1[pwl] = [ 0 0 90n 0 90.1n $&supply ]
+* part: i_spacing
+* Zero to 90 ns, I spacing to 180 ns, then I spacing reversed
+.control
+let high = @vdd[dc]
+alter @Vsel1[pwl] = [ 0 0 90n 0 90.1n $&high ]
 alter @Vsel2[pwl] = [ 0 0 1u 0 ]
-alter @Vsel3[pwl] = [ 0 0 180n 0 180.1n $&supply ]
+alter @Vsel3[pwl] = [ 0 0 180n 0 180.1n $&high ]
 tran 10p 270n 0 10p
-let supply = v(vdd)[0]
 let dif = v(avgp) - v(avgn)
 meas tran zero_c avg dif from=80n  to=90n
 meas tran i_c    avg dif from=170n to=180n
 meas tran i_r    avg dif from=260n to=270n
-let tolerance = 0.1 * tran2.gain
-let error = abs(dif - i_c)
-meas tran i_settled when error=$&tolerance cross=last from=90n to=180n
+wrdata average.txt dif
+print zero_c i_c i_r
+.endc
 
-* run 4
+* part: q_spacing
+* Q spacing, reversed at 90 ns
+.control
 alter @Vsel0[pwl] = [ 0 0 1u 0 ]
-alter @Vsel1[pwl] = [ 0 0 1u 0 ]
-alter @Vsel2[pwl] = [ 0 0 1n 0 1.1n $&supply ]
-alter @Vsel3[pwl] = [ 0 0 90n 0 90.1n $&supply ]
 tran 10p 180n 0 10p
-let supply = v(vdd)[0]
 let dif = v(avgp) - v(avgn)
 meas tran q_d avg dif from=80n  to=90n
 meas tran q_r avg dif from=170n to=180n
+print q_d q_r
+.endc
 
-* run 5
-alter @Vsel1[pwl] = [ 0 0 1n 0 1.1n $&supply ]
+* part: ck_duty
+* CK duty
+.control
+let high = @vdd[dc]
+alter @Vsel0[pwl] = [ 0 0 1u 0 ]
+alter @Vsel1[pwl] = [ 0 0 1n 0 1.1n $&high ]
 alter @Vsel2[pwl] = [ 0 0 1u 0 ]
 alter @Vsel3[pwl] = [ 0 0 1u 0 ]
 tran 10p 50n 0 10p
-let supply = v(vdd)[0]
 let dif = v(avgp) - v(avgn)
 meas tran ck_e avg dif from=40n to=50n
+print ck_e
+.endc
 
-* run 6
-alter @Vi[pulse]  = [ $&supply 0 0.5n   50p 50p 1.2n 2.5n ]
-alter @Vq[pulse]  = [ $&supply 0 1.125n 50p 50p 1.2n 2.5n ]
-alter @Vib[pulse] = [ $&supply 0 1.75n  50p 50p 1.2n 2.5n ]
-alter @Vqb[pulse] = [ $&supply 0 2.375n 50p 50p 1.2n 2.5n ]
-alter @Vsel0[pwl] = [ 0 0 1n 0 1.1n $&supply ]
+* part: ripple
+* I spacing with the taps at 400 MHz
+.control
+let high = @vdd[dc]
+alter @Vi[pulse]  = [ $&high 0 0.5n   50p 50p 1.2n 2.5n ]
+alter @Vq[pulse]  = [ $&high 0 1.125n 50p 50p 1.2n 2.5n ]
+alter @Vib[pulse] = [ $&high 0 1.75n  50p 50p 1.2n 2.5n ]
+alter @Vqb[pulse] = [ $&high 0 2.375n 50p 50p 1.2n 2.5n ]
+alter @Vsel1[pwl] = [ 0 0 1n 0 1.1n $&high ]
+alter @Vsel2[pwl] = [ 0 0 1u 0 ]
+alter @Vsel3[pwl] = [ 0 0 1u 0 ]
 tran 10p 50n 0 10p
 let dif = v(avgp) - v(avgn)
 meas tran ripple_max max dif from=47.5n to=50n
 meas tran ripple_min min dif from=47.5n to=50n
 let ripple_mv = 1e3 * (ripple_max - ripple_min)
+print ripple_mv
+.endc
 
-* run 7: the ladder current is read from Ra and the p termination
+* part: idle
+* Off at code 0; the parked DAC's current is read from Ra and the p termination
+.control
 alter @Vsel0[pwl] = [ 0 0 1u 0 ]
-alter @Vsel1[pwl] = [ 0 0 1u 0 ]
+alter @Vsel2[pwl] = [ 0 0 1u 0 ]
+alter @Vsel3[pwl] = [ 0 0 1u 0 ]
 alter @Vdac6[pwl] = [ 0 0 1u 0 ]
 tran 10p 5n 0 10p
 let across_a = abs(v(dacp) - v(dacn)) / 7.8e3
 let across_end = abs(v(xdet.foot) - v(xdet.p0)) / 80e3
 meas tran idle_a avg across_a from=4n to=5n
 meas tran idle_end avg across_end from=4n to=5n
-
-* figures
-let gain = tran2.gain
-let zero = tran3.zero_c
-let zero_offset_mv = 1e3 * zero
-let dac_step_mv = 1e3 * tran1.step
-let gain_mv_per_deg = 1e3 * gain
-let gain_ratio = gain / tran1.formula
-let dac_step_deg = dac_step_mv / gain_mv_per_deg
-let ripple_mv = tran6.ripple_mv
-let ripple_deg = 0.5 * ripple_mv / gain_mv_per_deg
-let i_spacing_deg = (tran3.i_c - zero) / gain
-let q_spacing_deg = (tran4.q_d - zero) / gain
-let xor_deg = (tran1.xor_a - zero) / gain
-let ck_duty_deg = (tran5.ck_e - zero) / gain
-let i_spacing_reverse_deg = (tran3.i_r - zero) / gain
-let q_spacing_reverse_deg = (tran4.q_r - zero) / gain
-let xor_reverse_deg = (tran1.xor_r - zero) / gain
-let i_spacing_chopped_deg = 0.5 * (tran3.i_c - tran3.i_r) / gain
-let q_spacing_chopped_deg = 0.5 * (tran4.q_d - tran4.q_r) / gain
-let xor_chopped_deg = 0.5 * (tran1.xor_a - tran1.xor_r) / gain
-let dac_settle_step_ns = 1e9 * (tran1.step_settled - 20n)
-let dac_settle_full_ns = 1e9 * (tran1.full_settled - 60n)
-let dac_settle_ns = 0.5 * (dac_settle_step_ns + dac_settle_full_ns + abs(dac_settle_step_ns - dac_settle_full_ns))
 let dac_idle_ua = 1e6 * (idle_a + idle_end)
-let reverse_gain_ratio = (tran2.xor_b_r - tran1.xor_r) / (2 * gain)
-
-* source steps: from off with the averages at mid-supply, zero to I
-* spacing, and I-to-Q forward to reverse
-let settle_start_ns = 1e9 * (tran2.xor_settled - 1n)
-let settle_source_ns = 1e9 * (tran3.i_settled - 90n)
-setplot tran1
-let tolerance = 0.1 * tran2.gain
-let error = abs(dif - xor_r)
-meas tran xor_r_settled when error=$&tolerance cross=last from=90n to=180n
-let settle_reverse_ns = 1e9 * (xor_r_settled - 90n)
-setplot tran7
-let settle_reverse_ns = tran1.settle_reverse_ns
-let larger = 0.5 * (settle_start_ns + settle_source_ns + abs(settle_start_ns - settle_source_ns))
-let settle_ns = 0.5 * (larger + settle_reverse_ns + abs(larger - settle_reverse_ns))
-print zero_offset_mv dac_step_mv dac_step_deg gain_mv_per_deg gain_ratio settle_ns dac_settle_ns
-print ripple_mv ripple_deg i_spacing_deg q_spacing_deg xor_deg ck_duty_deg
-print i_spacing_reverse_deg q_spacing_reverse_deg xor_reverse_deg
-print i_spacing_chopped_deg q_spacing_chopped_deg xor_chopped_deg
-print settle_start_ns settle_source_ns settle_reverse_ns dac_settle_step_ns dac_settle_full_ns dac_idle_ua
-print reverse_gain_ratio
+print dac_idle_ua
 .endc
