@@ -120,7 +120,9 @@ class Tuning:
     def __init__(self, corner, workdir, header, netlist):
         self.corner = corner
         self.workdir, self.header, self.netlist = workdir, header, netlist
-        self.table = osc.band_table(corner, workdir, header, netlist)
+        # Counted on the ring core, as the osc bench does: the core settles in a few
+        # ns while out still follows the restoring stage.
+        self.table = osc.band_table(corner, workdir, header, netlist, osc.CORE_WINDOW, core=True)
 
     def choose(self, target_hz):
         try:
