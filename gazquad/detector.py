@@ -59,7 +59,7 @@ def last_crossing(time, value, level, start, stop):
     index = crossed[-1]
     t0, t1 = time[index], time[index + 1]
     v0, v1 = value[index], value[index + 1]
-    return t0 + (t1 - t0) * (0 - v0) / (v1 - v0)
+    return t0 - v0 * (t1 - t0) / (v1 - v0)
 
 
 def settling_time(time, value, final, tolerance, start, stop):
