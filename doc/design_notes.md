@@ -546,3 +546,26 @@ change, would remove the kick itself. Neither is built yet.
 | What failed | Cause | Fix |
 |---|---|---|
 | The clean-clone run of 26551d7 ended with a failed ring-duty check: the spacing bench's table held 49.11 % at ff, 27 C against the osc bench's 49.31 % | The osc bench now runs the 1000 MHz point alone on the band table counted on the ring core, so the point's band and vctrl, and with them its duty, moved at ff, 27 C. Spacing runs at ff use -40 C, so no sample used the stale entry | The table takes every duty from the osc runs of 6697f2a (ff, 27 C 49.31 %, tt 49.37 %, the others within 0.02 point) |
+
+## 30. The blocks bench in parts
+
+These rows come from `signoff sim signoff/gazquad.toml blocks --corner tt` at 13e2098 and at
+1f4b277, each run alone beside other work, and from the detector testbench run by itself
+(`python3 -m gazquad.blockrun spacing_detector`) at ss and ff before and after.
+
+The blocks run's first stage was set by the detector testbench, whose seven transients (915 ns
+at 10 ps steps) ran one after another in one ngspice run of 598 CPU-s, while every other deck
+of that stage could have ended beside it in about 270 s. The testbench now holds seven parts
+(`* part:` lines), each its own deck, taken up beside the other decks longest first. The gain,
+the readings in degrees and the source settlings, which take readings of more than one part,
+are formed in gazquad/detector.py from the printed readings and the written averages, with the
+same last-crossing rule as `meas`. Every figure matched the single deck to its printed digits
+at tt, ss and ff. The trims deck (195 s) now sets the first stage, and the faults rerun this
+bench at tt alone.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The blocks run at tt took 846 s alone (1430 CPU-s), 598 CPU-s of it in the detector testbench | Its seven transients ran one after another in one ngspice run | Seven decks run side by side: same figures, and the run took 443 s (1274 CPU-s) |
+| The band table of the blocks and loop benches cost 151 CPU-s at tt (ss 122, ff 165) | 32 points counted on `out` over 8 to 30 ns | Counted on the ring core over the osc bench's window: 87, 72 and 101 CPU-s. Band ends up to 0.12 % higher and Kvco -0.02 to +0.40 %, the known low reading of `out` |
+| With that table the 1000 MHz point at tt moved from band 9 to band 8 (N = 20 bandwidth 1.815 to 1.734 MHz, model margin 65.44 to 65.58 deg, loop lock error 9.86 ps against 7.41 in the clean-clone run of cd50f37) | The tie of section 28, now in the blocks and loop benches too: bands 8 and 9 put vctrl 0.0680 and 0.0685 V from mid-range | Open, as in section 28. Lock times are unchanged, and ss and ff keep their bands |
+| Open: no part of the detector testbench can be shortened | The readings still move 0.3 to 1.0 mV per 10 ns at every window end at tt | None. The longest part (159 s) is shorter than the trims deck |
