@@ -256,7 +256,7 @@ def blocks_main(corner, workdir, header, netlist):
 # Closed loop
 # ----------------------------------------------------------------------------
 LOOP_BLOCKS = ["pfd", "charge_pump", "loop_filter", "pump_lock", "feedback_divider"]
-SETTLING_CELLS = ["ring", "settling"]
+SETTLING_CELLS = ["ring", "settling", "resting"]
 SETTLING_MAX_STEP_S = 200e-12
 STEP_S = 1e-9
 INLOCK_CYCLES = 10
@@ -432,7 +432,11 @@ def settling_netlist(workdir, netlist):
     """Fitted behavioural cells ahead of the transistor cells.
 
     ngspice keeps the first definition of a subcircuit, so these replace the oscillator
-    and dividers of the netlist included after them.
+    and dividers of the netlist included after them. The idle detector and comparator
+    are replaced too, by their resting stand-ins: these keep the tap gates, the dummy
+    divider loads and the comparator's preamplifier, so every node they share with the
+    loop carries the same devices. The whole detector and comparator made this run 1.75
+    times as costly a point (400 ns copies at tt).
     """
     workdir.mkdir(parents=True, exist_ok=True)
     parts = [(BEHAVIOURAL / f"{name}.spice").read_text() for name in SETTLING_CELLS]

@@ -205,3 +205,65 @@ def test_loop_deck_sets_the_divider_state_unless_told_not_to(tmp_path):
     deck.write_text("* no divider state\n.param band = 1\n")
     with pytest.raises(spice.SimulationError):
         loop.deck("loop", tmp_path / "h.spice", tmp_path / "c.spice", values, bench=deck)
+
+
+# ----------------------------------------------------------------------------
+# Resting detector and comparator of the settling run
+# ----------------------------------------------------------------------------
+def instances(text, cell):
+    """Instance name -> fields (nodes, cell or model, parameters) of one subcircuit."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        line = line.split(";")[0].rstrip()
+        if line.lower().startswith(f".subckt {cell} "):
+            inside = True
+        elif inside and line.lower().startswith(".ends"):
+            break
+        elif inside and line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif inside and line and not line.startswith("*"):
+            lines.append(line)
+    return {line.split()[0].lower(): line.split()[1:] for line in lines}
+
+
+def test_settling_cells_replace_the_idle_detector_and_comparator(tmp_path):
+    from benches import gazquad_bench
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt spacing_detector a b\n.ends spacing_detector\n")
+    text = gazquad_bench.settling_netlist(tmp_path / "settling", netlist).read_text()
+    include = text.index(f".include {netlist.resolve()}")
+    for cell in ("ring", "quad_divider", "feedback_divider", "spacing_detector", "comparator"):
+        assert -1 < text.lower().index(f".subckt {cell} ") < include
+    # the pump takes its current from the bias, which stays transistors
+    assert ".subckt bias " not in text.lower()
+
+
+def test_resting_detector_keeps_every_tap_device():
+    real = instances((spice.ROOT / "circuits" / "spacing_detector.spice").read_text(),
+                     "spacing_detector")
+    resting = instances((spice.ROOT / "benches" / "behavioural" / "resting.spice").read_text(),
+                        "spacing_detector")
+    taps = {name: fields for name, fields in real.items()
+            if fields[-1] in ("detector_edge", "detector_divider_load")}
+    assert len(taps) == 9
+    for name, fields in taps.items():
+        assert resting[name][0] == fields[0] and resting[name][-1] == fields[-1]
+    # each tap gate's enable is a gate of the real detector's on tied inputs alone
+    enables = {fields[1] for fields in resting.values() if fields[-1] == "detector_edge"}
+    assert enables == {"i_on", "q_on", "ck_on"}
+    for enable in enables:
+        drivers = [fields for fields in resting.values() if fields[-4:-3] == [enable]]
+        assert len(drivers) == 1 and set(drivers[0][:-4]) <= {"vdd", "vss"}
+
+
+def test_resting_comparator_is_the_real_preamplifier():
+    text = (spice.ROOT / "circuits" / "comparator.spice").read_text()
+    real = instances(text, "comparator")
+    resting = instances((spice.ROOT / "benches" / "behavioural" / "resting.spice").read_text(),
+                        "comparator")
+    preamplifier = text[text.index("* Preamplifier bias"):text.index("* StrongARM latch")]
+    names = {line.split()[0].lower() for line in preamplifier.splitlines()
+             if line.startswith("X")}
+    assert len(names) == 13
+    devices = {name: fields for name, fields in resting.items() if name.startswith("x")}
+    assert devices == {name: real[name] for name in names}
