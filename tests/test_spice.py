@@ -130,7 +130,8 @@ def test_pump_lock_offset_and_ripple(tmp_path):
 def test_pump_lock_offset_alone_for_the_model(tmp_path):
     figures, output = known_answer("pump_lock", tmp_path, model=True)
     assert figures == {"static_offset_ps": pytest.approx(25, abs=0.05)}
-    assert "ripple_mv" not in spice.parse_figures(output)
+    printed = spice.parse_figures(output)
+    assert "ripple_mv" not in printed and "idle_drift_mv" not in printed
 
 
 def test_duty_trim_duty_skew_delay_and_power(tmp_path):
@@ -172,3 +173,24 @@ def test_a_run_on_the_transient_fallback_fails(tmp_path, monkeypatch):
                 spice.run("* deck\n.end\n", tmp_path, "fallback")
         else:
             assert spice.run("* deck\n.end\n", tmp_path, "fallback") == passed
+
+
+def test_charge_pump_currents_leak_and_node_loads(tmp_path):
+    figures = known_answer("charge_pump", tmp_path)
+    for ratio, current in enumerate((70, 80, 90)):
+        assert figures[f"icp_r{ratio}_ua"] == pytest.approx(current, rel=1e-4)
+    assert figures["mismatch_lock_pct"] == pytest.approx(2, rel=1e-3)
+    assert figures["disabled_leak_na"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["up_r0_bottom_ua"] == pytest.approx(70.7 + 0.909, rel=1e-3)
+    assert figures["node_up_pf"] == pytest.approx(0.07, rel=1e-3)
+    assert figures["node_dn_pf"] == pytest.approx(0.035, rel=1e-3)
+
+
+def test_charge_pump_currents_and_nodes_alone_for_the_model(tmp_path):
+    figures, output = known_answer("charge_pump", tmp_path, model=True)
+    assert figures == {"icp_r0_ua": pytest.approx(70, rel=1e-4),
+                       "icp_r1_ua": pytest.approx(80, rel=1e-4),
+                       "icp_r2_ua": pytest.approx(90, rel=1e-4),
+                       "node_up_pf": pytest.approx(0.07, rel=1e-3),
+                       "node_dn_pf": pytest.approx(0.035, rel=1e-3)}
+    assert "disabled_leak_na" not in spice.parse_figures(output)

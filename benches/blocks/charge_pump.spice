@@ -1,5 +1,6 @@
 * charge_pump testbench
 * expects: icp_r0_ua icp_r1_ua icp_r2_ua mismatch_lock_pct mismatch_range_pct disabled_leak_na up_r0_bottom_ua up_r0_top_ua up_r1_bottom_ua up_r1_top_ua up_r2_bottom_ua up_r2_top_ua mismatch_bottom_pct mismatch_top_pct node_up_pf node_dn_pf
+* model: icp_r0_ua icp_r1_ua icp_r2_ua node_up_pf node_dn_pf
 * ----------------------------------------------------------------------------
 * charge_pump.spice   pump currents, matching and disabled leakage
 * ----------------------------------------------------------------------------
@@ -149,42 +150,52 @@ dc vhold 0.45 $top 0.015
 let current = -i(vhold)
 meas dc at_lock find current at=0.9
 
-* disabled pump, ten toggle periods
-tran 20p 125n 0 200p
-meas tran leak avg i(vleak_hold) from=22n to=122n
+* The loop model takes the currents and the switched nodes alone, so its run
+* leaves out the disabled pump and the ends of the range.
+if $?model_figures
+  echo disabled pump left out for the loop model
+else
+  * disabled pump, ten toggle periods
+  tran 20p 125n 0 200p
+  meas tran leak avg i(vleak_hold) from=22n to=122n
+end
 
 let icp_r0_ua = 1e6*(dc1.at_lock + dc2.at_lock)/2
 let icp_r1_ua = 1e6*(dc3.at_lock + dc4.at_lock)/2
 let icp_r2_ua = 1e6*(dc5.at_lock + dc6.at_lock)/2
-let mismatch_lock_pct = 200*abs(dc5.at_lock - dc6.at_lock)/(dc5.at_lock + dc6.at_lock)
-let spread0 = vecmax(200*abs(dc1.current - dc2.current)/(dc1.current + dc2.current))
-let spread1 = vecmax(200*abs(dc3.current - dc4.current)/(dc3.current + dc4.current))
-let spread2 = vecmax(200*abs(dc5.current - dc6.current)/(dc5.current + dc6.current))
-let spread01 = (spread0 + spread1 + abs(spread0 - spread1))/2
-let mismatch_range_pct = (spread01 + spread2 + abs(spread01 - spread2))/2
-let disabled_leak_na = 1e9*abs(leak)
-print icp_r0_ua icp_r1_ua icp_r2_ua mismatch_lock_pct mismatch_range_pct disabled_leak_na
+if $?model_figures
+  print icp_r0_ua icp_r1_ua icp_r2_ua
+else
+  let mismatch_lock_pct = 200*abs(dc5.at_lock - dc6.at_lock)/(dc5.at_lock + dc6.at_lock)
+  let spread0 = vecmax(200*abs(dc1.current - dc2.current)/(dc1.current + dc2.current))
+  let spread1 = vecmax(200*abs(dc3.current - dc4.current)/(dc3.current + dc4.current))
+  let spread2 = vecmax(200*abs(dc5.current - dc6.current)/(dc5.current + dc6.current))
+  let spread01 = (spread0 + spread1 + abs(spread0 - spread1))/2
+  let mismatch_range_pct = (spread01 + spread2 + abs(spread01 - spread2))/2
+  let disabled_leak_na = 1e9*abs(leak)
+  print icp_r0_ua icp_r1_ua icp_r2_ua mismatch_lock_pct mismatch_range_pct disabled_leak_na
 
-* ends of the control range, first and last sweep points
-let last = length(dc1.current) - 1
-let up_r0_bottom_ua = 1e6*dc1.current[0]
-let up_r0_top_ua = 1e6*dc1.current[last]
-let up_r1_bottom_ua = 1e6*dc3.current[0]
-let up_r1_top_ua = 1e6*dc3.current[last]
-let up_r2_bottom_ua = 1e6*dc5.current[0]
-let up_r2_top_ua = 1e6*dc5.current[last]
-let bottom0 = 200*abs(dc1.current[0] - dc2.current[0])/(dc1.current[0] + dc2.current[0])
-let bottom1 = 200*abs(dc3.current[0] - dc4.current[0])/(dc3.current[0] + dc4.current[0])
-let bottom2 = 200*abs(dc5.current[0] - dc6.current[0])/(dc5.current[0] + dc6.current[0])
-let top0 = 200*abs(dc1.current[last] - dc2.current[last])/(dc1.current[last] + dc2.current[last])
-let top1 = 200*abs(dc3.current[last] - dc4.current[last])/(dc3.current[last] + dc4.current[last])
-let top2 = 200*abs(dc5.current[last] - dc6.current[last])/(dc5.current[last] + dc6.current[last])
-let bottom01 = (bottom0 + bottom1 + abs(bottom0 - bottom1))/2
-let mismatch_bottom_pct = (bottom01 + bottom2 + abs(bottom01 - bottom2))/2
-let top01 = (top0 + top1 + abs(top0 - top1))/2
-let mismatch_top_pct = (top01 + top2 + abs(top01 - top2))/2
-print up_r0_bottom_ua up_r0_top_ua up_r1_bottom_ua up_r1_top_ua up_r2_bottom_ua up_r2_top_ua
-print mismatch_bottom_pct mismatch_top_pct
+  * ends of the control range, first and last sweep points
+  let last = length(dc1.current) - 1
+  let up_r0_bottom_ua = 1e6*dc1.current[0]
+  let up_r0_top_ua = 1e6*dc1.current[last]
+  let up_r1_bottom_ua = 1e6*dc3.current[0]
+  let up_r1_top_ua = 1e6*dc3.current[last]
+  let up_r2_bottom_ua = 1e6*dc5.current[0]
+  let up_r2_top_ua = 1e6*dc5.current[last]
+  let bottom0 = 200*abs(dc1.current[0] - dc2.current[0])/(dc1.current[0] + dc2.current[0])
+  let bottom1 = 200*abs(dc3.current[0] - dc4.current[0])/(dc3.current[0] + dc4.current[0])
+  let bottom2 = 200*abs(dc5.current[0] - dc6.current[0])/(dc5.current[0] + dc6.current[0])
+  let top0 = 200*abs(dc1.current[last] - dc2.current[last])/(dc1.current[last] + dc2.current[last])
+  let top1 = 200*abs(dc3.current[last] - dc4.current[last])/(dc3.current[last] + dc4.current[last])
+  let top2 = 200*abs(dc5.current[last] - dc6.current[last])/(dc5.current[last] + dc6.current[last])
+  let bottom01 = (bottom0 + bottom1 + abs(bottom0 - bottom1))/2
+  let mismatch_bottom_pct = (bottom01 + bottom2 + abs(bottom01 - bottom2))/2
+  let top01 = (top0 + top1 + abs(top0 - top1))/2
+  let mismatch_top_pct = (top01 + top2 + abs(top01 - top2))/2
+  print up_r0_bottom_ua up_r0_top_ua up_r1_bottom_ua up_r1_top_ua up_r2_bottom_ua up_r2_top_ua
+  print mismatch_bottom_pct mismatch_top_pct
+end
 
 * switched nodes at ratio 2, the last code set above
 alter vnode_up dc = 0

@@ -123,20 +123,31 @@ Xlate_load  late  0 0 vdd vdd late_logic  sky130_fd_sc_hd__inv_1
 * Two cycles after a phase change, and six after enable falls, are left for
 * R1 against C1 and C2 in series (20 ns, 27 ns at ss).
 .control
-tran 10p 710n 0 100p
+* The loop model takes the offset alone, so its run ends after cycle 17,
+* still past the last window it reads.
+if $?model_figures
+  tran 10p 380n 0 100p
+else
+  tran 10p 710n 0 100p
+end
 
 meas tran cycle3  avg v(vctrl) from=65n  to=85n
 meas tran cycle9  avg v(vctrl) from=185n to=205n
 meas tran cycle12 avg v(vctrl) from=245n to=265n
 meas tran cycle17 avg v(vctrl) from=345n to=365n
-meas tran cycle24 avg v(vctrl) from=485n to=505n
-meas tran cycle34 avg v(vctrl) from=685n to=705n
 let drift_in_phase = (cycle9 - cycle3)/6
 let drift_late = (cycle17 - cycle12)/5
 let pump_step = drift_late - drift_in_phase
 let static_offset_ps = -100*drift_in_phase/pump_step
-let idle_drift_mv = 1000*abs(cycle34 - cycle24)
-print idle_drift_mv
+
+if $?model_figures
+  echo idle drift left out for the loop model
+else
+  meas tran cycle24 avg v(vctrl) from=485n to=505n
+  meas tran cycle34 avg v(vctrl) from=685n to=705n
+  let idle_drift_mv = 1000*abs(cycle34 - cycle24)
+  print idle_drift_mv
+end
 
 * A late fb that does not raise the drift means a dead pump or a swapped
 * sign. The offset and every figure at the lock point are then left
