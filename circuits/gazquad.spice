@@ -14,7 +14,7 @@
 * Bias
 * ----------------------------------------------------------------------------
 xbias bias_enable nbias pbias vdd vss bias
-cw_nbias   nbias   vss 40f   ; 200 um to pump and comparator
+cw_nbias   nbias   vss 40f   ; 200 um to the pump
 cw_pbias   pbias   vss 20f   ; 100 um to vco_bias
 
 * ----------------------------------------------------------------------------

@@ -569,3 +569,29 @@ bench at tt alone.
 | The band table of the blocks and loop benches cost 151 CPU-s at tt (ss 122, ff 165) | 32 points counted on `out` over 8 to 30 ns | Counted on the ring core over the osc bench's window: 87, 72 and 101 CPU-s. Band ends up to 0.12 % higher and Kvco -0.02 to +0.40 %, the known low reading of `out` |
 | With that table the 1000 MHz point at tt moved from band 9 to band 8 (N = 20 bandwidth 1.815 to 1.734 MHz, model margin 65.44 to 65.58 deg, loop lock error 9.86 ps against 7.41 in the clean-clone run of cd50f37) | The tie of section 28, now in the blocks and loop benches too: bands 8 and 9 put vctrl 0.0680 and 0.0685 V from mid-range | Open, as in section 28. Lock times are unchanged, and ss and ff keep their bands |
 | Open: no part of the detector testbench can be shortened | The readings still move 0.3 to 1.0 mV per 10 ns at every window end at tt | None. The longest part (159 s) is shorter than the trims deck |
+
+## 31. Resting stand-ins in the settling run
+
+These rows come from `signoff sim signoff/gazquad.toml loop` at tt, ss and ff on 9fc2621, from
+400 ns copies of the settling deck at tt run side by side, and from the whole ff settling run
+repeated from the same start with the whole detector.
+
+The settling run already takes the ring and dividers behaviourally, so the idle detector and
+comparator were nearly half its transistors. They never switch in lock, yet every device is
+evaluated at every Newton iteration: a point cost 1.75 times as much with them as without
+(65.4 against 37.3 CPU-s for 400 ns, 5968 against 5983 points, about 5.1 iterations a point in
+both). The run now takes resting stand-ins (benches/behavioural/resting.spice). They keep the
+tap gates with their edge delays and the dummy divider clock loads, held shut by the
+detector's own enables, and the comparator's preamplifier with its supply current. The latch,
+pulse routes, averages and DAC are left out, since they are static at rest. The stand-ins hold
+only with the detector off and the comparator unclocked, as the loop deck drives them. The
+in-lock transistor run keeps the whole detector.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The stand-ins of 516a929 left the settling run unsettled at ss (trend 0.275 ps a cycle against 0.2) | They dropped the tap loads. The feedback edge then moved 29 ps, and the cycle-to-cycle scatter of the settled error rose from 1.14 to 3.6 ps rms at ss, which the 20-cycle trend fit read as a slope (standard error 0.093 ps a cycle). The comparator takes no current from the bias line, since its preamplifier biases itself | Stand-ins that keep the tap loads: lock_error_ps 9.86, 8.79 and 9.95 ps at tt, ss and ff against 8.00, 9.44 and 9.76 with the whole detector, mean error within 0.23 ps, trend under 0.06 ps a cycle, no slips |
+| The settling run cost 441, 409 and 442 CPU-s at tt, ss and ff in the clean-clone run of cd50f37 | The idle detector and comparator above | 197, 195 and 213 CPU-s |
+| The loop's start ran the pump-lock testbench to 710 ns and the whole charge-pump testbench for the model's few figures | No `* model:` cut in those testbenches | The model runs end at the figures the model takes (pump lock 380 ns), 22 to 27 CPU-s less a corner, every model figure unchanged |
+| Open: the in-lock run still costs 1.43 times a point with the whole idle detector (100 ns copies at tt, 75.4 against 52.8 CPU-s, power within 0.03 uW, feedback edges within 0.3 ps) | The same device count | None yet; that run measures the chip as built |
+
+The loop bench then took 678, 623 and 789 CPU-s at tt, ss and ff against 1090, 984 and 1197.
