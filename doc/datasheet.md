@@ -44,10 +44,8 @@ ref ─►┌─────┐up/dn┌────────┐vctrl┌──
 
 Every figure in this datasheet comes from the transistor schematics, with the quadrature
 divider simulated from Magic's capacitance extraction of its layout, in the run of `.ci/run`
-on a clean clone of commit f2c4ae8 (the CI run), unless a line says it comes from the model
-or names another run. The spacing samples of section 11 come from the clean-clone run of
-cd50f37, whose conversions decide a bit a cycle; the other rows of that run are not copied
-here. The tuning, lock and phase-noise plots were drawn from the CI run of
+on a clean clone of commit d927e38 (the CI run), unless a line says it comes from the model
+or names another run. The tuning, lock and phase-noise plots were drawn from the CI run of
 commit 3bc2949, on the divider's schematic, and have not been redrawn since.
 
 ## 2. Pins
@@ -152,44 +150,45 @@ testbench (Icarus), with conversions deciding a bit a cycle; the later starts fo
 
 The table gives each row of the specification at its worst corner in the CI run, over tt (1.80 V, 27 C), ss (1.71 V, 125 C,
 res/cap high) and ff (1.89 V, -40 C, res/cap low). The oscillator rows also run each corner
-at -40, 27 and 125 C, and the spacing rows take 6 mismatch samples at each corner. Rows that
-miss stand in `signoff/pending` with their reason.
+at -40, 27 and 125 C, and the spacing rows take 6 mismatch samples at each corner. Every row is
+met in that run, which ended `SIGNOFF PASS`.
 
 | Row | Limit | Worst | At | Bench | Source |
 |---|---|---|---|---|---|
-| band_low_end | at most 800 MHz | 718.0 MHz | ff, 125 C | osc | schematic |
-| band_high_end | at least 1000 MHz | 1084.1 MHz | ss, 125 C | osc | schematic |
-| band_overlap | at least 20 MHz | 101.7 MHz | ss, 125 C | osc | schematic |
-| supply_sensitivity | at most 0.15 % | 0.066 % | ss | osc | schematic |
-| spacing_trimmed | at most 2 deg | 1.32 deg | ss, sample 5 | spacing | schematic, divider extracted |
-| spacing_untrimmed (stretch) | reported | 10.34 deg | ss, sample 2 | spacing | schematic, divider extracted |
-| selftest_reading | at most 1 deg | 2.57 deg, missed (9 of 18 samples over) | ss, sample 6 | spacing | schematic, divider extracted |
+| band_low_end | at most 800 MHz | 717.7 MHz | ff, 125 C | osc | schematic |
+| band_high_end | at least 1000 MHz | 1085.4 MHz | ss, 125 C | osc | schematic |
+| band_overlap | at least 20 MHz | 101.6 MHz | ss, 125 C | osc | schematic |
+| supply_sensitivity | at most 0.15 % | 0.067 % | ss | osc | schematic |
+| spacing_trimmed | at most 2 deg | 1.18 deg | ss, sample 5 | spacing | schematic, divider extracted |
+| spacing_untrimmed (stretch) | reported | 11.50 deg | ss, sample 2 | spacing | schematic, divider extracted |
+| selftest_reading | at most 1 deg | 0.66 deg | ss, sample 3 | spacing | schematic, divider extracted |
 | reference_spur | at most -35 dBc | -75.7 dBc | ss | blocks | schematic |
-| jitter | at most 12 ps | 9.81 ps | ss | blocks | model estimate |
-| jitter_stretch | at most 10 ps | 9.81 ps | ss | blocks | model estimate |
-| lock_time | at most 30 us | 18.6 us | ff | blocks | model with the logic |
-| phase_margin | at least 55 deg | 60.2 deg | ss | blocks | model, measured block figures |
-| loop_bandwidth | 1.6 to 2.4 MHz | 1.81 MHz | tt | blocks | model, measured block figures |
-| lock_typical | at most 50 ps | 7.4 ps | tt | loop | settling run |
-| lock_corners | at most 50 ps | 10.3 ps | ff | loop | settling run |
-| power | at most 14 mW | 5.98 mW | tt | loop | transistor run in lock, divider extracted |
+| jitter | at most 12 ps | 9.82 ps | ss | blocks | model estimate |
+| jitter_stretch | at most 10 ps | 9.82 ps | ss | blocks | model estimate |
+| lock_time | at most 30 us | 19.2 us | ff | blocks | model with the logic |
+| phase_margin | at least 55 deg | 60.1 deg | ss | blocks | model, measured block figures |
+| loop_bandwidth | 1.6 to 2.4 MHz | 1.73 MHz | tt | blocks | model, measured block figures |
+| lock_typical | at most 50 ps | 9.4 ps | tt | loop | settling run |
+| lock_corners | at most 50 ps | 10.1 ps | ff | loop | settling run |
+| power | at most 14 mW | 6.03 mW | tt | loop | transistor run in lock, divider extracted |
 | model_agreement | at most 20 % | 16.4 % | ss | loop | model against the transistor run |
 | logic_bench | 0 failures | 0 |  | logic | RTL in Icarus with the model |
 | logic_reset | 0 unknown bits | 0 |  | logic | RTL in Icarus |
-| flow_setup_slow | at least 0 ns | 0.126 ns | slow Liberty corner | flow | routed logic |
-| flow_hold_slow | at least 0 ns | 0.243 ns | slow Liberty corner | flow | routed logic |
-| flow_setup_fast | at least 0 ns | 1.889 ns | fast Liberty corner | flow | routed logic |
-| flow_hold_fast | at least 0 ns | 0.091 ns | fast Liberty corner | flow | routed logic |
+| flow_setup_slow | at least 0 ns | 0.168 ns | slow Liberty corner | flow | routed logic |
+| flow_hold_slow | at least 0 ns | 0.177 ns | slow Liberty corner | flow | routed logic |
+| flow_setup_fast | at least 0 ns | 1.845 ns | fast Liberty corner | flow | routed logic |
+| flow_hold_fast | at least 0 ns | 0.086 ns | fast Liberty corner | flow | routed logic |
 | flow_route | 0 violations | 0 |  | flow | routed logic |
-| band_temperature_drift (project) | at most 4.5 % | 3.57 % | ss, 125 C | osc | schematic |
-| vi_bandwidth (project) | at least 20 MHz | 25.4 MHz | ss, 125 C | osc | schematic |
+| band_temperature_drift (project) | at most 4.5 % | 3.52 % | ss, 125 C | osc | schematic |
+| vi_bandwidth (project) | at least 20 MHz | 25.2 MHz | ss, 125 C | osc | schematic |
 
 The lock figure is the settled error of the specification's two runs: a settling run with
-behavioural oscillator and dividers fitted at that corner (trend 0.019, 0.022 and 0.018 ps
-a cycle over the last 20 cycles at tt, ss and ff, one feedback edge in every cycle), and
-ten reference cycles on transistors from a 1 ns reference step, which show the right count
-and a correction of the right sign at every corner. Model agreement is taken on that
-transistor run: 10.4 % at tt, 16.4 % at ss and 7.9 % at ff.
+behavioural oscillator and dividers fitted at that corner, the idle detector and comparator
+as resting stand-ins that keep their loads (trend 0.011, 0.072 and -0.021 ps a cycle over
+the last 20 cycles at tt, ss and ff, one feedback edge in every cycle), and ten reference
+cycles on transistors from a 1 ns reference step, which show the right count and a
+correction of the right sign at every corner. Model agreement is taken on that transistor
+run: 12.0 % at tt, 16.4 % at ss and 8.3 % at ff.
 
 The reference spur is the first sideband at the output from the 50 MHz part of the control
 ripple in lock, with fb held at the measured static offset, so it is the pump's own
@@ -203,62 +202,62 @@ of the CI run.
 <!-- rows by corner: begin -->
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| band_low_end | tt, -40 to 125 C | 568.7 | 586.1 | 609.3 | MHz | at most 800 | schematic |
-| band_low_end | ss, -40 to 125 C | 502.8 | 516.2 | 530.1 | MHz | at most 800 | schematic |
-| band_low_end | ff, -40 to 125 C | 653.7 | 684.6 | 718 | MHz | at most 800 | schematic |
-| band_high_end | tt, -40 to 125 C | 1232 | 1272 | 1293 | MHz | at least 1000 | schematic |
-| band_high_end | ss, -40 to 125 C | 1084 | 1121 | 1141 | MHz | at least 1000 | schematic |
-| band_high_end | ff, -40 to 125 C | 1425 | 1472 | 1489 | MHz | at least 1000 | schematic |
-| band_overlap | tt, -40 to 125 C | 129 | 164.5 | 186.9 | MHz | at least 20 | schematic |
-| band_overlap | ss, -40 to 125 C | 101.7 | 127.1 | 141.7 | MHz | at least 20 | schematic |
-| band_overlap | ff, -40 to 125 C | 166.5 | 211.8 | 246.2 | MHz | at least 20 | schematic |
-| supply_sensitivity | tt |  | 0.03597 |  | % | at most 0.15 | schematic |
-| supply_sensitivity | ss |  | 0.0655 |  | % | at most 0.15 | schematic |
-| supply_sensitivity | ff |  | 0.04034 |  | % | at most 0.15 | schematic |
-| spacing_trimmed | tt, 6 mismatch samples | 0.09954 | 0.4762 | 0.6915 | deg | at most 2 | schematic |
-| spacing_trimmed | ss, 6 mismatch samples | 0.4083 | 0.7762 | 1.323 | deg | at most 2 | schematic |
-| spacing_trimmed | ff, 6 mismatch samples | 0.1312 | 0.4983 | 0.9149 | deg | at most 2 | schematic |
-| spacing_untrimmed | tt, 6 mismatch samples | 0.9028 | 2.812 | 4.833 | deg | reported | schematic |
-| spacing_untrimmed | ss, 6 mismatch samples | 0.7185 | 3.949 | 10.34 | deg | reported | schematic |
-| spacing_untrimmed | ff, 6 mismatch samples | 0.9319 | 4.179 | 6.168 | deg | reported | schematic |
-| selftest_reading | tt, 6 mismatch samples | 0.05852 | 0.704 | 1.327 | deg | at most 1 | schematic |
-| selftest_reading | ss, 6 mismatch samples | 0.4427 | 1.485 | 2.571 | deg | at most 1 | schematic |
-| selftest_reading | ff, 6 mismatch samples | 0.3688 | 0.9015 | 1.665 | deg | at most 1 | schematic |
-| reference_spur | tt |  | -86.15 |  | dBc | at most -35 | schematic |
+| band_low_end | tt, -40 to 125 C | 569.1 | 586.1 | 608.9 | MHz | at most 800 | schematic |
+| band_low_end | ss, -40 to 125 C | 505.2 | 517.4 | 530 | MHz | at most 800 | schematic |
+| band_low_end | ff, -40 to 125 C | 653.4 | 684.2 | 717.7 | MHz | at most 800 | schematic |
+| band_high_end | tt, -40 to 125 C | 1233 | 1273 | 1294 | MHz | at least 1000 | schematic |
+| band_high_end | ss, -40 to 125 C | 1085 | 1124 | 1144 | MHz | at least 1000 | schematic |
+| band_high_end | ff, -40 to 125 C | 1426 | 1472 | 1489 | MHz | at least 1000 | schematic |
+| band_overlap | tt, -40 to 125 C | 129 | 164.4 | 187 | MHz | at least 20 | schematic |
+| band_overlap | ss, -40 to 125 C | 101.6 | 126.9 | 141.1 | MHz | at least 20 | schematic |
+| band_overlap | ff, -40 to 125 C | 166.8 | 212.5 | 246.7 | MHz | at least 20 | schematic |
+| supply_sensitivity | tt |  | 0.02897 |  | % | at most 0.15 | schematic |
+| supply_sensitivity | ss |  | 0.06697 |  | % | at most 0.15 | schematic |
+| supply_sensitivity | ff |  | 0.0347 |  | % | at most 0.15 | schematic |
+| spacing_trimmed | tt, 6 mismatch samples | 0.2988 | 0.4689 | 0.7208 | deg | at most 2 | schematic |
+| spacing_trimmed | ss, 6 mismatch samples | 0.4176 | 0.6937 | 1.18 | deg | at most 2 | schematic |
+| spacing_trimmed | ff, 6 mismatch samples | 0.3346 | 0.5008 | 0.9168 | deg | at most 2 | schematic |
+| spacing_untrimmed | tt, 6 mismatch samples | 0.4539 | 2.139 | 5.321 | deg | reported | schematic |
+| spacing_untrimmed | ss, 6 mismatch samples | 0.5819 | 4.835 | 11.5 | deg | reported | schematic |
+| spacing_untrimmed | ff, 6 mismatch samples | 0.9013 | 2.72 | 4.56 | deg | reported | schematic |
+| selftest_reading | tt, 6 mismatch samples | 0.08928 | 0.2744 | 0.6088 | deg | at most 1 | schematic |
+| selftest_reading | ss, 6 mismatch samples | 0.2044 | 0.3284 | 0.6552 | deg | at most 1 | schematic |
+| selftest_reading | ff, 6 mismatch samples | 0.1 | 0.3187 | 0.5418 | deg | at most 1 | schematic |
+| reference_spur | tt |  | -85.94 |  | dBc | at most -35 | schematic |
 | reference_spur | ss |  | -75.71 |  | dBc | at most -35 | schematic |
-| reference_spur | ff |  | -83.55 |  | dBc | at most -35 | schematic |
-| jitter | ss |  | 9.813 |  | ps | at most 12 | model, block figures from the schematic |
-| jitter_stretch | tt |  | 7.52 |  | ps | at most 10 | model, block figures from the schematic |
-| jitter_stretch | ss |  | 9.813 |  | ps | at most 10 | model, block figures from the schematic |
-| jitter_stretch | ff |  | 7.197 |  | ps | at most 10 | model, block figures from the schematic |
-| lock_time | tt |  | 16.93 |  | us | at most 30 | model, block figures from the schematic |
-| lock_time | ss |  | 16.93 |  | us | at most 30 | model, block figures from the schematic |
-| lock_time | ff |  | 18.61 |  | us | at most 30 | model, block figures from the schematic |
-| phase_margin | tt |  | 65.44 |  | deg | at least 55 | model, block figures from the schematic |
-| phase_margin | ss |  | 60.22 |  | deg | at least 55 | model, block figures from the schematic |
+| reference_spur | ff |  | -83.53 |  | dBc | at most -35 | schematic |
+| jitter | ss |  | 9.822 |  | ps | at most 12 | model, block figures from the schematic |
+| jitter_stretch | tt |  | 7.514 |  | ps | at most 10 | model, block figures from the schematic |
+| jitter_stretch | ss |  | 9.822 |  | ps | at most 10 | model, block figures from the schematic |
+| jitter_stretch | ff |  | 7.209 |  | ps | at most 10 | model, block figures from the schematic |
+| lock_time | tt |  | 17.47 |  | us | at most 30 | model, block figures from the schematic |
+| lock_time | ss |  | 17.47 |  | us | at most 30 | model, block figures from the schematic |
+| lock_time | ff |  | 19.15 |  | us | at most 30 | model, block figures from the schematic |
+| phase_margin | tt |  | 65.58 |  | deg | at least 55 | model, block figures from the schematic |
+| phase_margin | ss |  | 60.05 |  | deg | at least 55 | model, block figures from the schematic |
 | phase_margin | ff |  | 66.67 |  | deg | at least 55 | model, block figures from the schematic |
-| loop_bandwidth | tt |  | 1.815 |  | MHz | at least 1.6, at most 2.4 | model, block figures from the schematic |
-| lock_typical | tt |  | 7.411 |  | ps | at most 50 | schematic |
-| lock_corners | tt |  | 7.411 |  | ps | at most 50 | schematic |
-| lock_corners | ss |  | 9.165 |  | ps | at most 50 | schematic |
-| lock_corners | ff |  | 10.28 |  | ps | at most 50 | schematic |
-| power | tt |  | 5.984 |  | mW | at most 14 | schematic |
-| model_agreement | tt |  | 10.44 |  | % | at most 20 | schematic |
-| model_agreement | ss |  | 16.42 |  | % | at most 20 | schematic |
-| model_agreement | ff |  | 7.875 |  | % | at most 20 | schematic |
+| loop_bandwidth | tt |  | 1.734 |  | MHz | at least 1.6, at most 2.4 | model, block figures from the schematic |
+| lock_typical | tt |  | 9.391 |  | ps | at most 50 | schematic |
+| lock_corners | tt |  | 9.391 |  | ps | at most 50 | schematic |
+| lock_corners | ss |  | 9.063 |  | ps | at most 50 | schematic |
+| lock_corners | ff |  | 10.05 |  | ps | at most 50 | schematic |
+| power | tt |  | 6.027 |  | mW | at most 14 | schematic |
+| model_agreement | tt |  | 12.04 |  | % | at most 20 | schematic |
+| model_agreement | ss |  | 16.38 |  | % | at most 20 | schematic |
+| model_agreement | ff |  | 8.299 |  | % | at most 20 | schematic |
 | logic_bench | tt |  | 0 |  |  | at most 0 | RTL |
 | logic_reset | tt |  | 0 |  |  | at most 0 | RTL |
-| flow_setup_slow | tt |  | 0.1256 |  | ns | at least 0 | flow report |
-| flow_hold_slow | tt |  | 0.2428 |  | ns | at least 0 | flow report |
-| flow_setup_fast | tt |  | 1.889 |  | ns | at least 0 | flow report |
-| flow_hold_fast | tt |  | 0.0913 |  | ns | at least 0 | flow report |
+| flow_setup_slow | tt |  | 0.1684 |  | ns | at least 0 | flow report |
+| flow_hold_slow | tt |  | 0.1765 |  | ns | at least 0 | flow report |
+| flow_setup_fast | tt |  | 1.845 |  | ns | at least 0 | flow report |
+| flow_hold_fast | tt |  | 0.086 |  | ns | at least 0 | flow report |
 | flow_route | tt |  | 0 |  |  | at most 0 | flow report |
-| band_temperature_drift | tt, -40 to 125 C | 1.086 | 1.086 | 1.921 | % | at most 4.5 | schematic |
-| band_temperature_drift | ss, -40 to 125 C | 2.279 | 2.279 | 3.567 | % | at most 4.5 | schematic |
-| band_temperature_drift | ff, -40 to 125 C | 0.09708 | 0.8352 | 0.8352 | % | at most 4.5 | schematic |
-| vi_bandwidth | tt, -40 to 125 C | 29.13 | 35.9 | 40.07 | MHz | at least 20 | schematic |
-| vi_bandwidth | ss, -40 to 125 C | 25.4 | 30.87 | 32.43 | MHz | at least 20 | schematic |
-| vi_bandwidth | ff, -40 to 125 C | 35.64 | 45.04 | 48.37 | MHz | at least 20 | schematic |
+| band_temperature_drift | tt, -40 to 125 C | 1.431 | 1.431 | 1.9 | % | at most 4.5 | schematic |
+| band_temperature_drift | ss, -40 to 125 C | 2.245 | 2.245 | 3.525 | % | at most 4.5 | schematic |
+| band_temperature_drift | ff, -40 to 125 C | 0.08798 | 0.8181 | 0.8181 | % | at most 4.5 | schematic |
+| vi_bandwidth | tt, -40 to 125 C | 29.01 | 38 | 40.03 | MHz | at least 20 | schematic |
+| vi_bandwidth | ss, -40 to 125 C | 25.18 | 30.7 | 32.16 | MHz | at least 20 | schematic |
+| vi_bandwidth | ff, -40 to 125 C | 35.64 | 45.03 | 48.36 | MHz | at least 20 | schematic |
 <!-- rows by corner: end -->
 
 ## 7. Loop parameters
@@ -310,28 +309,29 @@ CI run of commit 3bc2949 (`make noise` redraws it).
 The table gives the supply power by block at tt in lock at 500 MHz, all from the CI run.
 Each block figure comes from its testbench in the blocks bench, where the block has its
 own supply and its real loads. The osc bench gives the ring, vco_bias and the bias block
-together, at the 1 GHz point at 27 C (band 9, 1009.1 MHz), since its deck feeds all three
+together, at the 1 GHz point at 27 C (band 8, 1008.0 MHz), since its deck feeds all three
 from one supply and duty_trim and quad_divider from another. The rest is the difference
 to the whole transistor run in lock of the loop bench (N = 20, 100 fF on each output, the
 reference driver on its own supply).
 
 | Block | Conditions | Power (mW) |
 |---|---|---|
-| ring, vco_bias, bias | osc bench, 1 GHz point | 2.465 |
+| ring, vco_bias, bias | osc bench, 1 GHz point | 2.508 |
 | duty_trim | 1 GHz input, code 16, driving a quad_divider | 0.676 |
 | quad_divider (extracted) | 1 GHz clock, skew code 16, output buffers as load | 0.653 |
 | output_buffer, four | 500 MHz, 100 fF and 20 fF of route each, 0.420 mW a buffer | 1.681 |
 | feedback_divider | ratio 2 from a 500 MHz tap | 0.108 |
-| pfd, pump, filter, idle detector and comparator (difference) | | 0.400 |
-| whole IP in lock | loop bench, transistor run in lock | 5.984 |
+| pfd, pump, filter, idle detector and comparator (difference) | | 0.401 |
+| whole IP in lock | loop bench, transistor run in lock | 6.027 |
 
-The comparator takes 0.025 mW in its testbench, clocked at 50 MHz. The loop deck holds
+The comparator takes 0.038 mW in its testbench, clocked at 50 MHz. The loop deck holds
 compare_clock low, so the comparator is idle in the difference. The logic is not in the
 transistor figure. The flow's report gives it separately (section 15).
 
 ## 10. Block figures
 
-The table gives the block testbenches' figures at each corner (blocks bench of the CI run).
+The table gives the block testbenches' figures at each corner (blocks bench of the clean-clone
+run of f2c4ae8; not copied from the CI run).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -360,37 +360,36 @@ fixed seed.
 
 The spacing bench runs duty_trim, quad_divider, buffers, detector and comparator on
 transistors with the trim and self-test logic in d_cosim, from a 1 GHz clock that carries the
-ring's measured duty. The logic runs on a 50 MHz reference at the phase that fb has in lock. The table gives every sample of the clean-clone run
-of cd50f37, with the divider extracted, in which a conversion decides a bit a cycle. The
-self-test column is the largest difference, over the four spacings, between a solved error
-and the same spacing from the edges. The two
+ring's measured duty. The logic runs on a 50 MHz reference at the phase that fb has in lock.
+The table gives every sample of the CI run. The self-test column is the largest difference,
+over the four spacings, between a solved error and the same spacing from the edges. The two
 trims act on the I-to-Q mode only, so the I-to-IB and Q-to-QB errors are set by matching
 alone, and the self-test reports them without a code to correct them.
 
 | Corner, sample | Before trim (deg) | After trim (deg) | Self-test against edges (deg) | I-to-IB (deg) | Q-to-QB (deg) |
 |---|---|---|---|---|---|
-| tt 1 | 1.85 | 0.46 | 0.09 | 0.34 | 0.31 |
-| tt 2 | 5.25 | 0.44 | 0.21 | 0.45 | 0.03 |
-| tt 3 | 1.17 | 0.14 | 0.16 | 0.05 | 0.06 |
-| tt 4 | 3.49 | 0.38 | 0.28 | 0.18 | 0.35 |
-| tt 5 | 0.75 | 0.66 | 0.16 | 0.39 | 0.61 |
-| tt 6 | 0.39 | 0.41 | 0.15 | 0.28 | 0.26 |
-| ss 1 | 2.08 | 0.52 | 0.39 | 0.51 | 0.40 |
-| ss 2 | 11.49 | 0.86 | 0.49 | 0.61 | 0.01 |
-| ss 3 | 5.75 | 0.26 | 0.31 | 0.07 | 0.08 |
-| ss 4 | 0.59 | 1.05 | 0.55 | 0.26 | 0.50 |
-| ss 5 | 4.52 | 0.68 | 0.22 | 0.53 | 0.77 |
-| ss 6 | 4.62 | 0.69 | 0.40 | 0.32 | 0.48 |
-| ff 1 | 3.46 | 0.49 | 0.43 | 0.24 | 0.18 |
-| ff 2 | 0.98 | 0.21 | 0.22 | 0.33 | 0.05 |
-| ff 3 | 1.80 | 0.29 | 0.31 | 0.03 | 0.10 |
-| ff 4 | 4.57 | 0.46 | 0.24 | 0.21 | 0.14 |
-| ff 5 | 3.02 | 0.49 | 0.51 | 0.22 | 0.58 |
-| ff 6 | 2.61 | 0.50 | 0.49 | 0.14 | 0.20 |
+| tt 1 | 1.76 | 0.53 | 0.15 | 0.36 | 0.30 |
+| tt 2 | 5.32 | 0.44 | 0.61 | 0.46 | 0.03 |
+| tt 3 | 1.23 | 0.47 | 0.19 | 0.04 | 0.06 |
+| tt 4 | 3.34 | 0.30 | 0.09 | 0.21 | 0.37 |
+| tt 5 | 0.72 | 0.72 | 0.25 | 0.38 | 0.59 |
+| tt 6 | 0.45 | 0.35 | 0.35 | 0.28 | 0.25 |
+| ss 1 | 2.07 | 0.94 | 0.37 | 0.47 | 0.34 |
+| ss 2 | 11.50 | 0.42 | 0.28 | 0.64 | 0.02 |
+| ss 3 | 5.73 | 0.50 | 0.66 | 0.03 | 0.10 |
+| ss 4 | 0.58 | 0.46 | 0.24 | 0.28 | 0.46 |
+| ss 5 | 4.51 | 1.18 | 0.21 | 0.52 | 0.72 |
+| ss 6 | 4.61 | 0.67 | 0.20 | 0.34 | 0.47 |
+| ff 1 | 3.40 | 0.49 | 0.28 | 0.18 | 0.08 |
+| ff 2 | 0.90 | 0.33 | 0.34 | 0.50 | 0.10 |
+| ff 3 | 1.83 | 0.34 | 0.21 | 0.01 | 0.11 |
+| ff 4 | 4.56 | 0.45 | 0.44 | 0.22 | 0.13 |
+| ff 5 | 2.99 | 0.92 | 0.54 | 0.24 | 0.55 |
+| ff 6 | 2.64 | 0.47 | 0.10 | 0.14 | 0.18 |
 
 The trims move the spacings in the right direction at every corner. The table gives the
 I-to-Q spacing with one trim at code 0, 16 or 31 and the other at 16 (trim deck of the
-blocks bench, CI run, 1 GHz kit-driver clock).
+blocks bench of the clean-clone run of f2c4ae8, 1 GHz kit-driver clock).
 
 | Codes | tt | ss | ff |
 |---|---|---|---|
@@ -498,8 +497,7 @@ The logic runs through the kit's stock OpenROAD flow on sky130hd (`flow/run.sh`,
 with a 5 % derate on cells and nets. Both lie outside the supply range on the pessimistic
 side, since the kit has no Liberty at 125 C or 1.71 V.
 
-The table gives the flow's figures in the clean-clone run of cd50f37 (bench `flow`, routed
-logic, four threads).
+The table gives the flow's figures in the CI run (bench `flow`, routed logic, four threads).
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
@@ -528,10 +526,11 @@ The items below are open in `signoff/pending` or noted in the design notes.
   conversion range only.
 - The trims act on the I-to-Q mode only. The I-to-IB and Q-to-QB errors are set by matching
   alone and are reported per sample.
-- A spacing sample costs 13 to 23 CPU-minutes (clean-clone run of cd50f37) against the 10
-  the plan allows: the chopped self-test and the pre-skew I-to-Q pair take 139 logic cycles
-  even with a bit decided every cycle. The idle detector makes the closed-loop deck about 1.5
-  times as costly a time step, against 1.3.
+- A spacing sample costs 10.8 to 17.5 CPU-minutes in the CI run against the 10 the plan
+  allows: the chopped self-test and the pre-skew I-to-Q pair take 139 logic cycles even with
+  a bit decided every cycle, two thirds of them waiting for the averages after a kick at each
+  source change, and the detector takes about 60 % of a sample's CPU. The idle detector makes
+  the in-lock transistor run about 1.5 times as costly a time step, against 1.3.
 - At the crossings, the bias cell's K=4 device leaves saturation at 1.71 V with low res/cap
   or at ff and 125 C, so the oscillator's supply change reaches 0.45 % and 0.159 % against
   0.15 %, and the fixed-band drift with ff devices and high res/cap is 5.15 % against 4.5 %.

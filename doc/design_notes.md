@@ -332,6 +332,11 @@ The clean-clone run of cd50f37 (section 28) took its rows 61 minutes and 27,800 
 spacing 789 to 1352 CPU-s a sample (18,000 in all), osc 66 to 122, blocks 1308 to 1741 and
 loop 984 to 1197 a run, the flow 307 s of wall time on four threads. The last ff samples,
 started after 31 minutes, and the blocks and loop runs behind them set the end of the rows.
+The landing run of 26551d7 took 97 minutes in all (faults 847 s), on a machine about a quarter
+slower than the one of cd50f37. The clean-clone run of d927e38 (sections 29 to 31) took 59.9
+minutes: rows 51 (23,000 CPU-s, spacing 648 to 1048 CPU-s a sample and 14,400 in all, osc 99
+to 159, blocks 1188 to 1546 and loop 635 to 838 a run) and faults 8. That meets the 60 minutes
+on this machine only, with no margin for a slower one.
 
 ## 23. Quadrature divider layout
 
