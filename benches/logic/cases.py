@@ -2,6 +2,7 @@
 # cases.py        self-checking cases of gazquad_ctrl on the loop model
 # ----------------------------------------------------------------------------
 import copy
+import dataclasses
 import functools
 import json
 import math
@@ -10,6 +11,7 @@ from pathlib import Path
 
 import cocotb
 
+from gazquad import bandcurves
 from gazquad.model import DIVIDES, Detector
 from harness import (ADDR_CONTROL, ADDR_ERRORS, ADDR_LARGEST, ADDR_SELFTEST, ADDR_STATUS,
                      REFERENCE_PERIOD_S, Bench, parameters_from_environment)
@@ -46,11 +48,20 @@ def target_hz(bench):
 
 
 class Release:
-    """Times of loop_enable and preset changes, and R1's idle pump in PRESET and BAND."""
+    """Times of loop_enable and preset changes, and R1's idle pump in PRESET and BAND.
+
+    The watchdog holds the pump off for an fb period without a reference edge,
+    which happens about once in 17 periods while fb runs 6 % fast, as on a
+    fast band 0. Where that period spans the release edge, loop_enable follows
+    at the first sample with the watchdog clear.
+    """
 
     def __init__(self):
         self.enable_rises = []
         self.preset_falls = []
+        self.unpaused = []
+        self.paused = False
+        self.waiting = False
         self.pump_in_calibration = 0
         self.enable = 0
         self.preset = 1
@@ -62,6 +73,14 @@ class Release:
             self.enable_rises.append(bench.time)
         if self.preset and not preset:
             self.preset_falls.append(bench.time)
+            self.waiting = True
+            self.paused = False
+        if self.waiting:
+            if int(bench.dut.pause.value) or int(bench.dut.missing.value):
+                self.paused = True
+            else:
+                self.unpaused.append(bench.time)
+                self.waiting = False
         self.enable, self.preset = enable, preset
         # enable and preset follow the state half a period later, on ref's fall
         if bench.state in ("PRESET", "BAND") and bench.step_index % 2 == 0:
@@ -124,8 +143,14 @@ async def lock_from_reset(bench, divide, auto_relock=False):
     # R1: released on one edge, pump idle before it
     bench.check(release.pump_in_calibration == 0,
                 f"PFD and pump idle in PRESET and BAND ({release.pump_in_calibration} steps not)")
-    bench.check(release.preset_falls and release.preset_falls[-1] in release.enable_rises,
-                "loop_enable and preset change on one ref edge")
+    on_edge = (release.preset_falls and release.unpaused
+               and release.unpaused[-1] in release.enable_rises
+               and (release.paused or release.unpaused[-1] == release.preset_falls[-1]))
+    pause = ", past a watchdog pause," if release.paused else ""
+    bench.check(on_edge,
+                f"loop_enable and preset change on one ref edge{pause} (preset fell at "
+                f"{[round(time * 1e6, 3) for time in release.preset_falls]} us, loop_enable rose at "
+                f"{[round(time * 1e6, 3) for time in release.enable_rises]} us)")
 
     # band: the highest still slow at the preset, within a count of the boundary
     target = target_hz(bench)
@@ -184,6 +209,36 @@ for _divide in DIVIDES:
             body.__name__ = body.__qualname__ = f"lock_n{divide}_{corner}"
             return body
         globals()[f"lock_n{_divide}_{_corner}"] = case(_make(_divide, _corner))
+
+
+# ----------------------------------------------------------------------------
+# Band 0 fast at the preset: ff devices from room temperature up
+# ----------------------------------------------------------------------------
+# The ff figures with the oscillator measured at 1.89 V and 27 or 125 C, where
+# band 0 counts about 68 at vdd/2 and reaches 800 MHz at vctrl 0.75 to 0.8 V.
+async def hot_lock(dut, temp):
+    curves = bandcurves.bands_at(bandcurves.load(), "ff", temp, 1.89)
+    parameters = dataclasses.replace(parameters_from_environment("ff"), bands=curves)
+    bench = Bench(dut, f"lock_n16_ff_{temp:g}c", parameters)
+    _, lock_time = await lock_from_reset(bench, 16)
+    if lock_time is None:
+        status = await bench.read(ADDR_STATUS)
+        bench.check(False, f"sequence in {bench.state} with band {bench.output('band')} "
+                           f"(status 0x{status:02x})")
+    else:
+        await check_status(bench, STATUS_LOCKED, 0x1f, "status: locked, no loss, no failure")
+        bench.check(bench.output("band") == 0, f"band {bench.output('band')} chosen, 0 expected")
+    finish(bench)
+
+
+@case
+async def lock_n16_ff_27c(dut):
+    await hot_lock(dut, 27.0)
+
+
+@case
+async def lock_n16_ff_125c(dut):
+    await hot_lock(dut, 125.0)
 
 
 # ----------------------------------------------------------------------------

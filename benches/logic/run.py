@@ -19,7 +19,7 @@ TOPLEVEL = "gazquad_ctrl"
 DIVIDES = {0: 16, 1: 18, 2: 20}
 
 CASES = ([f"lock_n{divide}_{corner}" for divide in (16, 18, 20) for corner in ("tt", "ss", "ff")]
-         + ["ratio_write_locked", "ratio_write_selftest", "selftest_errors",
+         + ["lock_n16_ff_27c", "lock_n16_ff_125c", "ratio_write_locked", "ratio_write_selftest", "selftest_errors",
             "reset_during_calibration", "reset_during_conversion", "reference_gap_in_band",
             "reference_lost_relock_clear", "reference_lost_relock_set", "slow_slip_relock_clear",
             "slow_slip_relock_set", "lock_refused_fast", "no_band_too_slow", "no_band_too_fast",
