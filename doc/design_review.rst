@@ -596,3 +596,22 @@ specification that they bear on stays in ``signoff/pending`` where it misses.
      - ``locked`` dropped after 16 cycles of early or late, 2^14 cycles before
        it returns, a railed case at 0.03 % in the logic bench.
      - Not built yet.
+
+5. Faults found after sign-off
+==============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 30 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - serious
+     - ff, 1.89 V, 27 C, N = 16: band 0 counts 68 at vdd/2, the fixed
+       4-count margin refuses it, and the PLL never locks.
+     - End-band margins from the least pull: refused at 73 and under 63 counts.
+     - Logic bench ``lock_n16_ff_27c`` and ``lock_n16_ff_125c``.

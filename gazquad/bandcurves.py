@@ -30,6 +30,7 @@ TEMPS = (-40.0, 27.0, 125.0)
 SUPPLIES = (1.71, 1.80, 1.89)
 KNOTS = 5
 COUNT_CYCLES = 64
+TARGETS_MHZ = (800.0, 1000.0)    # N = 16 and N = 20
 
 
 class CurveError(ValueError):
@@ -85,8 +86,24 @@ def measure(cells, workroot, jobs):
 
 
 # ----------------------------------------------------------------------------
-# Reading the curves
+# Reading and writing the curves
 # ----------------------------------------------------------------------------
+def text(data):
+    """JSON with one band's curve a line."""
+    lines = ["{"]
+    for name in ("generator", "run", "knots"):
+        lines.append(f" {json.dumps(name)}: {json.dumps(data[name])},")
+    lines.append(' "curves": {')
+    conditions = list(data["curves"].items())
+    for index, (name, bands) in enumerate(conditions):
+        lines.append(f"  {json.dumps(name)}: [")
+        lines += [f"   {json.dumps(curve)}{',' if band < len(bands) - 1 else ''}"
+                  for band, curve in enumerate(bands)]
+        lines.append("  ]" + ("," if index < len(conditions) - 1 else ""))
+    lines += [" }", "}"]
+    return "\n".join(lines) + "\n"
+
+
 def load(path=CURVES):
     try:
         data = json.loads(Path(path).read_text())
@@ -152,25 +169,36 @@ def end_band_pull(bands, vdd):
 
 
 def margins(data):
-    """The counts each end band may miss the target by at the preset, every condition.
+    """The counts each end band may miss the target by at the preset, from every condition.
 
-    A band 0 that just reaches the target at the low end of the control range
-    counts COUNT_CYCLES times its bottom pull at vdd/2, and may count one more
-    from the window's phase, so the margin is the next count above that at the
-    condition that pulls furthest. The top margin mirrors it.
+    An accepted band 0 counts at most COUNT_CYCLES + margin - 1 at vdd/2, so it runs
+    below COUNT_CYCLES + margin times the target there, since the window's phase
+    can add one count. It surely reaches the target where that is within its pull
+    at the condition that pulls it least. An accepted band 15 counts at least
+    COUNT_CYCLES - margin, so it runs above one count less, and the top margin
+    mirrors the bottom one. The fastest band 0 and the slowest band 15 at vdd/2
+    show what the margins leave for the design's own corners.
     """
     rows = []
-    for name in data["curves"]:
-        process, temp, _, vdd, _ = name.split()
-        bottom, top = end_band_pull(data["curves"][name], float(vdd))
+    for name, bands in data["curves"].items():
+        _, _, _, vdd, _ = name.split()
+        vdd = float(vdd)
+        bottom, top = end_band_pull(bands, vdd)
         rows.append(dict(condition=name, bottom_pull=bottom, top_pull=top,
                          bottom_counts=COUNT_CYCLES * (bottom - 1),
-                         top_counts=COUNT_CYCLES * (1 - 1 / top)))
-    worst_bottom = max(rows, key=lambda row: row["bottom_counts"])
-    worst_top = max(rows, key=lambda row: row["top_counts"])
-    return dict(rows=rows, bottom=math.floor(worst_bottom["bottom_counts"]) + 2,
-                top=math.ceil(worst_top["top_counts"]),
-                worst_bottom=worst_bottom["condition"], worst_top=worst_top["condition"])
+                         top_counts=COUNT_CYCLES * (1 - 1 / top),
+                         band0_count=COUNT_CYCLES * at_vctrl(bands[0], vdd / 2) / TARGETS_MHZ[0],
+                         band15_count=(COUNT_CYCLES * at_vctrl(bands[osc.BANDS - 1], vdd / 2)
+                                       / TARGETS_MHZ[1])))
+    least_bottom = min(rows, key=lambda row: row["bottom_counts"])
+    least_top = min(rows, key=lambda row: row["top_counts"])
+    fastest = max(rows, key=lambda row: row["band0_count"])
+    slowest = min(rows, key=lambda row: row["band15_count"])
+    return dict(rows=rows, bottom=math.floor(least_bottom["bottom_counts"]),
+                top=math.floor(least_top["top_counts"] - 1),
+                least_bottom=least_bottom["condition"], least_top=least_top["condition"],
+                fastest=fastest["condition"], fastest_count=fastest["band0_count"],
+                slowest=slowest["condition"], slowest_count=slowest["band15_count"])
 
 
 def report(data):
@@ -179,8 +207,12 @@ def report(data):
     for row in result["rows"]:
         lines.append(f"{row['condition']:22s} {row['bottom_pull']:11.4f} {row['bottom_counts']:7.2f} "
                      f"{row['top_pull']:12.4f} {row['top_counts']:7.2f}")
-    lines.append(f"bottom margin {result['bottom']} counts (worst at {result['worst_bottom']}), "
-                 f"top margin {result['top']} counts (worst at {result['worst_top']})")
+    lines.append(f"bottom margin {result['bottom']} counts (least pull at {result['least_bottom']}), "
+                 f"top margin {result['top']} counts (least pull at {result['least_top']})")
+    lines.append(f"band 0 counts at most {result['fastest_count']:.2f} at vdd/2 ({result['fastest']}) "
+                 f"against {COUNT_CYCLES + result['bottom']} refused, N = 16")
+    lines.append(f"band 15 counts at least {result['slowest_count']:.2f} at vdd/2 ({result['slowest']}) "
+                 f"against under {COUNT_CYCLES - result['top']} refused, N = 20")
     return "\n".join(lines)
 
 
@@ -209,7 +241,7 @@ def main(argv=None):
             data = dict(generator=GENERATOR, run=arguments.run,
                         knots="vctrl evenly over 0.45 V to vdd - 0.45 V; MHz on the ring core",
                         curves=curves)
-            Path(arguments.out).write_text(json.dumps(data, indent=1) + "\n")
+            Path(arguments.out).write_text(text(data))
         print(report(load(arguments.out)))
     except (CurveError, spice.SimulationError, OSError) as error:
         print(f"bandcurves: {error}", file=sys.stderr)

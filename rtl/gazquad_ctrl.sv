@@ -9,7 +9,8 @@ module gazquad_ctrl #(
     parameter int COUNT_CYCLES   = 64,
     parameter int ACQUIRE_CYCLES = 100,   // 2 us
     parameter int LOCK_CYCLES    = 256,
-    parameter int BAND_MARGIN    = 4,     // counts that vctrl can still pull an end band
+    parameter int BOTTOM_MARGIN  = 9,     // band 0 reaches the target from 9.7 counts fast (ff, 125 C, 1.71 V)
+    parameter int TOP_MARGIN     = 1,     // band 15 reaches it from 2.7 counts slow (ff, 125 C, 1.71 V)
     parameter int RETURN_EDGES   = 8
 ) (
     input  logic       ref_clk,
@@ -304,8 +305,12 @@ module gazquad_ctrl #(
 
     assign window_count = fb_now - window_start;
     assign slow         = window_count < 8'(COUNT_CYCLES);
-    assign top_short    = !checking && band == 4'd15 && window_count < 8'(COUNT_CYCLES - BAND_MARGIN);
-    assign bottom_long  = checking && window_count >= 8'(COUNT_CYCLES + BAND_MARGIN);
+    // Each margin is its end band's pull from vdd/2 where vctrl pulls it least
+    // (gazquad.bandcurves), so an accepted band reaches the target at every
+    // corner, temperature and supply. A count can read one above the
+    // frequency, which the top margin gives up.
+    assign top_short    = !checking && band == 4'd15 && window_count < 8'(COUNT_CYCLES - TOP_MARGIN);
+    assign bottom_long  = checking && window_count >= 8'(COUNT_CYCLES + BOTTOM_MARGIN);
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 import json
 import math
+import re
+from pathlib import Path
 
 import pytest
 
@@ -28,26 +30,29 @@ def data(curves):
 
 
 def test_margins_known_answer():
-    # band 0 pulls 960/800 = 1.2, 12.8 counts; band 15 pulls 1.08 over 1000, 4.74 counts
+    # band 0 pulls 960/800 = 1.2, 12.8 counts; band 15 pulls 1080/1000 = 1.08, 4.74 counts
     result = bandcurves.margins(data({"tt 27 C 1.80 V": bands(1.8)}))
     row = result["rows"][0]
     assert row["bottom_pull"] == pytest.approx(1.2)
     assert row["bottom_counts"] == pytest.approx(12.8)
     assert row["top_counts"] == pytest.approx(64 * (1 - 1 / 1.08))
-    assert result["bottom"] == 14
-    assert result["top"] == 5
+    assert result["bottom"] == 12
+    assert result["top"] == 3
+    assert result["fastest_count"] == pytest.approx(64 * 960 / 800)
+    assert result["slowest_count"] == pytest.approx(64 * 1000 / 1000)
 
 
-def test_margins_take_the_worst_in_either_order():
+def test_margins_take_the_least_pull_in_either_order():
     wide = bands(1.71, bottom=(700.0, 900.0, 950.0), top=(1000.0, 1050.0, 1100.0))
-    narrow = bands(1.89, bottom=(800.0, 880.0, 960.0), top=(1000.0, 1010.0, 1020.0))
+    narrow = bands(1.89, bottom=(800.0, 880.0, 960.0), top=(1000.0, 1020.0, 1060.0))
     for order in (("ss -40 C 1.71 V", "ff 125 C 1.89 V"), ("ff 125 C 1.89 V", "ss -40 C 1.71 V")):
         curves = {name: wide if name.startswith("ss") else narrow for name in order}
         result = bandcurves.margins(data(curves))
-        assert result["worst_bottom"] == "ss -40 C 1.71 V"
-        assert result["worst_top"] == "ss -40 C 1.71 V"
-        assert result["bottom"] == math.floor(64 * (900 / 700 - 1)) + 2
-        assert result["top"] == math.ceil(64 * (1 - 1050 / 1100))
+        assert result["least_bottom"] == result["least_top"] == "ff 125 C 1.89 V"
+        assert result["bottom"] == math.floor(64 * (880 / 800 - 1)) == 6
+        assert result["top"] == math.floor(64 * (1 - 1020 / 1060) - 1) == 1
+        assert result["fastest"] == "ss -40 C 1.71 V" and result["fastest_count"] == pytest.approx(72)
+        assert result["slowest"] == "ff 125 C 1.89 V" and result["slowest_count"] == pytest.approx(65.28)
 
 
 def test_load_refuses_garbled_curves(tmp_path):
@@ -74,3 +79,16 @@ def test_recorded_curves_cover_every_condition():
         assert bandcurves.key(*condition) in recorded["curves"]
     with pytest.raises(bandcurves.CurveError, match="no curves"):
         bandcurves.bands_at(recorded, "nokit", 27.0, 1.8)
+
+
+def test_text_reads_back():
+    recorded = bandcurves.load()
+    assert json.loads(bandcurves.text(recorded)) == recorded
+
+
+def test_logic_margins_follow_the_recorded_curves():
+    source = (Path(__file__).resolve().parent.parent / "rtl" / "gazquad_ctrl.sv").read_text()
+    values = {name: int(value) for name, value in
+              re.findall(r"parameter int (BOTTOM_MARGIN|TOP_MARGIN)\s*=\s*(\d+)", source)}
+    result = bandcurves.margins(bandcurves.load())
+    assert values == {"BOTTOM_MARGIN": result["bottom"], "TOP_MARGIN": result["top"]}

@@ -215,7 +215,7 @@ for _divide in DIVIDES:
 # Band 0 fast at the preset: ff devices from room temperature up
 # ----------------------------------------------------------------------------
 # The ff figures with the oscillator measured at 1.89 V and 27 or 125 C, where
-# band 0 counts about 68 at vdd/2 and reaches 800 MHz at vctrl 0.75 to 0.8 V.
+# band 0 counts about 68 at vdd/2 and locks at vctrl 0.76 to 0.80 V.
 async def hot_lock(dut, temp):
     curves = bandcurves.bands_at(bandcurves.load(), "ff", temp, 1.89)
     parameters = dataclasses.replace(parameters_from_environment("ff"), bands=curves)

@@ -131,8 +131,8 @@ The figures in this datasheet hold over the conditions below. The sign-off corne
 From the release of rst_n the logic steps through the states below. The times come from
 the model with the logic in the blocks bench of the CI run of 4a3d269 and its ss rerun, on
 the divider's schematic (N = 16, 18
-and 20 at tt, ss and ff). The band search takes one more step of 1.68 us where the first
-band tried is too slow, as at ff and N = 16.
+and 20 at tt, ss and ff). The band search takes one more step of 1.68 us where band 1 is
+fast at vdd/2 and band 0 is counted as well, as at ff and N = 16.
 
 | State | What happens | Start (us) | Length (us) |
 |---|---|---|---|
@@ -145,6 +145,27 @@ band tried is too slow, as at ff and N = 16.
 
 The TRIM length is the trim logic's own count, 77 reference cycles of 20 ns in the RTL trim
 testbench (Icarus), with conversions deciding a bit a cycle; the later starts follow from it.
+
+The search ends in FAIL with cal_fail[0] only where an end band misses the target by more
+than vctrl can pull it from vdd/2. With 64 counts at the target, band 0 is refused at 73
+counts or more and band 15 under 63. These margins are the end bands' pull at the
+condition that pulls them least, so an accepted band reaches the target at every corner,
+temperature and supply. The table below gives the pull in counts over tt, ss and ff at
+-40, 27 and 125 C and 1.71 to 1.89 V, from the oscillator bench's deck on the ring core
+with duty_trim and the extracted divider (`python3 -m gazquad.bandcurves`, curves of
+896c5e8, schematic ring).
+
+| Figure | Least | Where | Greatest | Where |
+|---|---|---|---|---|
+| Band 0 pull, vdd/2 down to 0.45 V (counts at N = 16) | 9.73 | ff, 125 C, 1.71 V | 18.92 | ss, -40 C, 1.89 V |
+| Band 15 pull, vdd/2 up to vdd - 0.45 V (counts at N = 20) | 2.70 | ff, 125 C, 1.71 V | 4.91 | ss, -40 C, 1.89 V |
+| Band 0 count at vdd/2, N = 16 | 50.26 | ss, 125 C, 1.71 V | 67.91 | ff, 125 C, 1.89 V |
+| Band 15 count at vdd/2, N = 20 | 65.85 | ss, 125 C, 1.71 V | 88.42 | ff, -40 C, 1.89 V |
+
+Band 0 thus counts at most 5.1 below its refusal and band 15 at least 2.9 above its own.
+With ff devices at 1.89 V and 27 or 125 C, band 0 counts about 68 at vdd/2, and the logic
+bench locks N = 16 in band 0 in 19.15 us at both temperatures (model, ff figures with
+those oscillator curves).
 
 ## 6. Sign-off rows
 
@@ -497,13 +518,14 @@ The logic runs through the kit's stock OpenROAD flow on sky130hd (`flow/run.sh`,
 with a 5 % derate on cells and nets. Both lie outside the supply range on the pessimistic
 side, since the kit has no Liberty at 125 C or 1.71 V.
 
-The table gives the flow's figures in the CI run (bench `flow`, routed logic, four threads).
+The table gives the flow's figures from `signoff sim signoff/gazquad.toml flow --corner tt`
+with the end-band margins of section 5 (routed logic, four threads).
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
-| Setup slack (ns) | 0.168 | 1.845 |
-| Hold slack (ns) | 0.177 | 0.086 |
-| Power (mW) | 3.17 | 4.59 |
+| Setup slack (ns) | 0.205 | 1.863 |
+| Hold slack (ns) | 0.264 | 0.093 |
+| Power (mW) | 2.59 | 3.75 |
 
 Detailed routing leaves no violation. The power is the total of `report_power` in the
 flow's final report (6_finish.rpt), on routed parasitics with the tool's default switching

@@ -600,3 +600,24 @@ in-lock transistor run keeps the whole detector.
 | Open: the in-lock run still costs 1.43 times a point with the whole idle detector (100 ns copies at tt, 75.4 against 52.8 CPU-s, power within 0.03 uW, feedback edges within 0.3 ps) | The same device count | None yet; that run measures the chip as built |
 
 The loop bench then took 678, 623 and 789 CPU-s at tt, ss and ff against 1090, 984 and 1197.
+
+## 32. End-band margins of the band search
+
+These rows come from the logic bench (`benches/logic/run.py`) on the model with the recorded
+ff figures, and from the band curves of `python3 -m gazquad.bandcurves` (the osc deck on the
+ring core with duty_trim and the extracted divider, every band at five control voltages over
+tt, ss and ff, -40, 27 and 125 C and 1.71, 1.80 and 1.89 V, about 108 CPU-minutes).
+
+The search counts each band with vctrl preset to vdd/2, so it sees the end bands only there.
+An end band that misses the target at vdd/2 can still reach it through vctrl, and the
+margins say how far. Band 0 pulls 9.73 to 18.92 counts down from vdd/2 and band 15 2.70 to
+4.91 counts up, both least at ff, 125 C, 1.71 V and most at ss, -40 C, 1.89 V.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| With ff devices at 1.89 V and 27 C, N = 16 ended in FAIL with cal_fail[0] and never locked (logic bench lock_n16_ff_27c). At 125 C band 0 counts 67.9 on these curves and passed | Band 0 runs at 847.6 MHz at vdd/2 there and counts 68, and the fixed margin of 4 counts refused it, though it locks at vctrl 0.80 V (0.76 V at 125 C). The model's ff figures hold the oscillator at -40 C, where band 0 counts 66.9 | Margins from the band curves, below |
+| A bottom margin of 20 counts, from the condition that pulls band 0 furthest, let no_band_too_fast end its search in band 0 and release the loop | The case shifts every band by a fixed frequency, so band 0 pulls only 13 % there and counts 76.7. A margin wide enough for every condition accepts bands that cannot reach the target at the others | Each margin from the condition that pulls its band least: band 0 refused at 73 counts or more (9.73 counts of pull), band 15 under 63 (2.70 counts, less one for the window's phase). Over the whole grid band 0 counts at most 67.91 and band 15 at least 65.85 at vdd/2, so every corner, temperature and supply is accepted, and whatever is accepted reaches the target at every one of them |
+| With band 0 6 % fast at the release, the release check failed at 125 C: loop_enable rose 20 ns after preset fell | The watchdog holds the pump off for an fb period without a reference edge, about one in 17 while fb runs 6 % fast, and that period spanned the release edge | Expected behaviour. The check now requires loop_enable at the first sample with the watchdog clear after preset falls, which is the same edge where no pause is held |
+
+The logic bench locks N = 16 in band 0 in 19.15 us at 27 and 125 C, as at -40 C, with
+0 failures in all 27 cases.
