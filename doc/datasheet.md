@@ -519,7 +519,7 @@ with a 5 % derate on cells and nets. Both lie outside the supply range on the pe
 side, since the kit has no Liberty at 125 C or 1.71 V.
 
 The table gives the flow's figures from `signoff sim signoff/gazquad.toml flow --corner tt`
-with the end-band margins of section 5 (routed logic, four threads).
+on 08bcea0 (routed logic, four threads).
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
