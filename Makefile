@@ -7,7 +7,7 @@ CONFIG  := signoff/gazquad.toml
 PYTHON_EXE ?= python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test signoff check loop plots noise layout layout-picture datasheet flow clean
+.PHONY: setup test signoff check loop plots noise spacing-cold layout layout-picture datasheet flow clean
 
 # Environment
 setup: $(VENV)/.ready
@@ -49,6 +49,11 @@ plots: setup layout
 noise: setup layout
 	signoff sim $(CONFIG) blocks --corner ss -j 1 --out build/noise-ss
 	$(PYTHON) -m gazquad.jitter build/noise-ss/spec/blocks/ss/jitter/phase_noise.json doc/phase_noise.png
+
+# Spacing bench slow and cold (ss, -40 C, 1.71 V), six samples, outside CI
+spacing-cold: setup layout
+	signoff sim $(CONFIG) spacing --corner ss --at temp=-40 --at vdd=1.71 --samples 6 -j 6 --out build/spacing-cold
+	@cat build/spacing-cold/spec/table.md
 
 # Rows by corner in the datasheet and the README's results, from the last sign-off run
 datasheet: setup
