@@ -615,3 +615,9 @@ specification that they bear on stays in ``signoff/pending`` where it misses.
        4-count margin refuses it, and the PLL never locks.
      - End-band margins from the least pull: refused at 73 and under 63 counts.
      - Logic bench ``lock_n16_ff_27c`` and ``lock_n16_ff_125c``.
+   * - P2
+     - moderate
+     - ss, -40 C, 1.71 V: I-to-IB, Q-to-QB spread 0.71 deg sigma, worst of
+       40 seeds 1.92 deg; other draws trimmed to 2.05 deg.
+     - Open: latch sample PMOS 8 to 12 um, a third less spread.
+     - ``make spacing-cold``: 0.51 to 1.28 deg.

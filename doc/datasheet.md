@@ -432,6 +432,22 @@ pump current spreads from 42 to 159 uA over the crossings, and the loop rows are
 there, since the blocks bench takes no res/cap option. These cases stand in
 `signoff/pending`.
 
+The spacing bench also runs at ss, -40 C, 1.71 V with its six samples (`make spacing-cold`,
+schematic with the extracted divider, outside CI). The table gives each sample of the run
+on 0d72ed4. No trim code saturated, so cal_fail[1] stayed low on every sample.
+
+| Sample | Before trim (deg) | After trim (deg) | Self-test against edges (deg) | I-to-IB (deg) | Q-to-QB (deg) | Duty code | Skew code |
+|---|---|---|---|---|---|---|---|
+| 1 | 8.28 | 0.51 | 0.49 | 0.43 | 0.31 | 25 | 8 |
+| 2 | 2.23 | 0.56 | 0.70 | 0.76 | 0.11 | 17 | 10 |
+| 3 | 4.26 | 1.12 | 0.95 | 0.17 | 0.30 | 20 | 11 |
+| 4 | 10.34 | 0.66 | 0.35 | 0.48 | 0.68 | 26 | 10 |
+| 5 | 6.01 | 1.28 | 0.56 | 0.62 | 1.10 | 20 | 14 |
+| 6 | 6.39 | 0.93 | 0.48 | 0.57 | 0.52 | 22 | 10 |
+
+With the feedback divider on the I tap and the logic clocked from its output, as in the top
+level, the same six samples trim to 0.50 to 1.16 deg with no saturated code.
+
 ## 13. Tuning and lock
 
 The tuning curves at tt and 27 C come from the osc bench (`make plots` redraws them). The
