@@ -387,6 +387,14 @@ over the four spacings, between a solved error and the same spacing from the edg
 trims act on the I-to-Q mode only, so the I-to-IB and Q-to-QB errors are set by matching
 alone, and the self-test reports them without a code to correct them.
 
+The trims run only in the start-up sequence, and their codes are then held, so the spacing
+after trim holds at the temperature and supply of that sequence. A later change of
+temperature or supply moves the spacing, and codes carried from one end of the temperature
+range to the other fail the 2 deg limit. At ss, for example, duty code 16 gives a ck duty of
+52.2 % at 125 C and 46.9 % at -40 C (duty_trim testbench, blocks bench of the clean-clone run
+of 516a929 and the crossings page), and that alone moves the I-to-Q spacing by about 10 deg at
+held codes. Restart the sequence from reset to trim again.
+
 | Corner, sample | Before trim (deg) | After trim (deg) | Self-test against edges (deg) | I-to-IB (deg) | Q-to-QB (deg) |
 |---|---|---|---|---|---|
 | tt 1 | 1.76 | 0.53 | 0.15 | 0.36 | 0.30 |
@@ -564,6 +572,8 @@ The items below are open in `signoff/pending` or noted in the design notes.
   conversion range only.
 - The trims act on the I-to-Q mode only. The I-to-IB and Q-to-QB errors are set by matching
   alone and are reported per sample.
+- The trims run only in the start-up sequence and then hold their codes, so the spacing after
+  trim holds only at the temperature and supply of the last start-up (section 11).
 - A spacing sample costs 10.8 to 17.5 CPU-minutes in the CI run against the 10 the plan
   allows: the chopped self-test and the pre-skew I-to-Q pair take 139 logic cycles even with
   a bit decided every cycle, two thirds of them waiting for the averages after a kick at each
