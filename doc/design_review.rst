@@ -620,4 +620,4 @@ specification that they bear on stays in ``signoff/pending`` where it misses.
      - ss, -40 C, 1.71 V: I-to-IB, Q-to-QB spread 0.71 deg sigma, worst of
        40 seeds 1.92 deg; other draws trimmed to 2.05 deg.
      - Open: latch sample PMOS 8 to 12 um, a third less spread.
-     - ``make spacing-cold``: 0.51 to 1.28 deg.
+     - ``make spacing-cold``, clock deck of 0d72ed4: 0.51 to 1.28 deg.

@@ -5,9 +5,7 @@
 
 .param clock_high=0.5n
 
-* The spacing deck's own step and tolerances, since its 20 ps steps read the
-* duty at ring_out 0.28 points lower than 5 ps steps at ss, -40 C.
-.options method=trap klu bypass=1 trtol=5
+.options method=trap
 
 Vdd    vdd          0 {vdd}
 Vclk   clock_supply 0 {vdd}
@@ -43,7 +41,7 @@ Cw_qb_core qb_core 0 4f
 .ic v(i_core)={vdd} v(ib_core)=0 v(q_core)={vdd} v(qb_core)=0
 
 .control
-tran 20p 16n 0 20p
+tran 5p 16n 0 5p
 let half = v(vdd)[0] / 2
 meas tran rise_a when v(ring_out)=$&half rise=8
 meas tran fall_a when v(ring_out)=$&half fall=1 td=$&rise_a

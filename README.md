@@ -123,7 +123,10 @@ the main one.
 `signoff sim`. `make layout-picture` redraws the divider's layout plot, `make flow` runs the
 logic through the stock OpenROAD flow into `build/flow`, and `make datasheet` writes the
 datasheet's rows by corner from the last sign-off run. `python3 -m gazquad.blockrun NAME --corner tt` runs one block's testbench
-from `benches/blocks/`, and `python3 -m gazquad.crossings` the corner crossings.
+from `benches/blocks/`, and `python3 -m gazquad.crossings` the corner crossings. `make spacing-cold`
+runs the spacing bench at ss, -40 C, 1.71 V with its six samples. `python3 -m gazquad.bandcurves`
+prints the band search's end-band margins from the recorded band curves, and given an osc run's
+cell netlist it measures the curves again (about 108 CPU-minutes).
 
 ## 4. Benches
 

@@ -441,8 +441,13 @@ there, since the blocks bench takes no res/cap option. These cases stand in
 `signoff/pending`.
 
 The spacing bench also runs at ss, -40 C, 1.71 V with its six samples (`make spacing-cold`,
-schematic with the extracted divider, outside CI). The table gives each sample of the run
-on 0d72ed4. No trim code saturated, so cal_fail[1] stayed low on every sample.
+schematic with the extracted divider, outside CI). There three of the six samples stop on
+the bench's check that ring_out carries the ring's duty within 0.2 points (47.98, 48.05 and
+47.98 % against 48.25 %), because the spacing deck's 20 ps steps read that duty lower than
+the 5 ps clock deck that sets the source. The table gives each sample of the run on
+0d72ed4, whose clock deck took the spacing deck's step so that all six ran. That clock deck
+is not kept, since in the CI run of e6ecfb2 it put four of the six ff samples 0.22 to 0.29
+points off. No trim code saturated, so cal_fail[1] stayed low on every sample.
 
 | Sample | Before trim (deg) | After trim (deg) | Self-test against edges (deg) | I-to-IB (deg) | Q-to-QB (deg) | Duty code | Skew code |
 |---|---|---|---|---|---|---|---|

@@ -625,15 +625,16 @@ The logic bench locks N = 16 in band 0 in 19.15 us at 27 and 125 C, as at -40 C,
 ## 33. Spacing at slow and cold
 
 These rows come from `make spacing-cold` (the spacing bench at ss, -40 C, 1.71 V with its six
-samples) on 0d72ed4, the same bench with the feedback divider on the I tap and the logic
-clocked from fb, and probe decks of the clock path at that crossing (duty_trim, the
+samples) on 88547d2 and 0d72ed4, the bench of 0d72ed4 with the feedback divider on the I tap
+and the logic clocked from fb, the CI run of e6ecfb2, and probe decks of the clock path at that crossing (duty_trim, the
 extracted divider, the four buffers, the taps with their detector and divider loads, fixed
 codes duty 24 and skew 10, MC_MM_SWITCH on with seeds 1 to 40, or off with a 10 mV gate
 offset on one device at a time).
 
 | What failed | Cause | Fix |
 |---|---|---|
-| Three of six samples stopped on the bench's duty check at this crossing (ring_out 47.98 % against 48.25 %) | The clock deck ran at 5 ps steps and the spacing deck at 20 ps, which reads the duty at ring_out 0.28 points lower here | The clock deck takes the spacing deck's step and tolerances. Every sample then reads 48.25 to 48.40 %, and the six trim to 0.51 to 1.28 deg with no saturated code (0.50 to 1.16 deg with the feedback divider on the I tap) |
+| Three of six samples stopped on the bench's duty check at this crossing (ring_out 47.98 % against 48.25 %) | The clock deck runs at 5 ps steps and the spacing deck at 20 ps, which reads the duty at ring_out 0.28 points lower here | The clock deck at the spacing deck's step and tolerances (0d72ed4): every sample read 48.25 to 48.40 %, and the six trimmed to 0.51 to 1.28 deg with no saturated code (0.50 to 1.16 deg with the feedback divider on the I tap) |
+| Open: that clock deck put four of six ff samples 0.22 to 0.29 points off in the CI run of e6ecfb2 | At ff the spacing deck's reading drifts from 49.23 % in its first 60 ns to 49.09 % over the whole run (sample 2) as the trims switch, while the 20 ps clock deck reads 49.20 % and the 5 ps one 49.06 %. A 10 ps clock deck misses both corners. The check stands at the numerical noise of 20 ps steps on the kit drivers' edges | The 5 ps clock deck restored, which holds at tt, ss and ff. At this crossing three samples stay stopped on the check |
 | Open: a deck with other mismatch draws trimmed to 2.05 deg on its worst sample at this crossing, with a saturated code on every sample. Neither arrangement of the project's bench shows it | The I-to-IB and Q-to-QB spreads, which no code trims, are 0.71 deg sigma here (40 seeds, worst 1.92 and 1.79 deg) against at most 0.64 and 0.72 deg on the six ss samples at 125 C. The latch sample PMOS carry about 60 % of that variance and the buffers' first-stage NMOS about 30 %, since both act on the slow i_core rise (246 ps, 20 to 80 %) | None yet. All eight latch sample PMOS from 8 to 12 um cut the spread by a third in the probe decks (0.44 and 0.42 deg sigma, seeds 1 to 20, against 0.65 and 0.62), for 5 fF more on ck and ckb and 4 % more current, but the skew step falls from 0.65 to 0.41 deg a code and I-to-Q moves 1.3 deg at fixed codes, so the skew range must be checked at ff and 125 C first. Wider buffers or ck drivers alone gave under a tenth |
 
 The root-sum-square of each device's slope times its threshold spread gives 0.74 and
