@@ -382,9 +382,9 @@ revised plan. Tests named below are in ``tests/``; benches run under
        README. The clean-clone run of 3a9e01e took 53 minutes. Open: the
        run of 4a3d269, with the resized divider, the third detector and the
        flow, took 74 minutes. With the extracted divider in every deck the
-       runs of f84a16e and f2c4ae8 took 57 and 65 minutes, and the run of
-       d927e38 59.9 minutes, with no margin for a slower machine (``ci_time``
-       in ``signoff/pending``).
+       runs of f84a16e and f2c4ae8 took 57 and 65 minutes, and the runs of
+       d927e38 and b5dc5e6 59.9 and 59.75 minutes, with no margin for a
+       slower machine (``ci_time`` in ``signoff/pending``).
 
 4. Review of the calibrated loop, the logic, the flow and the drawn divider
 ============================================================================

@@ -34,7 +34,7 @@ The datasheet (`doc/datasheet.md`) gives every row of the specification at every
 the loop parameters, the jitter by source, power by block, the block figures, every
 spacing sample, the corner crossings, the drawn divider and the logic's implementation.
 The table below is the sign-off run's own table of rows from `.ci/run` on a clean clone of
-commit d927e38, copied by `make datasheet`. Figures come from the transistor schematics with
+commit b5dc5e6, copied by `make datasheet`. Figures come from the transistor schematics with
 the quadrature divider simulated from Magic's capacitance extraction of its layout, from the
 model where a row says so, and from the flow's reports for the logic. signoff labels a row
 "on the schematic" while any of its blocks is a schematic.
@@ -61,22 +61,22 @@ model where a row says so, and from the flow's reports for the logic. signoff la
 | Model against transistors on the control-voltage response to a reference phase step | at most 20 | 16.381 | % | ss | 8.2989 | 16.381 | met on the schematic |
 | Failed checks of the logic's self-checking bench, including a calibration that cannot succeed | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Output bits unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Setup slack at the slow corner with 5 % derate (routed logic) | at least 0 | 0.1684 | ns | tt | 0.1684 | 0.1684 | met |
-| Hold slack at the slow corner with 5 % derate (routed logic) | at least 0 | 0.1765 | ns | tt | 0.1765 | 0.1765 | met |
-| Setup slack at the fast corner with 5 % derate (routed logic) | at least 0 | 1.8447 | ns | tt | 1.8447 | 1.8447 | met |
-| Hold slack at the fast corner with 5 % derate (routed logic) | at least 0 | 0.086 | ns | tt | 0.086 | 0.086 | met |
+| Setup slack at the slow corner with 5 % derate (routed logic) | at least 0 | 0.2048 | ns | tt | 0.2048 | 0.2048 | met |
+| Hold slack at the slow corner with 5 % derate (routed logic) | at least 0 | 0.2635 | ns | tt | 0.2635 | 0.2635 | met |
+| Setup slack at the fast corner with 5 % derate (routed logic) | at least 0 | 1.8633 | ns | tt | 1.8633 | 1.8633 | met |
+| Hold slack at the fast corner with 5 % derate (routed logic) | at least 0 | 0.0928 | ns | tt | 0.0928 | 0.0928 | met |
 | Violations after detailed routing of the logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Largest frequency change at the 1 GHz point, band and vctrl held from this temperature, when the die moves to -40 or 125 C; vctrl absorbs about 4.5 % (transistors) | at most 4.5 | 3.5248 | % | ss temp=125 | 0.087981 | 3.5248 | met on the schematic |
 | -3 dB bandwidth from vctrl to ring current at the 1 GHz point; 20 MHz costs under 6 deg at the 2 MHz crossover (transistors) | at least 20 | 25.18 | MHz | ss temp=125 | 25.18 | 48.363 | met on the schematic |
 <!-- results: end -->
 
-That run, of commit d927e38 on a clean clone, ended `SIGNOFF PASS` with every row met, all
-three faults caught, and the divider's own configuration `SIGNOFF PASS`. It took 59.9 minutes
-against 60 (rows 51, faults 8), which leaves no margin for a slower machine of this kind, so
-`ci_time` stays in `signoff/pending`. The self-test read every spacing within 0.66 deg of the
-edges on all 18 samples, and the trimmed spacing was 0.30 to 1.18 deg (section 11 of the
-datasheet). The mismatch draws follow the netlist, so these samples are new draws since the
-spacing bench dropped the feedback divider.
+That run, of commit b5dc5e6 on a clean clone, ended `SIGNOFF PASS` with every row met, all
+three faults caught, and the divider's own configuration `SIGNOFF PASS`. It took 59.75 minutes
+against 60 (rows 50.6, faults 8.0), which leaves no margin for a slower machine of this kind,
+so `ci_time` stays in `signoff/pending`. The circuits and benches are those of the run of
+d927e38, and every row but the flow's printed the same figures. The self-test read every
+spacing within 0.66 deg of the edges on all 18 samples, and the trimmed spacing was 0.30 to
+1.18 deg (section 11 of the datasheet).
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -133,7 +133,9 @@ cell netlist it measures the curves again (about 108 CPU-minutes).
 Every bench is a command that `signoff` runs once at each corner (osc also at -40, 27 and
 125 C, spacing for each of 6 mismatch samples; logic and flow once). The blocks and loop benches run
 their independent decks side by side where cores stand idle, each deck one ngspice thread.
-The CPU times below come from the same run, with all benches sharing the machine's 8 cores.
+The CPU times below come from the clean-clone run of d927e38, with all benches sharing the
+machine's 8 cores. In the run of b5dc5e6 a spacing sample took 759 to 800 CPU-s at tt, 653 to
+692 at ss and 995 to 1041 at ff, and the logic bench, with two more cases, 53 CPU-s.
 A spacing sample's wall time is its own printed figure, and the other walls run from each
 run's folder to its log.
 
