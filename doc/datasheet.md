@@ -164,8 +164,8 @@ with duty_trim and the extracted divider (`python3 -m gazquad.bandcurves`, curve
 
 Band 0 thus counts at most 5.1 below its refusal and band 15 at least 2.9 above its own.
 With ff devices at 1.89 V and 27 or 125 C, band 0 counts about 68 at vdd/2, and the logic
-bench locks N = 16 in band 0 in 19.15 us at both temperatures (model, ff figures with
-those oscillator curves).
+bench of 08bcea0 locks N = 16 in band 0 in 19.15 us at both temperatures (model, ff figures
+with those oscillator curves).
 
 ## 6. Sign-off rows
 
@@ -391,8 +391,8 @@ The trims run only in the start-up sequence, and their codes are then held, so t
 after trim holds at the temperature and supply of that sequence. A later change of
 temperature or supply moves the spacing, and codes carried from one end of the temperature
 range to the other fail the 2 deg limit. At ss, for example, duty code 16 gives a ck duty of
-52.2 % at 125 C and 46.9 % at -40 C (duty_trim testbench, blocks bench of the clean-clone run
-of 516a929 and the crossings page), and that alone moves the I-to-Q spacing by about 10 deg at
+52.2 % at 125 C and 46.9 % at -40 C (duty_trim testbench on its schematic, blocks bench of the
+clean-clone run of 516a929 and the crossings page), and that alone moves the I-to-Q spacing by about 10 deg at
 held codes. Restart the sequence from reset to trim again.
 
 | Corner, sample | Before trim (deg) | After trim (deg) | Self-test against edges (deg) | I-to-IB (deg) | Q-to-QB (deg) |
