@@ -40,8 +40,12 @@ RING_DUTY_PCT = {
 CLOCK_PERIOD_S = 1e-9
 STOP_S = 5.0e-6
 
-# The bench clock may stand this far from the ring duty it carries (points)
+# The bench clock may stand this far from the ring duty it carries (points).
+# The 5 ps clock deck sets the source; where the spacing deck's 20 ps steps
+# read ring_out further off than this (three of six samples at ss, -40 C,
+# 1.71 V), its own reading sets the source for one more run.
 DUTY_TOLERANCE_PCT = 0.2
+CLOCK_RUNS = 2
 
 
 def workdir_for(corner, arguments):
@@ -121,15 +125,8 @@ def ring_out_duty(time, ring, level):
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
-def run(corner, workdir, stop=STOP_S):
-    header, cells = spice.inputs(workdir, corner)
-    compile_logic(workdir)
-
-    key = (corner.name, round(corner.temp))
-    if key not in RING_DUTY_PCT:
-        raise spice.SimulationError(f"no recorded ring duty for {corner.name} at {corner.temp:g} C")
-    duty = RING_DUTY_PCT[key]
-    clock_high, uncorrected = clock_high_time(header, cells, workdir, duty)
+def run_spacing(header, cells, workdir, clock_high, stop):
+    """One run of the spacing deck: its shim reversals, events, times and vectors."""
     parameters = [
         f".param clock_high={clock_high:.6e}",
         f".param stop={stop:.6e}",
@@ -146,17 +143,46 @@ def run(corner, workdir, stop=STOP_S):
     table = np.array(spice.read_table(workdir / "edges.txt"))
     if table.ndim != 2 or table.shape[1] != 14:
         raise spice.SimulationError("edges.txt: expected seven vectors")
-    time = table[:, 0]
-    keep = np.concatenate(([True], np.diff(time) > 0))
-    time = time[keep]
-    waves = [table[keep, 2 * index + 1] for index in range(4)]
+    keep = np.concatenate(([True], np.diff(table[:, 0]) > 0))
+    return reversals, events, table[keep, 0], table[keep]
+
+
+def run_at_ring_duty(run_once, clock_high, duty_pct):
+    """Run the spacing deck until its own ring_out reading holds the ring duty.
+
+    run_once(clock_high) returns the run's result and its ring_out duty (%).
+    A reading off by more than the tolerance moves the source high time by
+    the miss for the next run, at most CLOCK_RUNS runs in all. Returns the
+    result, the reading and the number of runs.
+    """
+    for count in range(1, CLOCK_RUNS + 1):
+        result, reading = run_once(clock_high)
+        miss = reading - duty_pct
+        if abs(miss) <= DUTY_TOLERANCE_PCT:
+            return result, reading, count
+        clock_high -= miss / 100 * CLOCK_PERIOD_S
+    raise spice.SimulationError(
+        f"ring_out duty {reading:.2f} % stands {miss:+.2f} points from the ring's {duty_pct:.2f} %, "
+        f"more than {DUTY_TOLERANCE_PCT}, after {CLOCK_RUNS} runs")
+
+
+def run(corner, workdir, stop=STOP_S):
+    header, cells = spice.inputs(workdir, corner)
+    compile_logic(workdir)
+
+    key = (corner.name, round(corner.temp))
+    if key not in RING_DUTY_PCT:
+        raise spice.SimulationError(f"no recorded ring duty for {corner.name} at {corner.temp:g} C")
+    duty = RING_DUTY_PCT[key]
+    clock_high, uncorrected = clock_high_time(header, cells, workdir, duty)
     level = corner.vdd / 2
 
-    clock_duty = ring_out_duty(time, table[keep, 9], level)
-    if abs(clock_duty - duty) > DUTY_TOLERANCE_PCT:
-        raise spice.SimulationError(
-            f"ring_out duty {clock_duty:.2f} % stands {clock_duty - duty:+.2f} points from the "
-            f"ring's {duty:.2f} %, more than {DUTY_TOLERANCE_PCT}")
+    def run_once(high):
+        result = run_spacing(header, cells, workdir, high, stop)
+        return result, ring_out_duty(result[2], result[3][:, 9], level)
+
+    (reversals, events, time, table), clock_duty, run_count = run_at_ring_duty(run_once, clock_high, duty)
+    waves = [table[:, 2 * index + 1] for index in range(4)]
 
     untrimmed = spacing.errors_deg(
         spacing.window_spacings(time, waves, level, events["start_s"], events["zero_end_s"]))
@@ -185,6 +211,7 @@ def run(corner, workdir, stop=STOP_S):
         decisions=events["decisions"],
         clock_duty_pct=clock_duty,
         clock_duty_uncorrected_pct=uncorrected,
+        clock_runs=run_count,
         shim_reversals=reversals,
     )
     notes = [

@@ -9,12 +9,12 @@
 * ----------------------------------------------------------------------------
 * Every output is driven from its own side, so i and ib rise through
 * identical paths and the hold pair only acts while the latch is opaque.
-XMi_sample_data_p    i_sample_p    q             vdd           vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32    as=2.32    pd=16.58  ps=16.58  nf=1  ; rising edge is a sampling instant, 0.2 deg sigma at ss
-XMi_sample_clock_p   i             ckb           i_sample_p    vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32    as=2.32    pd=16.58  ps=16.58  nf=1  ; same as the data device
+XMi_sample_data_p    i_sample_p    q             vdd           vdd  sky130_fd_pr__pfet_01v8 w=12    l=0.15  ad=3.48    as=3.48    pd=24.58  ps=24.58  nf=1  ; rising edge is a sampling instant; 12 um holds I-to-IB to 0.44 deg sigma at ss, -40 C
+XMi_sample_clock_p   i             ckb           i_sample_p    vdd  sky130_fd_pr__pfet_01v8 w=12    l=0.15  ad=3.48    as=3.48    pd=24.58  ps=24.58  nf=1  ; same as the data device
 XMi_sample_clock_n   i             ck            i_sample_n    vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1  ; falls within the half period at ss with twice the wire
 XMi_sample_data_n    i_sample_n    q             vss           vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1  ; same as the clock device
-XMib_sample_data_p   ib_sample_p   qb            vdd           vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32    as=2.32    pd=16.58  ps=16.58  nf=1  ; rising edge is a sampling instant, 0.2 deg sigma at ss
-XMib_sample_clock_p  ib            ckb           ib_sample_p   vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32    as=2.32    pd=16.58  ps=16.58  nf=1  ; same as the data device
+XMib_sample_data_p   ib_sample_p   qb            vdd           vdd  sky130_fd_pr__pfet_01v8 w=12    l=0.15  ad=3.48    as=3.48    pd=24.58  ps=24.58  nf=1  ; rising edge is a sampling instant; 12 um holds I-to-IB to 0.44 deg sigma at ss, -40 C
+XMib_sample_clock_p  ib            ckb           ib_sample_p   vdd  sky130_fd_pr__pfet_01v8 w=12    l=0.15  ad=3.48    as=3.48    pd=24.58  ps=24.58  nf=1  ; same as the data device
 XMib_sample_clock_n  ib            ck            ib_sample_n   vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1  ; falls within the half period at ss with twice the wire
 XMib_sample_data_n   ib_sample_n   qb            vss           vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1  ; same as the clock device
 XMi_hold_data_p      i_hold_p      ib            vdd           vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nf=1  ; keeper, twice the NMOS
@@ -29,12 +29,12 @@ XMib_hold_data_n     ib_hold_n     i             vss           vss  sky130_fd_pr
 * ----------------------------------------------------------------------------
 * Q latch, transparent while ck is low
 * ----------------------------------------------------------------------------
-XMq_sample_data_p    q_sample_p    ib            vdd           vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32    as=2.32    pd=16.58  ps=16.58  nf=1  ; rising edge is a sampling instant, 0.2 deg sigma at ss
-XMq_sample_clock_p   q             ck            q_sample_p    vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32    as=2.32    pd=16.58  ps=16.58  nf=1  ; same as the data device
+XMq_sample_data_p    q_sample_p    ib            vdd           vdd  sky130_fd_pr__pfet_01v8 w=12    l=0.15  ad=3.48    as=3.48    pd=24.58  ps=24.58  nf=1  ; rising edge is a sampling instant; 12 um holds I-to-IB to 0.44 deg sigma at ss, -40 C
+XMq_sample_clock_p   q             ck            q_sample_p    vdd  sky130_fd_pr__pfet_01v8 w=12    l=0.15  ad=3.48    as=3.48    pd=24.58  ps=24.58  nf=1  ; same as the data device
 XMq_sample_clock_n   q             ckb           q_sample_n    vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1  ; falls within the half period at ss with twice the wire
 XMq_sample_data_n    q_sample_n    ib            vss           vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1  ; same as the clock device
-XMqb_sample_data_p   qb_sample_p   i             vdd           vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32    as=2.32    pd=16.58  ps=16.58  nf=1  ; rising edge is a sampling instant, 0.2 deg sigma at ss
-XMqb_sample_clock_p  qb            ck            qb_sample_p   vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32    as=2.32    pd=16.58  ps=16.58  nf=1  ; same as the data device
+XMqb_sample_data_p   qb_sample_p   i             vdd           vdd  sky130_fd_pr__pfet_01v8 w=12    l=0.15  ad=3.48    as=3.48    pd=24.58  ps=24.58  nf=1  ; rising edge is a sampling instant; 12 um holds I-to-IB to 0.44 deg sigma at ss, -40 C
+XMqb_sample_clock_p  qb            ck            qb_sample_p   vdd  sky130_fd_pr__pfet_01v8 w=12    l=0.15  ad=3.48    as=3.48    pd=24.58  ps=24.58  nf=1  ; same as the data device
 XMqb_sample_clock_n  qb            ckb           qb_sample_n   vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1  ; falls within the half period at ss with twice the wire
 XMqb_sample_data_n   qb_sample_n   i             vss           vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1  ; same as the clock device
 XMq_hold_data_p      q_hold_p      qb            vdd           vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nf=1  ; keeper, twice the NMOS
@@ -115,32 +115,32 @@ XMdrive_qfix_n       load_q_fixed  vdd           vss           vss  sky130_fd_pr
 * rising edge; with the line at vss it never inverts. The fixed unit puts
 * 16 units on each pair at code 16 (i pair 32 - code units, q pair code).
 * i
-XMi_load0            load_i0       i             load_i0       vdd  sky130_fd_pr__pfet_01v8 w=0.5   l=0.36  ad=0.145   as=0.145   pd=1.58   ps=1.58   nf=1  ; unit, 0.5 deg a code, long to halve the overlap load
-XMi_load1            load_i1       i             load_i1       vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.36  ad=0.29    as=0.29    pd=2.58   ps=2.58   nf=1  ; 2 units
-XMi_load2            load_i2       i             load_i2       vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.36  ad=0.58    as=0.58    pd=4.58   ps=4.58   nf=1  ; 4 units
-XMi_load3            load_i3       i             load_i3       vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.36  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1  ; 8 units
-XMi_load4            load_i4       i             load_i4       vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.36  ad=2.32    as=2.32    pd=16.58  ps=16.58  nf=1  ; 16 units
-XMi_load_fixed       load_i_fixed  i             load_i_fixed  vdd  sky130_fd_pr__pfet_01v8 w=0.5   l=0.36  ad=0.145   as=0.145   pd=1.58   ps=1.58   nf=1  ; one unit
+XMi_load0            load_i0       i             load_i0       vdd  sky130_fd_pr__pfet_01v8 w=0.62  l=0.36  ad=0.1798  as=0.1798  pd=1.82   ps=1.82   nf=1  ; unit: 0.34 deg a code at ff, -40 C keeps +-5.4 deg of range there, 0.50 at ss, -40 C; long to halve the overlap load
+XMi_load1            load_i1       i             load_i1       vdd  sky130_fd_pr__pfet_01v8 w=1.24  l=0.36  ad=0.3596  as=0.3596  pd=3.06   ps=3.06   nf=1  ; 2 units
+XMi_load2            load_i2       i             load_i2       vdd  sky130_fd_pr__pfet_01v8 w=2.48  l=0.36  ad=0.7192  as=0.7192  pd=5.54   ps=5.54   nf=1  ; 4 units
+XMi_load3            load_i3       i             load_i3       vdd  sky130_fd_pr__pfet_01v8 w=4.96  l=0.36  ad=1.4384  as=1.4384  pd=10.5   ps=10.5   nf=1  ; 8 units
+XMi_load4            load_i4       i             load_i4       vdd  sky130_fd_pr__pfet_01v8 w=9.92  l=0.36  ad=2.8768  as=2.8768  pd=20.42  ps=20.42  nf=1  ; 16 units
+XMi_load_fixed       load_i_fixed  i             load_i_fixed  vdd  sky130_fd_pr__pfet_01v8 w=0.62  l=0.36  ad=0.1798  as=0.1798  pd=1.82   ps=1.82   nf=1  ; one unit
 * ib
-XMib_load0           load_i0       ib            load_i0       vdd  sky130_fd_pr__pfet_01v8 w=0.5   l=0.36  ad=0.145   as=0.145   pd=1.58   ps=1.58   nf=1  ; unit, 0.5 deg a code, long to halve the overlap load
-XMib_load1           load_i1       ib            load_i1       vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.36  ad=0.29    as=0.29    pd=2.58   ps=2.58   nf=1  ; 2 units
-XMib_load2           load_i2       ib            load_i2       vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.36  ad=0.58    as=0.58    pd=4.58   ps=4.58   nf=1  ; 4 units
-XMib_load3           load_i3       ib            load_i3       vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.36  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1  ; 8 units
-XMib_load4           load_i4       ib            load_i4       vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.36  ad=2.32    as=2.32    pd=16.58  ps=16.58  nf=1  ; 16 units
-XMib_load_fixed      load_i_fixed  ib            load_i_fixed  vdd  sky130_fd_pr__pfet_01v8 w=0.5   l=0.36  ad=0.145   as=0.145   pd=1.58   ps=1.58   nf=1  ; one unit
+XMib_load0           load_i0       ib            load_i0       vdd  sky130_fd_pr__pfet_01v8 w=0.62  l=0.36  ad=0.1798  as=0.1798  pd=1.82   ps=1.82   nf=1  ; unit: 0.34 deg a code at ff, -40 C keeps +-5.4 deg of range there, 0.50 at ss, -40 C; long to halve the overlap load
+XMib_load1           load_i1       ib            load_i1       vdd  sky130_fd_pr__pfet_01v8 w=1.24  l=0.36  ad=0.3596  as=0.3596  pd=3.06   ps=3.06   nf=1  ; 2 units
+XMib_load2           load_i2       ib            load_i2       vdd  sky130_fd_pr__pfet_01v8 w=2.48  l=0.36  ad=0.7192  as=0.7192  pd=5.54   ps=5.54   nf=1  ; 4 units
+XMib_load3           load_i3       ib            load_i3       vdd  sky130_fd_pr__pfet_01v8 w=4.96  l=0.36  ad=1.4384  as=1.4384  pd=10.5   ps=10.5   nf=1  ; 8 units
+XMib_load4           load_i4       ib            load_i4       vdd  sky130_fd_pr__pfet_01v8 w=9.92  l=0.36  ad=2.8768  as=2.8768  pd=20.42  ps=20.42  nf=1  ; 16 units
+XMib_load_fixed      load_i_fixed  ib            load_i_fixed  vdd  sky130_fd_pr__pfet_01v8 w=0.62  l=0.36  ad=0.1798  as=0.1798  pd=1.82   ps=1.82   nf=1  ; one unit
 * q
-XMq_load0            load_q0       q             load_q0       vdd  sky130_fd_pr__pfet_01v8 w=0.5   l=0.36  ad=0.145   as=0.145   pd=1.58   ps=1.58   nf=1  ; unit, 0.5 deg a code, long to halve the overlap load
-XMq_load1            load_q1       q             load_q1       vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.36  ad=0.29    as=0.29    pd=2.58   ps=2.58   nf=1  ; 2 units
-XMq_load2            load_q2       q             load_q2       vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.36  ad=0.58    as=0.58    pd=4.58   ps=4.58   nf=1  ; 4 units
-XMq_load3            load_q3       q             load_q3       vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.36  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1  ; 8 units
-XMq_load4            load_q4       q             load_q4       vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.36  ad=2.32    as=2.32    pd=16.58  ps=16.58  nf=1  ; 16 units
-XMq_load_fixed       load_q_fixed  q             load_q_fixed  vdd  sky130_fd_pr__pfet_01v8 w=0.5   l=0.36  ad=0.145   as=0.145   pd=1.58   ps=1.58   nf=1  ; one unit
+XMq_load0            load_q0       q             load_q0       vdd  sky130_fd_pr__pfet_01v8 w=0.62  l=0.36  ad=0.1798  as=0.1798  pd=1.82   ps=1.82   nf=1  ; unit: 0.34 deg a code at ff, -40 C keeps +-5.4 deg of range there, 0.50 at ss, -40 C; long to halve the overlap load
+XMq_load1            load_q1       q             load_q1       vdd  sky130_fd_pr__pfet_01v8 w=1.24  l=0.36  ad=0.3596  as=0.3596  pd=3.06   ps=3.06   nf=1  ; 2 units
+XMq_load2            load_q2       q             load_q2       vdd  sky130_fd_pr__pfet_01v8 w=2.48  l=0.36  ad=0.7192  as=0.7192  pd=5.54   ps=5.54   nf=1  ; 4 units
+XMq_load3            load_q3       q             load_q3       vdd  sky130_fd_pr__pfet_01v8 w=4.96  l=0.36  ad=1.4384  as=1.4384  pd=10.5   ps=10.5   nf=1  ; 8 units
+XMq_load4            load_q4       q             load_q4       vdd  sky130_fd_pr__pfet_01v8 w=9.92  l=0.36  ad=2.8768  as=2.8768  pd=20.42  ps=20.42  nf=1  ; 16 units
+XMq_load_fixed       load_q_fixed  q             load_q_fixed  vdd  sky130_fd_pr__pfet_01v8 w=0.62  l=0.36  ad=0.1798  as=0.1798  pd=1.82   ps=1.82   nf=1  ; one unit
 * qb
-XMqb_load0           load_q0       qb            load_q0       vdd  sky130_fd_pr__pfet_01v8 w=0.5   l=0.36  ad=0.145   as=0.145   pd=1.58   ps=1.58   nf=1  ; unit, 0.5 deg a code, long to halve the overlap load
-XMqb_load1           load_q1       qb            load_q1       vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.36  ad=0.29    as=0.29    pd=2.58   ps=2.58   nf=1  ; 2 units
-XMqb_load2           load_q2       qb            load_q2       vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.36  ad=0.58    as=0.58    pd=4.58   ps=4.58   nf=1  ; 4 units
-XMqb_load3           load_q3       qb            load_q3       vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.36  ad=1.16    as=1.16    pd=8.58   ps=8.58   nf=1  ; 8 units
-XMqb_load4           load_q4       qb            load_q4       vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.36  ad=2.32    as=2.32    pd=16.58  ps=16.58  nf=1  ; 16 units
-XMqb_load_fixed      load_q_fixed  qb            load_q_fixed  vdd  sky130_fd_pr__pfet_01v8 w=0.5   l=0.36  ad=0.145   as=0.145   pd=1.58   ps=1.58   nf=1  ; one unit
+XMqb_load0           load_q0       qb            load_q0       vdd  sky130_fd_pr__pfet_01v8 w=0.62  l=0.36  ad=0.1798  as=0.1798  pd=1.82   ps=1.82   nf=1  ; unit: 0.34 deg a code at ff, -40 C keeps +-5.4 deg of range there, 0.50 at ss, -40 C; long to halve the overlap load
+XMqb_load1           load_q1       qb            load_q1       vdd  sky130_fd_pr__pfet_01v8 w=1.24  l=0.36  ad=0.3596  as=0.3596  pd=3.06   ps=3.06   nf=1  ; 2 units
+XMqb_load2           load_q2       qb            load_q2       vdd  sky130_fd_pr__pfet_01v8 w=2.48  l=0.36  ad=0.7192  as=0.7192  pd=5.54   ps=5.54   nf=1  ; 4 units
+XMqb_load3           load_q3       qb            load_q3       vdd  sky130_fd_pr__pfet_01v8 w=4.96  l=0.36  ad=1.4384  as=1.4384  pd=10.5   ps=10.5   nf=1  ; 8 units
+XMqb_load4           load_q4       qb            load_q4       vdd  sky130_fd_pr__pfet_01v8 w=9.92  l=0.36  ad=2.8768  as=2.8768  pd=20.42  ps=20.42  nf=1  ; 16 units
+XMqb_load_fixed      load_q_fixed  qb            load_q_fixed  vdd  sky130_fd_pr__pfet_01v8 w=0.62  l=0.36  ad=0.1798  as=0.1798  pd=1.82   ps=1.82   nf=1  ; one unit
 
 .ends quad_divider

@@ -164,6 +164,12 @@ lhold_q   xdut.q_core   high  1k
 lhold_qb  xdut.qb_core  0     1k
 vhigh     high          0     {vdd}
 
+* In that state four stack nodes sit between two devices that are off, and
+* leakage alone sets them. With the 12 um sample PMOS the divider's schematic
+* at tt failed gmin and source stepping without a first guess for them.
+.nodeset v(xdut.xquad.q_sample_p)={vdd} v(xdut.xquad.qb_sample_n)=0
+.nodeset v(xdut.xquad.i_hold_p)={vdd} v(xdut.xquad.ib_hold_n)=0
+
 .control
 op
 let hold_i = i(lhold_i)

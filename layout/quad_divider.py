@@ -50,7 +50,7 @@ LAYERS = {
 
 def varactors(out, line):
     strips = []
-    for bit, width, fingers in ((4, 8, 2), (3, 4, 1), (2, 2, 1), (1, 1, 1), (0, 0.5, 1), ("_fixed", 0.5, 1)):
+    for bit, width, fingers in ((4, 9.92, 2), (3, 4.96, 1), (2, 2.48, 1), (1, 1.24, 1), (0, 0.62, 1), ("_fixed", 0.62, 1)):
         sequence = ["%s%s" % (line, bit)]
         for _ in range(fingers):
             sequence += [out, "%s%s" % (line, bit)]
@@ -67,7 +67,7 @@ def half(out, partner, data, clock_n, clock_p, line):
     stack_p, stack_n = out + "_sample_p", out + "_sample_n"
     placed += [
         (("link", 0, 0, [out], "link"), LINK),
-        (("p", 4.0,  0.15, ["vdd", data, stack_p, clock_p, out, clock_p, stack_p, data, "vdd"], "latch"), LINK + 1),
+        (("p", 6.0,  0.15, ["vdd", data, stack_p, clock_p, out, clock_p, stack_p, data, "vdd"], "latch"), LINK + 1),
         (("n", 2.0,  0.15, ["vss", data, stack_n, clock_n, out, clock_n, stack_n, data, "vss"], "latch"), LINK + 1),
         (("p", 0.84, 0.15, ["vdd", partner, None, clock_n, out], "latch"), LINK + 11),
         (("n", 0.42, 0.15, ["vss", partner, None, clock_p, out], "latch"), LINK + 12),
@@ -202,7 +202,7 @@ LINES = len(I_ROW["lines"])
 N_TOP = 3.00
 CHANNEL = N_TOP + 0.90                   # 0.17 above the N gate pads
 P_BOTTOM = CHANNEL + TRACK_PITCH * (LINES - 1) + 0.50   # no via on the top line lies under a P gate
-P_TOP = P_BOTTOM + 4.00
+P_TOP = P_BOTTOM + 6.00
 BAR = P_TOP + 0.40
 TAP_P = P_TOP + 1.20                     # keeps the varactor bar off the vdd rail
 ROW_TOP = TAP_P + RAIL
