@@ -617,7 +617,7 @@ specification that they bear on stays in ``signoff/pending`` where it misses.
      - Logic bench ``lock_n16_ff_27c`` and ``lock_n16_ff_125c``.
    * - P2
      - moderate
-     - ss, -40 C, 1.71 V: I-to-IB, Q-to-QB spread 0.71 deg sigma, worst of
-       40 seeds 1.92 deg; other draws trimmed to 2.05 deg.
-     - Open: latch sample PMOS 8 to 12 um, a third less spread.
-     - ``make spacing-cold``, clock deck of 0d72ed4: 0.51 to 1.28 deg.
+     - ss, -40 C, 1.71 V: I-to-IB, Q-to-QB spread 0.71 deg sigma;
+       other draws trimmed to 2.05 deg.
+     - Latch sample PMOS 8 to 12 um, loads 1.24 times: 0.54 deg sigma.
+     - ``make spacing-cold``: 0.49 to 1.14 deg.

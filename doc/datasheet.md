@@ -441,25 +441,23 @@ there, since the blocks bench takes no res/cap option. These cases stand in
 `signoff/pending`.
 
 The spacing bench also runs at ss, -40 C, 1.71 V with its six samples (`make spacing-cold`,
-schematic with the extracted divider, outside CI). There three of the six samples stop on
-the bench's check that ring_out carries the ring's duty within 0.2 points (47.98, 48.05 and
-47.98 % against 48.25 %), because the spacing deck's 20 ps steps read that duty lower than
-the 5 ps clock deck that sets the source. The table gives each sample of the run on
-0d72ed4, whose clock deck took the spacing deck's step so that all six ran. That clock deck
-is not kept, since in the CI run of e6ecfb2 it put four of the six ff samples 0.22 to 0.29
-points off. No trim code saturated, so cal_fail[1] stayed low on every sample.
+schematic with the extracted divider, outside CI). The table gives each sample of that run
+on 48358e5. Every sample read the ring's duty at ring_out within 0.2 points at its first
+run, and no trim code saturated, so cal_fail[1] stayed low on every sample. The I-to-IB and
+Q-to-QB errors, which no code trims, spread 0.54 and 0.43 deg sigma at this crossing (probe
+decks of the clock path, 40 mismatch seeds, worst 1.26 and 1.11 deg).
 
 | Sample | Before trim (deg) | After trim (deg) | Self-test against edges (deg) | I-to-IB (deg) | Q-to-QB (deg) | Duty code | Skew code |
 |---|---|---|---|---|---|---|---|
-| 1 | 8.28 | 0.51 | 0.49 | 0.43 | 0.31 | 25 | 8 |
-| 2 | 2.23 | 0.56 | 0.70 | 0.76 | 0.11 | 17 | 10 |
-| 3 | 4.26 | 1.12 | 0.95 | 0.17 | 0.30 | 20 | 11 |
-| 4 | 10.34 | 0.66 | 0.35 | 0.48 | 0.68 | 26 | 10 |
-| 5 | 6.01 | 1.28 | 0.56 | 0.62 | 1.10 | 20 | 14 |
-| 6 | 6.39 | 0.93 | 0.48 | 0.57 | 0.52 | 22 | 10 |
+| 1 | 9.14 | 0.68 | 0.81 | 0.21 | 0.18 | 25 | 9 |
+| 2 | 2.77 | 0.70 | 0.45 | 0.24 | 0.44 | 17 | 6 |
+| 3 | 5.38 | 0.61 | 0.75 | 0.25 | 0.10 | 21 | 9 |
+| 4 | 10.31 | 0.49 | 0.53 | 0.32 | 0.15 | 26 | 9 |
+| 5 | 6.21 | 1.14 | 0.51 | 1.10 | 0.25 | 21 | 13 |
+| 6 | 6.66 | 0.70 | 0.32 | 0.19 | 0.67 | 22 | 10 |
 
-With the feedback divider on the I tap and the logic clocked from its output, as in the top
-level, the same six samples trim to 0.50 to 1.16 deg with no saturated code.
+At ff, 125 C, 1.71 V the spacing bench's samples 1 to 4 trim to 0.18 to 0.66 deg with skew codes
+7 to 10 and no saturated code.
 
 ## 13. Tuning and lock
 
@@ -477,36 +475,37 @@ Both plots were drawn from the CI run of commit 3bc2949.
 The quadrature divider is the one drawn block. `layout/quad_divider.py` draws it in two rows,
 one latch a row. In each row the two outputs of a latch lie on either side of the sample line,
 each with a fixed load line outside it, and their links span the same tracks, so i and ib,
-and q and qb, have the same neighbours and equal wire. The cell measures 63.7 by 32.8 um.
-The figures below come from `signoff run signoff/quad_divider.toml` in the CI run of commit
-f2c4ae8, where the kit's DRC (KLayout and Magic) and LVS pass and Magic's capacitance
+and q and qb, have the same neighbours and equal wire. The cell measures 63.7 by 36.8 um.
+The figures below come from `signoff run signoff/quad_divider.toml` on commit 48358e5,
+where the kit's DRC (KLayout and Magic) and LVS pass and Magic's capacitance
 extraction gives the wire below.
 
 | Net | i | ib | q | qb | ck | ckb |
 |---|---|---|---|---|---|---|
-| Wire (fF) | 20.8 | 20.7 | 22.1 | 21.9 | 20.1 | 20.1 |
+| Wire (fF) | 22.1 | 22.0 | 23.3 | 23.2 | 20.6 | 20.6 |
 
 `python3 -m gazquad.couplings` lists each output's coupling to every neighbour beside its
-partner's coupling to the mirror net. The largest difference is 0.085 fF between i and ib
-and 0.098 fF between q and qb, against 1.31 and 1.41 fF on the earlier drawing. The NOR
+partner's coupling to the mirror net. The largest difference is 0.096 fF between i and ib
+and 0.110 fF between q and qb, against 1.31 and 1.41 fF on a drawing whose pairs were not
+mirror images. The NOR
 outputs are counted with vss there, since both sit at vss while the divider runs.
 
 The quad bench drives the extracted divider from a 1 GHz clock of equal edges through kit
 drivers, loads each output with an output buffer, and searches the skew code that centres
 the four rising-edge spacings. The table gives the code found, the largest deviation of the
 four spacings from 90 deg there (row divider_spacing, at most 0.5 deg) and the I-to-IB and
-Q-to-QB deviations from 180 deg, which no trim code acts on. The earlier drawing gave 0.109,
-0.149 and 0.233 deg, with I-to-IB up to 0.047 deg and Q-to-QB up to 0.120 deg.
+Q-to-QB deviations from 180 deg, which no trim code acts on. A code moves the spacing by
+0.40, 0.43 and 0.34 deg at tt, ss and ff.
 
 | Corner | Skew code | Spacing error (deg) | I to IB (deg) | Q to QB (deg) |
 |---|---|---|---|---|
-| tt | 16 | 0.096 | 0.010 | 0.021 |
-| ss | 16 | 0.035 | 0.005 | 0.026 |
-| ff | 15 | 0.165 | 0.019 | 0.018 |
+| tt | 16 | 0.058 | 0.017 | 0.017 |
+| ss | 16 | 0.022 | 0.017 | 0.027 |
+| ff | 16 | 0.078 | 0.016 | 0.011 |
 
-A 24-seed mismatch probe of the extracted netlist at ss and code 16 (earlier drawing, kick at
-0.42 um, a probe deck outside sign-off) gives 0.20 deg (I to IB) and 0.25 deg (Q to QB) at
-1 sigma.
+Mismatch moves I-to-IB and Q-to-QB by 0.54 and 0.43 deg at 1 sigma at ss, -40 C, 1.71 V, with
+duty_trim, the buffers and the taps' loads around the extracted divider (probe decks outside
+sign-off, 40 seeds, section 12).
 
 ![Quadrature divider layout](plots/quad_divider_layout.png)
 
@@ -517,7 +516,9 @@ simulates its extraction. Each deck starts the divider in the state that its clo
 gives, by `.ic` in a transient and by 1 kH holds where an AC analysis needs the same
 operating point, and a run fails if its operating point needs the simulator's transient
 fallback. The table compares the figures on the divider's schematic (CI run of 4a3d269 and
-its ss reruns) with those on the extraction (CI run of f2c4ae8).
+its ss reruns) with those on the extraction (CI run of f2c4ae8), both with the 8 um latch
+sample PMOS and the 0.5 um load unit that the divider had then; sections 9 to 12 give the
+figures of the present divider.
 
 | Figure | Corner | Schematic divider | Extracted divider |
 |---|---|---|---|

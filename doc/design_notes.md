@@ -625,19 +625,28 @@ The logic bench locks N = 16 in band 0 in 19.15 us at 27 and 125 C, as at -40 C,
 ## 33. Spacing at slow and cold
 
 These rows come from `make spacing-cold` (the spacing bench at ss, -40 C, 1.71 V with its six
-samples) on 88547d2 and 0d72ed4, the bench of 0d72ed4 with the feedback divider on the I tap
-and the logic clocked from fb, the CI run of e6ecfb2, and probe decks of the clock path at that crossing (duty_trim, the
-extracted divider, the four buffers, the taps with their detector and divider loads, fixed
-codes duty 24 and skew 10, MC_MM_SWITCH on with seeds 1 to 40, or off with a 10 mV gate
-offset on one device at a time).
+samples) on 88547d2, on 0d72ed4 and on 48358e5, the spacing bench at
+ff, -40 C (samples 1 and 2) and at ff, 125 C, 1.71 V (six samples), the quad bench, and
+probe decks of the clock path at ss, -40 C, 1.71 V: duty_trim, the extracted divider, the
+four buffers, the taps with their detector and divider loads, codes duty 24 and skew 10
+(skew 8 and 12 for the step), MC_MM_SWITCH on with seeds 1 to 40, or off with a 10 mV gate
+offset on one device at a time.
 
 | What failed | Cause | Fix |
 |---|---|---|
-| Three of six samples stopped on the bench's duty check at this crossing (ring_out 47.98 % against 48.25 %) | The clock deck runs at 5 ps steps and the spacing deck at 20 ps, which reads the duty at ring_out 0.28 points lower here | The clock deck at the spacing deck's step and tolerances (0d72ed4): every sample read 48.25 to 48.40 %, and the six trimmed to 0.51 to 1.28 deg with no saturated code (0.50 to 1.16 deg with the feedback divider on the I tap) |
-| Open: that clock deck put four of six ff samples 0.22 to 0.29 points off in the CI run of e6ecfb2 | At ff the spacing deck's reading drifts from 49.23 % in its first 60 ns to 49.09 % over the whole run (sample 2) as the trims switch, while the 20 ps clock deck reads 49.20 % and the 5 ps one 49.06 %. A 10 ps clock deck misses both corners. The check stands at the numerical noise of 20 ps steps on the kit drivers' edges | The 5 ps clock deck restored, which holds at tt, ss and ff. At this crossing three samples stay stopped on the check |
-| Open: a deck with other mismatch draws trimmed to 2.05 deg on its worst sample at this crossing, with a saturated code on every sample. Neither arrangement of the project's bench shows it | The I-to-IB and Q-to-QB spreads, which no code trims, are 0.71 deg sigma here (40 seeds, worst 1.92 and 1.79 deg) against at most 0.64 and 0.72 deg on the six ss samples at 125 C. The latch sample PMOS carry about 60 % of that variance and the buffers' first-stage NMOS about 30 %, since both act on the slow i_core rise (246 ps, 20 to 80 %) | None yet. All eight latch sample PMOS from 8 to 12 um cut the spread by a third in the probe decks (0.44 and 0.42 deg sigma, seeds 1 to 20, against 0.65 and 0.62), for 5 fF more on ck and ckb and 4 % more current, but the skew step falls from 0.65 to 0.41 deg a code and I-to-Q moves 1.3 deg at fixed codes, so the skew range must be checked at ff and 125 C first. Wider buffers or ck drivers alone gave under a tenth |
+| Three of six samples stopped on the bench's duty check at this crossing (ring_out 47.98 % against 48.25 %) | The 5 ps clock deck sets the source, and the spacing deck's 20 ps steps read ring_out 0.28 points lower here. A clock deck at 20 ps (0d72ed4) let the six run, but put four of six ff samples 0.22 to 0.29 points off in the CI run of e6ecfb2, since at ff the spacing deck's reading drifts by 0.14 points as the trims switch. The check stands at the numerical noise of 20 ps steps on the kit drivers' edges | The 5 ps deck still sets the source. A sample whose own reading misses by more than 0.2 points runs once more with the source moved by the miss, and fails if it misses again. On the present divider every sample here read within 0.2 points at its first run, so no second run was needed |
+| A deck with other mismatch draws trimmed to 2.05 deg on its worst sample at this crossing, with a saturated code on every sample. The project's bench never showed it: its six samples trimmed to 0.51 to 1.28 deg with no saturated code (0d72ed4) | The I-to-IB and Q-to-QB spreads, which no code trims, were 0.71 deg sigma here (40 seeds, worst 1.92 and 1.79 deg) against at most 0.64 and 0.72 deg on the six ss samples at 125 C. The latch sample PMOS carried about 60 % of that variance and the buffers' first-stage NMOS about 30 %, since both act on the slow i_core rise (246 ps, 20 to 80 %). A skew step of 0.65 deg a code added up to a third of a degree | All eight latch sample PMOS from 8 to 12 um (the P row's strips from 4 to 6 um, the cell 63.7 by 36.8 um). Wider buffers or ck drivers alone gave under a tenth |
+| That first try left the skew codes near the low end at ff: 5 and 2 on samples 1 and 2 at -40 C, 3 to 10 at 125 C and 1.71 V | The wider stack drives the trim loads harder, so the skew step fell by a third at every corner (0.28 deg a code at ff in the quad bench, 0.41 at ss, -40 C), while the I-to-Q offset that the skew search meets after the duty search stays near -3 deg at every corner run (-3.1 and -3.9 deg on those ff samples) | Every trim load 1.24 times wider (unit 0.62 um): the step is 0.34 deg a code at ff, -40 C, so the range reaches -5.4 deg there, and 0.49 at ss, -40 C |
 
-The root-sum-square of each device's slope times its threshold spread gives 0.74 and
-0.70 deg, within the 40-seed sampling error of the measured spreads. The models vary the
-threshold alone (voff and toxe do not vary). The detector's tap devices move neither the
-outputs nor the taps.
+With both changes the probe decks give 0.54 and 0.43 deg sigma for I-to-IB and Q-to-QB at
+ss, -40 C, 1.71 V (40 seeds, worst 1.26 and 1.11 deg), with i_core rising in 181 ps. The
+divider draws 18 % more current there and loads ck with 5.5 fF more. The quad bench still
+centres the spacings at code 16 at tt, ss and ff (0.058, 0.022 and 0.078 deg). At this
+crossing the six samples trim to 0.49 to 1.14 deg, codes 17 to 26 for duty and 6 to 13 for
+skew, with no saturated code. The self-test reads within 0.81 deg of the edges. Samples 1 and
+2 at ff, -40 C end at skew codes 6 and 5 with 0.67 and 0.35 deg.
+
+The root-sum-square of each device's slope times its threshold spread gave 0.74 and 0.70 deg
+on the first drawing, within the 40-seed sampling error of the measured spreads. The models
+vary the threshold alone (voff and toxe do not vary). The detector's tap devices move neither
+the outputs nor the taps.
