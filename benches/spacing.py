@@ -25,15 +25,17 @@ VVP = "gazquad_trim_cosim.vvp"
 
 # Ring duty (%) at the 1 GHz point, printed as duty_pct by the osc bench at
 # each corner and temperature (signoff sim osc at every corner, divider
-# extracted, the decks of 6697f2a). `python3 -m gazquad.ringduty` holds this
-# table against the osc runs of every sign-off run.
+# extracted, the decks of 6697f2a; ff at 27 C from the clean-clone run of
+# bb069ea, where the 12 um divider stack moved that point's band). The other
+# entries stand within 0.06 points of that run. `python3 -m gazquad.ringduty`
+# holds this table against the osc runs of every sign-off run.
 RING_DUTY_PCT = {
     ("tt", 27): 49.37,
     ("ss", -40): 48.25,
     ("ss", 27): 48.73,
     ("ss", 125): 49.55,
     ("ff", -40): 49.31,
-    ("ff", 27): 49.31,
+    ("ff", 27): 49.12,
     ("ff", 125): 49.63,
 }
 
