@@ -180,19 +180,19 @@ met in that run, which ended `SIGNOFF PASS`.
 | band_high_end | at least 1000 MHz | 1085.4 MHz | ss, 125 C | osc | schematic |
 | band_overlap | at least 20 MHz | 101.6 MHz | ss, 125 C | osc | schematic |
 | supply_sensitivity | at most 0.15 % | 0.067 % | ss | osc | schematic |
-| spacing_trimmed | at most 2 deg | 1.18 deg | ss, sample 5 | spacing | schematic, divider extracted |
-| spacing_untrimmed (stretch) | reported | 11.50 deg | ss, sample 2 | spacing | schematic, divider extracted |
-| selftest_reading | at most 1 deg | 0.66 deg | ss, sample 3 | spacing | schematic, divider extracted |
+| spacing_trimmed | at most 2 deg | 0.80 deg | tt, sample 5 | spacing | schematic, divider extracted |
+| spacing_untrimmed (stretch) | reported | 11.04 deg | ss, sample 2 | spacing | schematic, divider extracted |
+| selftest_reading | at most 1 deg | 0.56 deg | ss, sample 3 | spacing | schematic, divider extracted |
 | reference_spur | at most -35 dBc | -75.7 dBc | ss | blocks | schematic |
 | jitter | at most 12 ps | 9.82 ps | ss | blocks | model estimate |
 | jitter_stretch | at most 10 ps | 9.82 ps | ss | blocks | model estimate |
 | lock_time | at most 30 us | 19.2 us | ff | blocks | model with the logic |
 | phase_margin | at least 55 deg | 60.1 deg | ss | blocks | model, measured block figures |
-| loop_bandwidth | 1.6 to 2.4 MHz | 1.73 MHz | tt | blocks | model, measured block figures |
-| lock_typical | at most 50 ps | 9.4 ps | tt | loop | settling run |
-| lock_corners | at most 50 ps | 10.1 ps | ff | loop | settling run |
-| power | at most 14 mW | 6.03 mW | tt | loop | transistor run in lock, divider extracted |
-| model_agreement | at most 20 % | 16.4 % | ss | loop | model against the transistor run |
+| loop_bandwidth | 1.6 to 2.4 MHz | 1.74 MHz | tt | blocks | model, measured block figures |
+| lock_typical | at most 50 ps | 10.3 ps | tt | loop | settling run |
+| lock_corners | at most 50 ps | 10.3 ps | tt | loop | settling run |
+| power | at most 14 mW | 6.17 mW | tt | loop | transistor run in lock, divider extracted |
+| model_agreement | at most 20 % | 16.6 % | ss | loop | model against the transistor run |
 | logic_bench | 0 failures | 0 |  | logic | RTL in Icarus with the model |
 | logic_reset | 0 unknown bits | 0 |  | logic | RTL in Icarus |
 | flow_setup_slow | at least 0 ns | 0.205 ns | slow Liberty corner | flow | routed logic |
@@ -232,40 +232,40 @@ of the CI run.
 | band_overlap | tt, -40 to 125 C | 129 | 164.4 | 187 | MHz | at least 20 | schematic |
 | band_overlap | ss, -40 to 125 C | 101.6 | 126.9 | 141.1 | MHz | at least 20 | schematic |
 | band_overlap | ff, -40 to 125 C | 166.8 | 212.5 | 246.7 | MHz | at least 20 | schematic |
-| supply_sensitivity | tt |  | 0.02897 |  | % | at most 0.15 | schematic |
-| supply_sensitivity | ss |  | 0.06697 |  | % | at most 0.15 | schematic |
-| supply_sensitivity | ff |  | 0.0347 |  | % | at most 0.15 | schematic |
-| spacing_trimmed | tt, 6 mismatch samples | 0.2988 | 0.4689 | 0.7208 | deg | at most 2 | schematic |
-| spacing_trimmed | ss, 6 mismatch samples | 0.4176 | 0.6937 | 1.18 | deg | at most 2 | schematic |
-| spacing_trimmed | ff, 6 mismatch samples | 0.3346 | 0.5008 | 0.9168 | deg | at most 2 | schematic |
-| spacing_untrimmed | tt, 6 mismatch samples | 0.4539 | 2.139 | 5.321 | deg | reported | schematic |
-| spacing_untrimmed | ss, 6 mismatch samples | 0.5819 | 4.835 | 11.5 | deg | reported | schematic |
-| spacing_untrimmed | ff, 6 mismatch samples | 0.9013 | 2.72 | 4.56 | deg | reported | schematic |
-| selftest_reading | tt, 6 mismatch samples | 0.08928 | 0.2744 | 0.6088 | deg | at most 1 | schematic |
-| selftest_reading | ss, 6 mismatch samples | 0.2044 | 0.3284 | 0.6552 | deg | at most 1 | schematic |
-| selftest_reading | ff, 6 mismatch samples | 0.1 | 0.3187 | 0.5418 | deg | at most 1 | schematic |
+| supply_sensitivity | tt |  | 0.02976 |  | % | at most 0.15 | schematic |
+| supply_sensitivity | ss |  | 0.06687 |  | % | at most 0.15 | schematic |
+| supply_sensitivity | ff |  | 0.03588 |  | % | at most 0.15 | schematic |
+| spacing_trimmed | tt, 6 mismatch samples | 0.2217 | 0.491 | 0.7967 | deg | at most 2 | schematic |
+| spacing_trimmed | ss, 6 mismatch samples | 0.3557 | 0.583 | 0.7571 | deg | at most 2 | schematic |
+| spacing_trimmed | ff, 6 mismatch samples | 0.3493 | 0.5152 | 0.6675 | deg | at most 2 | schematic |
+| spacing_untrimmed | tt, 6 mismatch samples | 0.3746 | 2.16 | 5.535 | deg | reported | schematic |
+| spacing_untrimmed | ss, 6 mismatch samples | 0.2866 | 4.44 | 11.04 | deg | reported | schematic |
+| spacing_untrimmed | ff, 6 mismatch samples | 1.097 | 3.006 | 4.55 | deg | reported | schematic |
+| selftest_reading | tt, 6 mismatch samples | 0.2285 | 0.3237 | 0.4195 | deg | at most 1 | schematic |
+| selftest_reading | ss, 6 mismatch samples | 0.3223 | 0.4031 | 0.5627 | deg | at most 1 | schematic |
+| selftest_reading | ff, 6 mismatch samples | 0.2227 | 0.3504 | 0.4574 | deg | at most 1 | schematic |
 | reference_spur | tt |  | -85.94 |  | dBc | at most -35 | schematic |
 | reference_spur | ss |  | -75.71 |  | dBc | at most -35 | schematic |
 | reference_spur | ff |  | -83.53 |  | dBc | at most -35 | schematic |
-| jitter | ss |  | 9.822 |  | ps | at most 12 | model, block figures from the schematic |
-| jitter_stretch | tt |  | 7.514 |  | ps | at most 10 | model, block figures from the schematic |
-| jitter_stretch | ss |  | 9.822 |  | ps | at most 10 | model, block figures from the schematic |
-| jitter_stretch | ff |  | 7.209 |  | ps | at most 10 | model, block figures from the schematic |
+| jitter | ss |  | 9.821 |  | ps | at most 12 | model, block figures from the schematic |
+| jitter_stretch | tt |  | 7.497 |  | ps | at most 10 | model, block figures from the schematic |
+| jitter_stretch | ss |  | 9.821 |  | ps | at most 10 | model, block figures from the schematic |
+| jitter_stretch | ff |  | 7.213 |  | ps | at most 10 | model, block figures from the schematic |
 | lock_time | tt |  | 17.47 |  | us | at most 30 | model, block figures from the schematic |
 | lock_time | ss |  | 17.47 |  | us | at most 30 | model, block figures from the schematic |
 | lock_time | ff |  | 19.15 |  | us | at most 30 | model, block figures from the schematic |
 | phase_margin | tt |  | 65.58 |  | deg | at least 55 | model, block figures from the schematic |
-| phase_margin | ss |  | 60.05 |  | deg | at least 55 | model, block figures from the schematic |
+| phase_margin | ss |  | 60.06 |  | deg | at least 55 | model, block figures from the schematic |
 | phase_margin | ff |  | 66.67 |  | deg | at least 55 | model, block figures from the schematic |
-| loop_bandwidth | tt |  | 1.734 |  | MHz | at least 1.6, at most 2.4 | model, block figures from the schematic |
-| lock_typical | tt |  | 9.391 |  | ps | at most 50 | schematic |
-| lock_corners | tt |  | 9.391 |  | ps | at most 50 | schematic |
-| lock_corners | ss |  | 9.063 |  | ps | at most 50 | schematic |
-| lock_corners | ff |  | 10.05 |  | ps | at most 50 | schematic |
-| power | tt |  | 6.027 |  | mW | at most 14 | schematic |
-| model_agreement | tt |  | 12.04 |  | % | at most 20 | schematic |
-| model_agreement | ss |  | 16.38 |  | % | at most 20 | schematic |
-| model_agreement | ff |  | 8.299 |  | % | at most 20 | schematic |
+| loop_bandwidth | tt |  | 1.738 |  | MHz | at least 1.6, at most 2.4 | model, block figures from the schematic |
+| lock_typical | tt |  | 10.28 |  | ps | at most 50 | schematic |
+| lock_corners | tt |  | 10.28 |  | ps | at most 50 | schematic |
+| lock_corners | ss |  | 9.938 |  | ps | at most 50 | schematic |
+| lock_corners | ff |  | 10.23 |  | ps | at most 50 | schematic |
+| power | tt |  | 6.172 |  | mW | at most 14 | schematic |
+| model_agreement | tt |  | 11.84 |  | % | at most 20 | schematic |
+| model_agreement | ss |  | 16.57 |  | % | at most 20 | schematic |
+| model_agreement | ff |  | 8.857 |  | % | at most 20 | schematic |
 | logic_bench | tt |  | 0 |  |  | at most 0 | RTL |
 | logic_reset | tt |  | 0 |  |  | at most 0 | RTL |
 | flow_setup_slow | tt |  | 0.2048 |  | ns | at least 0 | flow report |
@@ -273,12 +273,12 @@ of the CI run.
 | flow_setup_fast | tt |  | 1.863 |  | ns | at least 0 | flow report |
 | flow_hold_fast | tt |  | 0.0928 |  | ns | at least 0 | flow report |
 | flow_route | tt |  | 0 |  |  | at most 0 | flow report |
-| band_temperature_drift | tt, -40 to 125 C | 1.431 | 1.431 | 1.9 | % | at most 4.5 | schematic |
-| band_temperature_drift | ss, -40 to 125 C | 2.245 | 2.245 | 3.525 | % | at most 4.5 | schematic |
-| band_temperature_drift | ff, -40 to 125 C | 0.08798 | 0.8181 | 0.8181 | % | at most 4.5 | schematic |
+| band_temperature_drift | tt, -40 to 125 C | 1.431 | 1.431 | 1.901 | % | at most 4.5 | schematic |
+| band_temperature_drift | ss, -40 to 125 C | 2.246 | 2.246 | 3.525 | % | at most 4.5 | schematic |
+| band_temperature_drift | ff, -40 to 125 C | 0.08778 | 0.8173 | 0.8173 | % | at most 4.5 | schematic |
 | vi_bandwidth | tt, -40 to 125 C | 29.01 | 38 | 40.03 | MHz | at least 20 | schematic |
 | vi_bandwidth | ss, -40 to 125 C | 25.18 | 30.7 | 32.16 | MHz | at least 20 | schematic |
-| vi_bandwidth | ff, -40 to 125 C | 35.64 | 45.03 | 48.36 | MHz | at least 20 | schematic |
+| vi_bandwidth | ff, -40 to 125 C | 35.64 | 45.04 | 48.36 | MHz | at least 20 | schematic |
 <!-- rows by corner: end -->
 
 ## 7. Loop parameters
@@ -327,7 +327,8 @@ CI run of commit 3bc2949 (`make noise` redraws it).
 
 ## 9. Power
 
-The table gives the supply power by block at tt in lock at 500 MHz, all from the CI run.
+The table gives the supply power by block at tt in lock at 500 MHz, all from the clean-clone
+run of 717a77f.
 Each block figure comes from its testbench in the blocks bench, where the block has its
 own supply and its real loads. The osc bench gives the ring, vco_bias and the bias block
 together, at the 1 GHz point at 27 C (band 8, 1008.0 MHz), since its deck feeds all three
@@ -338,12 +339,12 @@ reference driver on its own supply).
 | Block | Conditions | Power (mW) |
 |---|---|---|
 | ring, vco_bias, bias | osc bench, 1 GHz point | 2.508 |
-| duty_trim | 1 GHz input, code 16, driving a quad_divider | 0.676 |
-| quad_divider (extracted) | 1 GHz clock, skew code 16, output buffers as load | 0.653 |
+| duty_trim | 1 GHz input, code 16, driving a quad_divider | 0.721 |
+| quad_divider (extracted) | 1 GHz clock, skew code 16, output buffers as load | 0.757 |
 | output_buffer, four | 500 MHz, 100 fF and 20 fF of route each, 0.420 mW a buffer | 1.681 |
 | feedback_divider | ratio 2 from a 500 MHz tap | 0.108 |
-| pfd, pump, filter, idle detector and comparator (difference) | | 0.401 |
-| whole IP in lock | loop bench, transistor run in lock | 6.027 |
+| pfd, pump, filter, idle detector and comparator (difference) | | 0.396 |
+| whole IP in lock | loop bench, transistor run in lock | 6.172 |
 
 The comparator takes 0.038 mW in its testbench, clocked at 50 MHz. The loop deck holds
 compare_clock low, so the comparator is idle in the difference. The logic is not in the
@@ -352,7 +353,8 @@ transistor figure. The flow's report gives it separately (section 15).
 ## 10. Block figures
 
 The table gives the block testbenches' figures at each corner (blocks bench of the clean-clone
-run of f2c4ae8; not copied from the CI run).
+run of f2c4ae8; the duty and skew rows, which the divider's 12 um stack moved, from the
+clean-clone run of 717a77f).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -367,8 +369,8 @@ run of f2c4ae8; not copied from the CI run).
 | vctrl ripple in lock, peak to peak (mV) | 4.3 | 6.0 | 4.1 |
 | Preset settling of vctrl and the C1 node (us) | 0.66 | 1.00 | 0.41 |
 | Bias unit current (uA), change for 1 % supply (%), start-up (ns) | 9.91, 0.15, 116 | 10.17, 0.12, 197 | 9.86, 0.16, 72 |
-| Duty step per code (%), duty at code 16 (%) | 0.50, 48.6 | 0.70, 52.2 | 0.34, 47.7 |
-| Skew step per code (deg) | 0.51 | 0.54 | 0.43 |
+| Duty step per code (%), duty at code 16 (%) | 0.50, 48.2 | 0.70, 51.8 | 0.34, 47.3 |
+| Skew step per code (deg) | 0.39 | 0.38 | 0.33 |
 | Buffer rising delay (ps), rising mismatch 1 sigma (ps) | 104, 0.72 | 129, 0.94 | 81, 0.52 |
 | Feedback divider delay (ps) | 333 | 431 | 261 |
 | Detector gain against 2*a*vdd/360, settling to 0.1 deg (ns), ripple (deg) | 1.13, 65, 0.09 | 1.09, 87, 0.08 | 1.13, 54, 0.15 |
@@ -382,10 +384,10 @@ fixed seed.
 The spacing bench runs duty_trim, quad_divider, buffers, detector and comparator on
 transistors with the trim and self-test logic in d_cosim, from a 1 GHz clock that carries the
 ring's measured duty. The logic runs on a 50 MHz reference at the phase that fb has in lock.
-The table gives every sample of the CI run. The self-test column is the largest difference,
-over the four spacings, between a solved error and the same spacing from the edges. The two
-trims act on the I-to-Q mode only, so the I-to-IB and Q-to-QB errors are set by matching
-alone, and the self-test reports them without a code to correct them.
+The table gives every sample of the clean-clone run of 717a77f. The self-test column is the
+largest difference, over the four spacings, between a solved error and the same spacing from
+the edges. The two trims act on the I-to-Q mode only, so the I-to-IB and Q-to-QB errors are
+set by matching alone, and the self-test reports them without a code to correct them.
 
 The trims run only in the start-up sequence, and their codes are then held, so the spacing
 after trim holds at the temperature and supply of that sequence. A later change of
@@ -397,43 +399,45 @@ held codes. Restart the sequence from reset to trim again.
 
 | Corner, sample | Before trim (deg) | After trim (deg) | Self-test against edges (deg) | I-to-IB (deg) | Q-to-QB (deg) |
 |---|---|---|---|---|---|
-| tt 1 | 1.76 | 0.53 | 0.15 | 0.36 | 0.30 |
-| tt 2 | 5.32 | 0.44 | 0.61 | 0.46 | 0.03 |
-| tt 3 | 1.23 | 0.47 | 0.19 | 0.04 | 0.06 |
-| tt 4 | 3.34 | 0.30 | 0.09 | 0.21 | 0.37 |
-| tt 5 | 0.72 | 0.72 | 0.25 | 0.38 | 0.59 |
-| tt 6 | 0.45 | 0.35 | 0.35 | 0.28 | 0.25 |
-| ss 1 | 2.07 | 0.94 | 0.37 | 0.47 | 0.34 |
-| ss 2 | 11.50 | 0.42 | 0.28 | 0.64 | 0.02 |
-| ss 3 | 5.73 | 0.50 | 0.66 | 0.03 | 0.10 |
-| ss 4 | 0.58 | 0.46 | 0.24 | 0.28 | 0.46 |
-| ss 5 | 4.51 | 1.18 | 0.21 | 0.52 | 0.72 |
-| ss 6 | 4.61 | 0.67 | 0.20 | 0.34 | 0.47 |
-| ff 1 | 3.40 | 0.49 | 0.28 | 0.18 | 0.08 |
-| ff 2 | 0.90 | 0.33 | 0.34 | 0.50 | 0.10 |
-| ff 3 | 1.83 | 0.34 | 0.21 | 0.01 | 0.11 |
-| ff 4 | 4.56 | 0.45 | 0.44 | 0.22 | 0.13 |
-| ff 5 | 2.99 | 0.92 | 0.54 | 0.24 | 0.55 |
-| ff 6 | 2.64 | 0.47 | 0.10 | 0.14 | 0.18 |
+| tt 1 | 2.14 | 0.30 | 0.39 | 0.13 | 0.15 |
+| tt 2 | 5.54 | 0.54 | 0.41 | 0.06 | 0.30 |
+| tt 3 | 0.84 | 0.22 | 0.42 | 0.17 | 0.01 |
+| tt 4 | 3.30 | 0.73 | 0.23 | 0.15 | 0.13 |
+| tt 5 | 0.78 | 0.80 | 0.25 | 0.56 | 0.17 |
+| tt 6 | 0.37 | 0.36 | 0.23 | 0.09 | 0.47 |
+| ss 1 | 1.45 | 0.76 | 0.40 | 0.14 | 0.24 |
+| ss 2 | 11.04 | 0.58 | 0.45 | 0.19 | 0.35 |
+| ss 3 | 5.15 | 0.36 | 0.56 | 0.17 | 0.06 |
+| ss 4 | 0.29 | 0.64 | 0.35 | 0.19 | 0.10 |
+| ss 5 | 4.15 | 0.72 | 0.34 | 0.89 | 0.26 |
+| ss 6 | 4.56 | 0.45 | 0.32 | 0.18 | 0.69 |
+| ff 1 | 3.93 | 0.67 | 0.46 | 0.09 | 0.05 |
+| ff 2 | 1.10 | 0.35 | 0.31 | 0.10 | 0.29 |
+| ff 3 | 2.21 | 0.48 | 0.22 | 0.13 | 0.15 |
+| ff 4 | 4.55 | 0.52 | 0.38 | 0.11 | 0.29 |
+| ff 5 | 3.31 | 0.43 | 0.39 | 0.40 | 0.01 |
+| ff 6 | 2.93 | 0.65 | 0.34 | 0.18 | 0.20 |
 
 The trims move the spacings in the right direction at every corner. The table gives the
 I-to-Q spacing with one trim at code 0, 16 or 31 and the other at 16 (trim deck of the
-blocks bench of the clean-clone run of f2c4ae8, 1 GHz kit-driver clock).
+blocks bench of the clean-clone run of 717a77f, 1 GHz kit-driver clock).
 
 | Codes | tt | ss | ff |
 |---|---|---|---|
-| duty 0 | 75.5 | 75.8 | 76.6 |
-| duty 16, skew 16 | 89.7 | 93.6 | 87.0 |
-| duty 31 | 103.3 | 111.2 | 96.5 |
-| skew 0 | 81.2 | 84.1 | 80.1 |
-| skew 31 | 97.7 | 102.6 | 93.4 |
+| duty 0 | 75.0 | 76.8 | 76.0 |
+| duty 16, skew 16 | 89.6 | 93.3 | 86.2 |
+| duty 31 | 103.3 | 108.3 | 96.3 |
+| skew 0 | 82.9 | 86.6 | 80.9 |
+| skew 31 | 95.9 | 99.7 | 91.5 |
 
 ## 12. Corner crossings
 
 Every block testbench and the oscillator bench were run once outside CI at ss -40 C, ff
 125 C 1.71 V, ss with low res/cap and ff with high res/cap. The figures and the commands
 are on the crossings page (doc/crossings.md, generated by `python3 -m gazquad.crossings`).
-Every bench ran and printed every figure. Three oscillator figures miss a row's limit there:
+That page was made before the divider's 12 um sample PMOS and wider trim loads, so its
+quad_divider and duty_trim figures are those of the earlier divider (skew step 0.71 deg a
+code at ss, -40 C there, 0.49 deg in the probe decks of the present one). Every bench ran and printed every figure. Three oscillator figures miss a row's limit there:
 supply change 0.45 % (ss, res/cap low) and 0.159 % (ff, 125 C, 1.71 V) against 0.15 %, from
 the bias cell's headroom, and fixed-band drift 5.15 % (ff, res/cap high) against 4.5 %. The
 pump current spreads from 42 to 159 uA over the crossings, and the loop rows are not judged
@@ -571,7 +575,7 @@ The items below are open in `signoff/pending` or noted in the design notes.
 - The detector's averages settle in 55 to 87 ns after a large source step, against the 70 ns
   from a source change to the logic's first strobe (detector testbench through
   `python3 -m gazquad.blockrun` at every corner and crossing, schematic). The second decision
-  comes at 90 ns, and the readings stay within 0.55 deg of the edges on all 18 samples
+  comes at 90 ns, and the readings stay within 0.56 deg of the edges on all 18 samples
   (section 11).
 - The comparator's offset is 2.26 mV sigma against 1.5 mV (a DC deck of 60 mismatch samples
   at tt, schematic). The auto-zero and the chopped readings remove it, so it costs
@@ -580,7 +584,7 @@ The items below are open in `signoff/pending` or noted in the design notes.
   alone and are reported per sample.
 - The trims run only in the start-up sequence and then hold their codes, so the spacing after
   trim holds only at the temperature and supply of the last start-up (section 11).
-- A spacing sample costs 10.8 to 17.5 CPU-minutes in the CI run against the 10 the plan
+- A spacing sample costs 12.6 to 20.0 CPU-minutes in the CI run against the 10 the plan
   allows: the chopped self-test and the pre-skew I-to-Q pair take 139 logic cycles even with
   a bit decided every cycle, two thirds of them waiting for the averages after a kick at each
   source change, and the detector takes about 60 % of a sample's CPU. The idle detector makes
@@ -590,5 +594,7 @@ The items below are open in `signoff/pending` or noted in the design notes.
   0.15 %, and the fixed-band drift with ff devices and high res/cap is 5.15 % against 4.5 %.
 - The logic's power in the flow's report is vectorless and exceeds the plan's 0.3 mW budget,
   since the clock tree and the flip-flops' clock pins alone take about 0.9 mW at 50 MHz.
-- ck and ckb rise in about 92 ps at tt from the duty trim with the larger divider clock
-  gates, against 66 ps before. The duty trim covers the 0.6 % duty shift.
+- The divider's clock gates slow ck and ckb: they rose in 92 ps at tt (20 to 80 %) against
+  66 ps when the gates grew from 10.5 to 26.5 um a clock, and the 12 um sample PMOS (34.5 um
+  a clock) slow them by a further 9 % (probe deck of the clock path at tt, 129 against 118 ps
+  at its own threshold). The duty trim covers the duty shift, 0.4 point at code 16 at tt.

@@ -626,7 +626,8 @@ The logic bench locks N = 16 in band 0 in 19.15 us at 27 and 125 C, as at -40 C,
 
 These rows come from `make spacing-cold` (the spacing bench at ss, -40 C, 1.71 V with its six
 samples) on 88547d2, on 0d72ed4 and on 48358e5, the spacing bench at
-ff, -40 C (samples 1 and 2) and at ff, 125 C, 1.71 V (six samples), the quad bench, and
+ff, -40 C (samples 1 and 2) and at ff, 125 C, 1.71 V (six samples on the first try, four on
+48358e5), the clean-clone run of bb069ea, the quad bench, and
 probe decks of the clock path at ss, -40 C, 1.71 V: duty_trim, the extracted divider, the
 four buffers, the taps with their detector and divider loads, codes duty 24 and skew 10
 (skew 8 and 12 for the step), MC_MM_SWITCH on with seeds 1 to 40, or off with a 10 mV gate
@@ -644,8 +645,12 @@ ss, -40 C, 1.71 V (40 seeds, worst 1.26 and 1.11 deg), with i_core rising in 181
 divider draws 18 % more current there and loads ck with 5.5 fF more. The quad bench still
 centres the spacings at code 16 at tt, ss and ff (0.058, 0.022 and 0.078 deg). At this
 crossing the six samples trim to 0.49 to 1.14 deg, codes 17 to 26 for duty and 6 to 13 for
-skew, with no saturated code. The self-test reads within 0.81 deg of the edges. Samples 1 and
-2 at ff, -40 C end at skew codes 6 and 5 with 0.67 and 0.35 deg.
+skew, with no saturated code. The self-test reads within 0.81 deg of the edges. In the
+clean-clone run of bb069ea the 18 sign-off samples trim to 0.22 to 0.80 deg with skew codes 4
+to 13 at tt, 5 to 10 at ss and 5 to 11 at ff, and duty codes up to 29 of 31 at ff. The new
+divider costs the benches that hold it about a fifth more CPU (spacing 17,970 CPU-s against
+14,400 in that run; a 0.6 us piece of an ff sample took 15 % more CPU beside the earlier
+divider's on the same machine), and the run took 70.7 minutes against 60.
 
 The root-sum-square of each device's slope times its threshold spread gave 0.74 and 0.70 deg
 on the first drawing, within the 40-seed sampling error of the measured spreads. The models
