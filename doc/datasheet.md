@@ -354,7 +354,7 @@ transistor figure. The flow's report gives it separately (section 15).
 
 The table gives the block testbenches' figures at each corner (blocks bench of the clean-clone
 run of f2c4ae8; the duty and skew rows, which the divider's 12 um stack moved, from the
-clean-clone run of 717a77f).
+clean-clone run of 717a77f, extracted divider).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -384,7 +384,8 @@ fixed seed.
 The spacing bench runs duty_trim, quad_divider, buffers, detector and comparator on
 transistors with the trim and self-test logic in d_cosim, from a 1 GHz clock that carries the
 ring's measured duty. The logic runs on a 50 MHz reference at the phase that fb has in lock.
-The table gives every sample of the clean-clone run of 717a77f. The self-test column is the
+The table gives every sample of the clean-clone run of 717a77f (schematics with the extracted
+divider). The self-test column is the
 largest difference, over the four spacings, between a solved error and the same spacing from
 the edges. The two trims act on the I-to-Q mode only, so the I-to-IB and Q-to-QB errors are
 set by matching alone, and the self-test reports them without a code to correct them.
@@ -420,7 +421,7 @@ held codes. Restart the sequence from reset to trim again.
 
 The trims move the spacings in the right direction at every corner. The table gives the
 I-to-Q spacing with one trim at code 0, 16 or 31 and the other at 16 (trim deck of the
-blocks bench of the clean-clone run of 717a77f, 1 GHz kit-driver clock).
+blocks bench of the clean-clone run of 717a77f, extracted divider, 1 GHz kit-driver clock).
 
 | Codes | tt | ss | ff |
 |---|---|---|---|
@@ -449,7 +450,8 @@ schematic with the extracted divider, outside CI). The table gives each sample o
 on 48358e5. Every sample read the ring's duty at ring_out within 0.2 points at its first
 run, and no trim code saturated, so cal_fail[1] stayed low on every sample. The I-to-IB and
 Q-to-QB errors, which no code trims, spread 0.54 and 0.43 deg sigma at this crossing (probe
-decks of the clock path, 40 mismatch seeds, worst 1.26 and 1.11 deg).
+decks of the clock path on 48358e5, extracted divider, 40 mismatch seeds, worst 1.26 and
+1.11 deg).
 
 | Sample | Before trim (deg) | After trim (deg) | Self-test against edges (deg) | I-to-IB (deg) | Q-to-QB (deg) | Duty code | Skew code |
 |---|---|---|---|---|---|---|---|
@@ -509,7 +511,7 @@ Q-to-QB deviations from 180 deg, which no trim code acts on. A code moves the sp
 
 Mismatch moves I-to-IB and Q-to-QB by 0.54 and 0.43 deg at 1 sigma at ss, -40 C, 1.71 V, with
 duty_trim, the buffers and the taps' loads around the extracted divider (probe decks outside
-sign-off, 40 seeds, section 12).
+sign-off on 48358e5, 40 seeds, section 12).
 
 ![Quadrature divider layout](plots/quad_divider_layout.png)
 
@@ -596,5 +598,5 @@ The items below are open in `signoff/pending` or noted in the design notes.
   since the clock tree and the flip-flops' clock pins alone take about 0.9 mW at 50 MHz.
 - The divider's clock gates slow ck and ckb: they rose in 92 ps at tt (20 to 80 %) against
   66 ps when the gates grew from 10.5 to 26.5 um a clock, and the 12 um sample PMOS (34.5 um
-  a clock) slow them by a further 9 % (probe deck of the clock path at tt, 129 against 118 ps
+  a clock) slow them by a further 9 % (probe deck of the clock path at tt, extracted divider, 129 against 118 ps
   at its own threshold). The duty trim covers the duty shift, 0.4 point at code 16 at tt.

@@ -638,6 +638,8 @@ offset on one device at a time.
 | Three of six samples stopped on the bench's duty check at this crossing (ring_out 47.98 % against 48.25 %) | The 5 ps clock deck sets the source, and the spacing deck's 20 ps steps read ring_out 0.28 points lower here. A clock deck at 20 ps (0d72ed4) let the six run, but put four of six ff samples 0.22 to 0.29 points off in the CI run of e6ecfb2, since at ff the spacing deck's reading drifts by 0.14 points as the trims switch. The check stands at the numerical noise of 20 ps steps on the kit drivers' edges | The 5 ps deck still sets the source. A sample whose own reading misses by more than 0.2 points runs once more with the source moved by the miss, and fails if it misses again. On the present divider every sample here read within 0.2 points at its first run, so no second run was needed |
 | A deck with other mismatch draws trimmed to 2.05 deg on its worst sample at this crossing, with a saturated code on every sample. The project's bench never showed it: its six samples trimmed to 0.51 to 1.28 deg with no saturated code (0d72ed4) | The I-to-IB and Q-to-QB spreads, which no code trims, were 0.71 deg sigma here (40 seeds, worst 1.92 and 1.79 deg) against at most 0.64 and 0.72 deg on the six ss samples at 125 C. The latch sample PMOS carried about 60 % of that variance and the buffers' first-stage NMOS about 30 %, since both act on the slow i_core rise (246 ps, 20 to 80 %). A skew step of 0.65 deg a code added up to a third of a degree | All eight latch sample PMOS from 8 to 12 um (the P row's strips from 4 to 6 um, the cell 63.7 by 36.8 um). Wider buffers or ck drivers alone gave under a tenth |
 | That first try left the skew codes near the low end at ff: 5 and 2 on samples 1 and 2 at -40 C, 3 to 10 at 125 C and 1.71 V | The wider stack drives the trim loads harder, so the skew step fell by a third at every corner (0.28 deg a code at ff in the quad bench, 0.41 at ss, -40 C), while the I-to-Q offset that the skew search meets after the duty search stays near -3 deg at every corner run (-3.1 and -3.9 deg on those ff samples) | Every trim load 1.24 times wider (unit 0.62 um): the step is 0.34 deg a code at ff, -40 C, so the range reaches -5.4 deg there, and 0.49 at ss, -40 C |
+| The layout with a 0.625 um load unit failed the kit's DRC: 64 off-grid licon, li and mcon vertices | The contact rows centre on each strip, and half of 0.625 um is off the 5 nm grid | Unit 0.62 um (1.24 times in place of 1.25), every strip width a multiple of 0.02 um |
+| test_operating_point failed on the divider's schematic at tt: the vctrl load deck's operating point needed the transient fallback | With the outputs held in the state ck gives, four stack nodes (q_sample_p, qb_sample_n, i_hold_p, ib_hold_n) sit between two devices that are off, and the wider PMOS left gmin and source stepping without a solution | A .nodeset for those four nodes in the load deck; the test passes at every corner on both views |
 | The clean-clone run of bb069ea signed off, then stopped on the ring-duty check: the osc bench read 49.12 % at ff, 27 C against the table's 49.31 % | The wider divider loads duty_trim more, which moved the band and vctrl of the osc bench's 1 GHz point at ff, 27 C. No spacing sample runs there | That entry takes 49.12 % from the run; the others stand within 0.06 points of it |
 
 With both changes the probe decks give 0.54 and 0.43 deg sigma for I-to-IB and Q-to-QB at
