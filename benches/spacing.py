@@ -44,8 +44,8 @@ STOP_S = 5.0e-6
 
 # The bench clock may stand this far from the ring duty it carries (points).
 # The 5 ps clock deck sets the source; where the spacing deck's 20 ps steps
-# read ring_out further off than this (three of six samples at ss, -40 C,
-# 1.71 V), its own reading sets the source for one more run.
+# read ring_out further off than this, that reading sets the source for one
+# more run.
 DUTY_TOLERANCE_PCT = 0.2
 CLOCK_RUNS = 2
 
